@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------------------
+# Makefile                    aster-lane build, tests and sign-off
+# ------------------------------------------------------------------------------
+
+BUILD   ?= build
+CELLS   := clkbuf div2 mux2_latch pulse_gen ser4 predrv sst_leg pad_esd
+CC      ?= gcc
+CFLAGS  ?= -O2 -std=c11 -Wall -Wextra -Werror
+PYTHON  ?= python3
+
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists fw test signoff check clean
+
+all: netlists fw
+
+# ------------------------------------------------------------------------------
+# Leaf-cell netlists
+# ------------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: cells/%.sch scripts/netlist_cell.sh
+	scripts/netlist_cell.sh $< $(BUILD)/xschem
+
+# ------------------------------------------------------------------------------
+# Firmware table builder
+# ------------------------------------------------------------------------------
+
+FW_LIB  := $(filter-out fw/lane_stim.c,$(wildcard fw/*.c))
+FW_HDR  := $(wildcard fw/*.h)
+
+fw: $(BUILD)/fw/lane_stim
+
+$(BUILD)/fw/lane_stim: fw/lane_stim.c $(FW_LIB) $(FW_HDR)
+	@mkdir -p $(dir $@)
+	$(CC) $(CFLAGS) -o $@ fw/lane_stim.c $(FW_LIB) -lm
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/lane.toml
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)
