@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# link.py                   whole transistor lane at one corner
+# ------------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LEAD_IN_CYCLES = 3
+PRBS_SYMBOLS = 176
+FIRST_COMPARED = 23
+UI = 500e-12
+
+
+def fail(message):
+    print(f"link: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name):
+    value = os.environ.get(name, "")
+    if not value:
+        fail(f"{name} is not set")
+    return value
+
+
+def run(command, cwd, log):
+    with open(log, "w") as out:
+        result = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        sys.stderr.write(Path(log).read_text()[-4000:])
+        fail(f"{command[0]} exited with {result.returncode}, see {log}")
+
+
+def link_file(target, name, run_dir):
+    path = run_dir / name
+    if path.resolve() == Path(target).resolve():
+        return
+    if path.exists() or path.is_symlink():
+        path.unlink()
+    path.symlink_to(Path(target).resolve())
+
+
+def launch_time(wave, lead_in, vdd):
+    # CLK250 edge that launches the first PRBS word
+    names = wave.readline().split()
+    data = np.loadtxt(wave)
+    if "v(clk250)" not in names:
+        fail("no v(clk250) column in link_wave.txt")
+    time = data[:, names.index("time")]
+    clock = data[:, names.index("v(clk250)")] > vdd / 2
+    rising = np.flatnonzero(~clock[:-1] & clock[1:]) + 1
+    if len(rising) <= lead_in:
+        fail(f"CLK250 rose {len(rising)} times, fewer than the lead-in")
+    return time[rising[lead_in]]
+
+
+def main():
+    root = Path.cwd()
+    run_dir = Path(env("SIGNOFF_DIR"))
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    vdd = float(env("SIGNOFF_VDD"))
+    coefficients = os.environ.get("LINK_COEFFS", "fw/coeffs/first_cut.txt")
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    # stimulus
+    sources = sorted(str(p) for p in (root / "fw").glob("*.c"))
+    run(["gcc", "-O2", "-std=c11", "-Wall", "-Wextra", "-Werror", "-o",
+         str(run_dir / "lane_stim"), *sources, "-lm"], run_dir, run_dir / "gcc.log")
+    table = ["--reset-table"] if coefficients == "reset" else ["--coeffs", str(root / coefficients)]
+    run([str(run_dir / "lane_stim"), *table,
+         "--symbols", str(PRBS_SYMBOLS), "--lead-in", str(LEAD_IN_CYCLES),
+         "--out", str(run_dir)], run_dir, run_dir / "lane_stim.log")
+    run(["iverilog", "-g2012", "-o", str(run_dir / "seg_source"),
+         str(root / "bench" / "seg_source.v")], run_dir, run_dir / "iverilog.log")
+
+    # run folder
+    link_file(header, "header.spice", run_dir)
+    link_file(netlist, "cells.spice", run_dir)
+    pdk = env("PDK_ROOT")
+    link_file(f"{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+              "stdcells.spice", run_dir)
+    (run_dir / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        "set ng_nomodcheck\n"
+        "set ngbehavior=hsa\n"
+        f"setcs sourcepath = ( $sourcepath '{root}' )\n")
+    shutil.copy(root / "benches" / "link.sp", run_dir / "link.sp")
+    (run_dir / "link_wave.txt").unlink(missing_ok=True)
+
+    # transient
+    run(["ngspice", "-b", "link.sp"], run_dir, run_dir / "link.log")
+    log = (run_dir / "link.log").read_text(errors="replace")
+    for marker in ("Error", "error:", "Fatal", "simulation(s) aborted", "Timestep too small"):
+        if marker in log:
+            fail(f"ngspice reported '{marker}', see {run_dir / 'link.log'}")
+    wave_path = run_dir / "link_wave.txt"
+    if not wave_path.is_file():
+        fail("ngspice wrote no link_wave.txt")
+    with open(wave_path) as wave:
+        t_first = launch_time(wave, LEAD_IN_CYCLES, vdd)
+
+    # measurement
+    result = subprocess.run(
+        [sys.executable, "-m", "lanemeas.link",
+         "--wave", str(wave_path), "--sent", str(run_dir / "sent.txt"),
+         "--y-col", "v(fe_y)", "--x-col", "v(fe_x)", "--supply-col", "i(vip)",
+         "--supply-sign", "-1", "--vdd", str(vdd), "--t-first", repr(t_first),
+         "--first", str(FIRST_COMPARED), "--ui", repr(UI)],
+        cwd=root, capture_output=True, text=True,
+        env={**os.environ, "PYTHONPATH": str(root / "measure")})
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        fail("measurement failed")
+    sys.stdout.write(result.stdout)
+    print(f"prbs_symbols_sent = {PRBS_SYMBOLS}")
+    print(f"lead_in_cycles = {LEAD_IN_CYCLES}")
+
+
+if __name__ == "__main__":
+    main()
