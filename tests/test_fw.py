@@ -385,3 +385,11 @@ def test_first_cut_rejects_bad_cursors(tmp_path, text):
 def test_first_cut_missing_cursor_file(tmp_path):
     result = first_cut("--cursors", tmp_path / "none.txt", "--out", tmp_path / "out.txt")
     assert result.returncode != 0
+
+
+def test_first_cut_file_is_current(tmp_path):
+    out = tmp_path / "first_cut.txt"
+    assert first_cut("--out", out).returncode == 0
+    committed = (ROOT / "fw" / "coeffs" / "first_cut.txt").read_text().splitlines()
+    fresh = out.read_text().splitlines()
+    assert committed[1:] == fresh[1:], "regenerate fw/coeffs/first_cut.txt"

@@ -64,6 +64,30 @@ Bad arguments exit with 2, and a bad coefficient file or a failed write exits wi
 
 The PRBS7 generator (x^7 + x^6 + 1, seed all ones) outputs its feedback bit, so the sequence starts 0000001 0000011 0000101. The first PRBS symbol takes 00 as its post symbol, and one extra symbol is generated as the pre symbol of the last one.
 
-## 6 Status
+## 6 First-cut result
 
-A check with made-up cursors (h[-1] to h[8] = 0.040, 0.280, 0.120, 0.045, 0.025, 0.016, 0.011, 0.008, 0.006, 0.004) gives taps of -0.1425 and -0.405 and equalises the far-end mean levels to a smallest-over-mean spacing of 0.99, against 0.85 for the reset table, in the unit tests' PRBS7 model of cursors and compression. This is a check of the method only, not a lane result. The channel's own cursors are not in `tests/cases/pulse_cursors.txt` yet, so `fw/coeffs/first_cut.txt` has not been generated.
+The cursors of the 8 dB channel at typical (h[-1] = 0.0057, h[0] = 0.3229, h[1] = 0.0728, h[2] = 0.0244, tail to h[10]) give the coefficients below, with V0 = 0.581 V.
+
+| Name | Value |
+|---|---|
+| a_pre | -0.0175 |
+| a_main | 0.976777 |
+| a_post | -0.225 |
+| b_main_main_2 | 0.023223 |
+| e_main_2 | 0.060399 |
+| e0 | -0.060399 |
+
+The table that they build is listed below by address, eight entries a row.
+
+| Addresses | Codes |
+|---|---|
+| 0 to 7 | 25 17 2 9 56 49 33 41 |
+| 8 to 15 | 127 119 104 112 90 82 67 75 |
+| 16 to 23 | 24 17 1 9 56 48 33 41 |
+| 24 to 31 | 126 119 103 111 89 82 66 74 |
+| 32 to 39 | 23 15 0 8 55 47 32 39 |
+| 40 to 47 | 125 118 102 110 88 80 65 73 |
+| 48 to 55 | 24 16 1 8 55 48 32 40 |
+| 56 to 63 | 126 118 103 110 89 81 66 73 |
+
+A cursor-model estimate over PRBS7 (cursors convolved with the table's drive, then the compression, no noise or jitter) gives worst-case eyes of 228, 243 and 238 mV and a smallest-over-mean spacing of the mean levels of 0.99. The reset table gives -16, 3 and -13 mV and 0.86 in the same estimate. These are estimates from the cursors only, not lane results. The unit tests check the same method on a made-up cursor set and check that `fw/coeffs/first_cut.txt` matches a fresh run of the script.
