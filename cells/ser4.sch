@@ -1,0 +1,496 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ser4: 4:1 pulse-gated serialiser} 0 -400 0 0 0.4 0.4 {}
+C {devices/ipin.sym} 0 -300 0 0 {name=p1 lab=D0}
+C {devices/ipin.sym} 0 -270 0 0 {name=p2 lab=D1}
+C {devices/ipin.sym} 0 -240 0 0 {name=p3 lab=D2}
+C {devices/ipin.sym} 0 -210 0 0 {name=p4 lab=D3}
+C {devices/ipin.sym} 0 -180 0 0 {name=p5 lab=P0}
+C {devices/ipin.sym} 0 -150 0 0 {name=p6 lab=P1}
+C {devices/ipin.sym} 0 -120 0 0 {name=p7 lab=P2}
+C {devices/ipin.sym} 0 -90 0 0 {name=p8 lab=P3}
+C {devices/ipin.sym} 0 -60 0 0 {name=p9 lab=PB0}
+C {devices/ipin.sym} 0 -30 0 0 {name=p10 lab=PB1}
+C {devices/ipin.sym} 0 0 0 0 {name=p11 lab=PB2}
+C {devices/ipin.sym} 0 30 0 0 {name=p12 lab=PB3}
+C {devices/opin.sym} 0 60 0 0 {name=p13 lab=Q}
+C {devices/opin.sym} 0 90 0 0 {name=p14 lab=QB}
+C {devices/iopin.sym} 0 120 0 0 {name=p15 lab=VDD}
+C {devices/iopin.sym} 0 150 0 0 {name=p16 lab=VSS}
+T {slot 0} 300 -60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNI0 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l1 lab=D0}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l2 lab=db0}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l4 lab=VSS}
+T {complement data, off the pulse path} 360 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 0 0 0 {name=MPI0 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 600 0 0 0 {name=l5 lab=D0}
+C {devices/lab_pin.sym} 640 -30 0 1 {name=l6 lab=VDD}
+C {devices/lab_pin.sym} 640 30 0 1 {name=l7 lab=db0}
+C {devices/lab_pin.sym} 640 0 0 1 {name=l8 lab=VDD}
+T {} 680 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 0 0 0 {name=MNX0 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l9 lab=db0}
+C {devices/lab_pin.sym} 960 -30 0 1 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 960 30 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 960 0 0 1 {name=l12 lab=VSS}
+T {dummy, evens D and db loads} 1000 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MPX0 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l13 lab=db0}
+C {devices/lab_pin.sym} 1280 -30 0 1 {name=l14 lab=VDD}
+C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 lab=VDD}
+T {dummy, evens D and db loads} 1320 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 0 0 0 {name=MNCQ0 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1560 0 0 0 {name=l17 lab=P0}
+C {devices/lab_pin.sym} 1600 -30 0 1 {name=l18 lab=xq}
+C {devices/lab_pin.sym} 1600 30 0 1 {name=l19 lab=sn_q0}
+C {devices/lab_pin.sym} 1600 0 0 1 {name=l20 lab=VSS}
+T {6 fF budget on P} 1640 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MNDQ0 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1880 0 0 0 {name=l21 lab=D0}
+C {devices/lab_pin.sym} 1920 -30 0 1 {name=l22 lab=sn_q0}
+C {devices/lab_pin.sym} 1920 30 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 1920 0 0 1 {name=l24 lab=VSS}
+T {data is static in the slot} 1960 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2220 0 0 0 {name=MPCQ0 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2200 0 0 0 {name=l25 lab=PB0}
+C {devices/lab_pin.sym} 2240 -30 0 1 {name=l26 lab=sp_q0}
+C {devices/lab_pin.sym} 2240 30 0 1 {name=l27 lab=xq}
+C {devices/lab_pin.sym} 2240 0 0 1 {name=l28 lab=VDD}
+T {6 fF budget on PB} 2280 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 0 0 0 {name=MPDQ0 W=5.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2520 0 0 0 {name=l29 lab=D0}
+C {devices/lab_pin.sym} 2560 -30 0 1 {name=l30 lab=VDD}
+C {devices/lab_pin.sym} 2560 30 0 1 {name=l31 lab=sp_q0}
+C {devices/lab_pin.sym} 2560 0 0 1 {name=l32 lab=VDD}
+T {evens rise and fall at x} 2600 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 0 0 0 {name=MNCB0 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2840 0 0 0 {name=l33 lab=P0}
+C {devices/lab_pin.sym} 2880 -30 0 1 {name=l34 lab=xb}
+C {devices/lab_pin.sym} 2880 30 0 1 {name=l35 lab=sn_b0}
+C {devices/lab_pin.sym} 2880 0 0 1 {name=l36 lab=VSS}
+T {6 fF budget on P} 2920 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 0 0 0 {name=MNDB0 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3160 0 0 0 {name=l37 lab=db0}
+C {devices/lab_pin.sym} 3200 -30 0 1 {name=l38 lab=sn_b0}
+C {devices/lab_pin.sym} 3200 30 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 3200 0 0 1 {name=l40 lab=VSS}
+T {data is static in the slot} 3240 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MPCB0 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3480 0 0 0 {name=l41 lab=PB0}
+C {devices/lab_pin.sym} 3520 -30 0 1 {name=l42 lab=sp_b0}
+C {devices/lab_pin.sym} 3520 30 0 1 {name=l43 lab=xb}
+C {devices/lab_pin.sym} 3520 0 0 1 {name=l44 lab=VDD}
+T {6 fF budget on PB} 3560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3820 0 0 0 {name=MPDB0 W=5.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3800 0 0 0 {name=l45 lab=db0}
+C {devices/lab_pin.sym} 3840 -30 0 1 {name=l46 lab=VDD}
+C {devices/lab_pin.sym} 3840 30 0 1 {name=l47 lab=sp_b0}
+C {devices/lab_pin.sym} 3840 0 0 1 {name=l48 lab=VDD}
+T {evens rise and fall at x} 3880 -10 0 0 0.2 0.2 {}
+T {slot 1} 300 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=MNI1 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 160 0 0 {name=l49 lab=D1}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l50 lab=db1}
+C {devices/lab_pin.sym} 320 190 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 320 160 0 1 {name=l52 lab=VSS}
+T {complement data, off the pulse path} 360 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 160 0 0 {name=MPI1 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 600 160 0 0 {name=l53 lab=D1}
+C {devices/lab_pin.sym} 640 130 0 1 {name=l54 lab=VDD}
+C {devices/lab_pin.sym} 640 190 0 1 {name=l55 lab=db1}
+C {devices/lab_pin.sym} 640 160 0 1 {name=l56 lab=VDD}
+T {} 680 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 160 0 0 {name=MNX1 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 160 0 0 {name=l57 lab=db1}
+C {devices/lab_pin.sym} 960 130 0 1 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 960 190 0 1 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 960 160 0 1 {name=l60 lab=VSS}
+T {dummy, evens D and db loads} 1000 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 160 0 0 {name=MPX1 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1240 160 0 0 {name=l61 lab=db1}
+C {devices/lab_pin.sym} 1280 130 0 1 {name=l62 lab=VDD}
+C {devices/lab_pin.sym} 1280 190 0 1 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 1280 160 0 1 {name=l64 lab=VDD}
+T {dummy, evens D and db loads} 1320 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 160 0 0 {name=MNCQ1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1560 160 0 0 {name=l65 lab=P1}
+C {devices/lab_pin.sym} 1600 130 0 1 {name=l66 lab=xq}
+C {devices/lab_pin.sym} 1600 190 0 1 {name=l67 lab=sn_q1}
+C {devices/lab_pin.sym} 1600 160 0 1 {name=l68 lab=VSS}
+T {6 fF budget on P} 1640 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 160 0 0 {name=MNDQ1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1880 160 0 0 {name=l69 lab=D1}
+C {devices/lab_pin.sym} 1920 130 0 1 {name=l70 lab=sn_q1}
+C {devices/lab_pin.sym} 1920 190 0 1 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 1920 160 0 1 {name=l72 lab=VSS}
+T {data is static in the slot} 1960 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2220 160 0 0 {name=MPCQ1 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2200 160 0 0 {name=l73 lab=PB1}
+C {devices/lab_pin.sym} 2240 130 0 1 {name=l74 lab=sp_q1}
+C {devices/lab_pin.sym} 2240 190 0 1 {name=l75 lab=xq}
+C {devices/lab_pin.sym} 2240 160 0 1 {name=l76 lab=VDD}
+T {6 fF budget on PB} 2280 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 160 0 0 {name=MPDQ1 W=5.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2520 160 0 0 {name=l77 lab=D1}
+C {devices/lab_pin.sym} 2560 130 0 1 {name=l78 lab=VDD}
+C {devices/lab_pin.sym} 2560 190 0 1 {name=l79 lab=sp_q1}
+C {devices/lab_pin.sym} 2560 160 0 1 {name=l80 lab=VDD}
+T {evens rise and fall at x} 2600 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 160 0 0 {name=MNCB1 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2840 160 0 0 {name=l81 lab=P1}
+C {devices/lab_pin.sym} 2880 130 0 1 {name=l82 lab=xb}
+C {devices/lab_pin.sym} 2880 190 0 1 {name=l83 lab=sn_b1}
+C {devices/lab_pin.sym} 2880 160 0 1 {name=l84 lab=VSS}
+T {6 fF budget on P} 2920 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 160 0 0 {name=MNDB1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3160 160 0 0 {name=l85 lab=db1}
+C {devices/lab_pin.sym} 3200 130 0 1 {name=l86 lab=sn_b1}
+C {devices/lab_pin.sym} 3200 190 0 1 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 3200 160 0 1 {name=l88 lab=VSS}
+T {data is static in the slot} 3240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 160 0 0 {name=MPCB1 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3480 160 0 0 {name=l89 lab=PB1}
+C {devices/lab_pin.sym} 3520 130 0 1 {name=l90 lab=sp_b1}
+C {devices/lab_pin.sym} 3520 190 0 1 {name=l91 lab=xb}
+C {devices/lab_pin.sym} 3520 160 0 1 {name=l92 lab=VDD}
+T {6 fF budget on PB} 3560 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3820 160 0 0 {name=MPDB1 W=5.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3800 160 0 0 {name=l93 lab=db1}
+C {devices/lab_pin.sym} 3840 130 0 1 {name=l94 lab=VDD}
+C {devices/lab_pin.sym} 3840 190 0 1 {name=l95 lab=sp_b1}
+C {devices/lab_pin.sym} 3840 160 0 1 {name=l96 lab=VDD}
+T {evens rise and fall at x} 3880 150 0 0 0.2 0.2 {}
+T {slot 2} 300 260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 320 0 0 {name=MNI2 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 320 0 0 {name=l97 lab=D2}
+C {devices/lab_pin.sym} 320 290 0 1 {name=l98 lab=db2}
+C {devices/lab_pin.sym} 320 350 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 320 320 0 1 {name=l100 lab=VSS}
+T {complement data, off the pulse path} 360 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 320 0 0 {name=MPI2 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 600 320 0 0 {name=l101 lab=D2}
+C {devices/lab_pin.sym} 640 290 0 1 {name=l102 lab=VDD}
+C {devices/lab_pin.sym} 640 350 0 1 {name=l103 lab=db2}
+C {devices/lab_pin.sym} 640 320 0 1 {name=l104 lab=VDD}
+T {} 680 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 320 0 0 {name=MNX2 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 320 0 0 {name=l105 lab=db2}
+C {devices/lab_pin.sym} 960 290 0 1 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 960 350 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 960 320 0 1 {name=l108 lab=VSS}
+T {dummy, evens D and db loads} 1000 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 320 0 0 {name=MPX2 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1240 320 0 0 {name=l109 lab=db2}
+C {devices/lab_pin.sym} 1280 290 0 1 {name=l110 lab=VDD}
+C {devices/lab_pin.sym} 1280 350 0 1 {name=l111 lab=VDD}
+C {devices/lab_pin.sym} 1280 320 0 1 {name=l112 lab=VDD}
+T {dummy, evens D and db loads} 1320 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 320 0 0 {name=MNCQ2 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1560 320 0 0 {name=l113 lab=P2}
+C {devices/lab_pin.sym} 1600 290 0 1 {name=l114 lab=xq}
+C {devices/lab_pin.sym} 1600 350 0 1 {name=l115 lab=sn_q2}
+C {devices/lab_pin.sym} 1600 320 0 1 {name=l116 lab=VSS}
+T {6 fF budget on P} 1640 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 320 0 0 {name=MNDQ2 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1880 320 0 0 {name=l117 lab=D2}
+C {devices/lab_pin.sym} 1920 290 0 1 {name=l118 lab=sn_q2}
+C {devices/lab_pin.sym} 1920 350 0 1 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 1920 320 0 1 {name=l120 lab=VSS}
+T {data is static in the slot} 1960 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2220 320 0 0 {name=MPCQ2 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2200 320 0 0 {name=l121 lab=PB2}
+C {devices/lab_pin.sym} 2240 290 0 1 {name=l122 lab=sp_q2}
+C {devices/lab_pin.sym} 2240 350 0 1 {name=l123 lab=xq}
+C {devices/lab_pin.sym} 2240 320 0 1 {name=l124 lab=VDD}
+T {6 fF budget on PB} 2280 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 320 0 0 {name=MPDQ2 W=5.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2520 320 0 0 {name=l125 lab=D2}
+C {devices/lab_pin.sym} 2560 290 0 1 {name=l126 lab=VDD}
+C {devices/lab_pin.sym} 2560 350 0 1 {name=l127 lab=sp_q2}
+C {devices/lab_pin.sym} 2560 320 0 1 {name=l128 lab=VDD}
+T {evens rise and fall at x} 2600 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 320 0 0 {name=MNCB2 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2840 320 0 0 {name=l129 lab=P2}
+C {devices/lab_pin.sym} 2880 290 0 1 {name=l130 lab=xb}
+C {devices/lab_pin.sym} 2880 350 0 1 {name=l131 lab=sn_b2}
+C {devices/lab_pin.sym} 2880 320 0 1 {name=l132 lab=VSS}
+T {6 fF budget on P} 2920 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 320 0 0 {name=MNDB2 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3160 320 0 0 {name=l133 lab=db2}
+C {devices/lab_pin.sym} 3200 290 0 1 {name=l134 lab=sn_b2}
+C {devices/lab_pin.sym} 3200 350 0 1 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 3200 320 0 1 {name=l136 lab=VSS}
+T {data is static in the slot} 3240 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 320 0 0 {name=MPCB2 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3480 320 0 0 {name=l137 lab=PB2}
+C {devices/lab_pin.sym} 3520 290 0 1 {name=l138 lab=sp_b2}
+C {devices/lab_pin.sym} 3520 350 0 1 {name=l139 lab=xb}
+C {devices/lab_pin.sym} 3520 320 0 1 {name=l140 lab=VDD}
+T {6 fF budget on PB} 3560 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3820 320 0 0 {name=MPDB2 W=5.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3800 320 0 0 {name=l141 lab=db2}
+C {devices/lab_pin.sym} 3840 290 0 1 {name=l142 lab=VDD}
+C {devices/lab_pin.sym} 3840 350 0 1 {name=l143 lab=sp_b2}
+C {devices/lab_pin.sym} 3840 320 0 1 {name=l144 lab=VDD}
+T {evens rise and fall at x} 3880 310 0 0 0.2 0.2 {}
+T {slot 3} 300 420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=MNI3 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 480 0 0 {name=l145 lab=D3}
+C {devices/lab_pin.sym} 320 450 0 1 {name=l146 lab=db3}
+C {devices/lab_pin.sym} 320 510 0 1 {name=l147 lab=VSS}
+C {devices/lab_pin.sym} 320 480 0 1 {name=l148 lab=VSS}
+T {complement data, off the pulse path} 360 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 480 0 0 {name=MPI3 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 600 480 0 0 {name=l149 lab=D3}
+C {devices/lab_pin.sym} 640 450 0 1 {name=l150 lab=VDD}
+C {devices/lab_pin.sym} 640 510 0 1 {name=l151 lab=db3}
+C {devices/lab_pin.sym} 640 480 0 1 {name=l152 lab=VDD}
+T {} 680 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 480 0 0 {name=MNX3 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 480 0 0 {name=l153 lab=db3}
+C {devices/lab_pin.sym} 960 450 0 1 {name=l154 lab=VSS}
+C {devices/lab_pin.sym} 960 510 0 1 {name=l155 lab=VSS}
+C {devices/lab_pin.sym} 960 480 0 1 {name=l156 lab=VSS}
+T {dummy, evens D and db loads} 1000 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 480 0 0 {name=MPX3 W=1.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1240 480 0 0 {name=l157 lab=db3}
+C {devices/lab_pin.sym} 1280 450 0 1 {name=l158 lab=VDD}
+C {devices/lab_pin.sym} 1280 510 0 1 {name=l159 lab=VDD}
+C {devices/lab_pin.sym} 1280 480 0 1 {name=l160 lab=VDD}
+T {dummy, evens D and db loads} 1320 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 480 0 0 {name=MNCQ3 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1560 480 0 0 {name=l161 lab=P3}
+C {devices/lab_pin.sym} 1600 450 0 1 {name=l162 lab=xq}
+C {devices/lab_pin.sym} 1600 510 0 1 {name=l163 lab=sn_q3}
+C {devices/lab_pin.sym} 1600 480 0 1 {name=l164 lab=VSS}
+T {6 fF budget on P} 1640 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 480 0 0 {name=MNDQ3 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1880 480 0 0 {name=l165 lab=D3}
+C {devices/lab_pin.sym} 1920 450 0 1 {name=l166 lab=sn_q3}
+C {devices/lab_pin.sym} 1920 510 0 1 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} 1920 480 0 1 {name=l168 lab=VSS}
+T {data is static in the slot} 1960 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2220 480 0 0 {name=MPCQ3 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2200 480 0 0 {name=l169 lab=PB3}
+C {devices/lab_pin.sym} 2240 450 0 1 {name=l170 lab=sp_q3}
+C {devices/lab_pin.sym} 2240 510 0 1 {name=l171 lab=xq}
+C {devices/lab_pin.sym} 2240 480 0 1 {name=l172 lab=VDD}
+T {6 fF budget on PB} 2280 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 480 0 0 {name=MPDQ3 W=5.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2520 480 0 0 {name=l173 lab=D3}
+C {devices/lab_pin.sym} 2560 450 0 1 {name=l174 lab=VDD}
+C {devices/lab_pin.sym} 2560 510 0 1 {name=l175 lab=sp_q3}
+C {devices/lab_pin.sym} 2560 480 0 1 {name=l176 lab=VDD}
+T {evens rise and fall at x} 2600 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 480 0 0 {name=MNCB3 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2840 480 0 0 {name=l177 lab=P3}
+C {devices/lab_pin.sym} 2880 450 0 1 {name=l178 lab=xb}
+C {devices/lab_pin.sym} 2880 510 0 1 {name=l179 lab=sn_b3}
+C {devices/lab_pin.sym} 2880 480 0 1 {name=l180 lab=VSS}
+T {6 fF budget on P} 2920 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 480 0 0 {name=MNDB3 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3160 480 0 0 {name=l181 lab=db3}
+C {devices/lab_pin.sym} 3200 450 0 1 {name=l182 lab=sn_b3}
+C {devices/lab_pin.sym} 3200 510 0 1 {name=l183 lab=VSS}
+C {devices/lab_pin.sym} 3200 480 0 1 {name=l184 lab=VSS}
+T {data is static in the slot} 3240 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 480 0 0 {name=MPCB3 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3480 480 0 0 {name=l185 lab=PB3}
+C {devices/lab_pin.sym} 3520 450 0 1 {name=l186 lab=sp_b3}
+C {devices/lab_pin.sym} 3520 510 0 1 {name=l187 lab=xb}
+C {devices/lab_pin.sym} 3520 480 0 1 {name=l188 lab=VDD}
+T {6 fF budget on PB} 3560 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3820 480 0 0 {name=MPDB3 W=5.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3800 480 0 0 {name=l189 lab=db3}
+C {devices/lab_pin.sym} 3840 450 0 1 {name=l190 lab=VDD}
+C {devices/lab_pin.sym} 3840 510 0 1 {name=l191 lab=sp_b3}
+C {devices/lab_pin.sym} 3840 480 0 1 {name=l192 lab=VDD}
+T {evens rise and fall at x} 3880 470 0 0 0.2 0.2 {}
+T {outputs} 300 580 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 640 0 0 {name=MNQ W=3.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 640 0 0 {name=l193 lab=xq}
+C {devices/lab_pin.sym} 320 610 0 1 {name=l194 lab=Q}
+C {devices/lab_pin.sym} 320 670 0 1 {name=l195 lab=VSS}
+C {devices/lab_pin.sym} 320 640 0 1 {name=l196 lab=VSS}
+T {35 fF load} 360 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 640 0 0 {name=MPQ W=5.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 600 640 0 0 {name=l197 lab=xq}
+C {devices/lab_pin.sym} 640 610 0 1 {name=l198 lab=VDD}
+C {devices/lab_pin.sym} 640 670 0 1 {name=l199 lab=Q}
+C {devices/lab_pin.sym} 640 640 0 1 {name=l200 lab=VDD}
+T {matches Q rise to fall} 680 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 640 0 0 {name=MNQB W=3.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 640 0 0 {name=l201 lab=xb}
+C {devices/lab_pin.sym} 960 610 0 1 {name=l202 lab=QB}
+C {devices/lab_pin.sym} 960 670 0 1 {name=l203 lab=VSS}
+C {devices/lab_pin.sym} 960 640 0 1 {name=l204 lab=VSS}
+T {35 fF load, same as Q} 1000 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 640 0 0 {name=MPQB W=5.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1240 640 0 0 {name=l205 lab=xb}
+C {devices/lab_pin.sym} 1280 610 0 1 {name=l206 lab=VDD}
+C {devices/lab_pin.sym} 1280 670 0 1 {name=l207 lab=QB}
+C {devices/lab_pin.sym} 1280 640 0 1 {name=l208 lab=VDD}
+T {same as Q} 1320 630 0 0 0.2 0.2 {}
