@@ -1,0 +1,34 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------------------------} 0 -560 0 0 0.3 0.3 {}
+T {pad_esd.sch        pad secondary ESD and pad capacitance} 0 -530 0 0 0.3 0.3 {}
+T {------------------------------------------------------------------------------} 0 -500 0 0 0.3 0.3 {}
+C {devices/iopin.sym} 0 -420 0 0 {name=p1 lab=PAD}
+C {devices/iopin.sym} 0 -380 0 0 {name=p2 lab=VDD}
+C {devices/iopin.sym} 0 -350 0 0 {name=p3 lab=VSS}
+C {sky130_fd_pr/diode.sym} 200 -150 0 0 {name=D1
+model=diode_pw2nd_05v5
+area=25
+perim=20
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 200 -180 0 1 {name=l1 lab=PAD}
+C {devices/lab_pin.sym} 200 -120 0 1 {name=l2 lab=VSS}
+T {5 x 5 um, secondary clamp to VSS} 240 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 500 -150 0 0 {name=D2
+model=diode_pd2nw_05v5
+area=25
+perim=20
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 -180 0 1 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 500 -120 0 1 {name=l4 lab=PAD}
+T {5 x 5 um, secondary clamp to VDD} 540 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -150 0 0 {name=C1 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -180 0 1 {name=l5 lab=PAD}
+C {devices/lab_pin.sym} 800 -120 0 1 {name=l6 lab=VSS}
+T {tops the diodes up to 200 fF at mid-rail} 840 -160 0 0 0.2 0.2 {}

@@ -1,0 +1,49 @@
+* ------------------------------------------------------------------------------
+* segment.spice       one DAC segment, latch muxes to legs
+* ------------------------------------------------------------------------------
+
+.subckt segment S0 S1 S2 S3 S4 S5 S6 S7 CK250A CK250AB CK250B CK250BB
++ P0 P1 P2 P3 PB0 PB1 PB2 PB3 TXP TXN VDD VSS weight=32
+
+* ------------------------------------------------------------------------------
+* 2:1 latch muxes
+* ------------------------------------------------------------------------------
+
+* Every mux captures on CK250A. Streams 2 and 3 select on CK250B, so their
+* data reaches ser4 half a quarter-rate cycle after streams 0 and 1.
+xmux0 S0 S1 CK250A CK250AB CK250A CK250AB y0 VDD VSS mux2_latch
+xmux1 S2 S3 CK250A CK250AB CK250A CK250AB y1 VDD VSS mux2_latch
+xmux2 S4 S5 CK250A CK250AB CK250B CK250BB y2 VDD VSS mux2_latch
+xmux3 S6 S7 CK250A CK250AB CK250B CK250BB y3 VDD VSS mux2_latch
+
+* mux outputs to ser4, 40 um each (wire estimate)
+cw_y0 y0 VSS 6f
+cw_y1 y1 VSS 6f
+cw_y2 y2 VSS 6f
+cw_y3 y3 VSS 6f
+
+* ------------------------------------------------------------------------------
+* 4:1 serialiser
+* ------------------------------------------------------------------------------
+
+xser y0 y1 y2 y3 P0 P1 P2 P3 PB0 PB1 PB2 PB3 q qb VDD VSS ser4
+
+* ser4 outputs to the predrivers, 20 um each (wire estimate)
+cw_q  q  VSS 3f
+cw_qb qb VSS 3f
+
+* ------------------------------------------------------------------------------
+* Predrivers and legs
+* ------------------------------------------------------------------------------
+
+xprep q  gp VDD VSS predrv
+xpren qb gn VDD VSS predrv
+
+* predriver to leg gate, 30 um of wide strap each (wire estimate)
+cw_gp gp VSS 8f
+cw_gn gn VSS 8f
+
+xlegp gp TXP VDD VSS sst_leg weight={weight}
+xlegn gn TXN VDD VSS sst_leg weight={weight}
+
+.ends segment
