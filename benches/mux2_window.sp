@@ -1,6 +1,6 @@
-mux2_window: mux2_latch capture window and select timing
+mux2_window: mux2_latch capture window, read windows and clock to Y
 * ------------------------------------------------------------------------------
-* mux2_window.sp              mux2_latch capture window and select timing
+* mux2_window.sp              mux2_latch capture and read-window timing
 * ------------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -12,6 +12,7 @@ mux2_window: mux2_latch capture window and select timing
 .param tck    = 4n
 .param period = 4n
 .param cedge  = 80p
+.param ckload = 120f
 
 * ------------------------------------------------------------------------------
 * Supply and clocks
@@ -19,21 +20,27 @@ mux2_window: mux2_latch capture window and select timing
 
 vsupply vdd 0 {vdd}
 
-* CKC crosses mid-rail at tck + n*period. CKS of the delayed cell is 1 ns later.
+* CKC crosses mid-rail at tck + n*period. CKS of the delayed cells is 1 ns later.
 vckc   ckcraw   0 pulse(0 {vdd} {tck-cedge/2}    {cedge} {cedge} {period/2-cedge} {period})
 vckcb  ckcbraw  0 pulse({vdd} 0 {tck-cedge/2}    {cedge} {cedge} {period/2-cedge} {period})
 vcks   cksraw   0 pulse(0 {vdd} {tck+1n-cedge/2} {cedge} {cedge} {period/2-cedge} {period})
 vcksb  cksbraw  0 pulse({vdd} 0 {tck+1n-cedge/2} {cedge} {cedge} {period/2-cedge} {period})
 
-* div2 output stage, and 32 clock inputs with their route
+* div2 output stage, the route and the clock pins of the other 28 cells
 rckc  ckcraw  ckc  200
 rckcb ckcbraw ckcb 200
 rcks  cksraw  cks  200
 rcksb cksbraw cksb 200
-cckc  ckc  0 10f
-cckcb ckcb 0 10f
-ccks  cks  0 10f
-ccksb cksb 0 10f
+cckc  ckc  0 {ckload}
+cckcb ckcb 0 {ckload}
+ccks  cks  0 {ckload}
+ccksb cksb 0 {ckload}
+
+* pin current sensors on one delayed cell
+vickc  ckc  ckc_pin  0
+vickcb ckcb ckcb_pin 0
+vicks  cks  cks_pin  0
+vicksb cksb cksb_pin 0
 
 * ------------------------------------------------------------------------------
 * Data
@@ -86,27 +93,43 @@ vbdata braw 0 pwl(
 + 151.865n {vdd}  155.765n {vdd}  155.845n 0  159.765n 0
 + 159.845n {vdd})
 
-xbufa araw 0 0 vdd vdd a sky130_fd_sc_hd__buf_1
-xbufb braw 0 0 vdd vdd b sky130_fd_sc_hd__buf_1
+* The follow cells take A on both inputs, so Y moves at every capture edge
+* and the full path from CKC through the A flip-flop is timed.
+xbufa  araw 0 0 vdd vdd a  sky130_fd_sc_hd__buf_1
+xbufb  braw 0 0 vdd vdd b  sky130_fd_sc_hd__buf_1
 xbufa2 araw 0 0 vdd vdd a2 sky130_fd_sc_hd__buf_1
 xbufb2 braw 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_1
+xbufa3 araw 0 0 vdd vdd a3 sky130_fd_sc_hd__buf_1
+xbufb3 araw 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_1
+xbufa4 araw 0 0 vdd vdd a4 sky130_fd_sc_hd__buf_1
+xbufb4 araw 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_1
 
 * ------------------------------------------------------------------------------
 * Cells and loads
 * ------------------------------------------------------------------------------
 
-xsame    a  b  ckc ckcb ckc ckcb y  vdd 0 mux2_latch
-xdelayed a2 b2 ckc ckcb cks cksb y2 vdd 0 mux2_latch
+xsame           a  b  ckc     ckcb     ckc     ckcb     y  vdd 0 mux2_latch
+xdelayed        a2 b2 ckc_pin ckcb_pin cks_pin cksb_pin y2 vdd 0 mux2_latch
+xsamefollow     a3 b3 ckc     ckcb     ckc     ckcb     y3 vdd 0 mux2_latch
+xdelayedfollow  a4 b4 ckc     ckcb     cks     cksb     y4 vdd 0 mux2_latch
 
-* one ser4 D input each, idle, and the route
+* one idle ser4 D input each, and the route
 xload  y  0 0 0 0 0 0 0 vdd vdd vdd vdd q  qb  vdd 0 ser4
 xload2 y2 0 0 0 0 0 0 0 vdd vdd vdd vdd q2 qb2 vdd 0 ser4
-cy  y  0 20f
-cy2 y2 0 20f
-cq  q  0 35f
-cqb qb 0 35f
-cq2 q2 0 35f
+xload3 y3 0 0 0 0 0 0 0 vdd vdd vdd vdd q3 qb3 vdd 0 ser4
+xload4 y4 0 0 0 0 0 0 0 vdd vdd vdd vdd q4 qb4 vdd 0 ser4
+cy   y   0 20f
+cy2  y2  0 20f
+cy3  y3  0 20f
+cy4  y4  0 20f
+cq   q   0 35f
+cqb  qb  0 35f
+cq2  q2  0 35f
 cqb2 qb2 0 35f
+cq3  q3  0 35f
+cqb3 qb3 0 35f
+cq4  q4  0 35f
+cqb4 qb4 0 35f
 
 * ------------------------------------------------------------------------------
 * Run and checks
@@ -114,13 +137,12 @@ cqb2 qb2 0 35f
 
 .control
 set num_threads=1
-tran 2p 166n
+tran 2p 166n 0 10p
 
 let vtop = v(vdd)[0]
 let vmid = vtop/2
 let vlow = 0.2*vtop
 let vhigh = 0.8*vtop
-compose offset values -500p -500p -300p -300p -200p -200p -150p -150p -100p -100p -70p -70p -50p -50p -30p -30p -20p -20p -10p -10p 500p 500p 200p 200p 100p 100p 50p 50p 20p 20p 0p 0p -20p -20p -40p -40p -60p -60p
 compose kind values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 let ncycles = 38
 let pass = vector(ncycles)
@@ -130,9 +152,12 @@ let glitches = 0
 let glitcheslate = 0
 let fails = 0
 
+* cells in the order y y2 y3 y4
+compose delayedcell values 0 1 0 1
+compose followcell  values 0 0 1 1
+
 let i = 0
 let value = 0
-let heldb = 1
 while i < ncycles
   let t = 12n + i*4n
   let newvalue = 1 - value
@@ -140,7 +165,6 @@ while i < ncycles
   if kind[i] = 1
     let expa = newvalue
   end
-  let expb = 1 - expa
 
   * measured offset of the A edge from the CKC edge, at the pins
   let from = t - 800p
@@ -155,89 +179,188 @@ while i < ncycles
   end
   let pinoffset[i] = ta - tc
 
-  * Y levels in each select phase
-  let ta1 = t + 1n
-  let tb1 = t + 3n
-  let ta2 = t + 2.4n
-  let tb2 = t + 4.4n
-  let ya1 = -1
-  let yb1 = -1
-  let ya2 = -1
-  let yb2 = -1
-  meas tran ya1 find v(y) at=$&ta1
-  meas tran yb1 find v(y) at=$&tb1
-  meas tran ya2 find v(y2) at=$&ta2
-  meas tran yb2 find v(y2) at=$&tb2
-  if ya1 < -0.5 or yb1 < -0.5 or ya2 < -0.5 or yb2 < -0.5
-    echo "error: cycle $&i Y levels not found"
-    let fails = fails + 1
+  * Y in the ser4 read windows, A phase then B phase. Glitches count only
+  * where the data edge is at least 200 ps from the capture edge, because a
+  * dynamic master closing on a moving input may settle slowly.
+  let judged = 0
+  if abs(pinoffset[i]) > 180e-12
+    let judged = 1
   end
-  let good = 1
-  if (expa = 1 and ya1 < vhigh) or (expa = 0 and ya1 > vlow)
-    let good = 0
-  end
-  if (expb = 1 and yb1 < vhigh) or (expb = 0 and yb1 > vlow)
-    let good = 0
-  end
-  let pass[i] = good
-  let good = 1
-  if (expa = 1 and ya2 < vhigh) or (expa = 0 and ya2 > vlow)
-    let good = 0
-  end
-  if (expb = 1 and yb2 < vhigh) or (expb = 0 and yb2 > vlow)
-    let good = 0
-  end
-  let passlate[i] = good
-
-  * Y must not move where it keeps its level across a select edge
-  if i > 0
-    let from = t - 100p
-    let to = t + 800p
-    let ymin = -1
-    let ymax = -1
-    if heldb = expa
-      meas tran ymin min v(y) from=$&from to=$&to
-      meas tran ymax max v(y) from=$&from to=$&to
-      if ymax - ymin > vlow
-        let glitches = glitches + 1
+  let pass[i] = 1
+  let passlate[i] = 1
+  let k = 0
+  foreach node y y2 y3 y4
+    let expb = 1 - expa
+    if followcell[k] = 1
+      let expb = expa
+    end
+    let phase = 0
+    while phase < 2
+      let expected = expa
+      if phase = 1
+        let expected = expb
       end
-    end
-    let to = t + 900p
-    meas tran ymin min v(y2) from=$&from to=$&to
-    meas tran ymax max v(y2) from=$&from to=$&to
-    if ymax - ymin > vlow
-      let glitcheslate = glitcheslate + 1
-    end
-    if heldb = expa
-      let from = t + 900p
-      let to = t + 1.8n
-      meas tran ymin min v(y2) from=$&from to=$&to
-      meas tran ymax max v(y2) from=$&from to=$&to
-      if ymax - ymin > vlow
-        let glitcheslate = glitcheslate + 1
+      let from = t + 0.5n + delayedcell[k]*1n + phase*2n
+      let to = from + 1n
+      let centre = from + 0.5n
+      let ymin = -1
+      let ymax = -1
+      let ymid = -1
+      meas tran ymin min v($node) from=$&from to=$&to
+      meas tran ymax max v($node) from=$&from to=$&to
+      meas tran ymid find v($node) at=$&centre
+      if ymin < -0.5 or ymax < -0.5 or ymid < -0.5
+        echo "error: cycle $&i Y levels not found"
+        let fails = fails + 1
       end
+      let settled = 1
+      if (expected = 1 and ymid < vhigh) or (expected = 0 and ymid > vlow)
+        let settled = 0
+      end
+      let steady = 1
+      if (expected = 1 and ymin < vhigh) or (expected = 0 and ymax > vlow)
+        let steady = 0
+      end
+      if delayedcell[k] = 1
+        let passlate[i] = passlate[i]*steady
+        if judged = 1 and settled = 1 and steady = 0
+          let glitcheslate = glitcheslate + 1
+          echo "glitch: cycle $&i, $node, phase $&phase"
+        end
+      else
+        let pass[i] = pass[i]*steady
+        if judged = 1 and settled = 1 and steady = 0
+          let glitches = glitches + 1
+          echo "glitch: cycle $&i, $node, phase $&phase"
+        end
+      end
+      let phase = phase + 1
     end
+    let k = k + 1
   end
 
-  let heldb = expb
   let value = newvalue
   let i = i + 1
 end
 
-* clock to Y where Y changes at the select edge (first old-value cycle)
-let t = 12n + 20*4n
-let from = t - 300p
-let tc = -1
-let ty = -1
-let ts = -1
-let ty2 = -1
-meas tran tc when v(ckc)=$&vmid td=$&from rise=1
-meas tran ty when v(y)=$&vmid td=$&from cross=1
-let from = t + 700p
-meas tran ts when v(cks)=$&vmid td=$&from rise=1
-meas tran ty2 when v(y2)=$&vmid td=$&from cross=1
-if tc < 0 or ty < 0 or ts < 0 or ty2 < 0
-  echo "error: clock to Y edges not found"
+* ------------------------------------------------------------------------------
+* Clock to Y
+* ------------------------------------------------------------------------------
+
+* Cycles with a full setup or hold margin where the follow cells' A changes.
+* CKC to Y of the same cells, CKS to Y of the delayed ones, and the select
+* fall to the B value of the cells whose B is the complement.
+compose timedcycles values 0 1 2 3 21 22 23
+let clktoy = 0
+let clktoylate = 0
+let selecttob = 0
+let n = 0
+while n < 7
+  let t = 12n + timedcycles[n]*4n
+  let from = t - 300p
+  let tc = -1
+  let ty = -1
+  let ts = -1
+  let ty2 = -1
+  meas tran tc when v(ckc)=$&vmid td=$&from rise=1
+  meas tran ty when v(y3)=$&vmid td=$&from cross=1
+  let from = t + 700p
+  meas tran ts when v(cks)=$&vmid td=$&from rise=1
+  meas tran ty2 when v(y4)=$&vmid td=$&from cross=1
+  if tc < 0 or ty < tc or ts < 0 or ty2 < ts
+    echo "error: clock to Y edges not found"
+    let fails = fails + 1
+  end
+  let clktoy = max(clktoy, ty - tc)
+  let clktoylate = max(clktoylate, ty2 - ts)
+
+  let from = t + 1.7n
+  let tf = -1
+  let ty = -1
+  meas tran tf when v(ckc)=$&vmid td=$&from fall=1
+  meas tran ty when v(y)=$&vmid td=$&from cross=1
+  let from = t + 2.7n
+  let ts = -1
+  let ty2 = -1
+  meas tran ts when v(cks)=$&vmid td=$&from fall=1
+  meas tran ty2 when v(y2)=$&vmid td=$&from cross=1
+  if tf < 0 or ty < tf or ts < 0 or ty2 < ts
+    echo "error: select to B edges not found"
+    let fails = fails + 1
+  end
+  let selecttob = max(selecttob, ty - tf)
+  let selecttob = max(selecttob, ty2 - ts)
+  let n = n + 1
+end
+
+* ------------------------------------------------------------------------------
+* Dynamic storage
+* ------------------------------------------------------------------------------
+
+* Largest loss of each stored level toward mid-rail, from 100 ps after its
+* gate closes to 50 ps before it opens. A level pushed past its rail by the
+* closing edge counts from the rail. Masters hold while CKC is high, the B
+* slave while it is low, the B latch while CKS is low, and the delayed cell's
+* yb between the CKC fall and the CKS fall. The delayed cell's bs joins bl
+* until CKS falls and is not read after that. Only cycles whose data edge is
+* at least 200 ps from the capture edge are judged.
+compose holdstart  values 0 0 0 0 2n 2n 2n 3n 2n
+compose holdlength values 1.85n 1.85n 1.85n 1.85n 1.85n 1.85n 0.85n 1.85n 0.85n
+let droop = 0
+let i = 1
+while i < ncycles - 1
+  if abs(pinoffset[i]) < 180e-12
+    let i = i + 1
+    continue
+  end
+  let k = 0
+  foreach node xsame.am xsame.bm xdelayed.am xdelayed.bm xsame.bs xsame.bl xdelayed.bs xdelayed.bl xdelayed.yb
+    let from = 12n + i*4n + holdstart[k] + 100p
+    let to = from + holdlength[k]
+    let vstart = -1
+    let vmin = -1
+    let vmax = -1
+    meas tran vstart find v($node) at=$&from
+    meas tran vmin min v($node) from=$&from to=$&to
+    meas tran vmax max v($node) from=$&from to=$&to
+    if vstart < -0.5 or vmin < -0.5 or vmax < -0.5
+      echo "error: cycle $&i stored node levels not found"
+      let fails = fails + 1
+    end
+    if vstart > vmid
+      let droop = max(droop, min(vstart, vtop) - vmin)
+    else
+      let droop = max(droop, vmax - max(vstart, 0))
+    end
+    let loss = max(min(vstart, vtop) - vmin, vmax - max(vstart, 0))
+    if loss > 50m
+      echo "droop: cycle $&i, $node"
+    end
+    let k = k + 1
+  end
+  let i = i + 1
+end
+
+* ------------------------------------------------------------------------------
+* Clock pin load
+* ------------------------------------------------------------------------------
+
+* Charge into each pin of the delayed cell over one full edge, as capacitance
+let t = 12n + 21*4n
+let from = t - 200p
+let to = t + 300p
+let qckc = 0
+let qckcb = 0
+meas tran qckc integ i(vickc) from=$&from to=$&to
+meas tran qckcb integ i(vickcb) from=$&from to=$&to
+let from = from + 1n
+let to = to + 1n
+let qcks = 0
+let qcksb = 0
+meas tran qcks integ i(vicks) from=$&from to=$&to
+meas tran qcksb integ i(vicksb) from=$&from to=$&to
+if qckc = 0 or qckcb = 0 or qcks = 0 or qcksb = 0
+  echo "error: clock pin charge not found"
   let fails = fails + 1
 end
 
@@ -245,6 +368,10 @@ if fails > 0
   echo "error: mux2_window measured nothing"
   quit 1
 end
+
+* ------------------------------------------------------------------------------
+* Capture window
+* ------------------------------------------------------------------------------
 
 * smallest offset, walking in from 0.5 ns, at which both polarities and
 * every larger offset still pass
@@ -288,12 +415,18 @@ while j < ncycles
   let j = j + 2
 end
 
-let clktoy = (ty - tc)*1e12
-let clktoylate = (ty2 - ts)*1e12
+let clktoy = clktoy*1e12
+let clktoylate = clktoylate*1e12
+let selecttob = selecttob*1e12
 let setupneed = setupneed*1e12
 let holdneed = holdneed*1e12
 let setupneedlate = setupneedlate*1e12
 let holdneedlate = holdneedlate*1e12
+let droop = droop*1e3
+let cckc = abs(qckc)/vtop*1e15
+let cckcb = abs(qckcb)/vtop*1e15
+let ccks = abs(qcks)/vtop*1e15
+let ccksb = abs(qcksb)/vtop*1e15
 echo "mux2_setup_ok = $&setupok"
 echo "mux2_hold_ok = $&holdok"
 echo "mux2_clk_to_y_ps = $&clktoy"
@@ -306,6 +439,12 @@ echo "mux2_delayed_clk_to_y_ps = $&clktoylate"
 echo "mux2_delayed_setup_need_ps = $&setupneedlate"
 echo "mux2_delayed_hold_need_ps = $&holdneedlate"
 echo "mux2_delayed_glitch_count = $&glitcheslate"
+echo "mux2_select_to_b_ps = $&selecttob"
+echo "mux2_hold_droop_mv = $&droop"
+echo "mux2_ckc_pin_ff = $&cckc"
+echo "mux2_ckcb_pin_ff = $&cckcb"
+echo "mux2_cks_pin_ff = $&ccks"
+echo "mux2_cksb_pin_ff = $&ccksb"
 quit 0
 .endc
 
