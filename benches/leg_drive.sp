@@ -79,14 +79,18 @@ foreach w 1 2 4 8 16 32
   let rload = 50*127/$w
 
 * static levels, pad low before 2 ns and high before 5 ns
-  let pad_lo_v = -1
-  let drv_lo_v = -1
-  let pad_hi_v = -1
-  let drv_hi_v = -1
-  meas tran pad_lo_v find v(pad$w) at=1.9n
-  meas tran drv_lo_v find v(xleg{$w}.drv) at=1.9n
-  meas tran pad_hi_v find v(pad$w) at=4.9n
-  meas tran drv_hi_v find v(xleg{$w}.drv) at=4.9n
+  let pad_lo_w{$w}_v = -1
+  let drv_lo_w{$w}_v = -1
+  let pad_hi_w{$w}_v = -1
+  let drv_hi_w{$w}_v = -1
+  meas tran pad_lo_w{$w}_v find v(pad$w) at=1.9n
+  let pad_lo_v = pad_lo_w{$w}_v
+  meas tran drv_lo_w{$w}_v find v(xleg{$w}.drv) at=1.9n
+  let drv_lo_v = drv_lo_w{$w}_v
+  meas tran pad_hi_w{$w}_v find v(pad$w) at=4.9n
+  let pad_hi_v = pad_hi_w{$w}_v
+  meas tran drv_hi_w{$w}_v find v(xleg{$w}.drv) at=4.9n
+  let drv_hi_v = drv_hi_w{$w}_v
   if (pad_lo_v < 0) | (drv_lo_v < 0) | (pad_hi_v < 0) | (drv_hi_v < 0)
     echo "error: static levels of weight $w not measured"
     let failed = 1
@@ -109,22 +113,30 @@ foreach w 1 2 4 8 16 32
   let level50 = drv_lo_v + 0.5*(drv_hi_v - drv_lo_v)
   let level80 = drv_lo_v + 0.8*(drv_hi_v - drv_lo_v)
   let in50 = supply/2
-  let t_rise20_s = -1
-  let t_rise80_s = -1
-  let t_fall80_s = -1
-  let t_fall20_s = -1
-  let t_rise50_s = -1
-  let t_fall50_s = -1
-  let t_in_rise_s = -1
-  let t_in_fall_s = -1
-  meas tran t_rise20_s when v(xleg{$w}.drv)=$&level20 rise=1
-  meas tran t_rise80_s when v(xleg{$w}.drv)=$&level80 rise=1
-  meas tran t_fall80_s when v(xleg{$w}.drv)=$&level80 fall=1
-  meas tran t_fall20_s when v(xleg{$w}.drv)=$&level20 fall=1
-  meas tran t_rise50_s when v(xleg{$w}.drv)=$&level50 rise=1
-  meas tran t_fall50_s when v(xleg{$w}.drv)=$&level50 fall=1
-  meas tran t_in_rise_s when v(in$w)=$&in50 rise=1
-  meas tran t_in_fall_s when v(in$w)=$&in50 fall=1
+  let t_rise20_w{$w}_s = -1
+  let t_rise80_w{$w}_s = -1
+  let t_fall80_w{$w}_s = -1
+  let t_fall20_w{$w}_s = -1
+  let t_rise50_w{$w}_s = -1
+  let t_fall50_w{$w}_s = -1
+  let t_in_rise_w{$w}_s = -1
+  let t_in_fall_w{$w}_s = -1
+  meas tran t_rise20_w{$w}_s when v(xleg{$w}.drv)=$&level20 rise=1
+  let t_rise20_s = t_rise20_w{$w}_s
+  meas tran t_rise80_w{$w}_s when v(xleg{$w}.drv)=$&level80 rise=1
+  let t_rise80_s = t_rise80_w{$w}_s
+  meas tran t_fall80_w{$w}_s when v(xleg{$w}.drv)=$&level80 fall=1
+  let t_fall80_s = t_fall80_w{$w}_s
+  meas tran t_fall20_w{$w}_s when v(xleg{$w}.drv)=$&level20 fall=1
+  let t_fall20_s = t_fall20_w{$w}_s
+  meas tran t_rise50_w{$w}_s when v(xleg{$w}.drv)=$&level50 rise=1
+  let t_rise50_s = t_rise50_w{$w}_s
+  meas tran t_fall50_w{$w}_s when v(xleg{$w}.drv)=$&level50 fall=1
+  let t_fall50_s = t_fall50_w{$w}_s
+  meas tran t_in_rise_w{$w}_s when v(in$w)=$&in50 rise=1
+  let t_in_rise_s = t_in_rise_w{$w}_s
+  meas tran t_in_fall_w{$w}_s when v(in$w)=$&in50 fall=1
+  let t_in_fall_s = t_in_fall_w{$w}_s
   if (t_rise20_s < 0) | (t_rise80_s < 0) | (t_fall80_s < 0) | (t_fall20_s < 0)
     echo "error: edges of weight $w not measured"
     let failed = 1

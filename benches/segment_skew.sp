@@ -210,10 +210,12 @@ foreach i 1 2 3 4
     let n_first = 1
     let n_last = 0
     foreach s 1 2 3 4 5 6 7 8
-      let t_p_s = -1
-      let t_n_s = -1
-      meas tran t_p_s when v(xseg{$s}.xlegp.drv)=$&mid $pedge=$i td=10n
-      meas tran t_n_s when v(xseg{$s}.xlegn.drv)=$&mid $nedge=$i td=10n
+      let legp_seg{$s}_{$pedge}{$i}_s = -1
+      let legn_seg{$s}_{$nedge}{$i}_s = -1
+      meas tran legp_seg{$s}_{$pedge}{$i}_s when v(xseg{$s}.xlegp.drv)=$&mid $pedge=$i td=10n
+      meas tran legn_seg{$s}_{$nedge}{$i}_s when v(xseg{$s}.xlegn.drv)=$&mid $nedge=$i td=10n
+      let t_p_s = legp_seg{$s}_{$pedge}{$i}_s
+      let t_n_s = legn_seg{$s}_{$nedge}{$i}_s
       if (t_p_s < 0) | (t_n_s < 0)
         echo "error: leg crossing $i ($pedge) of segment $s not found"
         let failed = 1
@@ -244,11 +246,44 @@ foreach i 1 2 3 4
   end
 end
 
+* ser4 share of the side skew, taken at the predriver inputs of segment 6
+let q_skew = 0
+foreach i 1 2 3 4
+  let q_rise{$i}_s = -1
+  let qb_fall{$i}_s = -1
+  meas tran q_rise{$i}_s when v(xseg6.q)=$&mid rise=$i td=10n
+  meas tran qb_fall{$i}_s when v(xseg6.qb)=$&mid fall=$i td=10n
+  let t_q_s = q_rise{$i}_s
+  let t_qb_s = qb_fall{$i}_s
+  if (t_q_s < 0) | (t_qb_s < 0)
+    echo "error: ser4 crossing $i not found"
+    let failed = 1
+  end
+  if abs(t_q_s - t_qb_s) > q_skew
+    let q_skew = abs(t_q_s - t_qb_s)
+  end
+  let q_fall{$i}_s = -1
+  let qb_rise{$i}_s = -1
+  meas tran q_fall{$i}_s when v(xseg6.q)=$&mid fall=$i td=10n
+  meas tran qb_rise{$i}_s when v(xseg6.qb)=$&mid rise=$i td=10n
+  let t_q_s = q_fall{$i}_s
+  let t_qb_s = qb_rise{$i}_s
+  if (t_q_s < 0) | (t_qb_s < 0)
+    echo "error: ser4 crossing $i not found"
+    let failed = 1
+  end
+  if abs(t_q_s - t_qb_s) > q_skew
+    let q_skew = abs(t_q_s - t_qb_s)
+  end
+end
+
 if failed = 0
   let value = seg_skew*1e12
   echo "seg_skew_ps = $&value"
   let value = side_skew*1e12
   echo "txp_txn_skew_ps = $&value"
+  let value = q_skew*1e12
+  echo "ser4_q_qb_skew_ps = $&value"
 else
   echo "error: segment_skew measurement failed"
   quit 1

@@ -6,4 +6,4 @@ The first chain had the same p/n width ratio of 2.5 in all three stages. With th
 
 ## 2 Fix
 
-The pad-falling path runs through the pfets of stages 1 and 3 and the nfet of stage 2, so those devices were widened and the stage 2 pfet was trimmed. The widths (p/n, um) are now 5.5/1.9, 13.5/6 and 41/14.5. In leg_drive the two edges now differ by about 1.5 ps, and segment_skew at typical gives 4.5 ps of TXP against TXN skew. The input charge stays at 9 fF, inside the 15 fF that ser4 can drive.
+The pad-falling path runs through the pfets of stages 1 and 3 and the nfet of stage 2, so those devices were widened. The stage 2 pfet was then set so that the residue is split between the corners. The widths (p/n, um) are now 5.5/1.9, 14.5/6 and 41/14.5. In leg_drive the rising edge now leads or trails the falling one by at most 2 ps at typical, slow and fast. The input charge stays at 9 fF, inside the 15 fF that ser4 can drive.
