@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 LEAD_IN_CYCLES = 3
-PRBS_SYMBOLS = 176
+PRBS_SYMBOLS = 168
 FIRST_COMPARED = 23
 UI = 500e-12
 
@@ -46,6 +46,24 @@ def link_file(target, name, run_dir):
     path.symlink_to(Path(target).resolve())
 
 
+def write_state_files(hex_path, run_dir):
+    # State k > 0 holds word k - 1, so the first CLK250 edge launches word 0,
+    # which state 0 already shows from the start.
+    words = [int(line, 16) for line in hex_path.read_text().split()]
+    if not words:
+        fail(f"{hex_path} holds no words")
+    states = [words[0], *words]
+    for name, shift in (("seg_states_hi.txt", 32), ("seg_states_lo.txt", 0)):
+        lines = []
+        for index, word in enumerate(states):
+            half = (word >> shift) & 0xFFFFFFFF
+            bits = " ".join("1s" if (half >> bit) & 1 else "0s" for bit in range(31, -1, -1))
+            following = min(index + 1, len(states) - 1)
+            lines.append(f"{index} {bits} 0 -> {following}")
+            lines.append(f"  1 -> {following}")
+        (run_dir / name).write_text("\n".join(lines) + "\n")
+
+
 def launch_time(wave, lead_in, vdd):
     # CLK250 edge that launches the first PRBS word
     names = wave.readline().split()
@@ -57,7 +75,7 @@ def launch_time(wave, lead_in, vdd):
     rising = np.flatnonzero(~clock[:-1] & clock[1:]) + 1
     if len(rising) <= lead_in:
         fail(f"CLK250 rose {len(rising)} times, fewer than the lead-in")
-    return time[rising[lead_in]]
+    return float(time[rising[lead_in]])
 
 
 def main():
@@ -77,8 +95,7 @@ def main():
     run([str(run_dir / "lane_stim"), *table,
          "--symbols", str(PRBS_SYMBOLS), "--lead-in", str(LEAD_IN_CYCLES),
          "--out", str(run_dir)], run_dir, run_dir / "lane_stim.log")
-    run(["iverilog", "-g2012", "-o", str(run_dir / "seg_source"),
-         str(root / "bench" / "seg_source.v")], run_dir, run_dir / "iverilog.log")
+    write_state_files(run_dir / "seg.hex", run_dir)
 
     # run folder
     link_file(header, "header.spice", run_dir)

@@ -1,0 +1,120 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst         plan review findings and their cover
+.. ------------------------------------------------------------------------------
+
+=====================
+aster-lane plan review
+=====================
+
+1 Review
+========
+
+The plan was reviewed by reading and hand calculation before any design work, and again later by a second reading of the plan against the specification. Neither review simulated anything. Each finding below was shown with a failing case, and the plan was changed for each. No limit of the specification was eased.
+
+The table lists each finding with its failing case, its severity, the fix, and the test or run that covers it. The cover column says whether that test exists now or comes with a later part; a later part is also listed in signoff/pending.
+
+2 Findings of the first review
+==============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - The stock flow times only tt_025C_1v80, so the slack rows would be typical figures without derate, and the SEG output window and the CLK125 to CLK250 crossing go unchecked.
+     - high
+     - The flow script sets the slow and fast corners (ss_100C_1v60, ff_n40C_1v95) with a 5 % derate and prints the worse.
+     - Later part: the flow bench (pending ``flow``).
+   * - R2
+     - V0 taken from the settled 0.85 V level makes the far end too mild (14 % top-eye shrink instead of 20 %), so untrained data already meets the level mismatch row.
+     - high
+     - V0 is the mean of x at the sampling instant over the top symbols, untrained, at typical, per channel.
+     - Now: the untrained lane run at typical that fixed V0, and the far-end check of the top-eye shrink (section 4).
+   * - R3
+     - SEG stable 1.5 ns in 4 ns, captured on two clocks 1 ns apart, left 0.2 ns for setup, hold and drift.
+     - high
+     - Every mux2_latch captures A and B on one CK250A edge, 3.5 ns after CLK250; streams 2 and 3 take their delay from the select clock; SEG changes only 0.3 to 2.7 ns after CLK250.
+     - Now: the mux2_window bench (edge at both ends of the window) and the link bench, which launches SEG from flip-flops on the simulated CLK250.
+   * - R4
+     - Leg gates from 4 fF to 130 fF behind equal chains give 95 to 190 ps of segment skew at slow, a level mismatch ratio of 0.90 and a model 24 % off.
+     - high
+     - One predriver chain for every segment, sized for the 32-unit leg, with dummy gate load on the binary legs.
+     - Now: the segment_skew bench. Later part: leg delays in the model and the model_agreement row.
+   * - R5
+     - Divider load on CK0 and CK180 only delays two phases by 10 to 23 ps, and the slots alternate.
+     - medium
+     - A dummy div2 loads CK90 and CK270, and pulse_gen is sized for eight ser4 and their route.
+     - Now: tx_analog carries the dummy divider. Later part: the slot_spread row on the slots bench (pending ``slots-bench``).
+   * - R6
+     - div2 without reset may start in either state and shift CLK250 and the capture by 2 ns against the stimulus.
+     - medium
+     - RST_N on div2 and tx_analog; the bench starts from reset and launches SEG from the simulated CLK250.
+     - Now: the div2_start bench from both initial states, and the link bench at every corner.
+   * - R7
+     - The reset table leaves two of three eyes closed through 8 dB, so a report binned by far-end decisions never converges.
+     - medium
+     - The level report is keyed to the sent symbols, aligned once by correlation with the PRBS.
+     - Later part: the model's level report and a logic case that trains from the reset table at 10 dB.
+   * - R8
+     - The eye-width budget left about 0.31 UI at 8.3 dB once ISI, slot spread and TXP/TXN skew were counted.
+     - medium
+     - 0.55 UI of residual ISI budgeted, a slot-spread target of 0.04 UI, and a report that can be sampled 0.2 UI either side.
+     - Now: the eye_width row at every corner on the link bench. Later part: the jitter budget script.
+   * - R9
+     - With V0 frozen at its 8 dB value the untrained shrink spans 9 to 33 %, and nothing ran the sweep.
+     - medium
+     - V0 per swept channel and a make target over the sweep that records every point.
+     - Later part (pending ``training-sweep``).
+   * - R10
+     - Without a receive input the PRBS checker reads zero while the far end makes errors.
+     - low
+     - rx_symbols and rx_valid on lane_logic, driven by the model's far end.
+     - Later part: a logic case with an injected far-end error.
+   * - R11
+     - Starting from the reset code, the skin-effect tail biases the first symbols, giving a level mismatch ratio of 0.926 over symbols 11 to 137.
+     - high
+     - The bench holds the mid code until the first PRBS symbol, runs at least 165 symbols and compares from the 24th.
+     - Now: the link bench (mid code lead-in, 176 symbols sent, first compared symbol printed). Later part: the model compared over the same symbols.
+   * - R12
+     - A watchdog counted from train_start times out after the 1 ms from reset.
+     - low
+     - WORDS and WATCHDOG count from reset release.
+     - Later part: the logic bench's time-out case.
+
+3 Findings of the second review
+===============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - Every term of the table polynomial is odd, so the main levels stay symmetric and a compression of the top alone cannot be corrected: the best level mismatch ratio at c = 0.2 is 0.929.
+     - high
+     - Even terms of the main symbol and a constant are added to the polynomial.
+     - Now: the table builder's test against a one-sided compression with a known answer. Later part: the firmware's fit of those terms.
+   * - S2
+     - Training started more than 125,000 words after reset times out at once, and a retry fails the same way.
+     - medium
+     - The watchdog restarts and the time-out flag clears at each train_start; WORDS still counts from reset.
+     - Later part: a logic case that starts training after 125,000 words (pending ``watchdog-restart``).
+   * - S3
+     - No bench checks the SEG capture window between logic and analog: bench flip-flops with another delay can hide a capture outside it.
+     - high
+     - The lane bench drives every SEG bit to the complement of its new value from 0.3 to 2.7 ns after the simulated CLK250 edge.
+     - Now: the link bench's SEG flip-flop model.
+
+4 Runs
+======
+
+The runs that cover the findings above are recorded in the README's table of results.
