@@ -10,7 +10,7 @@ PYTHON  ?= python3
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists fw test signoff check clean
+.PHONY: all netlists fw test signoff check clean eye untrained
 
 all: netlists fw
 
@@ -50,3 +50,18 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Lane runs outside CI
+# ------------------------------------------------------------------------------
+
+LINK_TYPICAL := build/signoff/lane.sim.link/spec/link/typical
+
+# whole transistor lane at typical, with its eye drawn
+eye: all
+	LINK_EYE_PNG=$(CURDIR)/doc/img/eye_typical.png signoff sim signoff/lane.toml link --corner typical
+
+# untrained lane (reset table) at typical: V0 and the far-end samples
+untrained: all
+	LINK_COEFFS=reset signoff sim signoff/lane.toml link --corner typical --out build/untrained
+	$(PYTHON) scripts/untrained_samples.py build/untrained/spec/link/typical tests/cases/untrained_x.txt

@@ -5,11 +5,12 @@
 * ------------------------------------------------------------------------------
 * Far end
 * ------------------------------------------------------------------------------
-* v0 = 0.5 V is the estimate of the outer level at the sampling instant after
-* 8 dB. It must be replaced by the value measured on the untrained lane at
-* typical, with the run that measured it named here.
+* v0 is the mean of x at the sampling instant over the top symbols of the
+* untrained lane (reset table, PRBS7Q) at the typical corner, 579.9 mV, measured
+* by `make untrained` on the transistor lane and fixed here. The samples of that
+* run are kept in tests/cases/untrained_x.txt.
 
-.subckt far_end INP INN X Y c=0.2 v0=0.5
+.subckt far_end INP INN X Y c=0.2 v0=0.580
 .param k = {c / (8.444 * v0 * v0)}
 
 * pads and termination

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-LEAD_IN_CYCLES = 3
+LEAD_IN_CYCLES = 2
 PRBS_SYMBOLS = 168
 FIRST_COMPARED = 23
 UI = 500e-12
@@ -29,9 +30,9 @@ def env(name):
     return value
 
 
-def run(command, cwd, log):
+def run(command, cwd, log, env=None):
     with open(log, "w") as out:
-        result = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT, env=env)
     if result.returncode != 0:
         sys.stderr.write(Path(log).read_text()[-4000:])
         fail(f"{command[0]} exited with {result.returncode}, see {log}")
@@ -44,6 +45,17 @@ def link_file(target, name, run_dir):
     if path.exists() or path.is_symlink():
         path.unlink()
     path.symlink_to(Path(target).resolve())
+
+
+def far_end_v0(root):
+    # the far end's fixed V0, as its subcircuit line gives it
+    for line in (root / "bench" / "far_end.spice").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "far_end"]:
+            for word in words:
+                if word.lower().startswith("v0="):
+                    return float(word.split("=", 1)[1])
+    fail("bench/far_end.spice gives no v0 on its subcircuit line")
 
 
 def write_state_files(hex_path, run_dir):
@@ -112,7 +124,10 @@ def main():
     (run_dir / "link_wave.txt").unlink(missing_ok=True)
 
     # transient
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run(["ngspice", "-b", "link.sp"], run_dir, run_dir / "link.log")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     log = (run_dir / "link.log").read_text(errors="replace")
     for marker in ("Error", "error:", "Fatal", "simulation(s) aborted", "Timestep too small"):
         if marker in log:
@@ -124,20 +139,27 @@ def main():
         t_first = launch_time(wave, LEAD_IN_CYCLES, vdd)
 
     # measurement
-    result = subprocess.run(
-        [sys.executable, "-m", "lanemeas.link",
-         "--wave", str(wave_path), "--sent", str(run_dir / "sent.txt"),
-         "--y-col", "v(fe_y)", "--x-col", "v(fe_x)", "--supply-col", "i(vip)",
-         "--supply-sign", "-1", "--vdd", str(vdd), "--t-first", repr(t_first),
-         "--first", str(FIRST_COMPARED), "--ui", repr(UI)],
-        cwd=root, capture_output=True, text=True,
-        env={**os.environ, "PYTHONPATH": str(root / "measure")})
+    arguments = ["--wave", str(wave_path), "--sent", str(run_dir / "sent.txt"),
+                 "--y-col", "v(fe_y)", "--x-col", "v(fe_x)", "--supply-col", "i(vip)",
+                 "--supply-sign", "-1", "--vdd", str(vdd), "--t-first", repr(t_first),
+                 "--first", str(FIRST_COMPARED), "--ui", repr(UI)]
+    measure_env = {**os.environ, "PYTHONPATH": str(root / "measure")}
+    result = subprocess.run([sys.executable, "-m", "lanemeas.link", *arguments],
+                            cwd=root, capture_output=True, text=True, env=measure_env)
     sys.stderr.write(result.stderr)
     if result.returncode != 0:
         fail("measurement failed")
     sys.stdout.write(result.stdout)
+    print(f"far_end_v0_mv = {far_end_v0(root) * 1e3:.1f}")
     print(f"prbs_symbols_sent = {PRBS_SYMBOLS}")
     print(f"lead_in_cycles = {LEAD_IN_CYCLES}")
+    print(f"lane_cpu_minutes = {cpu / 60:.2f}")
+
+    # eye picture, on request
+    picture = os.environ.get("LINK_EYE_PNG", "")
+    if picture:
+        run([sys.executable, "-m", "lanemeas.plot_eye", *arguments, "--out", picture],
+            root, run_dir / "plot_eye.log", env=measure_env)
 
 
 if __name__ == "__main__":

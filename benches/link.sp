@@ -309,7 +309,7 @@ xfe  rxp rxn fe_x fe_y far_end c=0.2
 .control
 set num_threads=1
 save v(fe_x) v(fe_y) i(vip) v(clk250) v(txp) v(txn)
-tran 25p 108n
+tran 25p 98n
 set wr_singlescale
 set wr_vecnames
 wrdata link_wave.txt v(fe_x) v(fe_y) i(vip) v(clk250) v(txp) v(txn)
