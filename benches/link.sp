@@ -35,8 +35,8 @@ rck90  ck90_s  ck90  50
 rck180 ck180_s ck180 50
 rck270 ck270_s ck270 50
 
-* reset released mid-cycle, away from the CK180 edges
-vrst  rst_s 0 pwl(0 0 1.95n 0 2.05n {vdd})
+* reset released 0.5 ns before the first CK180 rise
+vrst  rst_s 0 pwl(0 0 0.40n 0 0.50n {vdd})
 rrst  rst_s rst_n 1k
 
 * ------------------------------------------------------------------------------
@@ -302,14 +302,14 @@ xfe  rxp rxn fe_x fe_y far_end c=0.2
 * Run
 * ------------------------------------------------------------------------------
 
-* KLU and a relative tolerance of 3e-3 cut the run to about a third of the
-* default's time; doc/notes/link-run-time.md compares the two.
-.options method=trap klu reltol=3e-3 trtol=15
+* KLU and a relative tolerance of 4e-3 cut the run to about half of the
+* default's time; doc/notes/link-run-time.md has the figures.
+.options method=trap klu reltol=4e-3 trtol=15
 
 .control
 set num_threads=1
 save v(fe_x) v(fe_y) i(vip) v(clk250) v(txp) v(txn)
-tran 25p 98n
+tran 25p 95n
 set wr_singlescale
 set wr_vecnames
 wrdata link_wave.txt v(fe_x) v(fe_y) i(vip) v(clk250) v(txp) v(txn)

@@ -117,4 +117,27 @@ The table lists each finding with its failing case, its severity, the fix, and t
 4 Runs
 ======
 
-The runs that cover the findings above are recorded in the README's table of results.
+The runs below cover the findings marked "Now" above. Each was made on the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Finding
+     - Run
+     - Result
+   * - R2
+     - ``make untrained`` (reset table, typical) and ``tests/test_far_end_shrink.py`` on its samples
+     - V0 = 579.9 mV, fixed in the far end; untrained top-eye shrink 20.3 %, middle 7.6 %, bottom 1.2 %; with V0 at the settled 0.85 V the top shrink falls below 19 %
+   * - R3, S3
+     - ``signoff sim signoff/lane.toml mux2_window`` at each corner, and the link bench with SEG scrambled from 0.3 to 2.7 ns after CLK250
+     - capture correct with the data edge 0.5 ns either side of CKC at typical, slow and fast; zero symbol errors on the lane at each corner. A bench fault that moved the scramble window 1 ns late inverted every captured bit, so the check does catch a capture outside the window
+   * - R4
+     - ``signoff sim signoff/lane.toml segment_skew`` at each corner
+     - 0.28, 0.51 and 0.89 ps across the eight weights at typical, slow and fast
+   * - R6
+     - ``signoff sim signoff/lane.toml div2_start`` at each corner
+     - the same output phase from both initial states at typical, slow and fast
+   * - R11
+     - link bench at each corner
+     - mid code held for two 250 MHz cycles before the first PRBS symbol, symbols compared from the 24th
