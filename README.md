@@ -34,6 +34,10 @@ The table gives each figure with the run that made it.
 
 Run: `signoff sim signoff/lane.toml link --corner C` at commit 0e9a129 (three lead-in cycles, far end at V0 = 0.5 V, since fixed at 0.580 V). The specification judges eye height, width and level mismatch at the slow corner with an extracted serialiser; the serialiser is not drawn yet, so these are schematic figures.
 
+The eye below is the typical run of `make eye` at commit fd61bf9 (134 symbols compared, 7.6 CPU minutes for the transistor lane).
+
+![Eye at the compression output, typical](doc/img/eye_typical.png)
+
 The far end's V0 is 579.9 mV, measured on the untrained lane (reset table, typical) at commit 0e9a129 by the run that `make untrained` now makes. With that V0 the untrained top eye shrinks by 20.3 %, the middle by 7.6 % and the bottom by 1.2 % (`tests/test_far_end_shrink.py`, on the samples of that run).
 
 ## 3 Block benches
