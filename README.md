@@ -19,20 +19,21 @@ The leaf cells are xschem schematics in `cells/`. The levels above them (`spice/
 
 The lane results below come from the whole transistor lane (schematic netlists, no layout yet) with the first-cut table of `fw/coeffs/first_cut.txt`, carrying 168 Gray-coded PRBS7 symbols through pads, channel and far end. Eyes are read at the compression output. ngspice transients carry no noise, so zero errors over the compared symbols proves no low error rate.
 
-The table gives each figure with the run that made it.
+The table gives each figure with the run that made it: the CI run of `.ci/run` on a clean clone of commit dca67ac (`signoff run signoff/lane.toml`, link bench at each corner).
 
 | Figure | Typical | Slow | Fast | Specification | Source |
 |---|---|---|---|---|---|
 | Symbol errors | 0 | 0 | 0 | 0 | schematic |
-| Symbols compared | 145 | 145 | 145 | ≥ 127 | schematic |
-| Worst eye height, differential | 218.9 mV | 180.6 mV | 251.4 mV | ≥ 60 mV | schematic |
+| Symbols compared (of 168 sent) | 134 | 134 | 135 | ≥ 127 | schematic |
+| Worst eye height, differential | 217.0 mV | 177.6 mV | 255.5 mV | ≥ 60 mV | schematic |
 | Worst eye width | 0.531 UI | 0.516 UI | 0.531 UI | ≥ 0.30 UI | schematic |
-| Level mismatch ratio | 0.965 | 0.944 | 0.959 | ≥ 0.93 (stretch 0.97) | schematic |
-| Energy per bit | 10.7 pJ | 8.9 pJ | 13.0 pJ | ≤ 80 pJ at typical | schematic |
-| Eye heights, bottom/middle/top | 218.9/237.0/224.6 mV | 180.6/199.6/193.7 mV | 257.7/277.6/251.4 mV | none | schematic |
-| Latency, sampling phase | 11 UI, 0.750 UI | 11 UI, 0.453 UI | 11 UI, 0.922 UI | none | schematic |
+| Level mismatch ratio | 0.956 | 0.934 | 0.974 | ≥ 0.93 (stretch 0.97) | schematic |
+| Energy per bit | 10.7 pJ | 8.8 pJ | 13.0 pJ | ≤ 80 pJ at typical | schematic |
+| Eye heights, bottom/middle/top | 217.0/236.3/227.4 mV | 177.6/197.8/195.4 mV | 255.5/274.7/257.2 mV | none | schematic |
+| Latency, sampling phase | 11 UI, 0.719 UI | 11 UI, 0.438 UI | 11 UI, 0.906 UI | none | schematic |
+| CPU time of the transistor lane | 7.3 min | 6.5 min | 8.7 min | none | schematic |
 
-Run: `signoff sim signoff/lane.toml link --corner C` at commit 0e9a129 (three lead-in cycles, far end at V0 = 0.5 V, since fixed at 0.580 V). The specification judges eye height, width and level mismatch at the slow corner with an extracted serialiser; the serialiser is not drawn yet, so these are schematic figures.
+The specification judges eye height, width and level mismatch at the slow corner with an extracted serialiser; the serialiser is not drawn yet, so these are schematic figures. The level mismatch ratio at slow, 0.934, is only just above its limit. The bottom eye is the smallest at every corner; the first-cut table was worked out from the cursors of the typical channel path alone, and no training has levelled the eyes yet. The run uses a relative tolerance of 4e-3, which reads the worst eye about 5 mV lower than the default tolerance (`doc/notes/link-run-time.md`).
 
 The eye below is the typical run of `make eye` at commit fd61bf9 (134 symbols compared, 7.6 CPU minutes for the transistor lane).
 
