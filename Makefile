@@ -27,14 +27,20 @@ $(BUILD)/xschem/%.spice: cells/%.sch scripts/netlist_cell.sh
 # Firmware table builder
 # ------------------------------------------------------------------------------
 
-FW_LIB  := $(filter-out fw/lane_stim.c,$(wildcard fw/*.c))
-FW_HDR  := $(wildcard fw/*.h)
+FW_LIB  := fw/coeff_file.c fw/lut.c fw/pam4.c fw/prbs7.c fw/segments.c
+FW_HDR  := $(FW_LIB:.c=.h)
 
 fw: $(BUILD)/fw/lane_stim
 
 $(BUILD)/fw/lane_stim: fw/lane_stim.c $(FW_LIB) $(FW_HDR)
 	@mkdir -p $(dir $@)
 	$(CC) $(CFLAGS) -o $@ fw/lane_stim.c $(FW_LIB) -lm
+
+# ------------------------------------------------------------------------------
+# Logic, model, firmware training and logic benches
+# ------------------------------------------------------------------------------
+
+include rtl/rtl.mk model/model.mk fw/fw.mk tb/tb.mk
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -49,13 +49,13 @@ def link_file(target, name, run_dir):
 
 def far_end_v0(root):
     # the far end's fixed V0, as its subcircuit line gives it
-    for line in (root / "bench" / "far_end.spice").read_text().splitlines():
+    for line in (root / "board" / "far_end.spice").read_text().splitlines():
         words = line.split()
         if words[:2] == [".subckt", "far_end"]:
             for word in words:
                 if word.lower().startswith("v0="):
                     return float(word.split("=", 1)[1])
-    fail("bench/far_end.spice gives no v0 on its subcircuit line")
+    fail("board/far_end.spice gives no v0 on its subcircuit line")
 
 
 def write_state_files(hex_path, run_dir):

@@ -11,8 +11,8 @@ aster-lane link bench: PRBS7Q through the transistor lane, channel and far end
 .include cells.spice
 .include spice/segment.spice
 .include spice/tx_analog.spice
-.include bench/channel.spice
-.include bench/far_end.spice
+.include board/channel.spice
+.include board/far_end.spice
 .include stdcells.spice
 
 * ------------------------------------------------------------------------------

@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
-CHANNEL = ROOT / "bench" / "channel.spice"
+CHANNEL = ROOT / "board" / "channel.spice"
 IMAGE   = ROOT / "doc" / "img" / "channel_loss.png"
 SCALES  = (0.75, 1.0, 1.25)
 

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
-CHANNEL = ROOT / "bench" / "channel.spice"
+CHANNEL = ROOT / "board" / "channel.spice"
 
 LOSS_DB       = 8.0
 LOSS_TOL_DB   = 0.3
@@ -239,9 +239,9 @@ def read_cursors(path):
 
 
 def test_cursor_file_matches_the_deck(tmp_path):
-    (tmp_path / "bench").symlink_to(ROOT / "bench")
+    (tmp_path / "board").symlink_to(ROOT / "board")
     (tmp_path / "tests" / "cases").mkdir(parents=True)
-    result = subprocess.run(["ngspice", "-b", "bench/pulse_response.sp"],
+    result = subprocess.run(["ngspice", "-b", "board/pulse_response.sp"],
                             cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     fresh = read_cursors(tmp_path / "tests" / "cases" / "pulse_cursors.txt")

@@ -11,7 +11,7 @@ import pytest
 from test_channel import SpiceOutputError, read_columns, run_deck
 
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
-FAR_END = ROOT / "bench" / "far_end.spice"
+FAR_END = ROOT / "board" / "far_end.spice"
 
 SHRINK_TOP    = 1.0
 SHRINK_MIDDLE = 0.37

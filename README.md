@@ -64,7 +64,7 @@ Each block has a plain ngspice testbench in `benches/`, run with `signoff sim si
 
 The TXP against TXN skew misses its design target at slow, see `doc/notes/segment-txp-txn-skew.md`. The slot and pulse spreads were run without mismatch; the specification's slot-spread row needs the slots bench with mismatch, which is not built yet.
 
-The channel (`bench/channel.spice`) loses 8.00 dB at 1 GHz between 50 Ω terminations (4.92 dB skin, 2.99 dB dielectric), with 1.00 ns of delay. Its transient pulse response agrees with an inverse FFT of its S21 within 0.016 % of the peak (`tests/test_channel.py`).
+The channel (`board/channel.spice`) loses 8.00 dB at 1 GHz between 50 Ω terminations (4.92 dB skin, 2.99 dB dielectric), with 1.00 ns of delay. Its transient pulse response agrees with an inverse FFT of its S21 within 0.016 % of the peak (`tests/test_channel.py`).
 
 ![Channel loss](doc/img/channel_loss.png)
 

@@ -34,7 +34,7 @@ With PAM4 levels at ±V0 and ±V0/3 the top eye shrinks by c, the middle by 0.36
 
 ## 3 Pulse response
 
-bench/pulse_response.sp drives a one-UI pulse of 1 V differential open-circuit with 60 ps edges from 50 Ω per side behind 200 fF pads, through both lines into the far end. It writes the cursors of x at the peak to tests/cases/pulse_cursors.txt, and tests/test_channel.py checks that the stored file matches a fresh run. The peak falls 1.35 ns after the pulse starts. The cursors at loss_scale 1, in volts per volt, are listed below.
+board/pulse_response.sp drives a one-UI pulse of 1 V differential open-circuit with 60 ps edges from 50 Ω per side behind 200 fF pads, through both lines into the far end. It writes the cursors of x at the peak to tests/cases/pulse_cursors.txt, and tests/test_channel.py checks that the stored file matches a fresh run. The peak falls 1.35 ns after the pulse starts. The cursors at loss_scale 1, in volts per volt, are listed below.
 
 | Cursor | −1 | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
