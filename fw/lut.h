@@ -9,6 +9,10 @@
 
 #include "pam4.h"
 
+#ifdef __cplusplus
+extern "C" {
+#endif
+
 #define LUT_CODE_MAX  127
 #define LUT_CODE_MID  63
 
@@ -36,5 +40,9 @@ enum lut_status lut_build(const struct lut_coeffs *coeffs, uint8_t codes[PAM4_EN
 void            lut_reset_table(uint8_t codes[PAM4_ENTRIES]);
 enum lut_status lut_fit_main(struct lut_coeffs *coeffs, const double level[PAM4_LEVELS]);
 const char     *lut_tap_name(enum lut_tap tap);
+
+#ifdef __cplusplus
+}
+#endif
 
 #endif
