@@ -114,7 +114,42 @@ The table lists each finding with its failing case, its severity, the fix, and t
      - The lane bench drives every SEG bit to the complement of its new value from 0.3 to 2.7 ns after the simulated CLK250 edge.
      - Now: the link bench's SEG flip-flop model.
 
-4 Runs
+4 Findings of the first lane review
+===================================
+
+The first transistor lane was reviewed as built. Its leaf netlists and SPICE levels were read, the block benches were rerun at the locked corners and at ff 85 °C 1.71 V, the whole lane was rerun at both crossed corners, and its eyes were measured again by a separate script. The findings and their cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - With 1 nH and 0.1 Ω in each supply lead and no decoupling, the IP rail swings from 1.42 to 2.32 V at fast, and the four pulse widths spread 0.16 UI.
+     - high
+     - A decap leaf cell of at least 200 pF, damped, across the IP rail in tx_analog. The link and slots benches feed the IP through the package model and print the rail's lowest and highest voltage.
+     - Now: the link and slots benches at every corner with the package model (rail_min_v, rail_max_v).
+   * - L2
+     - The pad diodes are 5 × 5 µm with 20 µm of perimeter, about 0.3 to 0.9 kV HBM, and the MIM takes most of the 200 fF budget.
+     - high
+     - Diodes in stripes of at least 150 µm of perimeter each, MIM cut back to hold 200 fF ± 10 %. The rail clamp of the pad ring takes a zap to the other rail.
+     - Now: the pad_cap bench at every corner, and the ESD budget in the README.
+   * - L3
+     - TXP and TXN switch 16.2 ps apart at slow against the plan's 10 ps, because ser4 drives Q and QB with unequal edges.
+     - medium
+     - Even Q and QB inside ser4, then rebalance the predriver, before ser4 is drawn.
+     - Later part: the layout of ser4, with segment_skew at every corner (pending ``txp-txn-skew``).
+   * - L4
+     - Out of reset TXP comes up 1.5 ns before TXN, a +1.0 V differential pulse before the mid code arrives.
+     - low
+     - None required. The logic now holds the mid code on SEG while CTRL.enable is low, so the output is defined once div2 runs. An idle state held from reset inside the analog path is a candidate mode for later.
+     - No test.
+
+5 Runs
 ======
 
 The runs below cover the findings marked "Now" above. Each was made on the schematic netlists.

@@ -1,0 +1,398 @@
+// ----------------------------------------------------------------------------
+// lane_cases.cpp          Logic cases and training of the lane model
+// ----------------------------------------------------------------------------
+
+#include "lane_cases.h"
+
+#include <cstdarg>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+#include "lane_regs.h"
+#include "lane_support.h"
+
+extern "C" {
+#include "coeff_file.h"
+}
+
+namespace {
+
+constexpr uint32_t CTRL_RUN         = LANE_CTRL_ENABLE_MASK | LANE_CTRL_PRBS_SELECT_MASK;
+constexpr double   RLM_MIN          = 0.93;
+constexpr unsigned WATCHDOG_WORDS   = 125000;
+constexpr unsigned SHORT_WATCHDOG   = 4000;
+constexpr unsigned COMMIT_TRIALS    = 6;
+constexpr unsigned CHECK_WORDS      = 1024;
+constexpr unsigned LOCK_WORDS       = 64;
+constexpr uint64_t WORDS_SLACK      = 4;
+constexpr unsigned EARLY_WORDS      = 10;
+
+std::string prefixed(const char *name, const char *figure_name)
+{
+    return std::string(name) + "_" + figure_name;
+}
+
+// every symbol code of a SEG log, from the first PRBS cycle on
+struct SegSymbols {
+    bool                 found = false;
+    std::vector<uint8_t> codes;
+};
+
+SegSymbols prbs_codes(const std::vector<Launch> &log)
+{
+    SegSymbols result;
+    uint64_t   mid = mid_seg();
+
+    for (size_t cycle = 1; cycle < log.size(); cycle++) {
+        if (log[cycle - 1].seg != mid || log[cycle].seg == mid)
+            continue;
+        for (size_t index = cycle; index < log.size(); index++)
+            for (uint8_t code : seg_codes(log[index].seg))
+                result.codes.push_back(code);
+        result.found = true;
+        break;
+    }
+    return result;
+}
+
+bool read_code_file(const std::string &path, Table *table)
+{
+    std::ifstream file(path);
+    std::string   line;
+    unsigned      count = 0;
+
+    if (!file)
+        return false;
+    // lines of "code" or "address code", addresses in order
+    while (std::getline(file, line)) {
+        std::istringstream words(line);
+        long               fields[3];
+        unsigned           found = 0;
+        std::string        word;
+
+        while (found < 3 && words >> word) {
+            char *end = nullptr;
+
+            if (word[0] == '#')
+                break;
+            fields[found++] = std::strtol(word.c_str(), &end, 10);
+            if (*end != '\0')
+                return false;
+        }
+        if (found == 0)
+            continue;
+        if (found > 2 || (found == 2 && fields[0] != count) || count >= TABLE_ENTRIES)
+            return false;
+        long code = fields[found - 1];
+        if (code < 0 || code > LUT_CODE_MAX)
+            return false;
+        (*table)[count++] = static_cast<uint8_t>(code);
+    }
+    return count == TABLE_ENTRIES;
+}
+
+// ============================================================================
+// Training from the reset table
+// ============================================================================
+
+bool train_case(LaneBench &bench, Verdict &verdict, const char *name)
+{
+    Training           training = train_from_reset(bench);
+    struct lane_report report;
+
+    verdict.check(training.status == TRAIN_OK, "train_run returned %s",
+                  train_status_name(training.status));
+    verdict.check(training.trained, "STATUS.trained is 0 after training");
+
+    bool measured = measure_report(bench, &report);
+    verdict.check(measured, "no level report after training");
+    ReportEyes eyes = report_eyes(report);
+    verdict.check(measured && eyes.rlm >= RLM_MIN, "level mismatch ratio %.4f is below %.2f",
+                  eyes.rlm, RLM_MIN);
+
+    figure(prefixed(name, "training_cycles"), static_cast<double>(training.cycles));
+    figure(prefixed(name, "iterations"), training.result.iterations);
+    figure(prefixed(name, "rlm"), eyes.rlm);
+    figure(prefixed(name, "eye_mv"), eyes.worst_v * 1e3);
+    return verdict.passed();
+}
+
+bool train_8db(LaneBench &bench, Verdict &verdict)
+{
+    return train_case(bench, verdict, "train_8db");
+}
+
+bool train_10db(LaneBench &bench, Verdict &verdict)
+{
+    return train_case(bench, verdict, "train_10db");
+}
+
+// ============================================================================
+// A calibration that cannot succeed
+// ============================================================================
+
+// The far end repeats its first report for ever, so no table ever seems to
+// help. The watchdog is shortened to keep the case brief.
+bool no_calibration(LaneBench &bench, Verdict &verdict)
+{
+    struct lut_coeffs   start;
+    struct train_result result;
+
+    bench.reset();
+    bench.write(LANE_WATCHDOG, SHORT_WATCHDOG);
+    bench.freeze_report();
+    lut_reset_coeffs(&start);
+    enum train_status status = train_run(&start, &result);
+    uint32_t          flags  = bench.read(LANE_STATUS);
+
+    verdict.check(status == TRAIN_TIMEOUT, "train_run returned %s, not TRAIN_TIMEOUT",
+                  train_status_name(status));
+    verdict.check(flags & LANE_STATUS_TIMEOUT_MASK, "STATUS.timeout is 0");
+    verdict.check(!(flags & LANE_STATUS_TRAINED_MASK), "STATUS.trained is 1");
+
+    // last commit before the time-out, or one landing on its edge
+    uint64_t timeout_word = bench.train_start_word + SHORT_WATCHDOG;
+    Table    expected     = reset_table();
+    Table    edge_case    = expected;
+    for (const Commit &commit : bench.commits) {
+        if (commit.word + 2 <= timeout_word)
+            expected = edge_case = commit.table;
+        else if (commit.word <= timeout_word + 2)
+            edge_case = commit.table;
+    }
+    Table live = bench.read_table(LANE_LIVE_BASE);
+
+    verdict.check(expected != reset_table(), "no table was committed before the time-out");
+    verdict.check(live == expected || live == edge_case,
+                  "LIVE differs from the last table committed before the time-out");
+    figure("no_calibration_commits", bench.commits.size());
+    figure("no_calibration_iterations", result.iterations);
+    return verdict.passed();
+}
+
+// ============================================================================
+// Table written over APB
+// ============================================================================
+
+bool table_taps(LaneBench &bench, Verdict &verdict)
+{
+    struct lut_coeffs coeffs;
+    Table             table;
+
+    lut_clear(&coeffs);
+    coeffs.linear[LUT_PRE]  = -0.125;
+    coeffs.linear[LUT_MAIN] = 1.0;
+    coeffs.linear[LUT_POST] = -0.0625;
+    verdict.check(build_table(coeffs, &table), "lut_build failed");
+
+    bench.reset();
+    bench.write_table(table);
+    verdict.check(bench.read_table(LANE_TABLE_BASE) == table, "TABLE reads back different codes");
+    bench.write(LANE_CTRL, LANE_CTRL_COMMIT_MASK);
+    bench.run_words(2);
+    verdict.check(bench.read_table(LANE_LIVE_BASE) == table, "LIVE differs after the commit");
+
+    std::string reference_path = plusarg("taps_table");
+    if (!reference_path.empty()) {
+        Table reference;
+
+        verdict.check(read_code_file(reference_path, &reference), "%s holds no 64 codes",
+                      reference_path.c_str());
+        verdict.check(reference == table, "lut_build differs from %s", reference_path.c_str());
+    }
+    figure("table_taps_reference", reference_path.empty() ? "none" : "compared");
+    return verdict.passed();
+}
+
+// ============================================================================
+// Checker counts an injected far-end error once
+// ============================================================================
+
+bool checker_error(LaneBench &bench, Verdict &verdict)
+{
+    struct lut_coeffs coeffs;
+    Table             table;
+    char              error[256];
+    std::string       path = plusarg("coeffs");
+
+    if (path.empty() || coeff_file_read(path.c_str(), &coeffs, error, sizeof error) != 0)
+        fatal("checker_error needs +coeffs=FILE: %s", path.empty() ? "none given" : error);
+    verdict.check(build_table(coeffs, &table), "lut_build failed on %s", path.c_str());
+
+    bench.reset();
+    bench.write_table(table);
+    bench.write(LANE_CTRL, LANE_CTRL_COMMIT_MASK);
+    bench.write(LANE_CTRL, CTRL_RUN);
+    bench.run_words(LOCK_WORDS);
+    bench.write(LANE_PRBS_ERRORS, 0);
+    bench.run_words(CHECK_WORDS);
+    uint32_t clean = bench.read(LANE_PRBS_ERRORS);
+
+    bench.inject_error();
+    bench.run_words(LOCK_WORDS);
+    uint32_t single = bench.read(LANE_PRBS_ERRORS);
+    bench.run_words(CHECK_WORDS);
+    uint32_t later = bench.read(LANE_PRBS_ERRORS);
+
+    verdict.check(clean == 0, "%u errors before the injection", clean);
+    verdict.check(single == 1 && later == 1, "one injected error counted %u, then %u", single, later);
+    figure("checker_error_before", clean);
+    figure("checker_error_after", later);
+    return verdict.passed();
+}
+
+// ============================================================================
+// Commits take effect at word boundaries
+// ============================================================================
+
+// Tables A and B differ at every address and share no code, so each SEG
+// symbol shows the table it came from.
+bool commit_mid_word(LaneBench &bench, Verdict &verdict)
+{
+    Table tables[2];
+
+    tables[0] = reset_table();
+    for (unsigned address = 0; address < TABLE_ENTRIES; address++)
+        tables[1][address] = tables[0][address] < LUT_CODE_MAX ? tables[0][address] + 1 : LUT_CODE_MAX - 1;
+
+    bench.reset();
+    bench.start_log();
+    bench.write(LANE_CTRL, CTRL_RUN);
+    for (unsigned trial = 0; trial < COMMIT_TRIALS; trial++) {
+        bench.write_table(tables[(trial + 1) % 2]);
+        bench.run_words(trial);
+        bench.write(LANE_CTRL, CTRL_RUN | LANE_CTRL_COMMIT_MASK);
+        bench.run_words(3);
+    }
+    bench.run_words(8);
+    bench.stop_log();
+
+    SegSymbols seg = prbs_codes(bench.launches());
+    verdict.check(seg.found, "no PRBS cycle after the mid code");
+
+    std::vector<unsigned> symbols = prbs_symbols(seg.codes.size() + 1);
+    unsigned unknown  = 0;
+    unsigned mixed    = 0;
+    unsigned switches = 0;
+    int      previous = 0;
+    int      current  = 0;
+
+    for (size_t index = 0; index < seg.codes.size(); index++) {
+        unsigned address = symbol_address(symbols, index);
+        int      which   = seg.codes[index] == tables[0][address] ? 0
+                         : seg.codes[index] == tables[1][address] ? 1 : -1;
+
+        if (which < 0) {
+            unknown++;
+            continue;
+        }
+        if (index % 16 == 0) {
+            current = which;
+            if (current != previous)
+                switches++;
+            previous = current;
+        } else if (which != current) {
+            mixed++;
+        }
+    }
+    verdict.check(unknown == 0, "%u SEG symbols match neither table", unknown);
+    verdict.check(mixed == 0, "%u symbols differ from the table of their word", mixed);
+    verdict.check(switches == COMMIT_TRIALS, "%u table changes on SEG for %u commits",
+                  switches, COMMIT_TRIALS);
+    figure("commit_mid_word_symbols", seg.codes.size());
+    figure("commit_mid_word_switches", switches);
+    return verdict.passed();
+}
+
+// ============================================================================
+// Watchdog against WORDS
+// ============================================================================
+
+bool watchdog_restart(LaneBench &bench, Verdict &verdict)
+{
+    struct lut_coeffs   start;
+    struct train_result result;
+
+    bench.reset();
+    bench.run_words(WATCHDOG_WORDS);
+    uint32_t flags = bench.read(LANE_STATUS);
+    verdict.check(!(flags & LANE_STATUS_TIMEOUT_MASK), "time-out with no training started");
+
+    // training late after reset completes
+    lut_reset_coeffs(&start);
+    enum train_status status = train_run(&start, &result);
+    flags = bench.read(LANE_STATUS);
+    verdict.check(status == TRAIN_OK, "train_run from word %llu returned %s",
+                  static_cast<unsigned long long>(bench.train_start_word), train_status_name(status));
+    verdict.check(flags & LANE_STATUS_TRAINED_MASK, "STATUS.trained is 0 after late training");
+
+    // Training left alone. The step time-out is lifted so that only the
+    // watchdog can end it.
+    bench.write(LANE_STEP_TIMEOUT, 0xffffffffu);
+    bench.write(LANE_CTRL, CTRL_RUN | LANE_CTRL_TRAIN_START_MASK);
+    uint64_t restart = bench.train_start_word;
+    bench.run_words(restart + WATCHDOG_WORDS - EARLY_WORDS - bench.words());
+    flags = bench.read(LANE_STATUS);
+    verdict.check(!(flags & LANE_STATUS_TIMEOUT_MASK) && (flags & LANE_STATUS_BUSY_MASK),
+                  "time-out %u words before the watchdog", EARLY_WORDS);
+    bench.run_words(restart + WATCHDOG_WORDS - bench.words());
+    flags = bench.read(LANE_STATUS);
+    verdict.check(flags & LANE_STATUS_TIMEOUT_MASK, "no time-out by word 125,000 after train_start");
+
+    uint32_t words  = bench.read(LANE_WORDS);
+    uint64_t counted = bench.words();
+    verdict.check(words + WORDS_SLACK >= counted && words <= counted + WORDS_SLACK,
+                  "WORDS reads %u after %llu words from reset", words,
+                  static_cast<unsigned long long>(counted));
+    figure("watchdog_restart_words", words);
+    figure("watchdog_restart_timeout_word", static_cast<double>(bench.words() - restart));
+    return verdict.passed();
+}
+
+}  // namespace
+
+// ============================================================================
+// Shared
+// ============================================================================
+
+bool Verdict::check(bool condition, const char *format, ...)
+{
+    if (condition)
+        return true;
+
+    va_list arguments;
+    va_start(arguments, format);
+    std::printf("lane_tb: %s: ", name);
+    std::vprintf(format, arguments);
+    std::printf("\n");
+    va_end(arguments);
+    failures++;
+    return false;
+}
+
+Training train_from_reset(LaneBench &bench)
+{
+    Training          training;
+    struct lut_coeffs start;
+
+    bench.reset();
+    lut_reset_coeffs(&start);
+    training.status  = train_run(&start, &training.result);
+    training.trained = bench.read(LANE_STATUS) & LANE_STATUS_TRAINED_MASK;
+    training.cycles  = training.trained && bench.train_done_seen ? bench.train_done_word : bench.words();
+    return training;
+}
+
+const LogicCase LOGIC_CASES[] = {
+    {"train_8db",        train_8db},
+    {"train_10db",       train_10db},
+    {"no_calibration",   no_calibration},
+    {"table_taps",       table_taps},
+    {"checker_error",    checker_error},
+    {"commit_mid_word",  commit_mid_word},
+    {"watchdog_restart", watchdog_restart},
+};
+
+const unsigned LOGIC_CASE_COUNT = sizeof LOGIC_CASES / sizeof LOGIC_CASES[0];
