@@ -169,7 +169,9 @@ def case_command(name, params, extras):
     command = [str(LANE_TB), f"+case={name}", f"+params={params}"]
     if "coeffs" in extras:
         command.append(f"+coeffs={FIRST_CUT}")
-    if "taps" in extras and TAPS_TABLE.is_file():
+    if "taps" in extras:
+        if not TAPS_TABLE.is_file():
+            fail(f"{TAPS_TABLE} is missing")
         command.append(f"+taps_table={TAPS_TABLE}")
     return command
 
