@@ -3,7 +3,6 @@ clkbuf_edge: clkbuf edges and delays into its real load
 * clkbuf_edge.sp              clkbuf edges and delays, real load
 * ------------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/clkbuf.spice
 .include build/xschem/pulse_gen.spice
 

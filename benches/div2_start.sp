@@ -3,7 +3,6 @@ div2_start testbench
 * div2_start.sp               div2 phase after reset, delays and edges
 * ------------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/div2.spice
 
 .param vdd = 1.8

@@ -2,7 +2,6 @@ leg_drive: predriver and SST leg of each weight into its share of the line
 * ------------------------------------------------------------------------------
 * leg_drive.sp        predriver and SST leg of every weight
 * ------------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/predrv.spice
 .include build/xschem/sst_leg.spice
 

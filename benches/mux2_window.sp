@@ -3,10 +3,9 @@ mux2_window: mux2_latch capture window, read windows and clock to Y
 * mux2_window.sp              mux2_latch capture and read-window timing
 * ------------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/mux2_latch.spice
 .include build/xschem/ser4.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd    = 1.8
 .param tck    = 4n

@@ -2,7 +2,6 @@ pad_cap: pad_esd small-signal capacitance at mid-rail
 * ------------------------------------------------------------------------------
 * pad_cap.sp          pad_esd capacitance at mid-rail, 1 GHz
 * ------------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/pad_esd.spice
 
 .param vdd=1.8

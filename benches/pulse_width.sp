@@ -3,7 +3,6 @@ pulse_width: slot pulse widths and P/PB skew at the ser4 inputs
 * pulse_width.sp              slot pulse widths and P/PB skew
 * ------------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/clkbuf.spice
 .include build/xschem/pulse_gen.spice
 .include build/xschem/ser4.spice

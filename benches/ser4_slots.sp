@@ -3,7 +3,6 @@ ser4_slots: ser4 slot widths, output edges and Q/QB skew
 * ser4_slots.sp               ser4 slot widths, edges and Q/QB skew
 * ------------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/ser4.spice
 
 .param vdd    = 1.8
