@@ -9,7 +9,7 @@ The measurement runs from the project root:
 ```
 PYTHONPATH=measure python3 -m lanemeas.link --wave FILE --sent FILE --y-col NAME \
     --x-col NAME --supply-col NAME --vdd 1.8 --t-first SECONDS --first 23 \
-    [--ui 500e-12] [--supply-sign -1|1] [--count N]
+    [--ui 500e-12] [--supply-sign -1|1] [--count N] [--rail-cols VDD_COL VSS_COL]
 PYTHONPATH=measure python3 -m lanemeas.plot_eye --wave FILE --sent FILE --y-col NAME \
     --t-first SECONDS --first 23 --out PNG
 ```
@@ -46,6 +46,8 @@ The link command prints exactly the figures below, one a line as `name = number`
 | latency_ui | UI | integer part of the sampling delay |
 | first_compared | index | first compared symbol (23 is the 24th) |
 | v0_mv | mV | mean pre-compression level of the top symbols at the sampling instant |
+
+With `--rail-cols`, two more figures follow the table, rail_min_v and rail_max_v (V). They are the lowest and highest of the first column minus the second over the span in which the compared symbols are launched, the same span as the energy, with its ends interpolated. A missing rail column fails like any other.
 
 The level mismatch ratio is taken over the magnitude of the mean height. When most of the eye is closed the ratio then stays negative and fails its row, because a ratio of two negative heights would otherwise look like a pass.
 
