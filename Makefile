@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 BUILD   ?= build
-CELLS   := clkbuf div2 mux2_latch pulse_gen ser4 predrv sst_leg pad_esd
+CELLS   := clkbuf div2 mux2_latch pulse_gen ser4 predrv sst_leg pad_esd decap
 CC      ?= gcc
 CFLAGS  ?= -O2 -std=c11 -Wall -Wextra -Werror
 PYTHON  ?= python3
@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists fw test signoff check clean eye untrained
 
-all: netlists fw
+all: netlists fw lane-tb
 
 # ------------------------------------------------------------------------------
 # Leaf-cell netlists
@@ -40,7 +40,7 @@ $(BUILD)/fw/lane_stim: fw/lane_stim.c $(FW_LIB) $(FW_HDR)
 # Logic, model, firmware training and logic benches
 # ------------------------------------------------------------------------------
 
-include rtl/rtl.mk model/model.mk fw/fw.mk tb/tb.mk
+include rtl/rtl.mk model/model.mk fw/fw.mk tb/tb.mk benches/crossed.mk
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -75,5 +75,5 @@ eye: all
 
 # untrained lane (reset table) at typical: V0 and the far-end samples
 untrained: all
-	-LINK_COEFFS=reset signoff sim signoff/lane.toml link --corner typical --out build/untrained
+	-LANE_TABLE=reset signoff sim signoff/lane.toml link --corner typical --out build/untrained
 	$(PYTHON) scripts/untrained_samples.py build/untrained/spec/link/typical tests/cases/untrained_x.txt

@@ -264,8 +264,10 @@ def run_model(root, run_dir, params_path):
     binary = root / LANE_TB
     if not os.access(binary, os.X_OK):
         raise LaneError(f"{LANE_TB} is missing, build it with make all")
-    command = [str(binary), "+case=train", f"+params={params_path}",
-               f"+trace={run_dir / 'training.txt'}", f"+seg={run_dir / 'seg.hex'}",
+    # LANE_TABLE=reset sends the reset table untrained, for the far end's V0
+    untrained = os.environ.get("LANE_TABLE", "trained") == "reset"
+    case = ["+case=untrained"] if untrained else ["+case=train", f"+trace={run_dir / 'training.txt'}"]
+    command = [str(binary), *case, f"+params={params_path}", f"+seg={run_dir / 'seg.hex'}",
                f"+sent={run_dir / 'sent.txt'}", f"+wave={run_dir / 'model_wave.txt'}"]
     for name in ("training.txt", "seg.hex", "sent.txt", "model_wave.txt"):
         (run_dir / name).unlink(missing_ok=True)
@@ -277,6 +279,8 @@ def run_model(root, run_dir, params_path):
     if result.returncode != 0:
         sys.stderr.write(result.stdout[-4000:])
         raise LaneError(f"lane_tb exited with {result.returncode}, see {log_path}")
+    if untrained:
+        return {}
     return parse_figures(result.stdout, TRAINING_FIGURES, "model.log")
 
 
@@ -335,7 +339,8 @@ def model_stage(root, run_dir, vdd):
 def print_model(params, blocks, training, model_text):
     parse_figures(model_text, MODEL_FIGURES, "compare.log")
     for name in TRAINING_FIGURES:
-        print(f"{name} = {int(training[name])}")
+        if name in training:
+            print(f"{name} = {int(training[name])}")
     sys.stdout.write(model_text)
     for name, value in params.items():
         if name.startswith(("leg_", "slot_")):

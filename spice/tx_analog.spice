@@ -139,4 +139,17 @@ cw_txn TXN VSS 40f
 xpadp TXP VDD VSS pad_esd
 xpadn TXN VDD VSS pad_esd
 
+* ------------------------------------------------------------------------------
+* Rail decoupling, six slices of 40.6 pF
+* ------------------------------------------------------------------------------
+
+* Six slices rather than one bank, so that the layout can spread them beside
+* the blocks they feed.
+xdec0 VDD VSS decap
+xdec1 VDD VSS decap
+xdec2 VDD VSS decap
+xdec3 VDD VSS decap
+xdec4 VDD VSS decap
+xdec5 VDD VSS decap
+
 .ends tx_analog

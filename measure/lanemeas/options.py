@@ -27,6 +27,8 @@ def parser(description, supply_required):
     options.add_argument("--points-per-ui", type=int, default=64)
     options.add_argument("--delay-min", type=float, default=0.0, help="search start in UI")
     options.add_argument("--delay-max", type=float, default=40.0, help="search end in UI")
+    options.add_argument("--rail-cols", nargs=2, metavar=("VDD_COL", "VSS_COL"),
+                         help="IP rail columns; prints rail_min_v and rail_max_v")
     return options
 
 
