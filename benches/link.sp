@@ -2,7 +2,7 @@ aster-lane link bench: PRBS7Q through the transistor lane, channel and far end
 * ------------------------------------------------------------------------------
 * link.sp                   whole transistor lane, one corner
 * ------------------------------------------------------------------------------
-* Run by benches/link.py in its own run folder, which holds the corner's
+* Run by benches/lane.py in its own run folder, which holds the corner's
 * header.spice, the leaf cells in cells.spice, the SEG words as two state files
 * and a link to the kit's standard cells in stdcells.spice. Project files are
 * found through the run folder's sourcepath.
