@@ -22,9 +22,9 @@ The figures come from the two runs below.
 | Run | Command | Source |
 |---|---|---|
 | A | `make crossed` | working tree after commit 475032a |
-| B | `signoff sim build/crossed/committed/crossed_old_pad.toml BENCH --corner NAME` | working tree after commit 7d6bc75, with pad_esd netlisted from that commit's `cells/pad_esd.sch` |
+| C | `python3 scripts/crossed.py --bench segment_skew --jobs 2` and `--bench pad_cap` | commit 0d923c6 |
 
-During run A the working tree held an uncommitted pad_esd with two junction diodes of 151.6 µm and 818 µm perimeter and no MIM capacitor. Run B repeats pad_cap and segment_skew with the committed pad_esd (two 5 × 5 µm diodes and an 8.8 × 8.8 µm MIM capacitor). Run A took 3666 CPU seconds for 32 runs, and run B 809 CPU seconds for 8 runs.
+Run A covered every bench, 32 runs in 3666 CPU seconds. Its pad_cap and segment_skew figures were taken on an earlier pad_esd, whose plain kit diodes stopped the segment_skew transient ("Timestep too small"), so run C repeats those two benches on the committed pad_esd, whose diodes use the kit's ESD models (8 runs, 601 CPU seconds). A third run, on the pad_esd before the stripes (two 5 × 5 µm diodes and a MIM capacitor), read 225.7 and 175.4 fF at cold_slow and hot_fast_low, outside 200 ± 20 fF.
 
 ## 3 Results
 
@@ -48,21 +48,16 @@ The figures at each crossed corner are listed below against the targets of READM
 | leg_drive | 32-unit leg resistance | A | 217.7 Ω | 180.8 Ω | 218.4 Ω | 178.0 Ω | 198.4 Ω at typical | report |
 | leg_drive | smallest resistor share of a leg | A | 0.826 | 0.788 | 0.847 | 0.768 | ≥ 0.75 | pass |
 | leg_drive | slowest 20–80 % leg edge, eight weights | A | 23.9 ps | 23.6 ps | 21.0 ps | 25.2 ps | ≤ 100 ps | pass |
-| pad_cap | pad_esd capacitance at mid-rail, working-tree cell | A | 211.2 fF | 187.9 fF | 182.5 fF | 215.7 fF | 200 ± 20 fF | pass |
-| pad_cap | pad_esd capacitance at mid-rail, committed cell | B | 225.7 fF | 175.4 fF | 217.1 fF | 183.9 fF | 200 ± 20 fF | miss at cold_slow, hot_fast_low |
-| segment_skew | skew across the eight weights, working-tree pad_esd | A | no figure | no figure | no figure | no figure | ≤ 10 ps | fail, transient aborted |
-| segment_skew | TXP against TXN, working-tree pad_esd | A | no figure | no figure | no figure | no figure | ≤ 10 ps | fail, transient aborted |
-| segment_skew | skew across the eight weights, committed pad_esd | B | 0.25 ps | 0.62 ps | 0.81 ps | 0.24 ps | ≤ 10 ps | pass |
-| segment_skew | TXP against TXN, committed pad_esd | B | 9.74 ps | 4.72 ps | 8.51 ps | 6.29 ps | ≤ 10 ps | pass |
+| pad_cap | pad_esd capacitance at mid-rail | C | 211.2 fF | 187.9 fF | 182.6 fF | 215.7 fF | 200 ± 20 fF | pass |
+| segment_skew | skew across the eight weights | C | 0.25 ps | 0.63 ps | 0.81 ps | 0.25 ps | ≤ 10 ps | pass |
+| segment_skew | TXP against TXN | C | 9.79 ps | 4.78 ps | 8.56 ps | 6.36 ps | ≤ 10 ps | pass |
 
 ## 4 Misses
 
-Three blocks miss at a crossed corner, and none of them was mended in these runs.
+One block misses at a crossed corner, and it was not mended in these runs.
 
 | Miss | Corners | Note |
 |---|---|---|
-| segment_skew stops with "Timestep too small" when the segment drives the working-tree pad_esd, at typical too | all four | `doc/notes/segment_skew-pad-diode-abort.md` |
-| committed pad_esd capacitance outside 200 ± 20 fF | cold_slow, hot_fast_low | `doc/notes/pad_esd-crossed-capacitance.md` |
 | mux2_latch stored-level droop over 50 mV | cold_slow, hot_fast_low, slow_rc_low | `doc/notes/mux2_latch-droop-crossed.md` |
 
-The TXP against TXN skew with the committed pad_esd stays inside 10 ps at every crossed corner, with 0.26 ps to spare at cold_slow. It still misses at the locked slow corner (16.2 ps), as the pending item txp-txn-skew records.
+The droop is the pending design target mux2-hold-droop, which already misses at the locked slow corner. The TXP against TXN skew stays inside 10 ps at every crossed corner, with 0.21 ps to spare at cold_slow. It still misses at the locked slow corner, as the pending item txp-txn-skew records.

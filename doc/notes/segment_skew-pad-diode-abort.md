@@ -18,8 +18,8 @@ The pd2nw diode is the trigger. A probe deck with only the pad pair (two pad_esd
 | 25 µm², 20 µm | 180 µm², 818 µm | no | stops |
 | 33.3 µm², 151.6 µm | eight of 22.5 µm², 102.25 µm | no | stops |
 
-The transient stops as soon as the pd2nw junction grows past the committed 5 × 5 µm, and splitting it into eight smaller instances does not help. Neither `.options method=gear` nor `gmin=1e-11` lets the failing probe finish. The cause inside the kit's pd2nw model was not found.
+The transient stops as soon as the pd2nw junction grows past the committed 5 × 5 µm, and splitting it into eight smaller instances does not help. Neither `.options method=gear` nor `gmin=1e-11` lets the failing probe finish. The probe did not show the cause, which doc/notes/slots-pad-diode.md traces to the kit diode's picoohm series resistance.
 
 ## 3 Fix
 
-Not mended here, because pad_esd is being changed elsewhere. Until a pd2nw layout that simulates is found, every bench that carries pad_esd (segment_skew, the lane) stops with the working-tree cell, so the pad_esd change should be rerun in segment_skew at the three locked corners before it is committed.
+pad_esd now uses the kit's ESD diode models (diode_pw2nd_05v5_esd and diode_pd2nw_05v5_esd), which drop that series resistance and put 1.1 Ω in series instead. Their area is entered divided by 1.54, because the models scale it by that factor, so the capacitance is unchanged. segment_skew then runs at typical (0.28 ps across the weights, 6.78 ps TXP against TXN) and at all four crossed corners (run C of doc/crossed_corners.md).
