@@ -22,17 +22,35 @@ aster-lane link bench: PRBS7Q through the transistor lane, channel and far end
 * vip feeds the IP alone, so i(vip) stays the IP's supply current. The package
 * puts 1 nH and 0.1 ohm in each of VDD and VSS, and the IP's own ground is the
 * net rail_vss, not node 0.
-vip      vip_p    0        {vdd}
+*
+* The IP's supply rises from zero in a raised-cosine ramp over 8 ns. Under KLU
+* the operating point does not converge through the package at full supply, and
+* the transient fallback runs for microseconds. At zero supply it converges,
+* and the smooth ramp leaves the package little to ring.
+vip      vip_p    0        pwl(
++  0.00n {vdd*0.000000}
++  0.50n {vdd*0.009607}
++  1.00n {vdd*0.038060}
++  1.50n {vdd*0.084265}
++  2.00n {vdd*0.146447}
++  2.50n {vdd*0.222215}
++  3.00n {vdd*0.308658}
++  3.50n {vdd*0.402455}
++  4.00n {vdd*0.500000}
++  4.50n {vdd*0.597545}
++  5.00n {vdd*0.691342}
++  5.50n {vdd*0.777785}
++  6.00n {vdd*0.853553}
++  6.50n {vdd*0.915735}
++  7.00n {vdd*0.961940}
++  7.50n {vdd*0.990393}
++  8.00n {vdd*1.000000}
++ )
 lpkg_vdd vip_p    pkg_vdd  1n
 rpkg_vdd pkg_vdd  rail_vdd 0.1
 lpkg_vss 0        pkg_vss  1n
 rpkg_vss pkg_vss  rail_vss 0.1
 vbench   vbench   0        {vdd}
-
-* Under KLU the operating point does not converge through the package
-* inductors from a cold start, and the transient fallback runs for microseconds.
-* The package nodes are preset, so that source stepping finds it.
-.nodeset v(pkg_vdd)={vdd} v(rail_vdd)={vdd} v(pkg_vss)=0 v(rail_vss)=0
 
 * ------------------------------------------------------------------------------
 * Quarter-rate phases, 500 MHz, 50 ps edges through 50 ohm
@@ -47,8 +65,8 @@ rck90  ck90_s  ck90  50
 rck180 ck180_s ck180 50
 rck270 ck270_s ck270 50
 
-* reset released 0.5 ns before the first CK180 rise
-vrst  rst_s 0 pwl(0 0 0.40n 0 0.50n {vdd})
+* reset released 2.5 ns after the supply ramp, 0.5 ns before a CK180 rise
+vrst  rst_s 0 pwl(0 0 10.40n 0 10.50n {vdd})
 rrst  rst_s rst_n 1k
 
 * ------------------------------------------------------------------------------
@@ -323,7 +341,10 @@ xfe  rxp rxn fe_x fe_y far_end c=0.2
 .control
 set num_threads=1
 save v(fe_x) v(fe_y) i(vip) v(clk250) v(txp) v(txn) v(rail_vdd) v(rail_vss)
-tran 25p 95n
+tran 25p 105n
+* Points closer than wrdata's default nine digits appear at source
+* breakpoints, and the measurement refuses a time that does not increase.
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata link_wave.txt v(fe_x) v(fe_y) i(vip) v(clk250) v(txp) v(txn) v(rail_vdd) v(rail_vss)

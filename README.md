@@ -4,42 +4,43 @@ aster-lane is a 2 GBd PAM4 transmitter slice (4 Gb/s) in SKY130 at 1.8 V ± 5 % 
 
 ## 1 Block diagram
 
-Every block left of the pads is transistors; the channel and the far end belong to the testbench.
+Every block left of the pads is transistors, and the logic is SystemVerilog. The package, the channel and the far end belong to the testbench.
 
 ```
-SEG[63:0] (250 MHz) ──► 32 mux2_latch ──► 8 ser4 ──► 16 predrv ──► 16 sst_leg ──► TXP/TXN ──► channel ──► far end
-                           ▲                 ▲                                   pad_esd     8 dB at     150 fF, 100 ohm,
-CK0/90/180/270 ─► 4 clkbuf ┼─► pulse_gen ────┘                                   200 fF      1 GHz       cubic compression
-     500 MHz               └─► div2 (reset) ─► CK250A/B to the latch muxes, CLK250 and CLK125 to the logic
+word[31:0] ─► lane_logic: PRBS7Q or word ─► 16 lookups ─► segments ─► ser2 ═ SEG[63:0] (250 MHz) ═╗
+  125 MHz      APB registers, shadow and live tables, training sequencer, PRBS checker     ║
+                                                                                           ▼
+CK0/90/180/270 ─► 4 clkbuf ─► pulse_gen ─► 8 ser4 ◄── 32 mux2_latch ◄──────────────────────╝
+     500 MHz          └─► div2 (reset) ─► CK250A/B to the latch muxes, CLK250 and CLK125 to the logic
+8 ser4 ─► 16 predrv ─► 16 sst_leg ─► TXP/TXN (pad_esd, 200 fF) ─► channel (8 dB at 1 GHz) ─► far end (150 fF, 100 ohm, cubic compression)
+decap (243 pF, damped) across the IP rail, fed through 1 nH and 0.1 ohm in each of VDD and VSS
 ```
 
-The leaf cells are xschem schematics in `cells/`. The levels above them (`spice/segment.spice`, `spice/tx_analog.spice`) are hand-written SPICE with estimated wire loads. The look-up table is built by the C table builder in `fw/` from a polynomial of linear taps and a main-symbol cubic with even terms.
+The leaf cells are xschem schematics in `cells/`. The levels above them (`spice/segment.spice`, `spice/tx_analog.spice`) are hand-written SPICE with estimated wire loads. The logic is in `rtl/`, the real-number model around it in `model/`, the C table builder and training firmware in `fw/`, and the logic's testbenches in `tb/`. The bench channel and far end are in `board/`.
 
-## 2 Results
+## 2 Logic and training
 
-The lane results below come from the whole transistor lane (schematic netlists, no layout yet) with the first-cut table of `fw/coeffs/first_cut.txt`, carrying 168 Gray-coded PRBS7 symbols through pads, channel and far end. Eyes are read at the compression output. ngspice transients carry no noise, so zero errors over the compared symbols proves no low error rate.
+lane_logic takes 32-bit words at 125 MHz (or its own PRBS7Q), looks up 16 symbols a word in the live table, splits each code into the eight DAC segments and hands 64 SEG bits per 250 MHz cycle to tx_analog. While CTRL.enable is low, SEG carries the mid code (63 on TXP, 64 on TXN). A table is written to the shadow copy over APB and goes live on commit, at a word boundary, so no word mixes two tables. The registers are listed below.
 
-The table gives each figure with the run that made it: the CI run of `.ci/run` on a clean clone of commit dca67ac (`signoff run signoff/lane.toml`, link bench at each corner).
+| Offset | Name | Fields |
+|---|---|---|
+| 0x000 | CTRL | enable [0], prbs_select [1], train_start [2], commit [3], train_done [4], abort [5]; bits 2 to 5 are write-1 pulses |
+| 0x004 | STATUS | busy [0], window_done [1], trained [2], timeout [3], state [7:4] |
+| 0x008 | WINDOW | report window in words, default 256 |
+| 0x00C | STEP_TIMEOUT | words allowed for one firmware step, default 4096 |
+| 0x010 | WATCHDOG | words allowed to a trained table, default 125,000 |
+| 0x014 | WORDS | words since reset release |
+| 0x018 | PRBS_ERRORS | checker symbol errors on rx_symbols, cleared on write |
+| 0x100–0x1FC | TABLE[0..63] | shadow table, code[6:0] |
+| 0x200–0x2FC | LIVE[0..63] | live table, read only |
 
-| Figure | Typical | Slow | Fast | Specification | Source |
-|---|---|---|---|---|---|
-| Symbol errors | 0 | 0 | 0 | 0 | schematic |
-| Symbols compared (of 168 sent) | 134 | 134 | 135 | ≥ 127 | schematic |
-| Worst eye height, differential | 217.0 mV | 177.6 mV | 255.5 mV | ≥ 60 mV | schematic |
-| Worst eye width | 0.531 UI | 0.516 UI | 0.531 UI | ≥ 0.30 UI | schematic |
-| Level mismatch ratio | 0.956 | 0.934 | 0.974 | ≥ 0.93 (stretch 0.97) | schematic |
-| Energy per bit | 10.7 pJ | 8.8 pJ | 13.0 pJ | ≤ 80 pJ at typical | schematic |
-| Eye heights, bottom/middle/top | 217.0/236.3/227.4 mV | 177.6/197.8/195.4 mV | 255.5/274.7/257.2 mV | none | schematic |
-| Latency, sampling phase | 11 UI, 0.719 UI | 11 UI, 0.438 UI | 11 UI, 0.906 UI | none | schematic |
-| CPU time of the transistor lane | 7.3 min | 6.5 min | 8.7 min | none | schematic |
+Training starts from the reset table (plain PAM4). The firmware sets enable and prbs_select, writes train_start and then repeats one step until the targets are met: the far end reports the mean of y at the sampling instant for each of the 64 {pre, main, post} patterns of the sent symbols over one window, the firmware fits the polynomial's linear taps, main-symbol cubic and even terms to it, builds the table, writes the shadow and commits. It stops with train_done once the level mismatch ratio is at least 0.97 and the residual ISI is within a fifth of the mean eye. A step that is not serviced within STEP_TIMEOUT, or training that runs past WATCHDOG, sets STATUS.timeout and leaves the last committed table live. WORDS and the watchdog count from reset release, and each train_start restarts the watchdog and clears the time-out flag. The level report stands for the module's management interface and is read through a DPI call.
 
-The specification judges eye height, width and level mismatch at the slow corner with an extracted serialiser; the serialiser is not drawn yet, so these are schematic figures. The level mismatch ratio at slow, 0.934, is only just above its limit. The bottom eye is the smallest at every corner; the first-cut table was worked out from the cursors of the typical channel path alone, and no training has levelled the eyes yet. The run uses a relative tolerance of 4e-3, which reads the worst eye about 5 mV lower than the default tolerance (`doc/notes/link-run-time.md`).
+The model wraps the real lane_logic and firmware in Verilator. leg_rn holds each weight's pull-up and pull-down resistance, delay and edge, ser_rn the four slot start times, channel_rn the step response of pads, channel and termination, and far_end_rn the compression y = x − k·max(x + V0, 0)³ with k = c / (8.444·V0²), a sampler at the best phase, the decisions fed back to rx_symbols and the level report. Every parameter comes from ngspice block runs of the leaf cells at the bench's corner, made afresh by each run (`benches/blocks/`).
 
-The eye below is the typical run of `make eye` at commit fd61bf9 (134 symbols compared, 7.6 CPU minutes for the transistor lane).
+The margin printed as margin_mv is the model's estimate for the worst eye at a symbol error rate of 1e-12, with 1 mV rms noise and 4 ps rms random jitter. For the eye between levels i and i + 1 with threshold d_i, h_i is the smaller distance from d_i to the nearest sample of either level at the sampling instant, s_i the largest |dy/dt| of those symbols there, and the margin is h_i − 7.03·sqrt((1 mV)² + (s_i·4 ps)²). It is an estimate under those assumptions, not a measured error rate.
 
-![Eye at the compression output, typical](doc/img/eye_typical.png)
-
-The far end's V0 is 579.9 mV, measured on the untrained lane (reset table, typical) at commit 0e9a129 by the run that `make untrained` now makes. With that V0 the untrained top eye shrinks by 20.3 %, the middle by 7.6 % and the bottom by 1.2 % (`tests/test_far_end_shrink.py`, on the samples of that run).
+@@RESULTS@@
 
 ## 3 Block benches
 
