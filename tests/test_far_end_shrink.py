@@ -14,7 +14,7 @@ ROOT    = pathlib.Path(__file__).resolve().parents[1]
 SAMPLES = ROOT / "tests" / "cases" / "untrained_x.txt"
 
 sys.path.insert(0, str(ROOT / "benches"))
-import link  # noqa: E402
+import lane  # noqa: E402
 
 COMPRESSION = 0.2
 
@@ -49,12 +49,12 @@ def through_far_end(folder, x, v0):
 
 def test_fixed_v0_is_the_untrained_top_level():
     levels, x = read_samples(SAMPLES)
-    assert link.far_end_v0(ROOT) == pytest.approx(x[levels == 3].mean(), abs=1e-3)
+    assert lane.far_end_v0(ROOT) == pytest.approx(x[levels == 3].mean(), abs=1e-3)
 
 
 def test_untrained_top_eye_shrinks_by_c(tmp_path):
     levels, x = read_samples(SAMPLES)
-    y = through_far_end(tmp_path, x, link.far_end_v0(ROOT))
+    y = through_far_end(tmp_path, x, lane.far_end_v0(ROOT))
     bottom, middle, top = spacing_shrink(levels, x, y)
     assert top == pytest.approx(COMPRESSION, abs=0.01)
     assert bottom < middle < top
