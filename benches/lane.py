@@ -43,6 +43,8 @@ DECK_FIGURES = {
     "step":    ["step_final_v"],
 }
 
+SEGMENT_WEIGHTS = (1, 2, 4, 8, 16, 32, 32, 32)
+
 TRAINING_FIGURES = ("training_cycles", "trained", "iterations")
 
 MODEL_FIGURES = ("margin_mv", "model_eye_bottom_mv", "model_eye_middle_mv", "model_eye_top_mv",
@@ -244,12 +246,26 @@ def run_decks(names, root, run_dir):
             for name in names}
 
 
+def source_ohm(figures):
+    # Every leg drives the pad from one rail or the other, so the DAC's source
+    # resistance is all eight segments in parallel, up and down averaged.
+    conductance = 0.0
+    for weight in SEGMENT_WEIGHTS:
+        up = figures[f"leg_up_ohm_{weight}"]
+        down = figures[f"leg_down_ohm_{weight}"]
+        if not (up > 0 and down > 0):
+            raise LaneError(f"leg resistance of weight {weight} is not positive")
+        conductance += (1 / up + 1 / down) / 2
+    return 1 / conductance
+
+
 def block_runs(root, run_dir):
     # The step deck waits for the pad capacitance, the other three run first.
     figures = {}
     for group in run_decks(["timing", "legs_dc", "pad"], root, run_dir).values():
         figures.update(group)
-    (run_dir / "step_pad.spice").write_text(f".param pad_f = {figures['pad_cap_f']!r}\n")
+    (run_dir / "step_pad.spice").write_text(f".param pad_f = {figures['pad_cap_f']!r}\n"
+                                            f".param rsource = {source_ohm(figures)!r}\n")
     (run_dir / "step_wave.txt").unlink(missing_ok=True)
     figures.update(run_decks(["step"], root, run_dir)["step"])
     write_step(run_dir / "step_wave.txt", run_dir / "step.txt")

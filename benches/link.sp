@@ -334,9 +334,10 @@ xfe  rxp rxn fe_x fe_y far_end c=0.2
 
 * KLU and a relative tolerance of 4e-3 cut the run to about half of the
 * default's time; doc/notes/link-run-time.md has the figures. At that tolerance
-* the fast corner stopped on a time step at 30 ns until gmin was raised to
-* 1e-11 S (10 pA at 1 V, far below any leakage that matters here).
-.options method=trap klu reltol=4e-3 trtol=15 gmin=1e-11
+* the fast corner stopped on a time step, at 30 ns until gmin was raised to
+* 1e-11 S, and at 78 ns once the package model was in, until it was raised to
+* 1e-10 S (100 pA at 1 V, far below any leakage that matters here).
+.options method=trap klu reltol=4e-3 trtol=15 gmin=1e-10
 
 .control
 set num_threads=1

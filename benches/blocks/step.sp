@@ -4,7 +4,7 @@ aster-lane block run: far-end step response of pads, channel and far end
 * ------------------------------------------------------------------------------
 * Run by benches/lane.py in its run folder, which holds the corner's
 * header.spice and step_pad.spice with the pad capacitance that pad.sp
-* measured. Project files are found through the run folder's sourcepath. The
+* measured and the source resistance of the legs. Project files are found through the run folder's sourcepath. The
 * script reads step_wave.txt.
 
 .include header.spice
@@ -17,15 +17,19 @@ aster-lane block run: far-end step response of pads, channel and far end
 .param swing = 0.25
 
 * ------------------------------------------------------------------------------
-* Step source: 1 V differential open-circuit, 50 ohm a side, about mid-rail
+* Step source: 1 V differential open-circuit, about mid-rail
 * ------------------------------------------------------------------------------
+
+* Each side is driven through the DAC's own source resistance at this corner
+* (all legs in parallel, from the leg run), which moves from about 50 ohm at
+* typical to 59 ohm at slow.
 
 * The 10 ps ramp delays the response by half the ramp, which the script takes
 * out.
 vsp srcp 0 pwl(0 {vdd/2-swing} {start} {vdd/2-swing} {start+edge} {vdd/2+swing})
 vsn srcn 0 pwl(0 {vdd/2+swing} {start} {vdd/2+swing} {start+edge} {vdd/2-swing})
-rsp srcp txp 50
-rsn srcn txn 50
+rsp srcp txp {rsource}
+rsn srcn txn {rsource}
 
 * ------------------------------------------------------------------------------
 * Pads with their bus estimate, lines and far end
