@@ -10,7 +10,7 @@ PYTHON  ?= python3
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists fw test signoff check clean eye untrained
+.PHONY: all netlists fw test signoff check clean eye untrained trace
 
 all: netlists fw lane-tb
 
@@ -77,3 +77,9 @@ eye: all
 untrained: all
 	-LANE_TABLE=reset signoff sim signoff/lane.toml link --corner typical --out build/untrained
 	$(PYTHON) scripts/untrained_samples.py build/untrained/spec/link/typical tests/cases/untrained_x.txt
+
+# training from reset on the model at typical, and its trace
+trace: all
+	-signoff sim signoff/lane.toml model --corner typical --out build/trace
+	$(PYTHON) scripts/plot_training.py build/trace/spec/model/typical/training.txt \
+	    doc/img/training_typical.png "typical corner"

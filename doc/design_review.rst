@@ -44,12 +44,12 @@ The table lists each finding with its failing case, its severity, the fix, and t
      - Leg gates from 4 fF to 130 fF behind equal chains give 95 to 190 ps of segment skew at slow, a level mismatch ratio of 0.90 and a model 24 % off.
      - high
      - One predriver chain for every segment, sized for the 32-unit leg, with dummy gate load on the binary legs.
-     - Now: the segment_skew bench. Later part: leg delays in the model and the model_agreement row.
+     - Now: the segment_skew bench, leg delays by weight in the model's block runs, and the model_agreement row of the link bench at every corner.
    * - R5
      - Divider load on CK0 and CK180 only delays two phases by 10 to 23 ps, and the slots alternate.
      - medium
      - A dummy div2 loads CK90 and CK270, and pulse_gen is sized for eight ser4 and their route.
-     - Now: tx_analog carries the dummy divider. Later part: the slot_spread row on the slots bench (pending ``slots-bench``).
+     - Now: tx_analog carries the dummy divider, and the slots bench with both dividers and the full pulse load holds the slot_spread row at every corner with mismatch.
    * - R6
      - div2 without reset may start in either state and shift CLK250 and the capture by 2 ns against the stimulus.
      - medium
@@ -59,7 +59,7 @@ The table lists each finding with its failing case, its severity, the fix, and t
      - The reset table leaves two of three eyes closed through 8 dB, so a report binned by far-end decisions never converges.
      - medium
      - The level report is keyed to the sent symbols, aligned once by correlation with the PRBS.
-     - Later part: the model's level report and a logic case that trains from the reset table at 10 dB.
+     - Now: the model's level report, keyed to the sent symbols, and the logic case train_10db, which trains from the reset table at 10 dB.
    * - R8
      - The eye-width budget left about 0.31 UI at 8.3 dB once ISI, slot spread and TXP/TXN skew were counted.
      - medium
@@ -74,17 +74,17 @@ The table lists each finding with its failing case, its severity, the fix, and t
      - Without a receive input the PRBS checker reads zero while the far end makes errors.
      - low
      - rx_symbols and rx_valid on lane_logic, driven by the model's far end.
-     - Later part: a logic case with an injected far-end error.
+     - Now: the logic case checker_error, in which one injected far-end error is counted exactly once.
    * - R11
      - Starting from the reset code, the skin-effect tail biases the first symbols, giving a level mismatch ratio of 0.926 over symbols 11 to 137.
      - high
      - The bench holds the mid code until the first PRBS symbol, runs at least 165 symbols and compares from the 24th.
-     - Now: the link bench (mid code lead-in, 176 symbols sent, first compared symbol printed). Later part: the model compared over the same symbols.
+     - Now: the link bench (mid code lead-in, first compared symbol printed), and the model measured over the same symbols for model_agreement.
    * - R12
      - A watchdog counted from train_start times out after the 1 ms from reset.
      - low
      - WORDS and WATCHDOG count from reset release.
-     - Later part: the logic bench's time-out case.
+     - Now: WORDS and the watchdog count from reset release. S2 later made each train_start restart the watchdog, so a training started at reset release times out 125,000 words after its train_start, a few words past 1 ms from reset; the training_time row still counts from reset release. Covered by the logic cases no_calibration and watchdog_restart.
 
 3 Findings of the second review
 ===============================
@@ -102,12 +102,12 @@ The table lists each finding with its failing case, its severity, the fix, and t
      - Every term of the table polynomial is odd, so the main levels stay symmetric and a compression of the top alone cannot be corrected: the best level mismatch ratio at c = 0.2 is 0.929.
      - high
      - Even terms of the main symbol and a constant are added to the polynomial.
-     - Now: the table builder's test against a one-sided compression with a known answer. Later part: the firmware's fit of those terms.
+     - Now: the table builder's test against a one-sided compression with a known answer, and the firmware's fit of those terms, trained on the model at every corner.
    * - S2
      - Training started more than 125,000 words after reset times out at once, and a retry fails the same way.
      - medium
      - The watchdog restarts and the time-out flag clears at each train_start; WORDS still counts from reset.
-     - Later part: a logic case that starts training after 125,000 words (pending ``watchdog-restart``).
+     - Now: the logic case watchdog_restart, and the planted fault watchdog_from_reset that it catches.
    * - S3
      - No bench checks the SEG capture window between logic and analog: bench flip-flops with another delay can hide a capture outside it.
      - high
