@@ -11,27 +11,29 @@ C {devices/iopin.sym} 0 -420 0 0 {name=p1 lab=PAD}
 C {devices/iopin.sym} 0 -380 0 0 {name=p2 lab=VDD}
 C {devices/iopin.sym} 0 -350 0 0 {name=p3 lab=VSS}
 C {sky130_fd_pr/diode.sym} 200 -150 0 0 {name=D1
-model=diode_pw2nd_05v5
-area=33.3
+model=diode_pw2nd_05v5_esd
+area=21.62
 perim=151.6
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 200 -180 0 1 {name=l1 lab=PAD}
 C {devices/lab_pin.sym} 200 -120 0 1 {name=l2 lab=VSS}
 T {4 stripes of 0.45 x 18.5 um, 151.6 um of perimeter, 1.5 A at 10 mA/um.
-The kit's narrowest stripe, so that the junction adds only 37 fF.} 240 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 500 -150 0 0 {name=D2
-model=diode_pd2nw_05v5
-area=33.3
-perim=151.6
+The kit's narrowest stripe and no more perimeter than needed,
+because this junction moves by +-18 % between slow and fast.} 240 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 800 -150 0 0 {name=D2
+model=diode_pd2nw_05v5_esd
+area=116.9
+perim=818
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 -180 0 1 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} 500 -120 0 1 {name=l4 lab=PAD}
-T {as D1, 30 fF. Kept under 60 um2, because a larger
-pd2nw stalls ngspice on fast pad edges.} 540 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -150 0 0 {name=C1 model=cap_mim_m3_1 W=8.0 L=8.0 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -180 0 1 {name=l5 lab=PAD}
-C {devices/lab_pin.sym} 800 -120 0 1 {name=l6 lab=VSS}
-T {cut from 8.8 um to 8.0 um, 133 fF, so that
-the pad holds 200 fF at mid-rail at typical} 840 -160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 800 -180 0 1 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 800 -120 0 1 {name=l4 lab=PAD}
+T {20 stripes of 0.45 x 20 um, 818 um of perimeter. Makes up the rest
+of the 200 fF, because this junction moves by only +-9 %.} 840 -160 0 0 0.2 0.2 {}
+T {No MIM. It moves by +-13 % between the cap corners, more than D2,
+so any MIM share would widen the pad's spread across the corners.
+Both diodes use the kit's ESD models, which scale the area by 1.54
+(so the drawn 33.3 and 180 um2 are entered as 21.62 and 116.9) and put
+1.1 ohm in series. The plain models' picoohm series resistance stops
+the transient once the diodes sit between a pad and a moving rail.} 0 -20 0 0 0.2 0.2 {}
