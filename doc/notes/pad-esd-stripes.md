@@ -27,7 +27,7 @@ The capacitance at mid-rail and 1 GHz was measured on the schematic with `signof
 
 The plan's tolerance of ±10 % at every corner is not met at slow and fast. It cannot be met with the kit's corners while D1 has 150 µm of perimeter. At 0.45 µm of width D1 adds 37 fF at typical, and its corner spread alone forces D2 to be at least 164.3 fF at typical for fast to stay above 180 fF, but at most 161.2 fF for slow to stay below 220 fF. A MIM capacitor moves by ±13 % between the cap corners, so any MIM share widens the spread further. The closest balance, with D2 cut by about 0.4 fF, gives ±10.8 % at both ends. The typical value was kept at 200 fF instead.
 
-The diodes were then moved to the kit's ESD models (diode_pw2nd_05v5_esd and diode_pd2nw_05v5_esd), because the plain models' picoohm series resistance stopped every transient that carries the pads (doc/notes/slots-pad-diode.md). Those models scale the area by 1.54, so the areas are entered as 21.62 and 116.9 µm² for the same drawn junctions. The same bench then reads 200.0, 228.3 and 173.4 fF at typical, slow and fast (commit 0d923c6, `signoff sim signoff/lane.toml pad_cap --corner C`), so the ESD models spread further across the corners than the plain ones. Both ends stay outside 200 fF ± 10 %, and the item pad-cap-spread stays on the pending list.
+The diodes were then moved to the kit's ESD models (diode_pw2nd_05v5_esd and diode_pd2nw_05v5_esd), because the plain models' picoohm series resistance stopped the transients that carry the pads (doc/notes/slots-pad-diode.md). Those models scale the area by 1.54, so the areas are entered as 21.62 and 116.9 µm² for the same drawn junctions. The same bench then reads 200.0, 222.0 and 178.8 fF at typical, slow and fast (`signoff sim signoff/lane.toml pad_cap --corner C`), as the plain models did. A variant with two 33.3 µm² diodes and an 8 × 8 µm MIM was tried on the plain models: it read 200.0, 228.3 and 173.4 fF and stopped the slots bench at its operating point, so it was dropped. The item pad-cap-spread stays on the pending list.
 
 ## 4 ESD budget
 
