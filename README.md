@@ -40,9 +40,54 @@ The model wraps the real lane_logic and firmware in Verilator. leg_rn holds each
 
 The margin printed as margin_mv is the model's estimate for the worst eye at a symbol error rate of 1e-12, with 1 mV rms noise and 4 ps rms random jitter. For the eye between levels i and i + 1 with threshold d_i, h_i is the smaller distance from d_i to the nearest sample of either level at the sampling instant, s_i the largest |dy/dt| of those symbols there, and the margin is h_i − 7.03·sqrt((1 mV)² + (s_i·4 ps)²). It is an estimate under those assumptions, not a measured error rate.
 
-@@RESULTS@@
+## 3 Results
 
-## 3 Block benches
+The lane carries 168 Gray-coded PRBS7 symbols through the whole transistor lane (schematic netlists, no layout yet), the package model, pads, channel and far end, on the SEG words that the real lane_logic produced with the table that the firmware trained on the model at the same corner. Symbols are compared from the 24th on, and eyes are read at the compression output. ngspice transients carry no noise, so zero errors over the compared symbols proves no low error rate. The table below gives the link bench's figures, each from `signoff sim signoff/lane.toml link --corner C` on commit 8cb621f (typical on 45975f7, which changed only documents).
+
+| Figure | Typical | Slow | Fast | Specification | Source |
+|---|---|---|---|---|---|
+| Symbol errors | 0 | 0 | 0 | 0 | schematic |
+| Symbols compared (of 168 sent) | 134 | 134 | 134 | ≥ 127 | schematic |
+| Worst eye height, differential | 220.1 mV | 185.4 mV | 252.1 mV | ≥ 60 mV | schematic |
+| Worst eye width | 0.516 UI | 0.516 UI | 0.531 UI | ≥ 0.30 UI | schematic |
+| Level mismatch ratio | 0.970 | 0.945 | 0.969 | ≥ 0.93 (stretch 0.97) | schematic |
+| Energy per bit | 10.7 pJ | 8.9 pJ | 13.1 pJ | ≤ 80 pJ at typical | schematic |
+| Model eye error against transistors | 6.4 % | 10.5 % | 4.3 % | ≤ 20 % | model, schematic |
+| Eye heights, bottom/middle/top | 220.1/232.1/228.6 mV | 185.4/204.1/199.1 mV | 252.1/270.7/257.6 mV | none | schematic |
+| Model eye heights, same symbols | 234.2/238.1/233.0 mV | 204.9/210.0/207.3 mV | 262.9/273.4/262.6 mV | none | model |
+| IP rail, lowest and highest | 1.756 to 1.817 V | 1.678 to 1.723 V | 1.838 to 1.919 V | none | schematic |
+| Latency, sampling phase | 11 UI, 0.734 UI | 11 UI, 0.438 UI | 11 UI, 0.922 UI | none | schematic |
+| CPU time of the transistor lane | 12.2 min | 11.1 min | 15.1 min | none | schematic |
+
+The specification judges eye height, width and level mismatch at the slow corner with an extracted serialiser, and the slot spread on an extracted serialiser-and-leg bench. The serialiser is not drawn yet, so these are schematic figures. The level mismatch ratio misses its stretch goal of 0.97 at slow (0.945) and fast (0.969), and meets it at typical (0.970). The model reads every eye higher than the transistors, most at slow, where the rail sags 32 mV under the package and the model takes an ideal supply. The run uses a relative tolerance of 4e-3 (`doc/notes/link-run-time.md`).
+
+The model bench trains from reset at each corner and measures the model's own eyes over the same 168-symbol sequence. Its figures are listed below, from `signoff sim signoff/lane.toml model --corner C` on commit 45975f7.
+
+| Figure | Typical | Slow | Fast | Specification | Source |
+|---|---|---|---|---|---|
+| Word clocks from reset release to trained | 1194 | 1194 | 1194 | ≤ 125,000 | model |
+| Trained flag, no time-out | 1 | 1 | 1 | 1 | model |
+| Training iterations | 3 | 3 | 3 | none | model |
+| Eye heights, bottom/middle/top | 234.2/238.1/233.0 mV | 204.9/210.1/207.3 mV | 262.9/273.4/262.6 mV | none | model |
+| Level mismatch ratio | 0.991 | 0.988 | 0.986 | none | model |
+| Margin of the worst eye at 1e-12, 1 mV and 4 ps rms | 87.9 mV | 70.7 mV | 96.8 mV | ≥ 25 mV (stretch) | model estimate |
+| CPU time, block runs and model | 0.5 min | 0.6 min | 0.7 min | none | schematic, model |
+
+The training trace below is the model's training from reset at typical in the CI run of commit 67f7a76 (level mismatch ratio and worst eye from the firmware's own reports, three iterations).
+
+![Training on the model, typical](doc/img/training_typical.png)
+
+The slots bench holds the slot_spread row (at most 0.08 UI with 10 mismatch samples a corner). At slow, `signoff sim signoff/lane.toml slots --corner slow --samples 2` on commit 8cb621f read 0.0208 and 0.0210 UI. Over all 10 seeds at each corner the bench read at most 0.0174, 0.0232 and 0.0122 UI at typical, slow and fast, in runs made outside signoff with signoff's header and netlists and a copy of pad_esd whose diodes had their picoohm series resistance removed (`doc/notes/slots-pad-diode.md`). The plan's design target of 0.04 UI is met at every corner.
+
+The logic bench (`signoff sim signoff/lane.toml logic` on commit 45975f7) ran seven cases with no failure, and the Icarus reset test found no output bit unknown after reset. Training from the reset table took 1194 word clocks at 8 dB and at 10 dB, a calibration with a frozen report ended with the time-out flag and the last committed table live, the table for taps [-0.125, 1, -0.0625] read back equal to the C builder, one injected far-end error was counted once, a commit landing mid-word switched tables only at a word boundary, and training started after 125,000 words completed while an unserviced one timed out 125,006 words after its train_start.
+
+The eye below is the typical run of `make eye` at commit fd61bf9, on the first-cut table before training existed (134 symbols compared). It has not been redrawn with trained codes yet.
+
+![Eye at the compression output, typical](doc/img/eye_typical.png)
+
+The far end's V0 is 579.9 mV, measured on the untrained lane (reset table, typical) at commit 0e9a129. `make untrained` repeats that run through the lane script. With that V0 the untrained top eye shrinks by 20.3 %, the middle by 7.6 % and the bottom by 1.2 % (`tests/test_far_end_shrink.py`, on the samples of that run).
+
+## 4 Block benches
 
 Each block has a plain ngspice testbench in `benches/`, run with `signoff sim signoff/lane.toml BENCH --corner C` on the schematic. The figures below are from the commit named beside each.
 
@@ -59,32 +104,47 @@ Each block has a plain ngspice testbench in `benches/`, run with `signoff sim si
 | ser4_slots | slot width spread, no mismatch | 0.19 ps | 0.27 ps | 0.13 ps | ≤ 20 ps | 8195a5f |
 | leg_drive | 32-unit leg resistance | 198.4 Ω | 235.3 Ω | 168.0 Ω | 198.4 Ω | a5e8785 |
 | leg_drive | smallest resistor share of a leg | 0.814 | 0.789 | 0.810 | ≥ 0.75 | a5e8785 |
-| pad_cap | pad_esd capacitance at mid-rail | 199.9 fF | 228.2 fF | 173.4 fF | 200 ± 20 fF | a5e8785 |
-| segment_skew | skew across the eight weights | 0.28 ps | 0.51 ps | 0.89 ps | ≤ 10 ps | a5e8785 |
-| segment_skew | TXP against TXN | 6.7 ps | 16.2 ps | 9.1 ps | ≤ 10 ps | a5e8785 |
+| pad_cap | pad_esd capacitance at mid-rail | 200.0 fF | 222.0 fF | 178.8 fF | 200 ± 20 fF | 0d923c6 |
+| segment_skew | skew across the eight weights | 0.28 ps | 0.49 ps | 0.89 ps | ≤ 10 ps | 0d923c6 |
+| segment_skew | TXP against TXN | 6.8 ps | 16.2 ps | 9.1 ps | ≤ 10 ps | 0d923c6 |
 
-The TXP against TXN skew misses its design target at slow, see `doc/notes/segment-txp-txn-skew.md`. The slot and pulse spreads were run without mismatch; the specification's slot-spread row needs the slots bench with mismatch, which is not built yet.
+The TXP against TXN skew misses its design target at slow (`doc/notes/segment-txp-txn-skew.md`), and the pad capacitance misses 200 fF ± 10 % at slow and fast, both listed in `signoff/pending`. The block benches were also run at four crossed corners outside CI (`make crossed`), and `doc/crossed_corners.md` holds that table. Only the latch mux's stored-level droop misses there, as it does at slow.
+
+Each pad carries two kit ESD diodes in stripes of 0.45 µm, 151.6 µm of junction perimeter from the pad to VSS and 818 µm from VDD to the pad, with no MIM capacitor (`doc/notes/pad-esd-stripes.md`). They are the IP's secondary protection. The pad ring's rail clamp, outside this IP, takes a zap to the other rail and must sink 1.33 A at its peak for 2 kV HBM (2 kV through 1.5 kΩ). The diodes carry that current forward at under 10 mA per µm of perimeter. The kit's diode models carry no failure current, so no bench checks these figures.
+
+The IP rail is decoupled by six decap slices of 40.6 pF (243 pF of thin-oxide MOS gates behind 0.5 Ω of poly damping in all). The link and slots benches feed the IP through 1 nH and 0.1 Ω in each of VDD and VSS, with the bench's own sources on their own supply, and print the rail's lowest and highest voltage at the IP.
 
 The channel (`board/channel.spice`) loses 8.00 dB at 1 GHz between 50 Ω terminations (4.92 dB skin, 2.99 dB dielectric), with 1.00 ns of delay. Its transient pulse response agrees with an inverse FFT of its S21 within 0.016 % of the peak (`tests/test_channel.py`).
 
 ![Channel loss](doc/img/channel_loss.png)
 
-## 4 Use
+## 5 Use
 
-The tools are on the machine: ngspice 45, xschem, Icarus and the SKY130 kit under `$PDK_ROOT`, with Python 3 (numpy, matplotlib, pytest). `.ci/run` installs the Python packages from `requirements.txt`.
+The tools are on the machine: ngspice 45, xschem, Verilator, Icarus, Yosys and the SKY130 kit under `$PDK_ROOT`, with Python 3 (numpy, matplotlib, pytest). `.ci/run` installs the Python packages from `requirements.txt`. The make targets are listed below.
 
-Run the whole transistor lane at typical and draw its eye at the compression output into `doc/img/eye_typical.png`:
+| Target | What it does |
+|---|---|
+| `make` | netlists the leaf cells, builds the table builder and the Verilator model with the firmware (`build/tb/lane_tb`) |
+| `make check` | the tests, then `signoff run signoff/lane.toml` |
+| `make lint synth reset-test seg-check` | Verilator lint, Yosys synthesis with the latch check, the Icarus reset test, and SEG against the C table builder |
+| `make logic` | the logic bench's cases on the nominal model |
+| `make eye` | the whole transistor lane at typical with trained codes, and its eye into `doc/img/eye_typical.png` |
+| `make untrained` | the transistor lane at typical on the reset table, for the far end's V0 |
+| `make crossed` | the block benches at the crossed corners, outside CI |
 
-    make eye
+## 6 Sign-off
 
-Pass the tests and the sign-off:
+The project needs `signoff`, the sign-off tool installed on the machine; it is not part of this repository. `make check` ends with `signoff run signoff/lane.toml`, which runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/lane.limits.toml`. Only a last line of SIGNOFF PASS is signed off. The benches that carry rows are listed below.
 
-    make check
+| Bench | Runs | Rows |
+|---|---|---|
+| link | block runs, training on the model, the whole transistor lane with the trained SEG words, eyes, errors, energy, rail, model comparison | prbs_errors_typical, prbs_errors, prbs_symbols, eye_height, eye_width, level_mismatch, energy, model_agreement |
+| model | block runs and training from reset on the model | training_time, training_done, margin_stretch |
+| slots | clock buffers, dividers, pulse generator, serialiser, predrivers and legs into 100 Ω with the package, 10 mismatch samples a corner | slot_spread |
+| logic | seven cases of lane_logic closed around the nominal model, and the Icarus reset test | logic_failures, logic_cases, reset_unknowns |
 
-## 5 Sign-off
+Three faults are planted by signoff in a copy of the project, each a patch in `tests/faults/` that turns its row from met to failed: the SST leg's pull-up left at one slice (training_done), the P2 pulse driver's pull-down drawn at the first stage's size (slot_spread), and the watchdog counted from reset only (logic_failures). Rows that are not met yet, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 
-The project needs `signoff`, the sign-off tool installed on the machine; it is not part of this repository. `make check` ends with `signoff run signoff/lane.toml`, which runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/lane.limits.toml`. Only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
+## 7 Open items
 
-## 6 Open items
-
-The lane runs the first-cut table from the table builder, not codes trained by the logic and firmware on the model. The logic, the real-number model, the training firmware, the slots bench with mismatch, the stock flow, the layout of pulse_gen and ser4, the four planted faults, the training sweep and the datasheet are not built yet; each is listed in `signoff/pending`.
+The stock flow and its slack rows, the layout of pulse_gen and ser4 with its configuration and the layout fault, the training sweep, the jitter budget and the datasheet are not built yet. The TXP against TXN skew at slow, the latch mux's stored-level droop and the pad capacitance at slow and fast miss their design targets. Each is listed in `signoff/pending`. The rows that the specification judges with an extracted serialiser are judged on the schematic until the layout exists.
