@@ -176,3 +176,16 @@ The runs below cover the findings marked "Now" above. Each was made on the schem
    * - R11
      - link bench at each corner
      - mid code held for two 250 MHz cycles before the first PRBS symbol, symbols compared from the 24th
+   * - R4, R11
+     - ``signoff sim signoff/lane.toml link --corner C`` at each corner, commit 8cb621f (typical on 45975f7)
+     - model eye heights within 6.4, 10.5 and 4.3 % of the transistors at typical, slow and fast, over the same 134 symbols
+   * - R7, R10, R12, S1, S2
+     - ``signoff sim signoff/lane.toml logic``, commit 45975f7
+     - seven cases pass: training from reset at 8 and 10 dB in 1194 word clocks, a frozen report ending in a time-out with the last table live, one injected error counted once, training after 125,000 words; the planted fault watchdog_from_reset fails watchdog_restart
+   * - L1
+     - link bench at each corner with the package model and six decap slices, commit 8cb621f (typical on 45975f7)
+     - IP rail 1.756 to 1.817 V at typical, 1.678 to 1.723 V at slow, 1.838 to 1.919 V at fast; every lane row met
+   * - L2
+     - ``signoff sim signoff/lane.toml pad_cap --corner C``
+     - 200.0, 222.0 and 178.8 fF at typical, slow and fast; the ±10 % bound is missed at slow and fast (pending ``pad-cap-spread``)
+
