@@ -20,3 +20,5 @@ The tolerance was checked on the whole lane at typical, with the same stimulus, 
 The relaxed tolerance reads the worst eye 5 mV lower, its width 0.016 UI wider and the ratio 0.005 lower, all far from their limits.
 
 The first CI run at 4e-3 stopped at 30.1 ns at the fast corner with "timestep too small", blamed on a pad ESD diode. The same 33 ns at fast passed with gmin raised from 1e-12 to 1e-11 S, with rshunt of 1e12 ohm, with the tolerance at 3e-3, or with the gear method, and failed again unchanged. gmin of 1e-11 S was kept, because it was the cheapest of the four; it adds 10 pA at 1 V across each junction, far below the leakage of the dynamic nodes.
+
+With the package model in place the fast run stopped again at 78 ns, and gmin is now 1e-10 S (doc/notes/link-fast-time-step.md).
