@@ -5,7 +5,6 @@
 
 import math
 import os
-import re
 import resource
 import shutil
 import subprocess
@@ -13,6 +12,10 @@ import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
+from lanemeas import compare  # noqa: E402
+from lanemeas.tables import MeasurementError  # noqa: E402
 
 LEAD_IN_CYCLES = 2
 FIRST_COMPARED = 23
@@ -31,7 +34,6 @@ LANE_TB = Path("build") / "tb" / "lane_tb"
 BLOCKS  = Path("benches") / "blocks"
 
 LOG_MARKERS = ("Error", "error:", "Fatal", "simulation(s) aborted", "Timestep too small")
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 
 # figures that each block deck must print
 DECK_FIGURES = {
@@ -77,27 +79,10 @@ def child_cpu_s():
 # ------------------------------------------------------------------------------
 
 def parse_figures(text, names, source):
-    # Every named figure must appear once as `name = number`. Lines that name
-    # no wanted figure are passed over, so ngspice's own output can stay.
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, word = match.groups()
-        if name in found:
-            raise LaneError(f"{source}:{number}: {name} is printed twice")
-        try:
-            value = float(word)
-        except ValueError:
-            raise LaneError(f"{source}:{number}: {name} = {word!r} is not a number") from None
-        if not math.isfinite(value):
-            raise LaneError(f"{source}:{number}: {name} is not finite")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise LaneError(f"{source}: no {', '.join(missing)}")
-    return found
+    try:
+        return compare.parse_figures(text, names, source)
+    except MeasurementError as error:
+        raise LaneError(str(error)) from None
 
 
 def far_end_v0(root):

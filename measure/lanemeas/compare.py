@@ -82,33 +82,37 @@ def format_figures(figures):
 # Agreement with the transistor lane
 # ------------------------------------------------------------------------------
 
-def read_figures(path, names):
-    # Every named figure must appear once with a finite value. Other lines
-    # are passed over.
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"figure file {path} cannot be read: {error}") from None
+def parse_figures(text, names, source):
+    # Every named figure must appear once as `name = number` with a finite
+    # value. Other lines are passed over, so ngspice's own output can stay.
     found = {}
-    for number, line in enumerate(lines, 1):
+    for number, line in enumerate(text.splitlines(), 1):
         match = FIGURE_LINE.match(line)
         if not match or match.group(1) not in names:
             continue
-        name, text = match.groups()
+        name, word = match.groups()
         if name in found:
-            raise MeasurementError(f"{path}:{number}: {name} is given twice")
+            raise MeasurementError(f"{source}:{number}: {name} is given twice")
         try:
-            value = float(text)
+            value = float(word)
         except ValueError:
-            raise MeasurementError(f"{path}:{number}: {name} = {text!r} is not a number") from None
+            raise MeasurementError(f"{source}:{number}: {name} = {word!r} is not a number") from None
         if not math.isfinite(value):
-            raise MeasurementError(f"{path}:{number}: {name} is not finite")
+            raise MeasurementError(f"{source}:{number}: {name} is not finite")
         found[name] = value
     missing = [name for name in names if name not in found]
     if missing:
-        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+        raise MeasurementError(f"{source}: no {', '.join(missing)}")
     return found
+
+
+def read_figures(path, names):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"figure file {path} cannot be read: {error}") from None
+    return parse_figures(text, names, path)
 
 
 def model_error_pct(model_mv, lane_mv):
