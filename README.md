@@ -73,11 +73,11 @@ The model bench trains from reset at each corner and measures the model's own ey
 | Margin of the worst eye at 1e-12, 1 mV and 4 ps rms | 87.9 mV | 70.7 mV | 96.8 mV | ≥ 25 mV (stretch) | model estimate |
 | CPU time, block runs and model | 0.5 min | 0.6 min | 0.7 min | none | schematic, model |
 
-The training trace below is the model's training from reset at typical in the CI run of commit 67f7a76 (level mismatch ratio and worst eye from the firmware's own reports, three iterations).
+The training trace below is the training from reset at typical that the link bench ran on the model in a CI run of commit 67f7a76, a run that was stopped later for another reason (level mismatch ratio and worst eye from the firmware's own reports, three iterations). `make trace` draws it afresh.
 
 ![Training on the model, typical](doc/img/training_typical.png)
 
-The slots bench holds the slot_spread row (at most 0.08 UI with 10 mismatch samples a corner). At slow, `signoff sim signoff/lane.toml slots --corner slow --samples 2` on commit 8cb621f read 0.0208 and 0.0210 UI. Over all 10 seeds at each corner the bench read at most 0.0174, 0.0232 and 0.0122 UI at typical, slow and fast, in runs made outside signoff with signoff's header and netlists and a copy of pad_esd whose diodes had their picoohm series resistance removed (`doc/notes/slots-pad-diode.md`). The plan's design target of 0.04 UI is met at every corner.
+The slots bench holds the slot_spread row (at most 0.08 UI with 10 mismatch samples a corner). In the CI run of `.ci/run` on a clean clone of commit 905830c the worst of the 10 samples was 0.0175, 0.0232 and 0.0122 UI at typical, slow and fast, so the plan's design target of 0.04 UI is met at every corner. The same CI run printed the link, model and logic figures of this section to the last digit, and ended SIGNOFF OPEN with the three planted faults caught.
 
 The logic bench (`signoff sim signoff/lane.toml logic` on commit 45975f7) ran seven cases with no failure, and the Icarus reset test found no output bit unknown after reset. Training from the reset table took 1194 word clocks at 8 dB and at 10 dB, a calibration with a frozen report ended with the time-out flag and the last committed table live, the table for taps [-0.125, 1, -0.0625] read back equal to the C builder, one injected far-end error was counted once, a commit landing mid-word switched tables only at a word boundary, and training started after 125,000 words completed while an unserviced one timed out 125,006 words after its train_start.
 

@@ -27,3 +27,5 @@ In the lane both diodes sit between a pad and a rail that moves with the package
 pad_esd must be changed by its owner, and the bench is not. The kit's _esd variants of both diodes set rs_int to 0 and put a 1.11 Ω resistor in series, and they ran clean in the test above. They scale the area by 1.54, so the diodes must be resized to keep the pad at 200 fF ± 10 %.
 
 Until then the slots figures were taken outside signoff, with signoff's header, cell netlists and ngspice settings, and with one change: a copy of pad_esd whose two diodes use the kit models with rs set to 0. Electrically that removes only the 3 and 30 pΩ.
+
+pad_esd now uses those _esd models with the areas divided by 1.54 (doc/notes/pad-esd-stripes.md), and the bench runs under signoff at every corner with all 10 samples.
