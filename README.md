@@ -77,7 +77,7 @@ The training trace below is the training from reset at typical that the link ben
 
 ![Training on the model, typical](doc/img/training_typical.png)
 
-The slots bench holds the slot_spread row (at most 0.08 UI with 10 mismatch samples a corner). In the CI run of `.ci/run` on a clean clone of commit 905830c the worst of the 10 samples was 0.0175, 0.0232 and 0.0122 UI at typical, slow and fast, so the plan's design target of 0.04 UI is met at every corner. The same CI run printed the link, model and logic figures of this section to the last digit, and ended SIGNOFF OPEN with the three planted faults caught.
+The slots bench holds the slot_spread row (at most 0.08 UI with 10 mismatch samples a corner). In the CI run of `.ci/run` on a clean clone of commit 905830c the worst of the 10 samples was 0.0175, 0.0232 and 0.0122 UI at typical, slow and fast, so the plan's design target of 0.04 UI is met at every corner. The same CI run printed the link, model and logic figures of this section to the last digit, CPU times aside (it read 11.6, 10.8 and 13.9 lane CPU minutes), and ended SIGNOFF OPEN with the three planted faults caught.
 
 The logic bench (`signoff sim signoff/lane.toml logic` on commit 45975f7) ran seven cases with no failure, and the Icarus reset test found no output bit unknown after reset. Training from the reset table took 1194 word clocks at 8 dB and at 10 dB, a calibration with a frozen report ended with the time-out flag and the last committed table live, the table for taps [-0.125, 1, -0.0625] read back equal to the C builder, one injected far-end error was counted once, a commit landing mid-word switched tables only at a word boundary, and training started after 125,000 words completed while an unserviced one timed out 125,006 words after its train_start.
 
