@@ -17,6 +17,12 @@ xb2   bank 0     decap
 xb3   bank 0     decap
 xb4   bank 0     decap
 xb5   bank 0     decap
+xb6   bank 0     decap
+xb7   bank 0     decap
+xb8   bank 0     decap
+xb9   bank 0     decap
+xb10  bank 0     decap
+xb11  bank 0     decap
 
 * ------------------------------------------------------------------------------
 * Bank behind 1 nH and 0.1 ohm in each rail, probed by a 1 A ac current
@@ -34,6 +40,12 @@ xr2      rail_vdd rail_vss decap
 xr3      rail_vdd rail_vss decap
 xr4      rail_vdd rail_vss decap
 xr5      rail_vdd rail_vss decap
+xr6      rail_vdd rail_vss decap
+xr7      rail_vdd rail_vss decap
+xr8      rail_vdd rail_vss decap
+xr9      rail_vdd rail_vss decap
+xr10     rail_vdd rail_vss decap
+xr11     rail_vdd rail_vss decap
 
 * ------------------------------------------------------------------------------
 * Run and measure

@@ -140,16 +140,22 @@ xpadp TXP VDD VSS pad_esd
 xpadn TXN VDD VSS pad_esd
 
 * ------------------------------------------------------------------------------
-* Rail decoupling, six slices of 40.6 pF
+* Rail decoupling, twelve slices of 40.6 pF
 * ------------------------------------------------------------------------------
 
-* Six slices rather than one bank, so that the layout can spread them beside
+* Twelve slices rather than one bank, so that the layout can spread them beside
 * the blocks they feed.
-xdec0 VDD VSS decap
-xdec1 VDD VSS decap
-xdec2 VDD VSS decap
-xdec3 VDD VSS decap
-xdec4 VDD VSS decap
-xdec5 VDD VSS decap
+xdec0  VDD VSS decap
+xdec1  VDD VSS decap
+xdec2  VDD VSS decap
+xdec3  VDD VSS decap
+xdec4  VDD VSS decap
+xdec5  VDD VSS decap
+xdec6  VDD VSS decap
+xdec7  VDD VSS decap
+xdec8  VDD VSS decap
+xdec9  VDD VSS decap
+xdec10 VDD VSS decap
+xdec11 VDD VSS decap
 
 .ends tx_analog

@@ -1,0 +1,40 @@
+# decap: rail decoupling of the IP
+
+## 1 Design
+
+The decap cell is one slice of 256 thin-oxide nfet_01v8 gates (5 × 4 µm each) in inversion, gate to VDD through a res_generic_po strip of 0.5 × 14 µm, source, drain and body to VSS. tx_analog carries twelve slices across VDD and VSS. The kit's MOS model is quasi-static and shows no channel resistance, so the damping is drawn as the poly strips. The 4 µm channel keeps the physical channel resistance below 0.1 Ω for the bank.
+
+The bench decap_rail drives the twelve slices alone and behind the package model (1 nH and 0.1 Ω in each of VDD and VSS). It was run with a scratch configuration that includes signoff/lane.toml and adds the deck as a bench, `signoff sim CONFIG decap_rail --corner C`. The table gives its figures.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| decap_pf (10 MHz) | 487.0 | 483.5 | 489.4 |
+| decap_esr_ohm (100 MHz) | 0.50 | 0.64 | 0.41 |
+| rail_z_peak_ohm | 6.08 | 5.20 | 6.90 |
+| rail_f_peak_mhz | 162 | 162 | 162 |
+| rail_z_251mhz_ohm | 2.22 | 2.27 | 2.19 |
+
+## 2 First cut
+
+The first cut had six slices, 243 pF behind 0.50 Ω, which put the package resonance at 229 MHz with 11.9 Ω at its peak and 9.4 Ω at 251 MHz. In the lane at typical the rail at the IP then read 1.7557 to 1.8169 V over the compared symbols. Its ripple carried the 250 MHz line at about 8 mV, and a dip of 20 to 30 mV at most unit intervals.
+
+The supply current of that run was taken back to the IP by removing the decap's own current, and the rail was recomputed for other banks behind the same package. The recomputed minimum at typical was 1.770 V with 406 pF at 0.5 Ω and 1.774 V with 487 pF at 0.4 Ω, and a damping resistance between 0.3 and 0.5 Ω changed it by less than 2 mV. The bank was doubled to twelve slices, which moves the resonance to 162 MHz, clear of the 250 MHz clocks, and keeps 0.5 Ω in series.
+
+## 3 Results
+
+The six-slice cut was run at every corner for the project's README (commit 905830c), and its rail at fast read 1.838 to 1.919 V, 52 mV under the 1.89 V supply, outside the plan's 50 mV. The twelve-slice bank was run with `signoff sim signoff/lane.toml link --corner C` with the codes that the logic trained on the model at that corner. The table gives the rail at the IP over the compared symbols and the link figures.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Supply | 1.80 V | 1.71 V | 1.89 V |
+| rail_min_v | 1.7700 | 1.6842 | 1.8568 |
+| rail_max_v | 1.8105 | 1.7174 | 1.9017 |
+| Worst dip and rise against the supply | −30.0 / +10.5 mV | −25.8 / +7.4 mV | −33.2 / +11.7 mV |
+| symbol_errors of 134 compared | 0 | 0 | 0 |
+| eye_height_mv | 219.4 | 184.0 | 252.2 |
+| eye_width_ui | 0.516 | 0.516 | 0.531 |
+| rlm | 0.970 | 0.938 | 0.977 |
+| energy_pj_per_bit | 10.75 | 8.89 | 13.06 |
+| lane_cpu_minutes | 12.9 | 9.6 | 14.9 |
+
+The CPU minutes were taken with three to five other lane runs sharing the machine.
