@@ -1,0 +1,32 @@
+# ------------------------------------------------------------------------------
+# layout.mk                   drawn cells, written by Magic in batch
+# ------------------------------------------------------------------------------
+
+MAGIC      ?= magic
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS    := pulse_gen ser4
+LAYOUT_GDS := $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+
+.PHONY: layout
+
+layout: $(LAYOUT_GDS)
+
+# Each script draws its own cell and writes build/layout/CELL.gds and CELL.mag.
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > $(BUILD)/layout/$*.log 2>&1 \
+	    || { tail -30 $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "error: layout/$*.tcl wrote no $@"; tail -30 $(BUILD)/layout/$*.log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Layout plots for the documents (KLayout in batch)
+# ------------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+
+.PHONY: layout-png
+
+layout-png: layout
+	for cell in $(LAYOUTS); do \
+	    $(PYTHON_EXE) layout/png.py $$cell doc/img/layout_$$cell.png || exit 1; \
+	done

@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# png.py                      layout plot of a drawn cell
+# ------------------------------------------------------------------------------
+"""Draw build/layout/CELL.gds with the kit's layer colours into a PNG.
+
+Usage: $PYTHON_EXE layout/png.py CELL OUT.png
+"""
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+WIDTH_PX = 900
+HEIGHT_PX = 600
+
+# Layers shown: wells, diffusion, poly, local interconnect and the metals.
+# Implants and markers are hidden, so the devices and wires stay readable.
+SHOWN = {
+    (64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
+    (66, 44), (67, 44), (68, 44), (69, 44),
+    (64, 5), (67, 5), (68, 5), (69, 5), (70, 5),
+}
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: png.py CELL OUT.png")
+    cell, out = argv[1], argv[2]
+    gds = os.path.join("build", "layout", cell + ".gds")
+    if not os.path.isfile(gds):
+        sys.exit(f"error: {gds} is missing; run make layout")
+    lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech",
+                       "klayout", "tech", "sky130A.lyp")
+
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(lyp)
+    view.max_hier()
+
+    # hide layers outside the shown set
+    node = view.begin_layers()
+    while not node.at_end():
+        props = node.current()
+        visible = (props.source_layer, props.source_datatype) in SHOWN
+        props.visible = visible
+        view.set_layer_properties(node, props)
+        node.next()
+
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.zoom_fit()
+    view.save_image(out, WIDTH_PX, HEIGHT_PX)
+
+    layout = view.cellview(0).layout()
+    top = layout.top_cell()
+    box = top.dbbox()
+    print(f"{cell}: {box.width():.2f} x {box.height():.2f} um drawn into {out}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

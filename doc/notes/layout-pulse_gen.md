@@ -1,0 +1,89 @@
+# pulse_gen layout
+
+## 1 Floorplan
+
+The slot pulse generator is drawn by layout/pulse_gen.tcl in Magic, in batch, from the kit's nfet_01v8 and pfet_01v8 generator cells. `make layout` writes build/layout/pulse_gen.gds and pulse_gen.mag, and the extracted netlist (capacitance only) replaces the schematic in every bench that holds the cell. The cell is 85.2 um wide and 19.6 um high.
+
+The cell is one row of PMOS over one row of NMOS, in the manner of a standard cell. The VSS rail lies at the bottom and the VDD rail at the top, each an m1 bar over a tap strip across the whole width, and one n-well covers the PMOS row and the well taps. Every PMOS diffusion starts on one line and every NMOS diffusion ends on another, so all gate contacts face the 7 um channel between the rows. The clock bus runs along the middle of that channel.
+
+From left to right the cell holds P0, PB0, P1, PB1, P2, PB2, P3 and PB3, each a half of 10.4 um. A half is the first stage (two device columns), then the three inverters, with an m1 output column after each stage. The output column of one stage turns into the gate strap of the next just above the bus.
+
+The device sizes are those of build/xschem/pulse_gen.spice. The generator's w is the width of one finger, so the script passes W/nf.
+
+| Stage | PMOS (W um / fingers) | NMOS (W um / fingers) |
+|---|---|---|
+| P first stage, MPA MPB / MNA MNB | 4 / 1 each | 1.8 / 1 each |
+| PB first stage, MQA MQB / MRA MRB | 5.8 / 1 each | 2.2 / 1 each |
+| Inverter 1 | 2.4 / 1 | 1 / 1 |
+| Inverter 2 | 8 / 2 | 3.6 / 2 |
+| Inverter 3 (output) | 26 / 4 | 11 / 4 |
+
+## 2 Symmetry
+
+The four paths are drawn by one Tcl procedure at a fixed pitch, so they are alike device for device and wire for wire. P_k and PB_k share the same inverter chain drawing, so the eight outputs have the same driver, column and load.
+
+The bus holds nine m2 tracks at 0.6 um pitch, CK0, CK90, CK180 and CK270 alternating with five VSS shields. Every track runs the full width, and the shields are tied to VSS at both ends. Each first-stage gate strap crosses all nine tracks and drops one via onto its own clock, so a clock line carries one gate of each kind (NAND a, NAND b, NOR c, NOR d) and crosses the same wires in every path. Within the bus only vertical wires cross, so every internal node of a path crosses all four clocks once and none runs along one of them.
+
+The table below gives the capacitance on each net, summed from the extracted netlist.
+
+| Nets | Capacitance (fF) |
+|---|---|
+| CK0, CK90, CK180, CK270 | 26.22, 26.13, 26.13, 26.20 |
+| P0 to P3, PB0 to PB3 | 8.78 each |
+| pn, qn (first-stage outputs), per path | 5.17, 5.54, within 0.003 |
+| py, qy (third-stage inputs), per path | 8.02, within 0.002 |
+
+CK0 and CK270 lie on the tracks nearest the channel edges and carry 0.09 fF more than the two inner clocks.
+
+## 3 Wiring
+
+The layers are used as follows.
+
+| Layer | Use |
+|---|---|
+| poly | bars joining the fingers of multi-finger devices |
+| li | device and tap contacts only |
+| m1 | device stripes, rails, gate straps, output columns, jogs above the bus |
+| m2 | clock bus and shields, straps joining the stripes of one node inside a device row |
+
+## 4 Ports
+
+Every port is labelled and made a port in the top cell, with the schematic's names.
+
+| Port | Layer | Place |
+|---|---|---|
+| CK0, CK90, CK180, CK270 | m2 | left end of the bus track |
+| P0 to P3, PB0 to PB3 | m1 | output column of the last inverter, in the NMOS row |
+| VDD | m1 | top rail |
+| VSS | m1 | bottom rail |
+
+## 5 Results
+
+The checks were run with `signoff run signoff/serialiser.toml --only drc,lvs,pex --out build/signoff/ser-pulse_gen`.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck | 0 |
+| DRC, Magic drc(full) | 0 |
+| LVS | 80 devices and 14 ports match |
+| pulse_gen.area_um2 | 1670.3 |
+| pulse_gen.wiring_fF | 375.6 |
+
+The row was run with `signoff sim signoff/serialiser.toml pulse_width --corner typical|slow|fast`, on the extracted pulse_gen and ser4, and the schematic column with `--schematic` at typical. The row pulse_spread requires pulse_spread_ps of 40 ps at most.
+
+| Figure | Typical | Slow | Fast | Schematic typical |
+|---|---|---|---|---|
+| pulse_spread_ps | 0.065 | 0.083 | 0.052 | 0 |
+| p0_width_ps | 492.61 | 488.92 | 491.21 | 497.7 |
+| pb_skew_ps | 6.03 | 4.74 | 4.98 | 7.97 |
+| pulse_edge_ps | 40.1 | 48.6 | 34.1 | 35.4 |
+
+The wiring narrows every pulse by about 5 ps and slows the output edges by about 5 ps at typical, alike in all four paths.
+
+## 6 Rules met on the way
+
+At L = 0.15 um the generator places the gate contacts of a multi-finger device on alternate ends. The script joins all fingers with a poly bar on the inner end, and the contacts left on the outer end, 0.23 by 0.29 um of m1, broke the m1 minimum area of 0.083 um2 (met1.6). They are lengthened outwards to 0.32 um.
+
+A device with a single gate contact has its diffusion shifted off the generator cell's origin (0.18 um for the pfet, 0.155 um for the nfet). The script places every device by its diffusion edge.
+
+Magic's `box values` reports internal units but reads its arguments in the current units, so a run with boxes set that way drew every box at twice its coordinates while the devices stayed in place (the area read 6662 um2 and DRC failed everywhere). The script sets `units internal` before it draws.
