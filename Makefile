@@ -40,7 +40,7 @@ $(BUILD)/fw/lane_stim: fw/lane_stim.c $(FW_LIB) $(FW_HDR)
 # Logic, model, firmware training and logic benches
 # ------------------------------------------------------------------------------
 
-include rtl/rtl.mk model/model.mk fw/fw.mk tb/tb.mk benches/crossed.mk
+include rtl/rtl.mk model/model.mk fw/fw.mk tb/tb.mk benches/crossed.mk layout/layout.mk
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -49,8 +49,16 @@ include rtl/rtl.mk model/model.mk fw/fw.mk tb/tb.mk benches/crossed.mk
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	signoff run signoff/lane.toml
+# The drawn cells' configuration runs beside the lane's, whose link bench
+# leaves most cores idle, and its log is printed after the lane's verdict.
+signoff: all layout
+	@mkdir -p $(BUILD)
+	signoff run signoff/serialiser.toml > $(BUILD)/signoff-serialiser.log 2>&1 & \
+	serialiser=$$!; \
+	signoff run signoff/lane.toml; lane=$$?; \
+	wait $$serialiser; drawn=$$?; \
+	echo; echo "signoff run signoff/serialiser.toml"; cat $(BUILD)/signoff-serialiser.log; \
+	test $$lane -eq 0 && test $$drawn -eq 0
 
 check: test signoff
 

@@ -115,7 +115,8 @@ xs7 p0 p1 p2 p3 pb0 pb1 pb2 pb3 vdd 0 ser4_load
 
 .control
 set num_threads=1
-tran 1p 7n
+* Without a step limit ngspice took up to 140 ps steps between edges
+tran 1p 7n 0 2p
 
 let vtop = v(vdd)[0]
 let vmid = 0.5*vtop

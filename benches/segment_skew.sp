@@ -188,7 +188,8 @@ Rterm   txp   txn    100
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 1p 15.5n 0 10p
+* A 10 ps step moved the slow TXP/TXN figure by 2 ps with device order
+tran 1p 15.5n 0 2p
 let failed = 0
 let mid = v(vdd)[0]/2
 let seg_skew = 0

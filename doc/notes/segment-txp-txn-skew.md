@@ -1,20 +1,42 @@
-# segment TXP against TXN skew at the slow corner
+# segment TXP against TXN skew
 
-## 1 Observation
+## 1 Design
 
-segment_skew at the slow corner gives 16.2 ps between the TXP and TXN leg outputs, against a design target of 10 ps. Typical (6.7 ps) and fast (9.1 ps) stay inside the target. The skew between segments of different weight is below 1 ps at every corner, because every predriver drives the same 33 gate slices.
+The TXP and TXN legs of a segment are driven from Q and QB of one ser4 through two identical predrivers. At every bit change one leg output rises while the other falls, so the skew between them is the Q/QB crossing error plus the difference between the predriver's delays for a rising and a falling input. The design target is 10 ps at typical, slow and fast, as read by segment_skew (txp_txn_skew_ps).
 
 ## 2 Cause
 
-Two parts add up. Both were measured in segment 6 (weight 32), with extra measures on a copy of the slow segment_skew deck.
+The first segment_skew runs gave the figures below. The skew between segments of different weight stayed below 1 ps at every corner, because every predriver drives the same 33 gate slices.
 
-| Part | Measured | Source |
+| Corner | txp_txn_skew_ps | ser4_q_qb_skew_ps |
 |---|---|---|
-| ser4 Q against QB at mid-rail | up to 8.1 ps, different in each slot | ser4 |
-| predriver and leg, rising against falling leg output | 7.3 ps (216 ps against 209 ps from Q and QB) | predrv |
+| typical | 6.8 | 10.3 |
+| slow | 16.2 | 8.1 |
+| fast | 9.1 | 13.1 |
 
-In leg_drive, where the predriver input comes from an 80 ps ramp through 250 ohm, the rising and falling delays of the same chain differ by only 1.1 ps at slow. In the segment, ser4 drives Q and QB with a 53 ps rising and a 43 ps falling edge (20 to 80 %), and the chain's delay follows its input edge, so the rising leg output is late.
+Two parts added up, both measured in segment 6 on a copy of the deck with extra probes.
 
-## 3 Next step
+| Part | Measured at slow | Source |
+|---|---|---|
+| Q against QB at mid-rail | −2.1 ps after a repeated bit, +8.4 ps after a changed bit | ser4 |
+| predriver and leg | 5 ps, rising leg late | predrv, following a 53 ps Q rise against a 43 ps QB fall |
 
-The ser4 part is larger at typical (10.3 ps) and fast (13.1 ps) than at slow, and there the chain's own imbalance partly cancels it. The ser4 part must be removed in ser4 itself, because it differs from slot to slot. The chain can then be rebalanced against ser4's real edges by widening the stage 2 pfet further.
+The ser4 part depended on the bit the slot had sent a frame earlier, because the inner node of the idle stack floated and was shared with xq or xb when the slot opened (ser4-edge-balance.md, section 3). It was therefore not a fixed offset that the predriver could take out. The predriver part follows the input edge. In leg_drive, with an 80 ps input ramp, the rising and falling delays of the chain differ by about 1 ps, but Q rose more slowly than QB fell.
+
+## 3 Fix
+
+ser4 now presets each inner node from the slot's own data, and its data devices and output inverters were re-sized so that Q and QB cross together and have nearly equal edges (ser4-edge-balance.md, section 4). The predriver's stage 2 pfet (M3) was then widened from 14.5 to 14.8 um, which moves the rising leg earlier by about 1 ps at every corner (predrv-rise-fall-balance.md).
+
+## 4 Results
+
+The figures below come from `signoff sim signoff/lane.toml segment_skew --corner C` on the schematic netlists.
+
+| Corner | txp_txn_skew_ps | ser4_q_qb_skew_ps | seg_skew_ps | CPU time (s) |
+|---|---|---|---|---|
+| typical | 0.54 | 1.64 | 0.27 | 185 |
+| slow | 7.40 | 2.97 | 0.51 | 184 |
+| fast | 1.66 | 4.39 | 0.85 | 187 |
+
+At slow the rising leg output trails the falling one at every crossing. Part of the slow figure is the bench's own time step: the same deck with its maximum step cut from 10 ps to 2 ps reads 5.4 ps at slow.
+
+The drawn ser4 adds about 10 fF to each of xq and xb (layout-ser4.md). On a copy of the deck reduced to segment 6, with that load added, the TXP/TXN skew moved by 4 to 6 ps toward an early rising leg, the most at fast, where it reached 7 ps. The extracted cell is therefore expected to read highest at fast rather than at slow.
