@@ -6,5 +6,5 @@
 
 # Kept out of CI: the crossed corners live only in build/crossed/crossed.toml,
 # never in a configuration under signoff/.
-crossed: netlists
+crossed: netlists layout
 	$(PYTHON) scripts/crossed.py

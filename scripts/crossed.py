@@ -99,6 +99,11 @@ def write_config(path):
     lines += ["", "[library]"]
     lines += [f"{key:<9} = {toml_value(value)}" for key, value in lane["library"].items()]
 
+    # drawn cells: their extracted netlists, as in the lane
+    for cell in lane.get("cell", []):
+        lines += ["", "[[cell]]"]
+        lines += [f"{key:<6} = {toml_value(value)}" for key, value in cell.items()]
+
     for bench in lane["bench"]:
         if "deck" in bench:
             lines += ["", "[[bench]]"]
