@@ -4,6 +4,8 @@ ser4_slots: ser4 slot widths, output edges and Q/QB skew
 * ------------------------------------------------------------------------------
 
 .include build/xschem/ser4.spice
+.include build/xschem/predrv.spice
+.include build/xschem/sst_leg.spice
 
 .param vdd    = 1.8
 .param t0     = 2n
@@ -83,9 +85,21 @@ cd3 d3 0 20f
 
 xser d0 d1 d2 d3 p0 p1 p2 p3 pb0 pb1 pb2 pb3 q qb vdd 0 ser4
 
-* predrv input budget and route
-cq  q  0 35f
-cqb qb 0 35f
+* Next stage as in segment 6: 20 um of route, the predriver and the 32-unit
+* leg, whose pad node sees the rest of the 50 ohm DAC to mid-rail.
+cwq   q   0      3f
+cwqb  qb  0      3f
+xprep q   gp     vdd 0 predrv
+xpren qb  gn     vdd 0 predrv
+cwgp  gp  0      8f
+cwgn  gn  0      8f
+xlegp gp  padp   vdd 0 sst_leg weight=32
+xlegn gn  padn   vdd 0 sst_leg weight=32
+vmid  vmid 0     {vdd/2}
+rlp   padp vmid  {50*127/32}
+rln   padn vmid  {50*127/32}
+clp   padp 0     {200f*32/127}
+cln   padn 0     {200f*32/127}
 
 * ------------------------------------------------------------------------------
 * Run and measures

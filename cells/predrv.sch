@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 220 -130 0 1 {name=l6 lab=STAGE1}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l8 lab=VSS}
 T {input stage, 9 fF on the ser4 output} 260 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M3 W=14.8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=M3 W=15.6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -13,7 +13,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 WIDTH_PX = 900
-HEIGHT_PX = 600
+MIN_HEIGHT_PX = 240
+MAX_HEIGHT_PX = 700
 
 # Layers shown: wells, diffusion, poly, local interconnect and the metals.
 # Implants and markers are hidden, so the devices and wires stay readable.
@@ -51,12 +52,18 @@ def main(argv):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.zoom_fit()
-    view.save_image(out, WIDTH_PX, HEIGHT_PX)
-
+    # image height follows the cell's aspect ratio, with a margin
     layout = view.cellview(0).layout()
     top = layout.top_cell()
     box = top.dbbox()
+    width = WIDTH_PX
+    height = max(MIN_HEIGHT_PX, round(width * box.height() / box.width() * 1.1))
+    if height > MAX_HEIGHT_PX:
+        width = round(width * MAX_HEIGHT_PX / height)
+        height = MAX_HEIGHT_PX
+
+    view.zoom_fit()
+    view.save_image(out, width, height)
     print(f"{cell}: {box.width():.2f} x {box.height():.2f} um drawn into {out}")
 
 

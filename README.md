@@ -13,10 +13,10 @@ word[31:0] ─► lane_logic: PRBS7Q or word ─► 16 lookups ─► segments �
 CK0/90/180/270 ─► 4 clkbuf ─► pulse_gen ─► 8 ser4 ◄── 32 mux2_latch ◄──────────────────────╝
      500 MHz          └─► div2 (reset) ─► CK250A/B to the latch muxes, CLK250 and CLK125 to the logic
 8 ser4 ─► 16 predrv ─► 16 sst_leg ─► TXP/TXN (pad_esd, 200 fF) ─► channel (8 dB at 1 GHz) ─► far end (150 fF, 100 ohm, cubic compression)
-decap (243 pF, damped) across the IP rail, fed through 1 nH and 0.1 ohm in each of VDD and VSS
+decap (487 pF, damped) across the IP rail, fed through 1 nH and 0.1 ohm in each of VDD and VSS
 ```
 
-The leaf cells are xschem schematics in `cells/`. The levels above them (`spice/segment.spice`, `spice/tx_analog.spice`) are hand-written SPICE with estimated wire loads. The logic is in `rtl/`, the real-number model around it in `model/`, the C table builder and training firmware in `fw/`, and the logic's testbenches in `tb/`. The bench channel and far end are in `board/`.
+The leaf cells are xschem schematics in `cells/`. pulse_gen and ser4 are also drawn in Magic by the scripts in `layout/`, and their extracted netlists (capacitance only) stand in every bench and in every segment of the lane. The levels above the leaf cells (`spice/segment.spice`, `spice/tx_analog.spice`) are hand-written SPICE with estimated wire loads for the routes between blocks, none of which is drawn yet. The logic is in `rtl/`, the real-number model around it in `model/`, the C table builder and training firmware in `fw/`, and the logic's testbenches in `tb/`. The bench channel and far end are in `board/`.
 
 ## 2 Logic and training
 
@@ -120,31 +120,36 @@ The channel (`board/channel.spice`) loses 8.00 dB at 1 GHz between 50 Ω termina
 
 ## 5 Use
 
-The tools are on the machine: ngspice 45, xschem, Verilator, Icarus, Yosys and the SKY130 kit under `$PDK_ROOT`, with Python 3 (numpy, matplotlib, pytest). `.ci/run` installs the Python packages from `requirements.txt`. The make targets are listed below.
+The tools are on the machine: ngspice 45, xschem, Magic, KLayout, Verilator, Icarus, Yosys and the SKY130 kit under `$PDK_ROOT`, with Python 3 (numpy, matplotlib, pytest). `.ci/run` installs the Python packages from `requirements.txt`. The make targets are listed below.
 
 | Target | What it does |
 |---|---|
 | `make` | netlists the leaf cells, builds the table builder and the Verilator model with the firmware (`build/tb/lane_tb`) |
-| `make check` | the tests, then `signoff run signoff/lane.toml` |
+| `make layout` | draws pulse_gen and ser4 with Magic in batch into `build/layout/` |
+| `make layout-png` | plots both drawn cells with KLayout into `doc/img/layout_pulse_gen.png` and `doc/img/layout_ser4.png` |
+| `make check` | the tests, then `signoff run` on `signoff/lane.toml` and `signoff/serialiser.toml` side by side |
 | `make lint synth reset-test seg-check` | Verilator lint, Yosys synthesis with the latch check, the Icarus reset test, and SEG against the C table builder |
 | `make logic` | the logic bench's cases on the nominal model |
 | `make eye` | the whole transistor lane at typical with trained codes, and its eye into `doc/img/eye_typical.png` |
 | `make untrained` | the transistor lane at typical on the reset table, for the far end's V0 |
+| `make trace` | training from reset on the model at typical, and its trace into `doc/img/training_typical.png` |
 | `make crossed` | the block benches at the crossed corners, outside CI |
 
 ## 6 Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine; it is not part of this repository. `make check` ends with `signoff run signoff/lane.toml`, which runs the benches at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/lane.limits.toml`. Only a last line of SIGNOFF PASS is signed off. The benches that carry rows are listed below.
+The project needs `signoff`, the sign-off tool installed on the machine; it is not part of this repository. `make check` ends with `signoff run` on two configurations. `signoff/lane.toml` (kind models) runs the lane's benches at the typical, slow and fast corners and holds each figure to the specification's limits in `signoff/lane.limits.toml`. `signoff/serialiser.toml` (kind analog) holds the drawn pulse_gen and ser4 to zero DRC errors in the kit's KLayout deck and in Magic's full rules, to an LVS match with their schematics, and to the two rows of `signoff/serialiser.limits.toml` on their extracted netlists. Both runs start together, and the serialiser's log is printed after the lane's verdict. Only a last line of SIGNOFF PASS is signed off. The benches that carry rows are listed below.
 
-| Bench | Runs | Rows |
-|---|---|---|
-| link | block runs, training on the model, the whole transistor lane with the trained SEG words, eyes, errors, energy, rail, model comparison | prbs_errors_typical, prbs_errors, prbs_symbols, eye_height, eye_width, level_mismatch, energy, model_agreement |
-| model | block runs and training from reset on the model | training_time, training_done, margin_stretch |
-| slots | clock buffers, dividers, pulse generator, serialiser, predrivers and legs into 100 Ω with the package, 10 mismatch samples a corner | slot_spread |
-| logic | seven cases of lane_logic closed around the nominal model, and the Icarus reset test | logic_failures, logic_cases, reset_unknowns |
+| Configuration | Bench | Runs | Rows |
+|---|---|---|---|
+| lane | link | block runs, training on the model, the whole transistor lane with the trained SEG words, eyes, errors, energy, rail, model comparison | prbs_errors_typical, prbs_errors, prbs_symbols, eye_height, eye_width, level_mismatch, energy, model_agreement |
+| lane | model | block runs and training from reset on the model | training_time, training_done, margin_stretch |
+| lane | slots | clock buffers, dividers, pulse generator, serialiser, predrivers and legs into 100 Ω with the package, 10 mismatch samples a corner | slot_spread |
+| lane | logic | seven cases of lane_logic closed around the nominal model, and the Icarus reset test | logic_failures, logic_cases, reset_unknowns |
+| serialiser | pulse_width | the four clock buffers into the extracted pulse_gen, loaded by eight ser4 | pulse_spread |
+| serialiser | ser4_slots | the extracted ser4 on real pulse and data edges, loaded by two predrivers | ser4_slot_spread |
 
-Three faults are planted by signoff in a copy of the project, each a patch in `tests/faults/` that turns its row from met to failed: the SST leg's pull-up left at one slice (training_done), the P2 pulse driver's pull-down drawn at the first stage's size (slot_spread), and the watchdog counted from reset only (logic_failures). Rows that are not met yet, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
+Four faults are planted by signoff in a copy of the project, each a patch in `tests/faults/` that turns its item from passed to failed. In the lane, the SST leg's pull-up left at one slice fails training_done, and the watchdog counted from reset only fails logic_failures. In the serialiser, the pulse_gen layout script taking a path's clock track without wrapping the clock index, and the P2 pulse driver's pull-down left at the first stage's size in the pulse_gen schematic, each fail LVS of pulse_gen. The second of these aimed at slot_spread while the lane simulated the pulse_gen schematic. Now that the lane simulates the drawn cell, a schematic slip no longer reaches the lane's rows, and LVS is the check that catches it. Rows that are not met yet, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## 7 Open items
 
-The stock flow and its slack rows, the layout of pulse_gen and ser4 with its configuration and the layout fault, the training sweep, the jitter budget and the datasheet are not built yet. The TXP against TXN skew at slow, the latch mux's stored-level droop and the pad capacitance at slow and fast miss their design targets. Each is listed in `signoff/pending`. The rows that the specification judges with an extracted serialiser are judged on the schematic until the layout exists.
+The stock flow and its slack rows, the training sweep, the jitter budget and the datasheet are not built yet. The latch mux's stored-level droop misses its design target. Each is listed in `signoff/pending`. The routes between blocks, the other leaf cells and the lane's top level are not drawn yet and keep their estimated wire loads.

@@ -94,13 +94,13 @@ The table below compares the extracted cell with the schematic. The row ser4_slo
 
 | Figure | Typical | Slow | Fast | Schematic typical | Schematic slow | Schematic fast |
 |---|---|---|---|---|---|---|
-| slot_spread_ps | 0.027 | 0.087 | 0.020 | 0.0003 | 0.0006 | 0.0002 |
-| slot0_width_ps | 502.0 | 494.0 | 507.5 | 501.2 | 497.0 | 504.6 |
-| q_qb_skew_ps | 2.11 | 5.72 | 7.64 | 1.24 | 3.23 | 4.55 |
-| q_rise_ps | 73.3 | 92.8 | 59.9 | 67.5 | 83.2 | 56.1 |
-| q_fall_ps | 63.3 | 79.4 | 53.3 | 54.6 | 68.7 | 46.0 |
+| slot_spread_ps | 0.026 | 0.085 | 0.019 | 0.0002 | 0.0005 | 0.0001 |
+| slot0_width_ps | 500.8 | 493.6 | 505.7 | 501.5 | 497.4 | 504.3 |
+| q_qb_skew_ps | 0.82 | 6.22 | 5.75 | 1.59 | 2.85 | 4.32 |
+| q_rise_ps | 45.3 | 58.9 | 36.8 | 37.2 | 47.6 | 30.7 |
+| q_fall_ps | 41.3 | 51.2 | 34.7 | 33.0 | 40.9 | 27.9 |
 
-The slot spread stays below 0.1 ps. The wiring slows the Q edges by 4 to 11 ps and adds 0.9 to 3.1 ps of Q/QB skew. xq and xb carry the same wiring within 0.02 fF. The figures are for the cell with MPDQ and MPDB at 7.0 um, after the Q/QB evening of the schematic (segment-txp-txn-skew.md).
+The bench loads Q and QB with their next stage as in segment 6: 20 um of route, a predriver each, and the 32-unit leg into its share of the 50 ohm DAC. The slot spread stays below 0.1 ps. The wiring slows the Q edges by 4 to 11 ps and changes the Q/QB skew by −0.8 to +3.4 ps. xq and xb carry the same wiring within 0.02 fF. The figures are for the cell with MPDQ and MPDB at 7.0 um, after the Q/QB evening of the schematic (segment-txp-txn-skew.md).
 
 ## 7 Rules met on the way
 

@@ -40,3 +40,15 @@ The figures below come from `signoff sim signoff/lane.toml segment_skew --corner
 At slow the rising leg output trails the falling one at every crossing. Part of the slow figure is the bench's own time step: the same deck with its maximum step cut from 10 ps to 2 ps reads 5.4 ps at slow.
 
 The drawn ser4 adds about 10 fF to each of xq and xb (layout-ser4.md). On a copy of the deck reduced to segment 6, with that load added, the TXP/TXN skew moved by 4 to 6 ps toward an early rising leg, the most at fast, where it reached 7 ps. The extracted cell is therefore expected to read highest at fast rather than at slow.
+
+## 5 Extracted ser4
+
+With the drawn ser4 in every segment (signoff/lane.toml carries its layout key), segment_skew read 1.4, 11.2 and 3.6 ps at typical, slow and fast, because the cell's wiring slows Q's rise more than its fall at slow. The bench's maximum step was cut from 10 ps to 2 ps for these runs, because at 10 ps the slow figure moved by 2 ps with device order. The predriver's M3 was then trimmed to 15.6 um (predrv-rise-fall-balance.md). The figures below come from `signoff sim signoff/lane.toml segment_skew --corner C` on the extracted pulse_gen and ser4, with M3 at 15.6 um.
+
+| Corner | txp_txn_skew_ps | ser4_q_qb_skew_ps | seg_skew_ps |
+|---|---|---|---|
+| typical | 2.88 | 0.96 | 0.19 |
+| slow | 7.86 | 6.62 | 0.53 |
+| fast | 5.73 | 5.78 | 0.72 |
+
+The rising leg output leads at typical and fast and trails at slow.
