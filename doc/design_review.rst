@@ -137,12 +137,12 @@ The first transistor lane was reviewed as built. Its leaf netlists and SPICE lev
      - The pad diodes are 5 × 5 µm with 20 µm of perimeter, about 0.3 to 0.9 kV HBM, and the MIM takes most of the 200 fF budget.
      - high
      - Diodes in stripes of at least 150 µm of perimeter each, MIM cut back to hold 200 fF ± 10 %. The rail clamp of the pad ring takes a zap to the other rail.
-     - Now: the pad_cap bench at every corner, and the ESD budget in the README.
+     - Now: the pad_cap bench at every corner, and the ESD budget in the README. The diodes are arrays of 0.45 µm islands, which hold 200 fF ± 10 % at every corner.
    * - L3
      - TXP and TXN switch 16.2 ps apart at slow against the plan's 10 ps, because ser4 drives Q and QB with unequal edges.
      - medium
-     - Even Q and QB inside ser4, then rebalance the predriver, before ser4 is drawn.
-     - Later part: the layout of ser4, with segment_skew at every corner (pending ``txp-txn-skew``).
+     - Even Q and QB inside ser4, then rebalance the predriver, before ser4 is drawn. Each slot's idle stack node is now preset from its own data, so Q and QB no longer depend on the bit sent a frame earlier, and the predriver's stage 2 pfet was trimmed on the drawn ser4.
+     - Now: the segment_skew bench at every corner, on the schematic and on the extracted ser4.
    * - L4
      - Out of reset TXP comes up 1.5 ns before TXN, a +1.0 V differential pulse before the mid code arrives.
      - low
@@ -152,7 +152,7 @@ The first transistor lane was reviewed as built. Its leaf netlists and SPICE lev
 5 Runs
 ======
 
-The runs below cover the findings marked "Now" above. Each was made on the schematic netlists.
+The runs below cover the findings marked "Now" above. Runs before commit 748a832 were made on the schematic netlists, and later ones on the extracted pulse_gen and ser4.
 
 .. list-table::
    :header-rows: 1
@@ -177,15 +177,18 @@ The runs below cover the findings marked "Now" above. Each was made on the schem
      - link bench at each corner
      - mid code held for two 250 MHz cycles before the first PRBS symbol, symbols compared from the 24th
    * - R4, R11
-     - ``signoff sim signoff/lane.toml link --corner C`` at each corner, commit 8cb621f (typical on 45975f7)
-     - model eye heights within 6.4, 10.5 and 4.3 % of the transistors at typical, slow and fast, over the same 134 symbols
+     - link bench at each corner, CI run of commit 66b8bbc, extracted pulse_gen and ser4
+     - model eye heights within 3.3, 3.8 and 3.5 % of the transistors at typical, slow and fast, over the same 134 symbols
    * - R7, R10, R12, S1, S2
      - ``signoff sim signoff/lane.toml logic``, commit 45975f7
      - seven cases pass: training from reset at 8 and 10 dB in 1194 word clocks, a frozen report ending in a time-out with the last table live, one injected error counted once, training after 125,000 words; the planted fault watchdog_from_reset fails watchdog_restart
    * - L1
-     - link bench at each corner with the package model and six decap slices, commit 8cb621f (typical on 45975f7)
-     - IP rail 1.756 to 1.817 V at typical, 1.678 to 1.723 V at slow, 1.838 to 1.919 V at fast; every lane row met
+     - link and slots benches at each corner with the package model and twelve decap slices (487 pF), CI run of commit 66b8bbc
+     - link: IP rail 1.769 to 1.810 V at typical, 1.684 to 1.717 V at slow, 1.856 to 1.902 V at fast, every lane row met. slots, every segment toggling, worst of 10 samples: 1.743, 1.662 and 1.825 V at its lowest, over 50 mV under the supply at typical and fast (pending ``rail-slots``)
    * - L2
-     - ``signoff sim signoff/lane.toml pad_cap --corner C``
-     - 200.0, 222.0 and 178.8 fF at typical, slow and fast; the ±10 % bound is missed at slow and fast (pending ``pad-cap-spread``)
+     - ``signoff sim signoff/lane.toml pad_cap --corner C``, commit e7e8c91
+     - 199.9, 219.6 and 180.6 fF at typical, slow and fast with both diodes as arrays of 0.45 µm islands, inside 200 fF ± 10 % at every corner
+   * - L3
+     - ``signoff sim signoff/lane.toml segment_skew --corner C`` on the circuit of commit 688ce11, extracted pulse_gen and ser4
+     - TXP against TXN 2.9, 7.9 and 5.7 ps at typical, slow and fast, against 6.8, 16.2 and 9.1 ps before the repair
 

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LANE_CONFIG = Path("signoff/lane.toml")
 OUT = Path("build/crossed")
-MAX_JOBS = 2
+JOBS = 2
 
 # ------------------------------------------------------------------------------
 # Corners outside the locked set
@@ -175,7 +175,7 @@ def main():
     parser = argparse.ArgumentParser(description="block benches at crossed corners")
     parser.add_argument("--bench", action="append", choices=BENCHES)
     parser.add_argument("--corner", action="append", choices=[c["name"] for c in CORNERS])
-    parser.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1))
+    parser.add_argument("--jobs", type=int, default=JOBS, choices=range(1, (os.cpu_count() or 1) + 1))
     args = parser.parse_args()
 
     benches = args.bench or BENCHES

@@ -42,46 +42,63 @@ The margin printed as margin_mv is the model's estimate for the worst eye at a s
 
 ## 3 Results
 
-The lane carries 168 Gray-coded PRBS7 symbols through the whole transistor lane (schematic netlists, no layout yet), the package model, pads, channel and far end, on the SEG words that the real lane_logic produced with the table that the firmware trained on the model at the same corner. Symbols are compared from the 24th on, and eyes are read at the compression output. ngspice transients carry no noise, so zero errors over the compared symbols proves no low error rate. The table below gives the link bench's figures, each from `signoff sim signoff/lane.toml link --corner C` on commit 8cb621f (typical on 45975f7, which changed only documents).
+The lane carries 168 Gray-coded PRBS7 symbols through the whole transistor lane, the package model, pads, channel and far end, on the SEG words that the real lane_logic produced with the table that the firmware trained on the model at the same corner. pulse_gen and ser4 are the extracted netlists of their drawn cells (capacitance only), in every segment. The other leaf cells are schematics. Symbols are compared from the 24th on, and eyes are read at the compression output. ngspice transients carry no noise, so zero errors over the compared symbols proves no low error rate. The figures in this section come from one run of `.ci/run` on a clean clone of commit 66b8bbc (empty HOME, 8 cores), which ran `signoff run` whole on both configurations. The table below gives the link bench's figures.
 
 | Figure | Typical | Slow | Fast | Specification | Source |
 |---|---|---|---|---|---|
-| Symbol errors | 0 | 0 | 0 | 0 | schematic |
-| Symbols compared (of 168 sent) | 134 | 134 | 134 | ≥ 127 | schematic |
-| Worst eye height, differential | 220.1 mV | 185.4 mV | 252.1 mV | ≥ 60 mV | schematic |
-| Worst eye width | 0.516 UI | 0.516 UI | 0.531 UI | ≥ 0.30 UI | schematic |
-| Level mismatch ratio | 0.970 | 0.945 | 0.969 | ≥ 0.93 (stretch 0.97) | schematic |
-| Energy per bit | 10.7 pJ | 8.9 pJ | 13.1 pJ | ≤ 80 pJ at typical | schematic |
-| Model eye error against transistors | 6.4 % | 10.5 % | 4.3 % | ≤ 20 % | model, schematic |
-| Eye heights, bottom/middle/top | 220.1/232.1/228.6 mV | 185.4/204.1/199.1 mV | 252.1/270.7/257.6 mV | none | schematic |
-| Model eye heights, same symbols | 234.2/238.1/233.0 mV | 204.9/210.0/207.3 mV | 262.9/273.4/262.6 mV | none | model |
-| IP rail, lowest and highest | 1.756 to 1.817 V | 1.678 to 1.723 V | 1.838 to 1.919 V | none | schematic |
-| Latency, sampling phase | 11 UI, 0.734 UI | 11 UI, 0.438 UI | 11 UI, 0.922 UI | none | schematic |
-| CPU time of the transistor lane | 12.2 min | 11.1 min | 15.1 min | none | schematic |
+| Symbol errors | 0 | 0 | 0 | 0 | transistors, extracted pulse_gen and ser4 |
+| Symbols compared (of 168 sent) | 134 | 134 | 134 | ≥ 127 | same |
+| Worst eye height, differential | 229.2 mV | 194.5 mV | 257.5 mV | ≥ 60 mV | same |
+| Worst eye width | 0.547 UI | 0.531 UI | 0.547 UI | ≥ 0.30 UI | same |
+| Level mismatch ratio | 0.998 | 0.976 | 0.990 | ≥ 0.93 (stretch 0.97) | same |
+| Energy per bit | 11.1 pJ | 9.2 pJ | 13.5 pJ | ≤ 80 pJ at typical | same |
+| Model eye error against transistors | 3.3 % | 3.8 % | 3.5 % | ≤ 20 % | model against transistors |
+| Eye heights, bottom/middle/top | 229.2/229.3/230.7 mV | 194.5/197.3/206.1 mV | 257.5/264.8/258.4 mV | none | transistors |
+| Model eye heights, same symbols | 232.5/237.0/232.8 mV | 200.1/204.9/207.8 mV | 263.6/274.0/261.9 mV | none | model |
+| IP rail, lowest and highest | 1.769 to 1.810 V | 1.684 to 1.717 V | 1.856 to 1.902 V | none | transistors |
+| Latency, sampling phase | 11 UI, 0.859 UI | 11 UI, 0.594 UI | 11 UI, 0.984 UI | none | transistors |
+| CPU time of the transistor lane | 12.1 min | 11.3 min | 13.5 min | none | transistors |
 
-The specification judges eye height, width and level mismatch at the slow corner with an extracted serialiser, and the slot spread on an extracted serialiser-and-leg bench. The serialiser is not drawn yet, so these are schematic figures. The level mismatch ratio misses its stretch goal of 0.97 at slow (0.945) and fast (0.969), and meets it at typical (0.970). The model reads every eye higher than the transistors, most at slow, where the rail sags 32 mV under the package and the model takes an ideal supply. The run uses a relative tolerance of 4e-3 (`doc/notes/link-run-time.md`).
+The specification judges eye height, width and level mismatch at the slow corner, and the slot spread, with an extracted serialiser, and these figures are on the extracted pulse_gen and ser4. The level mismatch ratio now meets its stretch goal of 0.97 at every corner. The model reads every eye higher than the transistors, most at slow, where the rail sags 26 mV under the package and the model takes an ideal supply. The run uses a relative tolerance of 4e-3 (`doc/notes/link-run-time.md`).
 
-The model bench trains from reset at each corner and measures the model's own eyes over the same 168-symbol sequence. Its figures are listed below, from `signoff sim signoff/lane.toml model --corner C` on commit 45975f7.
+The model bench trains from reset at each corner and measures the model's own eyes over the same 168-symbol sequence. Its figures are listed below.
 
 | Figure | Typical | Slow | Fast | Specification | Source |
 |---|---|---|---|---|---|
 | Word clocks from reset release to trained | 1194 | 1194 | 1194 | ≤ 125,000 | model |
 | Trained flag, no time-out | 1 | 1 | 1 | 1 | model |
 | Training iterations | 3 | 3 | 3 | none | model |
-| Eye heights, bottom/middle/top | 234.2/238.1/233.0 mV | 204.9/210.1/207.3 mV | 262.9/273.4/262.6 mV | none | model |
-| Level mismatch ratio | 0.991 | 0.988 | 0.986 | none | model |
-| Margin of the worst eye at 1e-12, 1 mV and 4 ps rms | 87.9 mV | 70.7 mV | 96.8 mV | ≥ 25 mV (stretch) | model estimate |
-| CPU time, block runs and model | 0.5 min | 0.6 min | 0.7 min | none | schematic, model |
+| Eye heights, bottom/middle/top | 232.5/237.0/232.8 mV | 200.1/204.9/207.8 mV | 263.6/274.0/261.9 mV | none | model |
+| Level mismatch ratio | 0.993 | 0.979 | 0.983 | none | model |
+| Margin of the worst eye at 1e-12, 1 mV and 4 ps rms | 90.3 mV | 70.8 mV | 99.6 mV | ≥ 25 mV (stretch) | model estimate |
+| CPU time, block runs and model | 0.6 min | 0.7 min | 0.7 min | none | transistors, model |
 
 The training trace below is the training from reset at typical that the link bench ran on the model in a CI run of commit 67f7a76, a run that was stopped later for another reason (level mismatch ratio and worst eye from the firmware's own reports, three iterations). `make trace` draws it afresh.
 
 ![Training on the model, typical](doc/img/training_typical.png)
 
-The slots bench holds the slot_spread row (at most 0.08 UI with 10 mismatch samples a corner). In the CI run of `.ci/run` on a clean clone of commit 905830c the worst of the 10 samples was 0.0175, 0.0232 and 0.0122 UI at typical, slow and fast, so the plan's design target of 0.04 UI is met at every corner. The same CI run printed the link, model and logic figures of this section to the last digit, CPU times aside (it read 11.6, 10.8 and 13.9 lane CPU minutes), and ended SIGNOFF OPEN with the three planted faults caught.
+The slots bench holds the slot_spread row (at most 0.08 UI with 10 mismatch samples a corner), on the extracted pulse_gen and ser4. The worst of the 10 samples was 0.0194, 0.0253 and 0.0139 UI at typical, slow and fast, inside the plan's design target of 0.04 UI. Its IP rail, with every segment toggling at every unit interval, reached 1.743 to 1.813 V, 1.662 to 1.722 V and 1.825 to 1.901 V over the ten samples, more than the plan's 50 mV under the supply at typical and fast (pending `rail-slots`).
 
-The logic bench (`signoff sim signoff/lane.toml logic` on commit 45975f7) ran seven cases with no failure, and the Icarus reset test found no output bit unknown after reset. Training from the reset table took 1194 word clocks at 8 dB and at 10 dB, a calibration with a frozen report ended with the time-out flag and the last committed table live, the table for taps [-0.125, 1, -0.0625] read back equal to the C builder, one injected far-end error was counted once, a commit landing mid-word switched tables only at a word boundary, and training started after 125,000 words completed while an unserviced one timed out 125,006 words after its train_start.
+The logic bench ran seven cases with no failure, and the Icarus reset test found no output bit unknown after reset. Training from the reset table took 1194 word clocks at 8 dB and at 10 dB, a calibration with a frozen report ended with the time-out flag and the last committed table live, the table for taps [-0.125, 1, -0.0625] read back equal to the C builder, one injected far-end error was counted once, a commit landing mid-word switched tables only at a word boundary, and training started after 125,000 words completed while an unserviced one timed out 125,006 words after its train_start.
 
-The eye below is the typical run of `make eye` at commit fd61bf9, on the first-cut table before training existed (134 symbols compared). It has not been redrawn with trained codes yet.
+The drawn cells are judged by `signoff/serialiser.toml` on their extracted netlists. The table below gives its figures.
+
+| Figure | Typical | Slow | Fast | Specification |
+|---|---|---|---|---|
+| pulse_spread, spread of the four pulse widths (pulse_width) | 0.066 ps | 0.082 ps | 0.051 ps | ≤ 40 ps |
+| P0 width, P against PB skew (pulse_width) | 492.5 ps, 6.3 ps | 488.8 ps, 5.1 ps | 491.1 ps, 5.0 ps | none |
+| ser4_slot_spread, spread of the four slot widths at Q (ser4_slots) | 0.026 ps | 0.085 ps | 0.018 ps | ≤ 40 ps |
+| Q against QB skew, Q rise and fall (ser4_slots) | 0.8 ps, 45.3/41.3 ps | 6.2 ps, 58.9/51.2 ps | 5.8 ps, 36.8/34.7 ps | none |
+
+DRC found no error in the kit's KLayout deck or in Magic's full rules, and LVS matched both cells. pulse_gen is 85.2 × 19.6 µm (1670.3 µm²) with 375.6 fF of extracted wiring capacitance, and ser4 is 30.0 × 30.0 µm (899.3 µm²) with 161.5 fF. The layout scripts and their symmetry are described in `doc/notes/layout-pulse_gen.md` and `doc/notes/layout-ser4.md`, and the plots below come from `make layout-png`.
+
+![pulse_gen layout](doc/img/layout_pulse_gen.png)
+
+![ser4 layout](doc/img/layout_ser4.png)
+
+The CI run took 18 min 51 s of wall time and 86.0 CPU minutes (user) on 8 cores. The pytest suite (283 tests) passed, the lane ended SIGNOFF OPEN with only the stock flow's three rows open and both of its faults caught, and the serialiser ended SIGNOFF PASS with both of its faults caught.
+
+The eye below is the typical run of `make eye` with trained codes at commit 748a832, the first commit with the drawn cells in the lane. It reads 229.0, 230.5 and 230.8 mV (bottom, middle, top). The predriver trim of commit 688ce11 came after it.
 
 ![Eye at the compression output, typical](doc/img/eye_typical.png)
 
@@ -89,30 +106,30 @@ The far end's V0 is 579.9 mV, measured on the untrained lane (reset table, typic
 
 ## 4 Block benches
 
-Each block has a plain ngspice testbench in `benches/`, run with `signoff sim signoff/lane.toml BENCH --corner C` on the schematic. The figures below are from the commit named beside each.
+Each block has a plain ngspice testbench in `benches/`, run with `signoff sim signoff/lane.toml BENCH --corner C`. pulse_gen and ser4 are simulated as their extracted cells, the other blocks as schematics. The figures below are from the run named beside each.
 
 | Bench | Figure | Typical | Slow | Fast | Target | Commit |
 |---|---|---|---|---|---|---|
 | clkbuf_edge | 20–80 % rise / fall at pulse_gen | 46.0 / 39.4 ps | 55.1 / 49.0 ps | 39.5 / 33.7 ps | ≤ 60 ps | edbc431 |
-| pulse_width | P0..P3 width (all four equal) | 497.7 ps | 495.4 ps | 495.7 ps | 500 ps | edbc431 |
-| pulse_width | P against PB skew | 8.0 ps | 9.6 ps | 5.6 ps | none | edbc431 |
+| pulse_width | P0 width (spread of the four under 0.1 ps) | 492.5 ps | 488.8 ps | 491.1 ps | 500 ps | CI of 66b8bbc |
+| pulse_width | P against PB skew | 6.3 ps | 5.1 ps | 5.0 ps | none | CI of 66b8bbc |
 | div2_start | phase equal from both initial states | 1 | 1 | 1 | 1 | bb5fdb5 |
 | div2_start | CLK250 rise to CK250A capture edge | 3.55 ns | 3.40 ns | 3.66 ns | 3.5 ± 0.3 ns | bb5fdb5 |
 | div2_start | CK250B after CK250A | 1004 ps | 1002 ps | 1004 ps | 1000 ± 100 ps | bb5fdb5 |
 | mux2_window | capture with data 0.5 ns before and after CKC | ok | ok | ok | ok | 83b994e |
 | mux2_window | CKC to Y | 228 ps | 279 ps | 187 ps | ≤ 300 ps | 83b994e |
-| ser4_slots | slot width spread, no mismatch | 0.19 ps | 0.27 ps | 0.13 ps | ≤ 20 ps | 8195a5f |
+| ser4_slots | slot width spread, no mismatch | 0.026 ps | 0.085 ps | 0.018 ps | ≤ 20 ps | CI of 66b8bbc |
 | leg_drive | 32-unit leg resistance | 198.4 Ω | 235.3 Ω | 168.0 Ω | 198.4 Ω | a5e8785 |
 | leg_drive | smallest resistor share of a leg | 0.814 | 0.789 | 0.810 | ≥ 0.75 | a5e8785 |
-| pad_cap | pad_esd capacitance at mid-rail | 200.0 fF | 222.0 fF | 178.8 fF | 200 ± 20 fF | 0d923c6 |
-| segment_skew | skew across the eight weights | 0.28 ps | 0.49 ps | 0.89 ps | ≤ 10 ps | 0d923c6 |
-| segment_skew | TXP against TXN | 6.8 ps | 16.2 ps | 9.1 ps | ≤ 10 ps | 0d923c6 |
+| pad_cap | pad_esd capacitance at mid-rail | 199.9 fF | 219.6 fF | 180.6 fF | 200 ± 20 fF | e7e8c91 |
+| segment_skew | skew across the eight weights | 0.19 ps | 0.53 ps | 0.72 ps | ≤ 10 ps | 688ce11 |
+| segment_skew | TXP against TXN | 2.9 ps | 7.9 ps | 5.7 ps | ≤ 10 ps | 688ce11 |
 
-The TXP against TXN skew misses its design target at slow (`doc/notes/segment-txp-txn-skew.md`), and the pad capacitance misses 200 fF ± 10 % at slow and fast, both listed in `signoff/pending`. The block benches were also run at four crossed corners outside CI (`make crossed`), and `doc/crossed_corners.md` holds that table. Only the latch mux's stored-level droop misses there, as it does at slow.
+The segment_skew figures of commit 688ce11 were run on a copy of its predecessor with the predriver trim applied, which is the circuit that 688ce11 commits (`doc/notes/segment-txp-txn-skew.md`). The block benches were also run at four crossed corners outside CI (`make crossed`), and `doc/crossed_corners.md` holds that table.
 
-Each pad carries two kit ESD diodes in stripes of 0.45 µm, 151.6 µm of junction perimeter from the pad to VSS and 818 µm from VDD to the pad, with no MIM capacitor (`doc/notes/pad-esd-stripes.md`). They are the IP's secondary protection. The pad ring's rail clamp, outside this IP, takes a zap to the other rail and must sink 1.33 A at its peak for 2 kV HBM (2 kV through 1.5 kΩ). The diodes carry that current forward at under 10 mA per µm of perimeter. The kit's diode models carry no failure current, so no bench checks these figures.
+Each pad carries two kit ESD diodes drawn as arrays of 0.45 µm islands, 151.2 µm of junction perimeter from the pad to VSS and 1272.6 µm from VDD to the pad, with no MIM capacitor (`doc/notes/pad-esd-stripes.md`). They are the IP's secondary protection. The pad ring's rail clamp, outside this IP, takes a zap to the other rail and must sink 1.33 A at its peak for 2 kV HBM (2 kV through 1.5 kΩ). The diodes carry that current forward at under 10 mA per µm of perimeter. The kit's diode models carry no failure current, so no bench checks these figures.
 
-The IP rail is decoupled by six decap slices of 40.6 pF (243 pF of thin-oxide MOS gates behind 0.5 Ω of poly damping in all). The link and slots benches feed the IP through 1 nH and 0.1 Ω in each of VDD and VSS, with the bench's own sources on their own supply, and print the rail's lowest and highest voltage at the IP.
+The IP rail is decoupled by twelve decap slices of 40.6 pF (487 pF of thin-oxide MOS gates behind 0.5 Ω of poly damping in all, `doc/notes/decap-rail.md`). The link and slots benches feed the IP through 1 nH and 0.1 Ω in each of VDD and VSS, with the bench's own sources on their own supply, and print the rail's lowest and highest voltage at the IP.
 
 The channel (`board/channel.spice`) loses 8.00 dB at 1 GHz between 50 Ω terminations (4.92 dB skin, 2.99 dB dielectric), with 1.00 ns of delay. Its transient pulse response agrees with an inverse FFT of its S21 within 0.016 % of the peak (`tests/test_channel.py`).
 
@@ -152,4 +169,4 @@ Four faults are planted by signoff in a copy of the project, each a patch in `te
 
 ## 7 Open items
 
-The stock flow and its slack rows, the training sweep, the jitter budget and the datasheet are not built yet. The latch mux's stored-level droop misses its design target. Each is listed in `signoff/pending`. The routes between blocks, the other leaf cells and the lane's top level are not drawn yet and keep their estimated wire loads.
+The stock flow and its slack rows, the training sweep, the jitter budget and the datasheet are not built yet. The latch mux's stored-level droop misses its design target, and so does the IP rail in the slots bench, where every segment toggles at every unit interval. Each is listed in `signoff/pending`. The routes between blocks, the other leaf cells and the lane's top level are not drawn yet and keep their estimated wire loads.

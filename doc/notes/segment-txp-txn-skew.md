@@ -51,4 +51,12 @@ With the drawn ser4 in every segment (signoff/lane.toml carries its layout key),
 | slow | 7.86 | 6.62 | 0.53 |
 | fast | 5.73 | 5.78 | 0.72 |
 
-The rising leg output leads at typical and fast and trails at slow.
+The rising leg output leads at typical and fast and trails at slow. The same bench on the schematic ser4 (`--schematic`), with M3 at 15.6 um and the 2 ps step, reads as follows.
+
+| Corner | txp_txn_skew_ps | ser4_q_qb_skew_ps | seg_skew_ps |
+|---|---|---|---|
+| typical | 0.56 | 1.79 | 0.20 |
+| slow | 7.36 | 2.82 | 0.53 |
+| fast | 1.56 | 4.53 | 0.73 |
+
+Both views hold 10 ps at every corner.
