@@ -177,14 +177,14 @@ The runs below cover the findings marked "Now" above. Runs before commit 748a832
      - link bench at each corner
      - mid code held for two 250 MHz cycles before the first PRBS symbol, symbols compared from the 24th
    * - R4, R11
-     - link bench at each corner, CI run of commit 66b8bbc, extracted pulse_gen and ser4
-     - model eye heights within 3.3, 3.8 and 3.5 % of the transistors at typical, slow and fast, over the same 134 symbols
+     - link bench at each corner, CI run of commit 0dafecc, extracted pulse_gen and ser4
+     - model eye heights within 4.2, 3.8 and 3.6 % of the transistors at typical, slow and fast, over the same 134 symbols
    * - R7, R10, R12, S1, S2
      - ``signoff sim signoff/lane.toml logic``, commit 45975f7
      - seven cases pass: training from reset at 8 and 10 dB in 1194 word clocks, a frozen report ending in a time-out with the last table live, one injected error counted once, training after 125,000 words; the planted fault watchdog_from_reset fails watchdog_restart
    * - L1
-     - link and slots benches at each corner with the package model and twelve decap slices (487 pF), CI run of commit 66b8bbc
-     - link: IP rail 1.769 to 1.810 V at typical, 1.684 to 1.717 V at slow, 1.856 to 1.902 V at fast, every lane row met. slots, every segment toggling, worst of 10 samples: 1.743, 1.662 and 1.825 V at its lowest, over 50 mV under the supply at typical and fast (pending ``rail-slots``)
+     - link and slots benches at each corner with the package model and twelve decap slices (487 pF), CI run of commit 0dafecc
+     - link: IP rail 1.769 to 1.811 V at typical, 1.684 to 1.717 V at slow, 1.857 to 1.902 V at fast, every lane row met. slots, every segment toggling, worst of 10 samples: 1.743, 1.662 and 1.825 V at its lowest, over 50 mV under the supply at typical and fast (pending ``rail-slots``)
    * - L2
      - ``signoff sim signoff/lane.toml pad_cap --corner C``, commit e7e8c91
      - 199.9, 219.6 and 180.6 fF at typical, slow and fast with both diodes as arrays of 0.45 µm islands, inside 200 fF ± 10 % at every corner

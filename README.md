@@ -42,22 +42,22 @@ The margin printed as margin_mv is the model's estimate for the worst eye at a s
 
 ## 3 Results
 
-The lane carries 168 Gray-coded PRBS7 symbols through the whole transistor lane, the package model, pads, channel and far end, on the SEG words that the real lane_logic produced with the table that the firmware trained on the model at the same corner. pulse_gen and ser4 are the extracted netlists of their drawn cells (capacitance only), in every segment. The other leaf cells are schematics. Symbols are compared from the 24th on, and eyes are read at the compression output. ngspice transients carry no noise, so zero errors over the compared symbols proves no low error rate. The figures in this section come from one run of `.ci/run` on a clean clone of commit 66b8bbc (empty HOME, 8 cores), which ran `signoff run` whole on both configurations. The table below gives the link bench's figures.
+The lane carries 168 Gray-coded PRBS7 symbols through the whole transistor lane, the package model, pads, channel and far end, on the SEG words that the real lane_logic produced with the table that the firmware trained on the model at the same corner. pulse_gen and ser4 are the extracted netlists of their drawn cells (capacitance only), in every segment. The other leaf cells are schematics. Symbols are compared from the 24th on, and eyes are read at the compression output. ngspice transients carry no noise, so zero errors over the compared symbols proves no low error rate. The figures in this section come from one run of `.ci/run` on a clean clone of commit 0dafecc (empty HOME, 8 cores), which ran `signoff run` whole on both configurations. The table below gives the link bench's figures.
 
 | Figure | Typical | Slow | Fast | Specification | Source |
 |---|---|---|---|---|---|
 | Symbol errors | 0 | 0 | 0 | 0 | transistors, extracted pulse_gen and ser4 |
 | Symbols compared (of 168 sent) | 134 | 134 | 134 | ≥ 127 | same |
-| Worst eye height, differential | 229.2 mV | 194.5 mV | 257.5 mV | ≥ 60 mV | same |
-| Worst eye width | 0.547 UI | 0.531 UI | 0.547 UI | ≥ 0.30 UI | same |
-| Level mismatch ratio | 0.998 | 0.976 | 0.990 | ≥ 0.93 (stretch 0.97) | same |
-| Energy per bit | 11.1 pJ | 9.2 pJ | 13.5 pJ | ≤ 80 pJ at typical | same |
-| Model eye error against transistors | 3.3 % | 3.8 % | 3.5 % | ≤ 20 % | model against transistors |
-| Eye heights, bottom/middle/top | 229.2/229.3/230.7 mV | 194.5/197.3/206.1 mV | 257.5/264.8/258.4 mV | none | transistors |
-| Model eye heights, same symbols | 232.5/237.0/232.8 mV | 200.1/204.9/207.8 mV | 263.6/274.0/261.9 mV | none | model |
-| IP rail, lowest and highest | 1.769 to 1.810 V | 1.684 to 1.717 V | 1.856 to 1.902 V | none | transistors |
-| Latency, sampling phase | 11 UI, 0.859 UI | 11 UI, 0.594 UI | 11 UI, 0.984 UI | none | transistors |
-| CPU time of the transistor lane | 12.1 min | 11.3 min | 13.5 min | none | transistors |
+| Worst eye height, differential | 229.0 mV | 194.5 mV | 256.6 mV | ≥ 60 mV | same |
+| Worst eye width | 0.547 UI | 0.547 UI | 0.547 UI | ≥ 0.30 UI | same |
+| Level mismatch ratio | 0.996 | 0.977 | 0.988 | ≥ 0.93 (stretch 0.97) | same |
+| Energy per bit | 11.2 pJ | 9.2 pJ | 13.5 pJ | ≤ 80 pJ at typical | same |
+| Model eye error against transistors | 4.2 % | 3.8 % | 3.6 % | ≤ 20 % | model against transistors |
+| Eye heights, bottom/middle/top | 229.0/229.8/231.0 mV | 194.5/197.6/205.1 mV | 256.6/264.6/258.2 mV | none | transistors |
+| Model eye heights, same symbols | 236.1/239.5/232.3 mV | 200.2/205.1/207.9 mV | 263.6/274.1/262.0 mV | none | model |
+| IP rail, lowest and highest | 1.769 to 1.811 V | 1.684 to 1.717 V | 1.857 to 1.902 V | none | transistors |
+| Latency, sampling phase | 11 UI, 0.859 UI | 11 UI, 0.609 UI | 11 UI, 0.984 UI | none | transistors |
+| CPU time of the transistor lane | 14.1 min | 13.0 min | 15.5 min | none | transistors |
 
 The specification judges eye height, width and level mismatch at the slow corner, and the slot spread, with an extracted serialiser, and these figures are on the extracted pulse_gen and ser4. The level mismatch ratio now meets its stretch goal of 0.97 at every corner. The model reads every eye higher than the transistors, most at slow, where the rail sags 26 mV under the package and the model takes an ideal supply. The run uses a relative tolerance of 4e-3 (`doc/notes/link-run-time.md`).
 
@@ -68,16 +68,16 @@ The model bench trains from reset at each corner and measures the model's own ey
 | Word clocks from reset release to trained | 1194 | 1194 | 1194 | ≤ 125,000 | model |
 | Trained flag, no time-out | 1 | 1 | 1 | 1 | model |
 | Training iterations | 3 | 3 | 3 | none | model |
-| Eye heights, bottom/middle/top | 232.5/237.0/232.8 mV | 200.1/204.9/207.8 mV | 263.6/274.0/261.9 mV | none | model |
-| Level mismatch ratio | 0.993 | 0.979 | 0.983 | none | model |
-| Margin of the worst eye at 1e-12, 1 mV and 4 ps rms | 90.3 mV | 70.8 mV | 99.6 mV | ≥ 25 mV (stretch) | model estimate |
-| CPU time, block runs and model | 0.6 min | 0.7 min | 0.7 min | none | transistors, model |
+| Eye heights, bottom/middle/top | 236.1/239.5/232.3 mV | 200.2/205.1/207.9 mV | 263.6/274.1/262.0 mV | none | model |
+| Level mismatch ratio | 0.984 | 0.979 | 0.983 | none | model |
+| Margin of the worst eye at 1e-12, 1 mV and 4 ps rms | 85.4 mV | 71.2 mV | 99.7 mV | ≥ 25 mV (stretch) | model estimate |
+| CPU time, block runs and model | 0.9 min | 0.8 min | 0.9 min | none | transistors, model |
 
 The training trace below is the training from reset at typical that the link bench ran on the model in a CI run of commit 67f7a76, a run that was stopped later for another reason (level mismatch ratio and worst eye from the firmware's own reports, three iterations). `make trace` draws it afresh.
 
 ![Training on the model, typical](doc/img/training_typical.png)
 
-The slots bench holds the slot_spread row (at most 0.08 UI with 10 mismatch samples a corner), on the extracted pulse_gen and ser4. The worst of the 10 samples was 0.0194, 0.0253 and 0.0139 UI at typical, slow and fast, inside the plan's design target of 0.04 UI. Its IP rail, with every segment toggling at every unit interval, reached 1.743 to 1.813 V, 1.662 to 1.722 V and 1.825 to 1.901 V over the ten samples, more than the plan's 50 mV under the supply at typical and fast (pending `rail-slots`).
+The slots bench holds the slot_spread row (at most 0.08 UI with 10 mismatch samples a corner), on the extracted pulse_gen and ser4. The worst of the 10 samples was 0.0191, 0.0253 and 0.0132 UI at typical, slow and fast, inside the plan's design target of 0.04 UI. Its IP rail, with every segment toggling at every unit interval, reached 1.743 to 1.813 V, 1.662 to 1.722 V and 1.825 to 1.901 V over the ten samples, more than the plan's 50 mV under the supply at typical and fast (pending `rail-slots`).
 
 The logic bench ran seven cases with no failure, and the Icarus reset test found no output bit unknown after reset. Training from the reset table took 1194 word clocks at 8 dB and at 10 dB, a calibration with a frozen report ended with the time-out flag and the last committed table live, the table for taps [-0.125, 1, -0.0625] read back equal to the C builder, one injected far-end error was counted once, a commit landing mid-word switched tables only at a word boundary, and training started after 125,000 words completed while an unserviced one timed out 125,006 words after its train_start.
 
@@ -85,8 +85,8 @@ The drawn cells are judged by `signoff/serialiser.toml` on their extracted netli
 
 | Figure | Typical | Slow | Fast | Specification |
 |---|---|---|---|---|
-| pulse_spread, spread of the four pulse widths (pulse_width) | 0.066 ps | 0.082 ps | 0.051 ps | ≤ 40 ps |
-| P0 width, P against PB skew (pulse_width) | 492.5 ps, 6.3 ps | 488.8 ps, 5.1 ps | 491.1 ps, 5.0 ps | none |
+| pulse_spread, spread of the four pulse widths (pulse_width) | 0.058 ps | 0.073 ps | 0.046 ps | ≤ 40 ps |
+| P0 width, P against PB skew (pulse_width) | 493.4 ps, 6.5 ps | 489.9 ps, 5.3 ps | 491.4 ps, 4.5 ps | none |
 | ser4_slot_spread, spread of the four slot widths at Q (ser4_slots) | 0.026 ps | 0.085 ps | 0.018 ps | ≤ 40 ps |
 | Q against QB skew, Q rise and fall (ser4_slots) | 0.8 ps, 45.3/41.3 ps | 6.2 ps, 58.9/51.2 ps | 5.8 ps, 36.8/34.7 ps | none |
 
@@ -96,9 +96,9 @@ DRC found no error in the kit's KLayout deck or in Magic's full rules, and LVS m
 
 ![ser4 layout](doc/img/layout_ser4.png)
 
-The CI run took 18 min 51 s of wall time and 86.0 CPU minutes (user) on 8 cores. The pytest suite (283 tests) passed, the lane ended SIGNOFF OPEN with only the stock flow's three rows open and both of its faults caught, and the serialiser ended SIGNOFF PASS with both of its faults caught.
+The CI run took 21 min 35 s of wall time and 97.0 CPU minutes (user) on 8 cores. The pytest suite (283 tests) passed, the lane ended SIGNOFF OPEN with only the stock flow's three rows open and both of its faults caught, and the serialiser ended SIGNOFF PASS with both of its faults caught.
 
-The eye below is the typical run of `make eye` with trained codes at commit 748a832, the first commit with the drawn cells in the lane. It reads 229.0, 230.5 and 230.8 mV (bottom, middle, top). The predriver trim of commit 688ce11 came after it.
+The eye below is the typical run of `make eye` with trained codes at commit 748a832, the first commit with the drawn cells in the lane. It reads 229.0, 230.5 and 230.8 mV (bottom, middle, top). The predriver trim of commit 688ce11 and the clkbuf widening of commit 0dafecc came after it.
 
 ![Eye at the compression output, typical](doc/img/eye_typical.png)
 
@@ -106,19 +106,19 @@ The far end's V0 is 579.9 mV, measured on the untrained lane (reset table, typic
 
 ## 4 Block benches
 
-Each block has a plain ngspice testbench in `benches/`, run with `signoff sim signoff/lane.toml BENCH --corner C`. pulse_gen and ser4 are simulated as their extracted cells, the other blocks as schematics. The figures below are from the run named beside each.
+Each block has a plain ngspice testbench in `benches/`, run with `signoff sim signoff/lane.toml BENCH --corner C`. The figures below are from the run named beside each. Runs from commit 748a832 on simulate pulse_gen and ser4 as their extracted cells, and earlier ones used their schematics.
 
 | Bench | Figure | Typical | Slow | Fast | Target | Commit |
 |---|---|---|---|---|---|---|
-| clkbuf_edge | 20–80 % rise / fall at pulse_gen | 46.0 / 39.4 ps | 55.1 / 49.0 ps | 39.5 / 33.7 ps | ≤ 60 ps | edbc431 |
-| pulse_width | P0 width (spread of the four under 0.1 ps) | 492.5 ps | 488.8 ps | 491.1 ps | 500 ps | CI of 66b8bbc |
-| pulse_width | P against PB skew | 6.3 ps | 5.1 ps | 5.0 ps | none | CI of 66b8bbc |
+| clkbuf_edge | 20–80 % rise / fall at pulse_gen | 48.1 / 41.0 ps | 57.2 / 51.0 ps | 41.5 / 35.1 ps | ≤ 60 ps | 0dafecc |
+| pulse_width | P0 width (spread of the four under 0.1 ps) | 493.4 ps | 489.9 ps | 491.4 ps | 500 ps | CI of 0dafecc |
+| pulse_width | P against PB skew | 6.5 ps | 5.3 ps | 4.5 ps | none | CI of 0dafecc |
 | div2_start | phase equal from both initial states | 1 | 1 | 1 | 1 | bb5fdb5 |
 | div2_start | CLK250 rise to CK250A capture edge | 3.55 ns | 3.40 ns | 3.66 ns | 3.5 ± 0.3 ns | bb5fdb5 |
 | div2_start | CK250B after CK250A | 1004 ps | 1002 ps | 1004 ps | 1000 ± 100 ps | bb5fdb5 |
 | mux2_window | capture with data 0.5 ns before and after CKC | ok | ok | ok | ok | 83b994e |
 | mux2_window | CKC to Y | 228 ps | 279 ps | 187 ps | ≤ 300 ps | 83b994e |
-| ser4_slots | slot width spread, no mismatch | 0.026 ps | 0.085 ps | 0.018 ps | ≤ 20 ps | CI of 66b8bbc |
+| ser4_slots | slot width spread, no mismatch | 0.026 ps | 0.085 ps | 0.018 ps | ≤ 20 ps | CI of 0dafecc |
 | leg_drive | 32-unit leg resistance | 198.4 Ω | 235.3 Ω | 168.0 Ω | 198.4 Ω | a5e8785 |
 | leg_drive | smallest resistor share of a leg | 0.814 | 0.789 | 0.810 | ≥ 0.75 | a5e8785 |
 | pad_cap | pad_esd capacitance at mid-rail | 199.9 fF | 219.6 fF | 180.6 fF | 200 ± 20 fF | e7e8c91 |
