@@ -59,7 +59,7 @@ The lane carries 168 Gray-coded PRBS7 symbols through the whole transistor lane,
 | Latency, sampling phase | 11 UI, 0.859 UI | 11 UI, 0.609 UI | 11 UI, 0.984 UI | none | transistors |
 | CPU time of the transistor lane | 14.1 min | 13.0 min | 15.5 min | none | transistors |
 
-The specification judges eye height, width and level mismatch at the slow corner, and the slot spread, with an extracted serialiser, and these figures are on the extracted pulse_gen and ser4. The level mismatch ratio now meets its stretch goal of 0.97 at every corner. The model reads every eye higher than the transistors, most at slow, where the rail sags 26 mV under the package and the model takes an ideal supply. The run uses a relative tolerance of 4e-3 (`doc/notes/link-run-time.md`).
+The specification judges eye height, width and level mismatch at the slow corner, and the slot spread, with an extracted serialiser, and these figures are on the extracted pulse_gen and ser4. The level mismatch ratio now meets its stretch goal of 0.97 at every corner. The model reads every eye higher than the transistors, by 4.2 % at most (typical). It takes an ideal supply, while the rail at the IP sags 26 to 33 mV under the package. The run uses a relative tolerance of 4e-3 (`doc/notes/link-run-time.md`).
 
 The model bench trains from reset at each corner and measures the model's own eyes over the same 168-symbol sequence. Its figures are listed below.
 
