@@ -163,7 +163,7 @@ The project needs `signoff`, the sign-off tool installed on the machine; it is n
 | lane | slots | clock buffers, dividers, pulse generator, serialiser, predrivers and legs into 100 Ω with the package, 10 mismatch samples a corner | slot_spread |
 | lane | logic | seven cases of lane_logic closed around the nominal model, and the Icarus reset test | logic_failures, logic_cases, reset_unknowns |
 | serialiser | pulse_width | the four clock buffers into the extracted pulse_gen, loaded by eight ser4 | pulse_spread |
-| serialiser | ser4_slots | the extracted ser4 on real pulse and data edges, loaded by two predrivers | ser4_slot_spread |
+| serialiser | ser4_slots | the extracted ser4 on real pulse and data edges, loaded by two predrivers and their 32-unit legs | ser4_slot_spread |
 
 Four faults are planted by signoff in a copy of the project, each a patch in `tests/faults/` that turns its item from passed to failed. In the lane, the SST leg's pull-up left at one slice fails training_done, and the watchdog counted from reset only fails logic_failures. In the serialiser, the pulse_gen layout script taking a path's clock track without wrapping the clock index, and the P2 pulse driver's pull-down left at the first stage's size in the pulse_gen schematic, each fail LVS of pulse_gen. The second of these aimed at slot_spread while the lane simulated the pulse_gen schematic. Now that the lane simulates the drawn cell, a schematic slip no longer reaches the lane's rows, and LVS is the check that catches it. Rows that are not met yet, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 

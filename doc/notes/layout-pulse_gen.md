@@ -69,16 +69,16 @@ The checks were run with `signoff run signoff/serialiser.toml --only drc,lvs,pex
 | pulse_gen.area_um2 | 1670.3 |
 | pulse_gen.wiring_fF | 375.6 |
 
-The row was run with `signoff sim signoff/serialiser.toml pulse_width --corner typical|slow|fast`, on the extracted pulse_gen and ser4, and the schematic column with `--schematic` at typical. The row pulse_spread requires pulse_spread_ps of 40 ps at most.
+The row below comes from the CI run of commit 0dafecc (`signoff run signoff/serialiser.toml`, extracted pulse_gen and the final extracted ser4 as loads, with the bench's 2 ps step limit). The schematic column comes from `signoff sim signoff/serialiser.toml pulse_width --corner typical --schematic` on commit 748a832's circuit. The row pulse_spread requires pulse_spread_ps of 40 ps at most.
 
 | Figure | Typical | Slow | Fast | Schematic typical |
 |---|---|---|---|---|
-| pulse_spread_ps | 0.065 | 0.083 | 0.052 | 0 |
-| p0_width_ps | 492.61 | 488.92 | 491.21 | 497.7 |
-| pb_skew_ps | 6.03 | 4.74 | 4.98 | 7.97 |
-| pulse_edge_ps | 40.1 | 48.6 | 34.1 | 35.4 |
+| pulse_spread_ps | 0.058 | 0.073 | 0.046 | 0.001 |
+| p0_width_ps | 493.44 | 489.92 | 491.45 | 497.59 |
+| pb_skew_ps | 6.48 | 5.28 | 4.53 | 8.11 |
+| pulse_edge_ps | 41.1 | 49.8 | 34.9 | 35.5 |
 
-The wiring narrows every pulse by about 5 ps and slows the output edges by about 5 ps at typical, alike in all four paths.
+The wiring narrows every pulse by about 4 ps and slows the output edges by about 6 ps at typical, alike in all four paths.
 
 ## 6 Rules met on the way
 

@@ -16,7 +16,7 @@ xq and xb are vertical m4 spines over the Q and B columns, each laid out as an H
 
 The xb tree is the xq tree moved right by the Q-to-B column pitch, and the QB inverter is the Q inverter moved by the same pitch and mirrored about the centre rail. The two spines are 8 um apart, which keeps the coupling between xq and xb to 0.50 fF.
 
-The table below gives the wiring capacitance on each net, summed over all its couplings in the extracted netlist.
+The table below gives the wiring capacitance on each net, summed over all its couplings in the extracted netlist of the first drawn cell, with MPDQ and MPDB at 6.0 um. It was not summed again after they were widened to 7.0 um.
 
 | Nets | Capacitance (fF) |
 |---|---|
