@@ -41,8 +41,8 @@ The table below gives the ser4_slots figures (`signoff sim signoff/lane.toml ser
 | q_rise_ps | 67.5 | 83.2 | 56.1 |
 | q_fall_ps | 54.6 | 68.7 | 46.0 |
 
-Before the change, the same deck gave an isolated one of 490, 476 and 499 ps, 6.5, 12.4 and 12.1 ps of Q/QB skew and Q edges of 78/55, 89/65 and 68/49 ps (rise/fall at typical, slow and fast). The isolated one is now close to 500 ps wide at every corner, because the paths by which Q rises and falls now have nearly the same delay.
+These figures were taken while the bench loaded Q and QB with 35 fF each. The bench now loads them with their predrivers and 32-unit legs, and the schematic then reads a slot spread of 0.0002, 0.0005 and 0.0001 ps and a Q/QB skew of 1.6, 2.9 and 4.3 ps (layout-ser4.md, section 6). Before the change, the same deck gave an isolated one of 490, 476 and 499 ps, 6.5, 12.4 and 12.1 ps of Q/QB skew and Q edges of 78/55, 89/65 and 68/49 ps (rise/fall at typical, slow and fast). The isolated one is now close to 500 ps wide at every corner, because the paths by which Q rises and falls now have nearly the same delay.
 
 In segment_skew, with the predriver as Q and QB's real load, Q rises in 38 ps and falls in 34 ps at typical, and the Q/QB crossing reads 1.6, 3.0 and 4.4 ps at typical, slow and fast (ser4_q_qb_skew_ps), against 10.3, 8.1 and 13.1 ps before.
 
-The pulse devices keep their widths, so P and PB see the same gate load. pulse_width reads 497.6 ps and 8.1 ps of P/PB skew at typical with this netlist, against 492.7 and 6.8 ps before, but its transient has no maximum step and the reading moves with the order of the devices in the netlist. With its maximum step set to 2 ps, the deck gives 492.6 and 6.6 ps.
+The pulse devices keep their widths, so P and PB see the same gate load. pulse_width reads 497.6 ps and 8.1 ps of P/PB skew at typical with this netlist, against 492.7 and 6.8 ps before, but its transient then had no maximum step and the reading moved with the order of the devices in the netlist. With its maximum step set to 2 ps, as the deck now has, it gave 492.6 and 6.6 ps.
