@@ -10,7 +10,7 @@ PYTHON  ?= python3
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists fw test signoff check clean eye untrained trace
+.PHONY: all netlists fw test signoff check clean eye untrained trace datasheet
 
 all: netlists fw lane-tb
 
@@ -40,7 +40,8 @@ $(BUILD)/fw/lane_stim: fw/lane_stim.c $(FW_LIB) $(FW_HDR)
 # Logic, model, firmware training and logic benches
 # ------------------------------------------------------------------------------
 
-include rtl/rtl.mk model/model.mk fw/fw.mk tb/tb.mk benches/crossed.mk layout/layout.mk
+include rtl/rtl.mk model/model.mk fw/fw.mk tb/tb.mk benches/crossed.mk layout/layout.mk \
+        flow/flow.mk benches/sweep.mk budget/budget.mk
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -69,25 +70,36 @@ clean:
 # Lane runs outside CI
 # ------------------------------------------------------------------------------
 
-LINK_TYPICAL := build/signoff/lane.sim.link/spec/link/typical
+CORNER  ?= typical
+EYE_PNG := doc/img/eye_$(CORNER).png
 
-EYE_PNG := doc/img/eye_typical.png
-
-# Whole transistor lane at typical, with its eye drawn. signoff sim exits
-# non-zero while rows of other benches are open, so the run is judged by the
-# figures it prints and by the picture being made afresh.
+# Whole transistor lane at one corner, with its eye drawn. Each stage of the
+# bench is printed while it runs.
 eye: all
-	rm -f $(EYE_PNG)
-	-LINK_EYE_PNG=$(CURDIR)/$(EYE_PNG) signoff sim signoff/lane.toml link --corner typical
-	test -s $(EYE_PNG)
+	@echo "make eye: link bench at $(CORNER), about 15 CPU minutes in all"
+	@rm -f $(EYE_PNG)
+	@LINK_EYE_PNG=$(CURDIR)/$(EYE_PNG) scripts/lane_sim.sh link $(CORNER) $(BUILD)/eye/$(CORNER)
+	@test -s $(EYE_PNG) || { echo "make eye: no eye was drawn" >&2; exit 1; }
+	@echo "make eye: $(EYE_PNG)"
 
-# untrained lane (reset table) at typical: V0 and the far-end samples
+# Untrained lane (reset table) at typical: V0 and the far-end samples. The
+# reset table leaves the link's rows unmet, and the run is judged by the
+# samples it gives.
 untrained: all
-	-LANE_TABLE=reset signoff sim signoff/lane.toml link --corner typical --out build/untrained
-	$(PYTHON) scripts/untrained_samples.py build/untrained/spec/link/typical tests/cases/untrained_x.txt
+	@echo "make untrained: link bench at typical on the reset table, about 15 CPU minutes"
+	@LANE_TABLE=reset scripts/lane_sim.sh link typical $(BUILD)/untrained rows-may-miss
+	@$(PYTHON) scripts/untrained_samples.py $(BUILD)/untrained/spec/link/typical tests/cases/untrained_x.txt
+	@echo "make untrained: tests/cases/untrained_x.txt"
 
 # training from reset on the model at typical, and its trace
 trace: all
-	-signoff sim signoff/lane.toml model --corner typical --out build/trace
-	$(PYTHON) scripts/plot_training.py build/trace/spec/model/typical/training.txt \
+	@echo "make trace: model bench at typical, about 1 CPU minute"
+	@scripts/lane_sim.sh model typical $(BUILD)/trace
+	@$(PYTHON) scripts/plot_training.py $(BUILD)/trace/spec/model/typical/training.txt \
 	    doc/img/training_typical.png "typical corner"
+	@echo "make trace: doc/img/training_typical.png"
+
+# datasheet tables from the last `make check` in this folder
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet RUN='CI run of COMMIT' names the run" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_tables.py "$(RUN)" $(BUILD)/signoff

@@ -49,6 +49,8 @@ SEGMENT_WEIGHTS = (1, 2, 4, 8, 16, 32, 32, 32)
 
 TRAINING_FIGURES = ("training_cycles", "trained", "iterations")
 
+SWEEP_VARIABLES = ("LANE_LOSS_SCALE", "LANE_COMPRESSION", "LANE_V0")
+
 MODEL_FIGURES = ("margin_mv", "model_eye_bottom_mv", "model_eye_middle_mv", "model_eye_top_mv",
                  "model_rlm", "model_eye_width_ui")
 
@@ -67,6 +69,11 @@ def env(name):
     if not value:
         raise LaneError(f"{name} is not set")
     return value
+
+
+def stage(text):
+    # progress for scripts/lane_sim.sh, which follows the log
+    print(f"stage: {text}", file=sys.stderr, flush=True)
 
 
 def child_cpu_s():
@@ -96,12 +103,12 @@ def far_end_v0(root):
     raise LaneError("board/far_end.spice gives no v0 on its subcircuit line")
 
 
-def model_parameters(blocks, vdd, v0, step_name):
+def model_parameters(blocks, vdd, v0, step_name, compression=COMPRESSION):
     missing = [name for names in DECK_FIGURES.values() for name in names if name not in blocks]
     if missing:
         raise LaneError(f"no block figure {', '.join(missing)}")
 
-    params = {"vdd_v": vdd, "ui_s": UI, "v0_v": v0, "compression": COMPRESSION}
+    params = {"vdd_v": vdd, "ui_s": UI, "v0_v": v0, "compression": compression}
     for w in WEIGHTS:
         for name in ("up_ohm", "down_ohm", "delay_rise_s", "delay_fall_s", "edge_s"):
             params[f"leg_{name}_{w}"] = blocks[f"leg_{name}_{w}"]
@@ -244,13 +251,14 @@ def source_ohm(figures):
     return 1 / conductance
 
 
-def block_runs(root, run_dir):
+def block_runs(root, run_dir, loss_scale=1.0):
     # The step deck waits for the pad capacitance, the other three run first.
     figures = {}
     for group in run_decks(["timing", "legs_dc", "pad"], root, run_dir).values():
         figures.update(group)
     (run_dir / "step_pad.spice").write_text(f".param pad_f = {figures['pad_cap_f']!r}\n"
-                                            f".param rsource = {source_ohm(figures)!r}\n")
+                                            f".param rsource = {source_ohm(figures)!r}\n"
+                                            f".param loss_scale = {loss_scale!r}\n")
     (run_dir / "step_wave.txt").unlink(missing_ok=True)
     figures.update(run_decks(["step"], root, run_dir)["step"])
     write_step(run_dir / "step_wave.txt", run_dir / "step.txt")
@@ -323,12 +331,32 @@ def measure_model(root, run_dir, vdd, count=None, lane_figures=None):
     return measure("compare", arguments, root, run_dir / "compare.log")
 
 
-def model_stage(root, run_dir, vdd):
+def sweep_setting(name, default, lowest):
+    text = os.environ.get(name, "")
+    if not text:
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        raise LaneError(f"{name} = {text!r} is not a number") from None
+    if not (math.isfinite(value) and value >= lowest):
+        raise LaneError(f"{name} = {text} is not at least {lowest}")
+    return value
+
+
+def sweep_settings(root):
+    # channel and far end of a make sweep point, the bench's own without them
+    return {"loss_scale":  sweep_setting("LANE_LOSS_SCALE", 1.0, 0.1),
+            "compression": sweep_setting("LANE_COMPRESSION", COMPRESSION, 0.0),
+            "v0":          sweep_setting("LANE_V0", far_end_v0(root), 0.1)}
+
+
+def model_stage(root, run_dir, vdd, sweep):
     start = child_cpu_s()
-    blocks = block_runs(root, run_dir)
+    blocks = block_runs(root, run_dir, sweep["loss_scale"])
     block_cpu = child_cpu_s() - start
 
-    params = model_parameters(blocks, vdd, far_end_v0(root), "step.txt")
+    params = model_parameters(blocks, vdd, sweep["v0"], "step.txt", sweep["compression"])
     write_parameters(run_dir / "params.txt", params)
 
     start = child_cpu_s()
@@ -428,14 +456,30 @@ def main(argv):
         vdd = float(env("SIGNOFF_VDD"))
         prepare_run_dir(root, run_dir, env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"))
 
-        blocks, params, training, block_cpu, model_cpu = model_stage(root, run_dir, vdd)
+        # The link deck holds the nominal channel and far end, so a swept
+        # point runs on the model alone.
+        sweep = sweep_settings(root)
+        if bench == "link" and any(os.environ.get(name) for name in SWEEP_VARIABLES):
+            raise LaneError(f"{', '.join(SWEEP_VARIABLES)} apply to the model bench alone")
+
+        corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+        stage(f"{bench} at {corner}: block runs (timing, legs_dc, pad, step), about 1 CPU minute")
+        blocks, params, training, block_cpu, model_cpu = model_stage(root, run_dir, vdd, sweep)
+        if training:
+            stage(f"{bench} at {corner}: trained on the model in "
+                  f"{int(training['training_cycles'])} word clocks")
+        else:
+            stage(f"{bench} at {corner}: the reset table, untrained")
         if bench == "model":
             print_model(params, blocks, training, measure_model(root, run_dir, vdd))
             print(f"block_cpu_minutes = {block_cpu / 60:.2f}")
             print(f"model_cpu_minutes = {model_cpu / 60:.2f}")
             return
 
+        stage(f"link at {corner}: transistor lane, 105 ns of transient (168 symbols), "
+              f"about 13 CPU minutes")
         arguments, link_text, compared, symbols, lane_cpu = link_stage(root, run_dir, vdd)
+        stage(f"link at {corner}: {compared} symbols compared, measuring the model on them")
 
         # The model is measured over exactly the symbols that the lane compared.
         model_text = measure_model(root, run_dir, vdd, compared, run_dir / "link_figures.txt")
@@ -448,10 +492,14 @@ def main(argv):
         print(f"block_cpu_minutes = {block_cpu / 60:.2f}")
         print(f"model_cpu_minutes = {model_cpu / 60:.2f}")
 
-        # eye picture, on request
+        # eye picture of a trained run in its folder, and a copy on request
         picture = os.environ.get("LINK_EYE_PNG", "")
+        if training or picture:
+            stage(f"link at {corner}: drawing the eye")
+            measure("plot_eye", [*arguments, "--out", str(run_dir / "eye.png")], root,
+                    run_dir / "plot_eye.log")
         if picture:
-            measure("plot_eye", [*arguments, "--out", picture], root, run_dir / "plot_eye.log")
+            shutil.copy(run_dir / "eye.png", picture)
     except (LaneError, OSError, ValueError) as error:
         fail(error)
 

@@ -18,15 +18,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from lanemeas.eye import Sampler, Settings, align_and_measure  # noqa: E402
 from lanemeas.tables import read_symbols, read_wave  # noqa: E402
-import link  # noqa: E402
+import lane  # noqa: E402
 
 
 def main():
     run_dir, out = Path(sys.argv[1]), Path(sys.argv[2])
     wave_path = run_dir / "link_wave.txt"
-    lead_in = int(sys.argv[3]) if len(sys.argv) > 3 else link.LEAD_IN_CYCLES
-    with open(wave_path) as wave:
-        t_first = link.launch_time(wave, lead_in, 1.8)
+    lead_in = int(sys.argv[3]) if len(sys.argv) > 3 else lane.LEAD_IN_CYCLES
+    t_first = lane.launch_time(wave_path, lead_in, 1.8)
     wave = read_wave(wave_path, ["v(fe_x)", "v(fe_y)"])
     sent = read_symbols(run_dir / "sent.txt")
     grid, eye = align_and_measure(wave, sent, "v(fe_y)", t_first, Settings())

@@ -4,8 +4,9 @@ aster-lane block run: far-end step response of pads, channel and far end
 * ------------------------------------------------------------------------------
 * Run by benches/lane.py in its run folder, which holds the corner's
 * header.spice and step_pad.spice with the pad capacitance that pad.sp
-* measured and the source resistance of the legs. Project files are found through the run folder's sourcepath. The
-* script reads step_wave.txt.
+* measured, the source resistance of the legs and the channel's loss_scale
+* (1 unless make sweep sets it). Project files are found through the run
+* folder's sourcepath. The script reads step_wave.txt.
 
 .include header.spice
 .include step_pad.spice
@@ -44,8 +45,8 @@ cpadn  txn 0 {pad_f}
 cw_txp txp 0 40f
 cw_txn txn 0 40f
 
-xlinep txp rxp channel_line
-xlinen txn rxn channel_line
+xlinep txp rxp channel_line loss_scale={loss_scale}
+xlinen txn rxn channel_line loss_scale={loss_scale}
 xfar   rxp rxn x y far_end
 
 * ------------------------------------------------------------------------------

@@ -1,0 +1,292 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# datasheet_tables.py         datasheet tables from one sign-off run
+# ------------------------------------------------------------------------------
+# usage: python3 scripts/datasheet_tables.py RUN_NAME [BUILD_SIGNOFF_DIR]
+#
+# Reads the locked limits files, the values.csv that `signoff run` left for
+# each configuration and the logs of its link, model and slots runs, and
+# rewrites each table between its markers in doc/datasheet.md. RUN_NAME names
+# the run that made the values.
+
+import csv
+import pathlib
+import sys
+import tomllib
+
+ROOT      = pathlib.Path(__file__).resolve().parents[1]
+DATASHEET = ROOT / "doc" / "datasheet.md"
+CORNERS   = ("typical", "slow", "fast")
+
+CONFIGS = (("lane", ROOT / "signoff" / "lane.limits.toml"),
+           ("serialiser", ROOT / "signoff" / "serialiser.limits.toml"))
+
+SOURCES = {
+    "link":       "transistors, pulse_gen and ser4 extracted",
+    "slots":      "transistors, pulse_gen and ser4 extracted, 10 mismatch samples",
+    "model":      "model",
+    "logic":      "RTL (Verilator, Icarus)",
+    "flow":       "routed netlist (OpenROAD)",
+    "pulse_width": "extracted layout",
+    "ser4_slots": "extracted layout",
+}
+SOURCE_OF_ROW = {"model_agreement": "model against transistors"}
+
+
+class TableError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def read_rows(path):
+    rows = tomllib.loads(path.read_text()).get("spec", [])
+    if not rows:
+        raise TableError(f"{path.name} holds no [[spec]] row")
+    return rows
+
+
+def read_values(path):
+    # worst sample where a row has samples, by the sense of its limit
+    values = {}
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise TableError(f"{path}: value {record['value']!r} of {record['row']}") from None
+            values.setdefault((record["row"], corner), []).append(value)
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def number(value):
+    if value == int(value) and abs(value) >= 1:
+        return f"{int(value)}"
+    return f"{value:.4g}"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {number(row['min'])}{unit}")
+    if "max" in row:
+        parts.append(f"≤ {number(row['max'])}{unit}")
+    text = ", ".join(parts)
+    return text + " (stretch)" if row.get("stretch") else text
+
+
+def figure_text(row, values, corner):
+    found = values.get((row["name"], corner))
+    if not found:
+        return None
+    worst = min(found) if "min" in row else max(found)
+    return number(worst)
+
+
+def met(row, text):
+    value = float(text)
+    low = row.get("min", float("-inf"))
+    high = row.get("max", float("inf"))
+    return low <= value <= high
+
+
+def spec_table(signoff_dir):
+    lines = ["| Row | What it holds | Limit | Typical | Slow | Fast | Source |",
+             "|---|---|---|---|---|---|---|"]
+    missing = []
+    for config, limits in CONFIGS:
+        values = read_values(signoff_dir / config / "spec" / "values.csv")
+        for row in read_rows(limits):
+            cells = []
+            for corner in CORNERS:
+                if corner not in row.get("corners", CORNERS):
+                    cells.append("–")
+                    continue
+                text = figure_text(row, values, corner)
+                if text is None:
+                    missing.append(f"{config}:{row['name']} at {corner}")
+                    cells.append("not run")
+                    continue
+                cells.append(text if met(row, text) else f"{text} (missed)")
+            bench = row["figure"].split(".")[0]
+            source = SOURCE_OF_ROW.get(row["name"], SOURCES.get(bench, bench))
+            about = row.get("about", "").replace("|", "/")
+            lines.append(f"| {row['name']} | {about} | {limit_text(row)} | "
+                         + " | ".join(cells) + f" | {source} |")
+    lines.append("")
+    lines.append("slot_spread gives the worst of its samples.")
+    if missing:
+        lines.append("Not run: " + ", ".join(missing) + ".")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Bench figures by corner
+# ------------------------------------------------------------------------------
+
+def printed(path):
+    # name = number lines of a bench log
+    figures = {}
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            try:
+                figures[words[0]] = float(words[2])
+            except ValueError:
+                pass
+    return figures
+
+
+def corner_logs(folder, log):
+    return {corner: printed(folder / corner / log) for corner in CORNERS}
+
+
+def need(figures, name, where):
+    if name not in figures:
+        raise TableError(f"{where} printed no {name}")
+    return figures[name]
+
+
+def figure_rows(logs, where, entries):
+    lines = []
+    for label, names, form in entries:
+        cells = []
+        for corner in CORNERS:
+            values = [need(logs[corner], name, f"{where} at {corner}") for name in names]
+            cells.append(form.format(*values))
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
+
+
+LINK_ENTRIES = (
+    ("Eye heights, bottom / middle / top", ("eye_bottom_mv", "eye_middle_mv", "eye_top_mv"),
+     "{:.1f} / {:.1f} / {:.1f} mV"),
+    ("Eye widths, bottom / middle / top", ("eye_bottom_width_ui", "eye_middle_width_ui", "eye_top_width_ui"),
+     "{:.3f} / {:.3f} / {:.3f} UI"),
+    ("Model eye heights, same symbols", ("model_eye_bottom_mv", "model_eye_middle_mv", "model_eye_top_mv"),
+     "{:.1f} / {:.1f} / {:.1f} mV"),
+    ("Model eye error against transistors", ("model_error_pct",), "{:.1f} %"),
+    ("Energy per bit", ("energy_pj_per_bit",), "{:.2f} pJ"),
+    ("IP rail, lowest and highest", ("rail_min_v", "rail_max_v"), "{:.3f} to {:.3f} V"),
+    ("Latency, sampling phase", ("latency_ui", "sampling_phase_ui"), "{:.0f} UI, {:.3f} UI"),
+    ("Symbols sent, compared", ("prbs_symbols_sent", "symbols_compared"), "{:.0f}, {:.0f}"),
+    ("CPU time of the transistor lane", ("lane_cpu_minutes",), "{:.1f} min"),
+)
+
+MODEL_ENTRIES = (
+    ("Word clocks from reset release to trained", ("training_cycles",), "{:.0f}"),
+    ("Trained flag, iterations", ("trained", "iterations"), "{:.0f}, {:.0f}"),
+    ("Eye heights, bottom / middle / top", ("model_eye_bottom_mv", "model_eye_middle_mv", "model_eye_top_mv"),
+     "{:.1f} / {:.1f} / {:.1f} mV"),
+    ("Eye width", ("model_eye_width_ui",), "{:.3f} UI"),
+    ("Level mismatch ratio", ("model_rlm",), "{:.3f}"),
+    ("Margin at 1e-12, bottom / middle / top", ("margin_bottom_mv", "margin_middle_mv", "margin_top_mv"),
+     "{:.1f} / {:.1f} / {:.1f} mV"),
+    ("CPU time, block runs and model", ("block_cpu_minutes", "model_cpu_minutes"), "{:.2f} + {:.2f} min"),
+)
+
+
+def link_table(signoff_dir):
+    logs = corner_logs(signoff_dir / "lane" / "spec" / "link", "command.log")
+    return (["| Figure | Typical | Slow | Fast |", "|---|---|---|---|"]
+            + figure_rows(logs, "link", LINK_ENTRIES))
+
+
+def model_table(signoff_dir):
+    logs = corner_logs(signoff_dir / "lane" / "spec" / "model", "command.log")
+    return (["| Figure | Typical | Slow | Fast |", "|---|---|---|---|"]
+            + figure_rows(logs, "model", MODEL_ENTRIES))
+
+
+def slots_table(signoff_dir):
+    folder = signoff_dir / "lane" / "spec" / "slots"
+    lines = ["| Figure | Typical | Slow | Fast |", "|---|---|---|---|"]
+    spread, low, high, count = [], [], [], []
+    for corner in CORNERS:
+        samples = sorted(folder.glob(f"{corner}_sample_*"))
+        if not samples:
+            raise TableError(f"{folder} holds no sample of {corner}")
+        logs = [printed(sample / "post.log") for sample in samples]
+        spread.append(max(need(log, "slot_spread_ui", f"slots {corner}") for log in logs))
+        low.append(min(need(log, "rail_min_v", f"slots {corner}") for log in logs))
+        high.append(max(need(log, "rail_max_v", f"slots {corner}") for log in logs))
+        count.append(len(logs))
+    lines.append("| Mismatch samples | " + " | ".join(f"{n}" for n in count) + " |")
+    lines.append("| Slot width spread, worst sample | " + " | ".join(f"{v:.4f} UI" for v in spread) + " |")
+    lines.append("| IP rail, lowest and highest of all samples | "
+                 + " | ".join(f"{a:.3f} to {b:.3f} V" for a, b in zip(low, high)) + " |")
+    return lines
+
+
+def energy_table(signoff_dir):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import energy_budget
+    lines = ["| Figure | Typical | Slow | Fast |", "|---|---|---|---|"]
+    rows = []
+    for corner in CORNERS:
+        try:
+            rows.append(energy_budget.budget(signoff_dir / "lane" / "spec" / "link" / corner))
+        except energy_budget.BudgetError as error:
+            raise TableError(str(error)) from None
+    for label, name, form in (("Supply", "vdd_v", "{:.2f} V"),
+                              ("Measured supply power", "measured_mw", "{:.1f} mW"),
+                              ("SST DAC, settled, from the codes sent", "dac_static_mw", "{:.1f} mW"),
+                              ("Switching, the difference", "switching_mw", "{:.1f} mW"),
+                              ("Measured energy per bit", "measured_pj_per_bit", "{:.2f} pJ"),
+                              ("SST DAC share", "dac_static_pj_per_bit", "{:.2f} pJ"),
+                              ("Switching share", "switching_pj_per_bit", "{:.2f} pJ")):
+        lines.append(f"| {label} | " + " | ".join(form.format(row[name]) for row in rows) + " |")
+    return lines
+
+
+TABLES = {"spec": spec_table, "link": link_table, "model": model_table,
+          "slots": slots_table, "energy": energy_table}
+
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+def replace(text, name, body):
+    begin, end = f"<!-- {name}-table begin -->", f"<!-- {name}-table end -->"
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise TableError(f"{DATASHEET.name} must hold each {name}-table marker once")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{body}\n{end}{tail}"
+
+
+def main(argv):
+    if len(argv) not in (1, 2):
+        print("usage: datasheet_tables.py RUN_NAME [BUILD_SIGNOFF_DIR]", file=sys.stderr)
+        return 2
+    run_name = argv[0]
+    signoff_dir = pathlib.Path(argv[1]) if len(argv) == 2 else ROOT / "build" / "signoff"
+    try:
+        text = DATASHEET.read_text()
+        for name, make in TABLES.items():
+            lines = make(signoff_dir)
+            lines.append("")
+            lines.append(f"Generated by scripts/datasheet_tables.py from the {run_name}.")
+            text = replace(text, name, "\n".join(lines))
+    except (TableError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"datasheet_tables: {error}", file=sys.stderr)
+        return 1
+    DATASHEET.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
