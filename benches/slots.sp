@@ -16,12 +16,19 @@ rpkg_vdd pkg_vdd  rail_vdd 0.1
 lpkg_vss 0        pkg_vss  1n
 rpkg_vss pkg_vss  rail_vss 0.1
 
-xdec0 rail_vdd rail_vss decap
-xdec1 rail_vdd rail_vss decap
-xdec2 rail_vdd rail_vss decap
-xdec3 rail_vdd rail_vss decap
-xdec4 rail_vdd rail_vss decap
-xdec5 rail_vdd rail_vss decap
+* the lane's twelve slices
+xdec0  rail_vdd rail_vss decap
+xdec1  rail_vdd rail_vss decap
+xdec2  rail_vdd rail_vss decap
+xdec3  rail_vdd rail_vss decap
+xdec4  rail_vdd rail_vss decap
+xdec5  rail_vdd rail_vss decap
+xdec6  rail_vdd rail_vss decap
+xdec7  rail_vdd rail_vss decap
+xdec8  rail_vdd rail_vss decap
+xdec9  rail_vdd rail_vss decap
+xdec10 rail_vdd rail_vss decap
+xdec11 rail_vdd rail_vss decap
 
 * ------------------------------------------------------------------------------
 * Quarter-rate phases, 500 MHz, 50 ps edges through 50 ohm

@@ -14,7 +14,8 @@ layout: $(LAYOUT_GDS)
 # Each script draws its own cell and writes build/layout/CELL.gds and CELL.mag.
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(BUILD)/layout
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > $(BUILD)/layout/$*.log 2>&1 \
+	@echo "layout: drawing $* with Magic in batch"
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > $(BUILD)/layout/$*.log 2>&1 \
 	    || { tail -30 $(BUILD)/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "error: layout/$*.tcl wrote no $@"; tail -30 $(BUILD)/layout/$*.log; exit 1; }
 
@@ -27,6 +28,7 @@ PYTHON_EXE ?= python3
 .PHONY: layout-png
 
 layout-png: layout
-	for cell in $(LAYOUTS); do \
+	@for cell in $(LAYOUTS); do \
+	    echo "layout-png: doc/img/layout_$$cell.png"; \
 	    $(PYTHON_EXE) layout/png.py $$cell doc/img/layout_$$cell.png || exit 1; \
 	done

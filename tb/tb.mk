@@ -44,7 +44,7 @@ $(LANE_TB): $(RTL_FILES) $(MODEL_FILES) $(TB_SOURCES) $(TB_HEADERS) $(LANE_TB_C_
             tb/tb.mk model/model.mk
 	@echo "== verilate $(MODEL_TOP)"
 	@mkdir -p $(dir $@)
-	$(VERILATOR) $(LANE_TB_FLAGS) $(RTL_FILES) $(MODEL_FILES) \
+	@$(VERILATOR) $(LANE_TB_FLAGS) $(RTL_FILES) $(MODEL_FILES) \
 	    $(abspath $(TB_SOURCES) $(LANE_TB_C_OBJS)) > $(BUILD)/tb/verilate.log 2>&1 \
 	    || { tail -40 $(BUILD)/tb/verilate.log; exit 1; }
 
@@ -53,4 +53,5 @@ $(LANE_TB): $(RTL_FILES) $(MODEL_FILES) $(TB_SOURCES) $(TB_HEADERS) $(LANE_TB_C_
 # ------------------------------------------------------------------------------
 
 logic: $(LANE_TB)
-	$(PYTHON) tb/logic.py
+	@echo "make logic: seven cases of lane_logic on the nominal model, about 1 CPU minute"
+	@$(PYTHON) tb/logic.py
