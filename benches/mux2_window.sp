@@ -179,7 +179,7 @@ while i < ncycles
   let pinoffset[i] = ta - tc
 
   * Y in the ser4 read windows, A phase then B phase. Glitches count only
-  * where the data edge is at least 200 ps from the capture edge, because a
+  * where the data edge is at least 180 ps from the capture edge, because a
   * dynamic master closing on a moving input may settle slowly.
   let judged = 0
   if abs(pinoffset[i]) > 180e-12
@@ -302,7 +302,7 @@ end
 * slave while it is low, the B latch while CKS is low, and the delayed cell's
 * yb between the CKC fall and the CKS fall. The delayed cell's bs joins bl
 * until CKS falls and is not read after that. Only cycles whose data edge is
-* at least 200 ps from the capture edge are judged.
+* at least 180 ps from the capture edge are judged.
 compose holdstart  values 0 0 0 0 2n 2n 2n 3n 2n
 compose holdlength values 1.85n 1.85n 1.85n 1.85n 1.85n 1.85n 0.85n 1.85n 0.85n
 let droop = 0
@@ -326,12 +326,11 @@ while i < ncycles - 1
       echo "error: cycle $&i stored node levels not found"
       let fails = fails + 1
     end
+    let loss = vmax - max(vstart, 0)
     if vstart > vmid
-      let droop = max(droop, min(vstart, vtop) - vmin)
-    else
-      let droop = max(droop, vmax - max(vstart, 0))
+      let loss = min(vstart, vtop) - vmin
     end
-    let loss = max(min(vstart, vtop) - vmin, vmax - max(vstart, 0))
+    let droop = max(droop, loss)
     if loss > 50m
       echo "droop: cycle $&i, $node"
     end

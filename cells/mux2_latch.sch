@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {mux2_latch: 2:1 latch mux, dynamic storage} 0 -400 0 0 0.4 0.4 {}
+T {mux2_latch: 2:1 latch mux, masters kept while CKC is high} 0 -400 0 0 0.4 0.4 {}
 C {devices/ipin.sym} 0 -300 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} 0 -270 0 0 {name=p2 lab=B}
 C {devices/ipin.sym} 0 -240 0 0 {name=p3 lab=CKC}
@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l1 lab=CKCB}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l2 lab=am}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l3 lab=A}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l4 lab=VSS}
-T {minimum; am is dynamic, 2 ns hold measured at slow} 360 -10 0 0 0.2 0.2 {}
+T {minimum; am is kept while CKC is high} 360 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 0 0 0 {name=MPAM W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1920 190 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1920 160 0 1 {name=l32 lab=VSS}
 T {three in series, clock to Y} 1960 150 0 0 0.2 0.2 {}
 T {B master, open while CKC is low} 300 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 320 0 0 {name=MPBMD W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 320 0 0 {name=MPBMD W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 280 320 0 0 {name=l33 lab=B}
 C {devices/lab_pin.sym} 320 290 0 1 {name=l34 lab=VDD}
 C {devices/lab_pin.sym} 320 350 0 1 {name=l35 lab=bm_p}
 C {devices/lab_pin.sym} 320 320 0 1 {name=l36 lab=VDD}
-T {minimum} 360 310 0 0 0.2 0.2 {}
+T {bm settles before CKC under its keeper load} 360 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 320 0 0 {name=MPBMC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 600 320 0 0 {name=l37 lab=CKC}
 C {devices/lab_pin.sym} 640 290 0 1 {name=l38 lab=bm_p}
 C {devices/lab_pin.sym} 640 350 0 1 {name=l39 lab=bm}
 C {devices/lab_pin.sym} 640 320 0 1 {name=l40 lab=VDD}
-T {minimum; bm is dynamic, 2 ns hold} 680 310 0 0 0.2 0.2 {}
+T {minimum; bm is kept high while CKC is high} 680 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 320 0 0 {name=MNBMC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 960 290 0 1 {name=l42 lab=bm}
 C {devices/lab_pin.sym} 960 350 0 1 {name=l43 lab=bm_n}
 C {devices/lab_pin.sym} 960 320 0 1 {name=l44 lab=VSS}
 T {minimum} 1000 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 320 0 0 {name=MNBMD W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1260 320 0 0 {name=MNBMD W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 1240 320 0 0 {name=l45 lab=B}
 C {devices/lab_pin.sym} 1280 290 0 1 {name=l46 lab=bm_n}
 C {devices/lab_pin.sym} 1280 350 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1280 320 0 1 {name=l48 lab=VSS}
-T {minimum} 1320 310 0 0 0.2 0.2 {}
+T {bm settles low before CKC} 1320 310 0 0 0.2 0.2 {}
 T {B slave, open while CKC is high} 300 420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 480 0 0 {name=MPBSD W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -237,3 +237,104 @@ C {devices/lab_pin.sym} 640 930 0 1 {name=l94 lab=VDD}
 C {devices/lab_pin.sym} 640 990 0 1 {name=l95 lab=Y}
 C {devices/lab_pin.sym} 640 960 0 1 {name=l96 lab=VDD}
 T {low threshold speeds the Y fall} 680 950 0 0 0.2 0.2 {}
+T {A keeper, on while CKC is high} 300 1060 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1120 0 0 {name=MNAMI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 1120 0 0 {name=l97 lab=am}
+C {devices/lab_pin.sym} 320 1090 0 1 {name=l98 lab=amb}
+C {devices/lab_pin.sym} 320 1150 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 320 1120 0 1 {name=l100 lab=VSS}
+T {lvt: amb falls early on a late rising am} 360 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1120 0 0 {name=MPAMI W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 600 1120 0 0 {name=l101 lab=am}
+C {devices/lab_pin.sym} 640 1090 0 1 {name=l102 lab=VDD}
+C {devices/lab_pin.sym} 640 1150 0 1 {name=l103 lab=amb}
+C {devices/lab_pin.sym} 640 1120 0 1 {name=l104 lab=VDD}
+T {minimum, am load} 680 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 1120 0 0 {name=MNAMK W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 1120 0 0 {name=l105 lab=amb}
+C {devices/lab_pin.sym} 960 1090 0 1 {name=l106 lab=am}
+C {devices/lab_pin.sym} 960 1150 0 1 {name=l107 lab=amk_n1}
+C {devices/lab_pin.sym} 960 1120 0 1 {name=l108 lab=VSS}
+T {minimum, am load} 1000 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1120 0 0 {name=MNAMKC W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1240 1120 0 0 {name=l109 lab=CKC}
+C {devices/lab_pin.sym} 1280 1090 0 1 {name=l110 lab=amk_n1}
+C {devices/lab_pin.sym} 1280 1150 0 1 {name=l111 lab=amk_n2}
+C {devices/lab_pin.sym} 1280 1120 0 1 {name=l112 lab=VSS}
+T {minimum, CKC pin load} 1320 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 1120 0 0 {name=MNAMKW W=0.42 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1560 1120 0 0 {name=l113 lab=VDD}
+C {devices/lab_pin.sym} 1600 1090 0 1 {name=l114 lab=amk_n2}
+C {devices/lab_pin.sym} 1600 1150 0 1 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 1600 1120 0 1 {name=l116 lab=VSS}
+T {long: a late rising am outruns the keeper} 1640 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1120 0 0 {name=MPAMK W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1880 1120 0 0 {name=l117 lab=amb}
+C {devices/lab_pin.sym} 1920 1090 0 1 {name=l118 lab=amk_p1}
+C {devices/lab_pin.sym} 1920 1150 0 1 {name=l119 lab=am}
+C {devices/lab_pin.sym} 1920 1120 0 1 {name=l120 lab=VDD}
+T {minimum, am load} 1960 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2220 1120 0 0 {name=MPAMKC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2200 1120 0 0 {name=l121 lab=CKCB}
+C {devices/lab_pin.sym} 2240 1090 0 1 {name=l122 lab=VDD}
+C {devices/lab_pin.sym} 2240 1150 0 1 {name=l123 lab=amk_p1}
+C {devices/lab_pin.sym} 2240 1120 0 1 {name=l124 lab=VDD}
+T {minimum, CKCB pin load} 2280 1110 0 0 0.2 0.2 {}
+T {B keeper, holds bm high while CKC is high} 300 1220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1280 0 0 {name=MNBMI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 1280 0 0 {name=l125 lab=bm}
+C {devices/lab_pin.sym} 320 1250 0 1 {name=l126 lab=bmb}
+C {devices/lab_pin.sym} 320 1310 0 1 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 320 1280 0 1 {name=l128 lab=VSS}
+T {minimum, bm load} 360 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1280 0 0 {name=MPBMI W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 600 1280 0 0 {name=l129 lab=bm}
+C {devices/lab_pin.sym} 640 1250 0 1 {name=l130 lab=VDD}
+C {devices/lab_pin.sym} 640 1310 0 1 {name=l131 lab=bmb}
+C {devices/lab_pin.sym} 640 1280 0 1 {name=l132 lab=VDD}
+T {minimum, bm load} 680 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 1280 0 0 {name=MPBMK W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 1280 0 0 {name=l133 lab=bmb}
+C {devices/lab_pin.sym} 960 1250 0 1 {name=l134 lab=bmk_p1}
+C {devices/lab_pin.sym} 960 1310 0 1 {name=l135 lab=bm}
+C {devices/lab_pin.sym} 960 1280 0 1 {name=l136 lab=VDD}
+T {minimum, bm load} 1000 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1280 0 0 {name=MPBMKC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1240 1280 0 0 {name=l137 lab=CKCB}
+C {devices/lab_pin.sym} 1280 1250 0 1 {name=l138 lab=VDD}
+C {devices/lab_pin.sym} 1280 1310 0 1 {name=l139 lab=bmk_p1}
+C {devices/lab_pin.sym} 1280 1280 0 1 {name=l140 lab=VDD}
+T {minimum, CKCB pin load} 1320 1270 0 0 0.2 0.2 {}

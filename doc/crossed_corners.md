@@ -17,12 +17,13 @@ The last two set the passives against the transistors. None of these corners is 
 
 `make crossed` runs `scripts/crossed.py`. The script writes `build/crossed/crossed.toml` (kind models, kit sky130, the four corners above, and the `[library]`, the drawn cells' layout keys and the deck benches of `signoff/lane.toml`, without the lock) and calls `signoff sim build/crossed/crossed.toml BENCH --corner NAME` for each pair, two runs at a time unless `--jobs` asks for more. Each run's deck loads the kit's models of its corner with the listed supply and temperature, and pulse_gen and ser4 are simulated as their extracted cells, as in the lane. Each block is covered by its shortest bench: clkbuf by clkbuf_edge, div2 by div2_start, mux2_latch by mux2_window, pulse_gen by pulse_width, ser4 by ser4_slots, predrv and sst_leg by leg_drive, pad_esd by pad_cap, and the segment by segment_skew. The script leaves every printed figure in `build/crossed/figures.csv` and the judged rows in `build/crossed/judged.csv`, and exits non-zero on a miss or a missing figure.
 
-The figures come from the two runs below.
+The figures come from the three runs below.
 
 | Run | Command | Source |
 |---|---|---|
 | D | `python3 scripts/crossed.py --jobs 3` | commit 66b8bbc (the working tree differed only in the script's `--jobs` bound) |
 | E | `signoff sim build/crossed/crossed.toml BENCH --corner NAME` for clkbuf_edge, pulse_width and div2_start at each corner | commit 0dafecc, the widened clkbuf |
+| F | `signoff sim build/crossed/crossed.toml mux2_window --corner NAME` at each corner | working tree on a0196f1, the latch mux with keepers on its masters |
 
 Run D covered every bench, 32 runs in 5796 CPU seconds. It found clkbuf's rise at slow_rc_low 0.28 ps over 60 ps with the drawn pulse_gen's clock bus, and the same bench read 65.1 ps at the locked slow corner. clkbuf was widened in commit 0dafecc (`doc/notes/clkbuf-edge-rate.md`), and run E repeats the three benches that hold clkbuf on it. Earlier runs of this table, on the schematic pulse_gen and ser4 and on the pad diodes before the islands, are in the history of this file.
 
@@ -41,10 +42,11 @@ The figures at each crossed corner are listed below against the targets of READM
 | div2_start | phase equal from both initial states | E | 1 | 1 | 1 | 1 | 1 | pass |
 | div2_start | CLK250 rise to CK250A capture edge | E | 3.55 ns | 3.56 ns | 3.61 ns | 3.48 ns | 3.5 ± 0.3 ns | pass |
 | div2_start | CK250B after CK250A | E | 1004 ps | 1004 ps | 1004 ps | 1004 ps | 1000 ± 100 ps | pass |
-| mux2_window | capture with data 0.5 ns before and after CKC | D | ok | ok | ok | ok | ok | pass |
-| mux2_window | glitches in the read windows | D | 0 | 0 | 0 | 0 | 0 | pass |
-| mux2_window | CKC to Y | D | 252.3 ps | 223.9 ps | 209.8 ps | 272.6 ps | ≤ 300 ps | pass |
-| mux2_window | stored-level droop | D | 64.2 mV | 53.9 mV | 46.4 mV | 68.7 mV | ≤ 50 mV (pending design target) | miss at cold_slow, hot_fast_low, slow_rc_low |
+| mux2_window | capture with data 0.5 ns before and after CKC | F | ok | ok | ok | ok | ok | pass |
+| mux2_window | glitches in the read windows | F | 0 | 0 | 0 | 0 | 0 | pass |
+| mux2_window | CKC to Y | F | 254.4 ps | 225.7 ps | 211.4 ps | 275.1 ps | ≤ 300 ps | pass |
+| mux2_window | stored-level droop | F | 15.5 mV | 17.5 mV | 17.0 mV | 4.4 mV | ≤ 50 mV (design target) | pass |
+| mux2_window | stored-level droop, before the keepers | D | 64.2 mV | 53.9 mV | 46.4 mV | 68.7 mV | ≤ 50 mV (design target) | miss at cold_slow, hot_fast_low, slow_rc_low, mended in F |
 | ser4_slots | slot width spread, no mismatch | D | 0.032 ps | 0.024 ps | 0.019 ps | 0.047 ps | ≤ 20 ps | pass |
 | ser4_slots | Q against QB skew | D | 2.4 ps | 9.6 ps | 6.8 ps | 4.0 ps | none | report |
 | leg_drive | 32-unit leg resistance | D | 217.7 Ω | 180.8 Ω | 218.4 Ω | 178.0 Ω | 198.4 Ω at typical | report |
@@ -56,11 +58,11 @@ The figures at each crossed corner are listed below against the targets of READM
 
 ## 4 Misses
 
-Two blocks missed at a crossed corner in run D. clkbuf's rise at slow_rc_low was mended by widening the buffer (run E). The latch mux's droop was not mended in these runs.
+Two blocks missed at a crossed corner in run D. clkbuf's rise at slow_rc_low was mended by widening the buffer (run E). The latch mux's droop was mended by keepers on its master nodes (run F).
 
 | Miss | Corners | Note |
 |---|---|---|
 | clkbuf rise over 60 ps, mended | slow_rc_low (60.3 ps), and 65.1 ps at the locked slow corner | `doc/notes/clkbuf-edge-rate.md` |
-| mux2_latch stored-level droop over 50 mV | cold_slow, hot_fast_low, slow_rc_low | `doc/notes/mux2_latch-droop-crossed.md` |
+| mux2_latch stored-level droop over 50 mV, mended | cold_slow, hot_fast_low, slow_rc_low, and 68.4 mV at the locked slow corner | `doc/notes/mux2_latch-droop-crossed.md`, `doc/notes/mux2_latch-droop-keeper.md` |
 
-The droop is the pending design target mux2-hold-droop, which already misses at the locked slow corner. The TXP against TXN skew stays inside 10 ps at every crossed corner on the extracted ser4, at most 5.94 ps at hot_fast_low. Run D was made on the clkbuf before its widening, and every bench that holds clkbuf was repeated in run E.
+With the keepers the droop reads at most 17.6 mV at the locked and crossed corners, and the pending design target mux2-hold-droop is met. The TXP against TXN skew stays inside 10 ps at every crossed corner on the extracted ser4, at most 5.94 ps at hot_fast_low. Run D was made on the clkbuf before its widening, and every bench that holds clkbuf was repeated in run E.

@@ -38,6 +38,8 @@ The deck ran in 66 s at typical, 52 s at slow and 62 s at fast (CPU time of one 
 
 The stored-level loss is over the 50 mV target at slow and just over it at typical, so holding by leakage alone is not yet shown. At slow the losses over 50 mV are on bm and am in cycles whose data edge is 150 to 200 ps before the capture edge, inside the slow setup need of 220 ps, where the master closes on a level that is still moving. At typical the worst is am of the delayed cell when A changes 0.5 ns after the capture edge, which points to the A edge coupling through the closed transmission gate. The check should judge only cycles at the specified 0.5 ns offsets, and a keeper or more capacitance on am should be tried if the loss stays over 50 mV there.
 
+The item was closed by clocked keepers on am and bm, described in `doc/notes/mux2_latch-droop-keeper.md`. The reading at typical above came from a bench echo line that counted moves toward a node's own rail. The largest typical losses were bm in cycle 6 and am in cycle 9, both late data edges.
+
 ## 5 Bench changes
 
 The read-window check replaces the first cut's glitch check. Y must stay beyond 80 % or 20 % of the supply over each whole read window (0.5 to 1.5 ns and 2.5 to 3.5 ns after the capture edge for streams 0 and 1, 1 ns later for streams 2 and 3). Glitches count only in cycles whose data edge is at least 180 ps from the capture edge, because a dynamic master that closes on a moving input can settle slowly. Two more cells take A on both inputs, so Y changes at every capture edge and the full path through the A master is timed. The deck's nominal offset list was removed, because ngspice's compose read its space-separated negative values as one subtraction. The transient runs with a 10 ps maximum step instead of 2 ps.
