@@ -75,7 +75,7 @@ EYE_PNG := doc/img/eye_$(CORNER).png
 
 # Whole transistor lane at one corner, with its eye drawn. Each stage of the
 # bench is printed while it runs.
-eye: all
+eye: all layout
 	@echo "make eye: link bench at $(CORNER), about 15 CPU minutes in all"
 	@rm -f $(EYE_PNG)
 	@LINK_EYE_PNG=$(CURDIR)/$(EYE_PNG) scripts/lane_sim.sh link $(CORNER) $(BUILD)/eye/$(CORNER)
@@ -85,14 +85,14 @@ eye: all
 # Untrained lane (reset table) at typical: V0 and the far-end samples. The
 # reset table leaves the link's rows unmet, and the run is judged by the
 # samples it gives.
-untrained: all
+untrained: all layout
 	@echo "make untrained: link bench at typical on the reset table, about 15 CPU minutes"
 	@LANE_TABLE=reset scripts/lane_sim.sh link typical $(BUILD)/untrained rows-may-miss
 	@$(PYTHON) scripts/untrained_samples.py $(BUILD)/untrained/spec/link/typical tests/cases/untrained_x.txt
 	@echo "make untrained: tests/cases/untrained_x.txt"
 
 # training from reset on the model at typical, and its trace
-trace: all
+trace: all layout
 	@echo "make trace: model bench at typical, about 1 CPU minute"
 	@scripts/lane_sim.sh model typical $(BUILD)/trace
 	@$(PYTHON) scripts/plot_training.py $(BUILD)/trace/spec/model/typical/training.txt \

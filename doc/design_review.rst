@@ -29,7 +29,7 @@ The table lists each finding with its failing case, its severity, the fix, and t
      - The stock flow times only tt_025C_1v80, so the slack rows would be typical figures without derate, and the SEG output window and the CLK125 to CLK250 crossing go unchecked.
      - high
      - The flow script sets the slow and fast corners (ss_100C_1v60, ff_n40C_1v95) with a 5 % derate and prints the worse.
-     - Later part: the flow bench (pending ``flow``).
+     - Now: the flow bench, which prints the setup and hold slack of each corner beside the worse.
    * - R2
      - V0 taken from the settled 0.85 V level makes the far end too mild (14 % top-eye shrink instead of 20 %), so untrained data already meets the level mismatch row.
      - high
@@ -64,12 +64,12 @@ The table lists each finding with its failing case, its severity, the fix, and t
      - The eye-width budget left about 0.31 UI at 8.3 dB once ISI, slot spread and TXP/TXN skew were counted.
      - medium
      - 0.55 UI of residual ISI budgeted, a slot-spread target of 0.04 UI, and a report that can be sampled 0.2 UI either side.
-     - Now: the eye_width row at every corner on the link bench. Later part: the jitter budget script.
+     - Now: the eye_width row at every corner on the link bench, and the jitter budget at slow (``make jitter``, budget/jitter.py).
    * - R9
      - With V0 frozen at its 8 dB value the untrained shrink spans 9 to 33 %, and nothing ran the sweep.
      - medium
      - V0 per swept channel and a make target over the sweep that records every point.
-     - Later part (pending ``training-sweep``).
+     - Now: ``make sweep``, whose recorded table doc/sweep.md gives every point with its V0.
    * - R10
      - Without a receive input the PRBS checker reads zero while the far end makes errors.
      - low

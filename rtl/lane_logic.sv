@@ -46,6 +46,10 @@ module lane_logic
   logic [31:0]                      window_words;
   logic [31:0]                      step_timeout;
   logic [31:0]                      watchdog_words;
+  logic                             window_write;
+  logic                             step_timeout_write;
+  logic                             watchdog_write;
+  logic [31:0]                      limit_data;
   logic [7:0]                       status;
   logic [31:0]                      words;
   logic [31:0]                      prbs_errors;
@@ -67,6 +71,7 @@ module lane_logic
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .enable, .prbs_select, .train_start, .commit, .train_done, .abort,
     .window_words, .step_timeout, .watchdog_words,
+    .window_write, .step_timeout_write, .watchdog_write, .limit_data,
     .status, .words, .prbs_errors, .prbs_errors_clear,
     .table_write, .table_index, .table_code, .shadow_code, .live_code
   );
@@ -76,6 +81,7 @@ module lane_logic
     .clk125, .rst_n,
     .train_start, .commit, .train_done, .abort,
     .window_words, .step_timeout, .watchdog_words,
+    .window_write, .step_timeout_write, .watchdog_write, .limit_data,
     .table_load, .words, .status
   );
 

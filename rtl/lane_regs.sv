@@ -26,6 +26,10 @@ module lane_regs (
   output logic [31:0] window_words,
   output logic [31:0] step_timeout,
   output logic [31:0] watchdog_words,
+  output logic        window_write,
+  output logic        step_timeout_write,
+  output logic        watchdog_write,
+  output logic [31:0] limit_data,
 
   // status
   input  logic [7:0]  status,
@@ -94,6 +98,12 @@ module lane_regs (
   always_comb table_index       = paddr[7:2];
   always_comb table_code        = pwdata[6:0];
   always_comb prbs_errors_clear = write_access & (paddr == ADDR_PRBS_ERRORS);
+
+  // limit writes, which the sequencer compares against a cycle ahead
+  always_comb window_write       = write_access & (paddr == ADDR_WINDOW);
+  always_comb step_timeout_write = write_access & (paddr == ADDR_STEP_TIMEOUT);
+  always_comb watchdog_write     = write_access & (paddr == ADDR_WATCHDOG);
+  always_comb limit_data         = pwdata;
 
   always_ff @(posedge clk125 or negedge rst_n) begin
     if (!rst_n) begin

@@ -20,6 +20,7 @@ module ser2
   logic        load_second;
   logic [63:0] first_half;
   logic [63:0] second_half;
+  logic [63:0] seg_from_mid;
   logic [8*SYMBOLS-1:0] flat;
 
   // SEG bit 8g + 2k + h carries segment g of symbol k + 4h
@@ -64,13 +65,19 @@ module ser2
   // not be cut as asynchronous. Setup is checked against the CLK250 edge 4 ns
   // after the launch, hold against the shared edge. Symbols 0..7 are taken on
   // the middle edge and symbols 8..15 on the shared edge that ends the word.
+  //
+  // SEG is registered as its difference from the mid code, so that every SEG
+  // flip-flop clears to 0. The kit's set flip-flop is about 0.6 ns slower from
+  // clock to Q at the slow corner, which the SEG window cannot spare.
   always_ff @(posedge clk250 or negedge rst_n) begin
     if (!rst_n)
-      seg <= SEG_MID;
+      seg_from_mid <= '0;
     else if (load_second)
-      seg <= second_half;
+      seg_from_mid <= second_half ^ SEG_MID;
     else
-      seg <= first_half;
+      seg_from_mid <= first_half ^ SEG_MID;
   end
+
+  always_comb seg = seg_from_mid ^ SEG_MID;
 
 endmodule

@@ -12,10 +12,14 @@ module train_seq (
   input  logic        train_done,
   input  logic        abort,
 
-  // limits in words
+  // limits in words, and the APB write that replaces one at this edge
   input  logic [31:0] window_words,
   input  logic [31:0] step_timeout,
   input  logic [31:0] watchdog_words,
+  input  logic        window_write,
+  input  logic        step_timeout_write,
+  input  logic        watchdog_write,
+  input  logic [31:0] limit_data,
 
   output logic        table_load,
   output logic [31:0] words,
@@ -41,6 +45,12 @@ module train_seq (
   logic        phase_restart;
   logic [31:0] phase_count;
   logic [31:0] watchdog_count;
+  logic        phase_step;
+  logic        watchdog_step;
+  logic [32:0] phase_plus_one;
+  logic [32:0] phase_plus_two;
+  logic [32:0] watchdog_plus_one;
+  logic [32:0] watchdog_plus_two;
   logic        window_expired;
   logic        step_expired;
   logic        watchdog_expired;
@@ -58,10 +68,61 @@ module train_seq (
   // Limits
   // ==========================================================================
 
-  // each limit is reached on the edge that completes that many words
-  always_comb window_expired   = ({1'b0, phase_count} + 33'd1 >= {1'b0, window_words});
-  always_comb step_expired     = ({1'b0, phase_count} + 33'd1 >= {1'b0, step_timeout});
-  always_comb watchdog_expired = ({1'b0, watchdog_count} + 33'd1 >= {1'b0, watchdog_words});
+  // Each limit is reached on the edge that completes that many words. The
+  // flags are registered, each the compare of the next count with the next
+  // limit, so the table load starts from flops. The next count is restarted,
+  // stepped or held and the next limit is kept or written, so every pairing is
+  // compared at once and the CTRL pulses and limit writes from APB only select
+  // among the results. Every limit resets above one word, so every flag resets
+  // clear.
+  function automatic logic limit_reached(
+    input logic        from_restart,
+    input logic        from_step,
+    input logic        written,
+    input logic [32:0] count_plus_one,
+    input logic [32:0] count_plus_two,
+    input logic [31:0] limit,
+    input logic [31:0] data
+  );
+    logic [5:0] reached;
+
+    reached[0] = ({1'b0, limit} <= 33'd1);
+    reached[1] = (count_plus_two >= {1'b0, limit});
+    reached[2] = (count_plus_one >= {1'b0, limit});
+    reached[3] = ({1'b0, data} <= 33'd1);
+    reached[4] = (count_plus_two >= {1'b0, data});
+    reached[5] = (count_plus_one >= {1'b0, data});
+
+    if (from_restart)
+      limit_reached = written ? reached[3] : reached[0];
+    else if (from_step)
+      limit_reached = written ? reached[4] : reached[1];
+    else
+      limit_reached = written ? reached[5] : reached[2];
+  endfunction
+
+  always_comb phase_step        = busy && phase_count != '1;
+  always_comb watchdog_step     = watchdog_count != '1;
+  always_comb phase_plus_one    = {1'b0, phase_count} + 33'd1;
+  always_comb phase_plus_two    = {1'b0, phase_count} + 33'd2;
+  always_comb watchdog_plus_one = {1'b0, watchdog_count} + 33'd1;
+  always_comb watchdog_plus_two = {1'b0, watchdog_count} + 33'd2;
+
+  always_ff @(posedge clk125 or negedge rst_n) begin
+    if (!rst_n) begin
+      window_expired   <= 1'b0;
+      step_expired     <= 1'b0;
+      watchdog_expired <= 1'b0;
+    end else begin
+      window_expired   <= limit_reached(phase_restart, phase_step, window_write,
+                                        phase_plus_one, phase_plus_two, window_words, limit_data);
+      step_expired     <= limit_reached(phase_restart, phase_step, step_timeout_write,
+                                        phase_plus_one, phase_plus_two, step_timeout, limit_data);
+      watchdog_expired <= limit_reached(restart, watchdog_step, watchdog_write,
+                                        watchdog_plus_one, watchdog_plus_two, watchdog_words,
+                                        limit_data);
+    end
+  end
 
   // ==========================================================================
   // Transitions

@@ -1,0 +1,282 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# run.py                    Stock ORFS run and corner timing of lane_logic
+# ------------------------------------------------------------------------------
+
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "flow" / "config.mk"
+SDC = ROOT / "flow" / "lane_logic.sdc"
+RTL_MAKEFILE = ROOT / "rtl" / "rtl.mk"
+WORK = ROOT / "build" / "flow"
+ORFS_WORK = WORK / "orfs"
+STAGE = Path("sky130hd") / "lane_logic" / "base"
+
+THREADS = 2
+CORNERS = {
+    "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
+    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+}
+SEG_BITS = 64
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+DRT_VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?$")
+DRT_ITERATION = re.compile(r"^\[INFO DRT-0195\] Start (\d+)\w* [\w ]*iteration")
+DRT_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.")
+
+
+def fail(message):
+    print(f"flow: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        fail(f"{what} is not a number: {text!r}")
+    if value != value or value in (float("inf"), float("-inf")):
+        fail(f"{what} is not finite: {text}")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def rtl_files():
+    text = RTL_MAKEFILE.read_text().replace("\\\n", " ")
+    match = re.search(r"^RTL_FILES\s*:=\s*(.+)$", text, re.MULTILINE)
+    if not match:
+        fail(f"no RTL_FILES in {RTL_MAKEFILE.relative_to(ROOT)}")
+    files = match.group(1).split()
+    missing = [name for name in files if not (ROOT / name).is_file()]
+    if not files or missing:
+        fail(f"RTL files missing: {' '.join(missing) or 'none listed'}")
+    return files
+
+
+def environment():
+    for variable in ("FLOW_HOME", "PDK_ROOT"):
+        if not os.environ.get(variable):
+            fail(f"{variable} is not set")
+    for tool in ("make", "yosys", "openroad"):
+        if shutil.which(tool) is None:
+            fail(f"{tool} is not on PATH")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    paths = {corner: library / name for corner, name in CORNERS.items()}
+    for path in paths.values():
+        if not path.is_file():
+            fail(f"missing Liberty {path.name}")
+    return Path(os.environ["FLOW_HOME"]), paths
+
+
+# ------------------------------------------------------------------------------
+# Flow
+# ------------------------------------------------------------------------------
+
+def run_flow(flow_home, files):
+    if ORFS_WORK.exists():
+        shutil.rmtree(ORFS_WORK)
+    ORFS_WORK.mkdir(parents=True)
+    log = WORK / "flow.log"
+    command = [
+        "make", "-C", str(flow_home),
+        f"DESIGN_CONFIG={CONFIG}",
+        f"WORK_HOME={ORFS_WORK}",
+        f"LANE_RTL_FILES={' '.join(files)}",
+        f"NUM_CORES={THREADS}",
+    ]
+    with open(log, "w") as stream:
+        status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        tail = log.read_text(errors="replace").splitlines()[-30:]
+        print("\n".join(tail), file=sys.stderr)
+        fail(f"ORFS stopped with status {status}, see {log.relative_to(ROOT)}")
+
+
+def route_violations():
+    log = ORFS_WORK / "logs" / STAGE / "5_2_route.log"
+    if not log.is_file():
+        fail("no detailed routing log")
+    last_iteration = None
+    count = None
+    done = False
+    for line in log.read_text(errors="replace").splitlines():
+        match = DRT_ITERATION.match(line)
+        if match:
+            last_iteration = int(match.group(1))
+            count = None
+        match = DRT_VIOLATIONS.match(line)
+        if match and last_iteration is not None:
+            count = int(match.group(1))
+        if DRT_DONE.match(line):
+            done = True
+    if last_iteration is None or count is None or not done:
+        fail("detailed routing log has no final violation count")
+    return count, last_iteration
+
+
+def design_figures():
+    report = ORFS_WORK / "logs" / STAGE / "6_report.json"
+    try:
+        metrics = json.loads(report.read_text())
+    except (OSError, ValueError) as error:
+        fail(f"final metrics unreadable: {error}")
+    keys = {
+        "cells": "finish__design__instance__count__stdcell",
+        "cell_area_um2": "finish__design__instance__area__stdcell",
+        "core_area_um2": "finish__design__core__area",
+    }
+    figures = {}
+    for name, key in keys.items():
+        if key not in metrics:
+            fail(f"final metrics lack {key}")
+        figures[name] = number(str(metrics[key]), key)
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Corner timing
+# ------------------------------------------------------------------------------
+
+STA_SCRIPT = """\
+read_liberty {liberty}
+read_db {odb}
+set ::clock_tree_built 1
+read_sdc {sdc}
+read_spef {spef}
+set sta_recovery_removal_checks_enabled 1
+
+proc figure {{name value}} {{
+    puts "$name = $value"
+}}
+
+# worst slack, recovery and removal included
+figure setup_slack_ns [format %.4f [worst_slack -max]]
+figure hold_slack_ns [format %.4f [worst_slack -min]]
+
+# unconstrained endpoints, missing clocks or delays, loops
+set problems 0
+foreach problem [sta::check_timing_cmd 1 1 1 1 1 1 1] {{
+    puts "check_setup: [lindex $problem 0]"
+    foreach object [lrange $problem 1 end] {{ puts "  [get_full_name $object]" }}
+    incr problems [expr {{max(1, [llength $problem] - 1)}}]
+}}
+figure timing_problems $problems
+
+# every SEG bit timed both ways against clk250
+set seg_timed 0
+foreach port [get_ports seg*] {{
+    set kinds 0
+    foreach path [find_timing_paths -to $port -path_delay min_max] {{
+        if {{[get_property [get_property $path endpoint_clock] name] == "clk250"}} {{
+            incr kinds
+        }}
+    }}
+    if {{$kinds == 2}} {{ incr seg_timed }}
+}}
+figure seg_ports_timed $seg_timed
+
+# clk125 flops into clk250 flops
+set crossing 0
+foreach path [find_timing_paths -from [get_clocks clk125] -to [get_clocks clk250] \\
+        -path_delay min_max -group_path_count 100000 -endpoint_path_count 1] {{
+    set start [get_property $path startpoint]
+    set end [get_property $path endpoint]
+    if {{![get_property $start is_port] && ![get_property $end is_port]}} {{ incr crossing }}
+}}
+figure crossing_checks $crossing
+
+report_checks -path_delay max -group_path_count 3 -fields {{slew cap fanout}} -digits 3 > {reports}/max.rpt
+report_checks -path_delay min -group_path_count 3 -fields {{slew cap fanout}} -digits 3 > {reports}/min.rpt
+report_checks -path_delay max -to [get_ports seg*] -digits 3 > {reports}/seg_max.rpt
+report_checks -path_delay min -to [get_ports seg*] -digits 3 > {reports}/seg_min.rpt
+report_checks -path_delay min_max -from [get_clocks clk125] -to [get_clocks clk250] -digits 3 > {reports}/crossing.rpt
+"""
+
+
+def time_corner(corner, liberty):
+    final = ORFS_WORK / "results" / STAGE
+    odb = final / "6_final.odb"
+    spef = final / "6_final.spef"
+    for path in (odb, spef):
+        if not path.is_file():
+            fail(f"missing {path.name}")
+    reports = WORK / "sta" / corner
+    reports.mkdir(parents=True, exist_ok=True)
+    script = reports / "sta.tcl"
+    script.write_text(STA_SCRIPT.format(
+        liberty=liberty, odb=odb, sdc=SDC, spef=spef, reports=reports))
+    log = reports / "sta.log"
+    command = ["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit", str(script)]
+    with open(log, "w") as stream:
+        status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, cwd=reports).returncode
+    text = log.read_text(errors="replace")
+    if status != 0 or re.search(r"^(\[ERROR|Error)", text, re.MULTILINE):
+        print("\n".join(text.splitlines()[-20:]), file=sys.stderr)
+        fail(f"timing at {corner} failed, see {log.relative_to(ROOT)}")
+
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = number(match.group(2), f"{corner} {match.group(1)}")
+    wanted = ("setup_slack_ns", "hold_slack_ns", "timing_problems", "seg_ports_timed", "crossing_checks")
+    absent = [name for name in wanted if name not in figures]
+    if absent:
+        fail(f"timing at {corner} printed no {', '.join(absent)}")
+    if figures["timing_problems"] != 0:
+        print("\n".join(line for line in text.splitlines() if line.startswith(("check_setup", "  "))),
+              file=sys.stderr)
+        fail(f"timing at {corner} has unconstrained or unclocked points")
+    if figures["seg_ports_timed"] != SEG_BITS:
+        fail(f"only {figures['seg_ports_timed']:.0f} of {SEG_BITS} SEG bits are timed at {corner}")
+    if figures["crossing_checks"] == 0:
+        fail(f"no clk125 path into a clk250 register is timed at {corner}")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    flow_home, libraries = environment()
+    files = rtl_files()
+    WORK.mkdir(parents=True, exist_ok=True)
+
+    start = time.monotonic()
+    run_flow(flow_home, files)
+    violations, iteration = route_violations()
+    design = design_figures()
+    corners = {corner: time_corner(corner, path) for corner, path in libraries.items()}
+    wall = time.monotonic() - start
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    for corner, figures in corners.items():
+        print(f"setup_slack_ns_{corner} = {figures['setup_slack_ns']:.4f}")
+        print(f"hold_slack_ns_{corner} = {figures['hold_slack_ns']:.4f}")
+        print(f"crossing_checks_{corner} = {figures['crossing_checks']:.0f}")
+    print(f"setup_slack_ns = {min(f['setup_slack_ns'] for f in corners.values()):.4f}")
+    print(f"hold_slack_ns = {min(f['hold_slack_ns'] for f in corners.values()):.4f}")
+    print(f"route_violations = {violations}")
+    print(f"route_iterations = {iteration + 1}")
+    print(f"cells = {design['cells']:.0f}")
+    print(f"cell_area_um2 = {design['cell_area_um2']:.0f}")
+    print(f"core_area_um2 = {design['core_area_um2']:.0f}")
+    print(f"wall_minutes = {wall / 60:.1f}")
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
+
+
+if __name__ == "__main__":
+    main()
