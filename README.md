@@ -21,7 +21,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit fe03
 | Word clocks to a trained table | 1194 | 1194 | 1194 | ≤ 125,000 | model |
 | Margin of the worst eye at 1e-12 | 85.4 mV | 71.2 mV | 99.7 mV | ≥ 25 mV, stretch | model estimate |
 
-pulse_gen and ser4 are the extracted netlists of their drawn cells in every segment of the lane, and the other leaf cells are schematics. Both stretch rows are met at every corner. The stock flow for the logic is built in `flow/` but does not yet close timing and routing, so its three rows are open. The training sweep over 6 to 10 dB and 10 to 30 % compression trained at all nine points (`doc/sweep.md`), and the jitter budget leaves 0.378 UI of eye width at slow with 4 ps rms of random jitter (`doc/jitter_budget.md`).
+pulse_gen and ser4 are the extracted netlists of their drawn cells in every segment of the lane, and the other leaf cells are schematics. Both stretch rows are met at every corner. The stock flow for the logic is built in `flow/` but does not close yet: after global routing setup slack read −0.07 ns at slow, and detailed routing has not ended without violations, so its three rows are open (datasheet section 15). The training sweep over 6 to 10 dB and 10 to 30 % compression trained at all nine points (`doc/sweep.md`), and the jitter budget leaves 0.378 UI of eye width at slow with 4 ps rms of random jitter (`doc/jitter_budget.md`).
 
 ## 3 Use
 
@@ -33,7 +33,7 @@ The tools are on the machine: ngspice 45, xschem, Magic, KLayout, Verilator, Ica
 | `make check` | the tests, then `signoff run` on `signoff/lane.toml` and `signoff/serialiser.toml` side by side; this is what CI runs | 106 min |
 | `make lint synth reset-test seg-check` | Verilator lint, Yosys synthesis with the latch check, the Icarus reset test, and SEG against the C table builder | 1 min |
 | `make logic` | the logic bench's cases on the nominal model | 1 min |
-| `make flow` | the stock OpenROAD flow on lane_logic at the slow and fast corners, with its slack and routing figures | about 20 min |
+| `make flow` | the stock OpenROAD flow on lane_logic at the slow and fast corners, with its slack and routing figures; it does not close yet | over 70 min wall on 2 threads |
 | `make layout` | draws pulse_gen and ser4 with Magic in batch into `build/layout/` | 1 min |
 | `make layout-png` | plots both drawn cells with KLayout into `doc/img/` | 1 min |
 | `make eye CORNER=slow` | the whole transistor lane at one corner (typical by default) with trained codes, and its eye into `doc/img/eye_CORNER.png` | 15 min |

@@ -10,4 +10,4 @@ The sky130hd script (FASTROUTE_TCL) lets the global router plan on 80 % of every
 
 ## 3 Fix
 
-flow/config.mk empties FASTROUTE_TCL and sets ROUTING_LAYER_ADJUSTMENT to 0.3. The global route then ends without overflow (met1 60 %, met2 63 % used), the first detailed routing pass leaves 6,458 violations, and the router reaches 0 after six passes. The script also set the clock routing layers (met3 to met5), which the clocks now share with the signals.
+flow/config.mk empties FASTROUTE_TCL and sets ROUTING_LAYER_ADJUSTMENT to 0.3. The global route then ends without overflow (met1 60 %, met2 63 % used), the first detailed routing pass leaves 6,458 violations, and the router reaches 0 after six passes. The script also set the clock routing layers (met3 to met5), which the clocks now share with the signals. With the last RTL changes the router was still left at 33 met3 spacing violations after nine passes and about 50 minutes, so this remains open.
