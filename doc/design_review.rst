@@ -29,7 +29,7 @@ The table lists each finding with its failing case, its severity, the fix, and t
      - The stock flow times only tt_025C_1v80, so the slack rows would be typical figures without derate, and the SEG output window and the CLK125 to CLK250 crossing go unchecked.
      - high
      - The flow script sets the slow and fast corners (ss_100C_1v60, ff_n40C_1v95) with a 5 % derate and prints the worse.
-     - Now: the flow bench, which prints the setup and hold slack of each corner beside the worse.
+     - Later part: flow/run.py prints the setup and hold slack of each corner beside the worse, but the flow does not close yet and is not a bench of signoff/lane.toml (pending ``flow``).
    * - R2
      - V0 taken from the settled 0.85 V level makes the far end too mild (14 % top-eye shrink instead of 20 %), so untrained data already meets the level mismatch row.
      - high
@@ -129,10 +129,8 @@ The first transistor lane was reviewed as built. Its leaf netlists and SPICE lev
      - Fix
      - Cover
    * - L1
-     - With 1 nH and 0.1 Ω in each supply lead and no decoupling, the IP rail swings from 1.42 to 2.32 V at fast, and the four pulse widths spread 0.16 UI.
-     - high
-     - A decap leaf cell of at least 200 pF, damped, across the IP rail in tx_analog. The link and slots benches feed the IP through the package model and print the rail's lowest and highest voltage.
-     - Now: the link and slots benches at every corner with the package model (rail_min_v, rail_max_v).
+     - link and slots benches at each corner with the package model and twelve split decap slices (489 pF), CI run of commit fe030b3
+     - link: IP rail 1.777 to 1.812 V at typical, 1.690 to 1.718 V at slow, 1.864 to 1.902 V at fast, every lane row met. slots, every segment toggling, worst of 10 samples: 1.782, 1.694 and 1.870 V at its lowest, within 50 mV of the supply at every corner
    * - L2
      - The pad diodes are 5 × 5 µm with 20 µm of perimeter, about 0.3 to 0.9 kV HBM, and the MIM takes most of the 200 fF budget.
      - high
