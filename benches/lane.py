@@ -15,7 +15,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 from lanemeas import compare  # noqa: E402
-from lanemeas.tables import MeasurementError  # noqa: E402
+from lanemeas.eye import Settings, align_and_measure, top_level_mean  # noqa: E402
+from lanemeas.tables import MeasurementError, read_symbols, read_wave  # noqa: E402
 
 LEAD_IN_CYCLES = 2
 FIRST_COMPARED = 23
@@ -306,6 +307,19 @@ def launch_time(wave_path, lead_in, vdd):
     if len(rising) <= lead_in:
         raise LaneError(f"CLK250 rose {len(rising)} times in {wave_path}, fewer than the lead-in")
     return float(time[rising[lead_in]])
+
+
+def untrained_v0(run_dir, vdd):
+    # mean of x at the sampling instant over the top symbols of an untrained model run
+    wave_path = run_dir / "model_wave.txt"
+    try:
+        t_first = launch_time(wave_path, LEAD_IN_CYCLES, vdd)
+        wave = read_wave(wave_path, ["v(fe_x)", "v(fe_y)"])
+        sent = read_symbols(run_dir / "sent.txt")
+        grid, eye = align_and_measure(wave, sent, "v(fe_y)", t_first, Settings())
+        return top_level_mean(grid, "v(fe_x)", eye, sent)
+    except (MeasurementError, OSError, ValueError) as error:
+        raise LaneError(f"no V0 from {wave_path}: {error}") from None
 
 
 def measure(module, arguments, root, log_path):

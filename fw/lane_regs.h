@@ -53,6 +53,12 @@
 #define LANE_STATUS_TIMEOUT_MASK        (0x00000008)
 #define LANE_STATUS_STATE_LOW           (4)
 #define LANE_STATUS_STATE_MASK          (0x000000F0)
+#define LANE_STATUS_FAILED_LOW          (8)
+#define LANE_STATUS_FAILED_MASK         (0x00000100)
+#define LANE_STATUS_LOCKED_LOW          (9)
+#define LANE_STATUS_LOCKED_MASK         (0x00000200)
+#define LANE_STATUS_SYNC_LOST_LOW       (10)
+#define LANE_STATUS_SYNC_LOST_MASK      (0x00000400)
 
 #define LANE_STATE_IDLE                 (0)
 #define LANE_STATE_WINDOW               (1)

@@ -15,7 +15,11 @@ module lane_model (
   input  logic        wave_on,
   input  logic        inject_error,
 
-  output logic [63:0] seg
+  output logic [63:0] seg,
+
+  // far-end decisions, as the checker receives them
+  output logic [31:0] rx_symbols,
+  output logic        rx_valid
 );
 
   export "DPI-C" function lane_model_ui_s;
@@ -31,8 +35,6 @@ module lane_model (
   logic [31:0] prdata;
   logic        pready;
   logic        pslverr;
-  logic [31:0] rx_symbols;
-  logic        rx_valid;
 
   logic        analog_restart;
   logic [63:0] pad_seg;

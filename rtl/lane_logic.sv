@@ -46,11 +46,10 @@ module lane_logic
   logic [31:0]                      window_words;
   logic [31:0]                      step_timeout;
   logic [31:0]                      watchdog_words;
-  logic                             window_write;
-  logic                             step_timeout_write;
-  logic                             watchdog_write;
-  logic [31:0]                      limit_data;
-  logic [7:0]                       status;
+  logic [8:0]                       sequencer_status;
+  logic                             lock_seen;
+  logic                             sync_lost;
+  logic [10:0]                      status;
   logic [31:0]                      words;
   logic [31:0]                      prbs_errors;
   logic                             prbs_errors_clear;
@@ -71,7 +70,6 @@ module lane_logic
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .enable, .prbs_select, .train_start, .commit, .train_done, .abort,
     .window_words, .step_timeout, .watchdog_words,
-    .window_write, .step_timeout_write, .watchdog_write, .limit_data,
     .status, .words, .prbs_errors, .prbs_errors_clear,
     .table_write, .table_index, .table_code, .shadow_code, .live_code
   );
@@ -81,8 +79,7 @@ module lane_logic
     .clk125, .rst_n,
     .train_start, .commit, .train_done, .abort,
     .window_words, .step_timeout, .watchdog_words,
-    .window_write, .step_timeout_write, .watchdog_write, .limit_data,
-    .table_load, .words, .status
+    .table_load, .words, .status (sequencer_status)
   );
 
   // tables
@@ -117,7 +114,11 @@ module lane_logic
     .clk125, .rst_n,
     .rx_symbols, .rx_valid,
     .clear  (prbs_errors_clear),
-    .errors (prbs_errors)
+    .errors (prbs_errors),
+    .lock_seen,
+    .sync_lost
   );
+
+  always_comb status = {sync_lost, lock_seen, sequencer_status};
 
 endmodule

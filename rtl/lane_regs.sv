@@ -26,13 +26,9 @@ module lane_regs (
   output logic [31:0] window_words,
   output logic [31:0] step_timeout,
   output logic [31:0] watchdog_words,
-  output logic        window_write,
-  output logic        step_timeout_write,
-  output logic        watchdog_write,
-  output logic [31:0] limit_data,
 
   // status
-  input  logic [7:0]  status,
+  input  logic [10:0] status,
   input  logic [31:0] words,
   input  logic [31:0] prbs_errors,
   output logic        prbs_errors_clear,
@@ -64,18 +60,29 @@ module lane_regs (
   logic        setup_phase;
   logic        write_access;
   logic        ctrl_write;
+  logic        window_write;
+  logic        step_timeout_write;
+  logic        watchdog_write;
   logic        aligned;
   logic        table_hit;
   logic        live_hit;
   logic        mapped;
   logic [31:0] read_data;
 
+  // write targets, decoded in the setup phase
+  logic        mapped_held;
+  logic        ctrl_held;
+  logic        window_held;
+  logic        step_timeout_held;
+  logic        watchdog_held;
+  logic        errors_held;
+  logic        table_held;
+
   // ==========================================================================
   // Decode
   // ==========================================================================
 
   always_comb setup_phase  = psel & ~penable;
-  always_comb write_access = psel & penable & pwrite & mapped;
 
   always_comb aligned   = (paddr[1:0] == 2'b00);
   always_comb table_hit = aligned & (paddr[11:8] == PAGE_TABLE);
@@ -93,17 +100,41 @@ module lane_regs (
   // Writes
   // ==========================================================================
 
-  always_comb ctrl_write        = write_access & (paddr == ADDR_CTRL);
-  always_comb table_write       = write_access & table_hit;
+  // APB holds PADDR from the setup phase through the access phase, so the
+  // write targets are decoded a cycle early and registered. This keeps the
+  // address decode off the paths from a CTRL write to the table load and
+  // the sequencer.
+  always_ff @(posedge clk125 or negedge rst_n) begin
+    if (!rst_n) begin
+      mapped_held       <= 1'b0;
+      ctrl_held         <= 1'b0;
+      window_held       <= 1'b0;
+      step_timeout_held <= 1'b0;
+      watchdog_held     <= 1'b0;
+      errors_held       <= 1'b0;
+      table_held        <= 1'b0;
+    end else if (setup_phase) begin
+      mapped_held       <= mapped;
+      ctrl_held         <= (paddr == ADDR_CTRL);
+      window_held       <= (paddr == ADDR_WINDOW);
+      step_timeout_held <= (paddr == ADDR_STEP_TIMEOUT);
+      watchdog_held     <= (paddr == ADDR_WATCHDOG);
+      errors_held       <= (paddr == ADDR_PRBS_ERRORS);
+      table_held        <= table_hit;
+    end
+  end
+
+  always_comb write_access      = psel & penable & pwrite & mapped_held;
+  always_comb ctrl_write        = write_access & ctrl_held;
+  always_comb table_write       = write_access & table_held;
   always_comb table_index       = paddr[7:2];
   always_comb table_code        = pwdata[6:0];
-  always_comb prbs_errors_clear = write_access & (paddr == ADDR_PRBS_ERRORS);
+  always_comb prbs_errors_clear = write_access & errors_held;
 
-  // limit writes, which the sequencer compares against a cycle ahead
-  always_comb window_write       = write_access & (paddr == ADDR_WINDOW);
-  always_comb step_timeout_write = write_access & (paddr == ADDR_STEP_TIMEOUT);
-  always_comb watchdog_write     = write_access & (paddr == ADDR_WATCHDOG);
-  always_comb limit_data         = pwdata;
+  // limit writes
+  always_comb window_write       = write_access & window_held;
+  always_comb step_timeout_write = write_access & step_timeout_held;
+  always_comb watchdog_write     = write_access & watchdog_held;
 
   always_ff @(posedge clk125 or negedge rst_n) begin
     if (!rst_n) begin
@@ -112,17 +143,17 @@ module lane_regs (
       window_words   <= WINDOW_RESET;
       step_timeout   <= STEP_TIMEOUT_RESET;
       watchdog_words <= WATCHDOG_RESET;
-    end else if (write_access) begin
-      unique case (paddr)
-        ADDR_CTRL: begin
-          enable      <= pwdata[0];
-          prbs_select <= pwdata[1];
-        end
-        ADDR_WINDOW:       window_words   <= pwdata;
-        ADDR_STEP_TIMEOUT: step_timeout   <= pwdata;
-        ADDR_WATCHDOG:     watchdog_words <= pwdata;
-        default:           ;
-      endcase
+    end else begin
+      if (ctrl_write) begin
+        enable      <= pwdata[0];
+        prbs_select <= pwdata[1];
+      end
+      if (window_write)
+        window_words <= pwdata;
+      if (step_timeout_write)
+        step_timeout <= pwdata;
+      if (watchdog_write)
+        watchdog_words <= pwdata;
     end
   end
 
@@ -147,7 +178,7 @@ module lane_regs (
     else begin
       unique case (paddr)
         ADDR_CTRL:         read_data[1:0] = {prbs_select, enable};
-        ADDR_STATUS:       read_data[7:0] = status;
+        ADDR_STATUS:       read_data[10:0] = status;
         ADDR_WINDOW:       read_data      = window_words;
         ADDR_STEP_TIMEOUT: read_data      = step_timeout;
         ADDR_WATCHDOG:     read_data      = watchdog_words;

@@ -10,13 +10,17 @@ module prbs7q_check
   input  logic [31:0] rx_symbols,
   input  logic        rx_valid,
   input  logic        clear,
-  output logic [31:0] errors
+  output logic [31:0] errors,
+  output logic        lock_seen,
+  output logic        sync_lost
 );
 
   // clean words in a row to lock, and symbol errors in one word that unlock
   localparam int LOCK_WORDS    = 2;
   localparam int UNLOCK_ERRORS = 8;
 
+  logic [31:0]             rx_word;
+  logic                    rx_word_valid;
   logic [6:0]              state;
   logic [6:0]              state_next;
   logic [31:0]             expected;
@@ -34,12 +38,24 @@ module prbs7q_check
   logic                    high_full;
   logic [26:0]             high_next;
 
+  // Received words are registered at the input, so the receiver's route has
+  // the whole CLK125 period. Counts and lock follow one word later.
+  always_ff @(posedge clk125 or negedge rst_n) begin
+    if (!rst_n) begin
+      rx_word       <= '0;
+      rx_word_valid <= 1'b0;
+    end else begin
+      rx_word       <= rx_symbols;
+      rx_word_valid <= rx_valid;
+    end
+  end
+
   // compare, and count each half of the word
   always_comb begin
     low_wrong  = '0;
     high_wrong = '0;
     for (int n = 0; n < SYMBOLS; n++)
-      symbol_wrong[n] = (rx_symbols[2*n +: 2] != expected[2*n +: 2]);
+      symbol_wrong[n] = (rx_word[2*n +: 2] != expected[2*n +: 2]);
     for (int n = 0; n < SYMBOLS / 2; n++) begin
       low_wrong  = low_wrong + 4'(symbol_wrong[n]);
       high_wrong = high_wrong + 4'(symbol_wrong[n + SYMBOLS / 2]);
@@ -64,7 +80,7 @@ module prbs7q_check
     if (locked)
       state_next = prbs7_state_after(expected);
     else
-      state_next = prbs7_state_after(rx_symbols);
+      state_next = prbs7_state_after(rx_word);
   end
 
   // The expected word is registered beside the state that it follows from,
@@ -73,7 +89,7 @@ module prbs7q_check
     if (!rst_n) begin
       state    <= PRBS7_SEED;
       expected <= prbs7_word(PRBS7_SEED);
-    end else if (rx_valid) begin
+    end else if (rx_word_valid) begin
       state    <= state_next;
       expected <= prbs7_word(state_next);
     end
@@ -84,7 +100,7 @@ module prbs7q_check
     if (!rst_n) begin
       locked      <= 1'b0;
       match_count <= '0;
-    end else if (rx_valid) begin
+    end else if (rx_word_valid) begin
       if (locked) begin
         if (many_wrong) begin
           locked      <= 1'b0;
@@ -101,6 +117,26 @@ module prbs7q_check
     end
   end
 
+  // Lock seen and lock lost since the last clear. A clear while locked keeps
+  // the lock seen, so a lane that stays locked never reads unlocked.
+  always_ff @(posedge clk125 or negedge rst_n) begin
+    if (!rst_n) begin
+      lock_seen <= 1'b0;
+      sync_lost <= 1'b0;
+    end else if (clear) begin
+      lock_seen <= locked;
+      sync_lost <= 1'b0;
+    end else begin
+      if (locked)
+        lock_seen <= 1'b1;
+      if (locked && rx_word_valid && many_wrong)
+        sync_lost <= 1'b1;
+    end
+  end
+
+  // Every symbol of a word received while unlocked counts as wrong, so a
+  // link that never locks cannot read zero.
+  //
   // Saturating count, held as the errors summed so far (counted) and the count
   // of the last word (pending). ERRORS reads their sum, which is the count
   // through that word, so the popcount and the 32-bit sum fall in separate
@@ -127,7 +163,7 @@ module prbs7q_check
       pending <= '0;
     end else begin
       counted <= errors;
-      pending <= (rx_valid & locked) ? wrong_count : '0;
+      pending <= !rx_word_valid ? '0 : locked ? wrong_count : 5'(SYMBOLS);
     end
   end
 

@@ -12,18 +12,14 @@ module train_seq (
   input  logic        train_done,
   input  logic        abort,
 
-  // limits in words, and the APB write that replaces one at this edge
+  // limits in words
   input  logic [31:0] window_words,
   input  logic [31:0] step_timeout,
   input  logic [31:0] watchdog_words,
-  input  logic        window_write,
-  input  logic        step_timeout_write,
-  input  logic        watchdog_write,
-  input  logic [31:0] limit_data,
 
   output logic        table_load,
   output logic [31:0] words,
-  output logic [7:0]  status
+  output logic [8:0]  status
 );
 
   typedef enum logic [3:0] {
@@ -42,15 +38,10 @@ module train_seq (
   logic        window_done;
   logic        trained;
   logic        timeout;
+  logic        failed;
   logic        phase_restart;
-  logic [31:0] phase_count;
-  logic [31:0] watchdog_count;
-  logic        phase_step;
-  logic        watchdog_step;
-  logic [32:0] phase_plus_one;
-  logic [32:0] phase_plus_two;
-  logic [32:0] watchdog_plus_one;
-  logic [32:0] watchdog_plus_two;
+  logic [31:0] phase_through;
+  logic [31:0] watchdog_through;
   logic        window_expired;
   logic        step_expired;
   logic        watchdog_expired;
@@ -68,61 +59,13 @@ module train_seq (
   // Limits
   // ==========================================================================
 
-  // Each limit is reached on the edge that completes that many words. The
-  // flags are registered, each the compare of the next count with the next
-  // limit, so the table load starts from flops. The next count is restarted,
-  // stepped or held and the next limit is kept or written, so every pairing is
-  // compared at once and the CTRL pulses and limit writes from APB only select
-  // among the results. Every limit resets above one word, so every flag resets
-  // clear.
-  function automatic logic limit_reached(
-    input logic        from_restart,
-    input logic        from_step,
-    input logic        written,
-    input logic [32:0] count_plus_one,
-    input logic [32:0] count_plus_two,
-    input logic [31:0] limit,
-    input logic [31:0] data
-  );
-    logic [5:0] reached;
-
-    reached[0] = ({1'b0, limit} <= 33'd1);
-    reached[1] = (count_plus_two >= {1'b0, limit});
-    reached[2] = (count_plus_one >= {1'b0, limit});
-    reached[3] = ({1'b0, data} <= 33'd1);
-    reached[4] = (count_plus_two >= {1'b0, data});
-    reached[5] = (count_plus_one >= {1'b0, data});
-
-    if (from_restart)
-      limit_reached = written ? reached[3] : reached[0];
-    else if (from_step)
-      limit_reached = written ? reached[4] : reached[1];
-    else
-      limit_reached = written ? reached[5] : reached[2];
-  endfunction
-
-  always_comb phase_step        = busy && phase_count != '1;
-  always_comb watchdog_step     = watchdog_count != '1;
-  always_comb phase_plus_one    = {1'b0, phase_count} + 33'd1;
-  always_comb phase_plus_two    = {1'b0, phase_count} + 33'd2;
-  always_comb watchdog_plus_one = {1'b0, watchdog_count} + 33'd1;
-  always_comb watchdog_plus_two = {1'b0, watchdog_count} + 33'd2;
-
-  always_ff @(posedge clk125 or negedge rst_n) begin
-    if (!rst_n) begin
-      window_expired   <= 1'b0;
-      step_expired     <= 1'b0;
-      watchdog_expired <= 1'b0;
-    end else begin
-      window_expired   <= limit_reached(phase_restart, phase_step, window_write,
-                                        phase_plus_one, phase_plus_two, window_words, limit_data);
-      step_expired     <= limit_reached(phase_restart, phase_step, step_timeout_write,
-                                        phase_plus_one, phase_plus_two, step_timeout, limit_data);
-      watchdog_expired <= limit_reached(restart, watchdog_step, watchdog_write,
-                                        watchdog_plus_one, watchdog_plus_two, watchdog_words,
-                                        limit_data);
-    end
-  end
+  // Each count is held one ahead, the word in progress included, so a limit
+  // is reached on the edge that completes that many words and each expiry is
+  // one compare of two registers. A count saturates at all ones, which is
+  // still at or above every limit.
+  always_comb window_expired   = (phase_through >= window_words);
+  always_comb step_expired     = (phase_through >= step_timeout);
+  always_comb watchdog_expired = (watchdog_through >= watchdog_words);
 
   // ==========================================================================
   // Transitions
@@ -216,6 +159,7 @@ module train_seq (
       window_done <= 1'b0;
       trained     <= 1'b0;
       timeout     <= 1'b0;
+      failed      <= 1'b0;
     end else begin
       if (state_next == TRAIN_WINDOW && phase_restart)
         window_done <= 1'b0;
@@ -231,36 +175,42 @@ module train_seq (
         timeout <= 1'b0;
       else if (state_next == TRAIN_TIMEOUT && state != TRAIN_TIMEOUT)
         timeout <= 1'b1;
+
+      // an abort while busy ends training without a table
+      if (restart)
+        failed <= 1'b0;
+      else if (busy && stop)
+        failed <= 1'b1;
     end
   end
 
   // window or step count, in words since the phase began
   always_ff @(posedge clk125 or negedge rst_n) begin
     if (!rst_n)
-      phase_count <= '0;
+      phase_through <= 32'd1;
     else if (phase_restart)
-      phase_count <= '0;
-    else if (busy && phase_count != '1)
-      phase_count <= phase_count + 32'd1;
+      phase_through <= 32'd1;
+    else if (busy && phase_through != '1)
+      phase_through <= phase_through + 32'd1;
   end
 
   // Both count from reset release. WORDS is never cleared, the watchdog
   // restarts at each train_start.
   always_ff @(posedge clk125 or negedge rst_n) begin
     if (!rst_n) begin
-      words          <= '0;
-      watchdog_count <= '0;
+      words            <= '0;
+      watchdog_through <= 32'd1;
     end else begin
       if (words != '1)
         words <= words + 32'd1;
 
       if (restart)
-        watchdog_count <= '0;
-      else if (watchdog_count != '1)
-        watchdog_count <= watchdog_count + 32'd1;
+        watchdog_through <= 32'd1;
+      else if (watchdog_through != '1)
+        watchdog_through <= watchdog_through + 32'd1;
     end
   end
 
-  always_comb status = {state, timeout, trained, window_done, busy};
+  always_comb status = {failed, state, timeout, trained, window_done, busy};
 
 endmodule

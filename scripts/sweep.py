@@ -20,8 +20,6 @@ sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
-from lanemeas.eye import Settings, align_and_measure, top_level_mean  # noqa: E402
-from lanemeas.tables import MeasurementError, read_symbols, read_wave  # noqa: E402
 
 OUT      = Path("build") / "sweep"
 DOC      = Path("doc") / "sweep.md"
@@ -215,15 +213,10 @@ def find_scales(folder):
 # ------------------------------------------------------------------------------
 
 def measure_v0(run_dir, vdd):
-    wave_path = run_dir / "model_wave.txt"
     try:
-        t_first = lane.launch_time(wave_path, lane.LEAD_IN_CYCLES, vdd)
-        wave = read_wave(wave_path, ["v(fe_x)", "v(fe_y)"])
-        sent = read_symbols(run_dir / "sent.txt")
-        grid, eye = align_and_measure(wave, sent, "v(fe_y)", t_first, Settings())
-        return top_level_mean(grid, "v(fe_x)", eye, sent)
-    except (lane.LaneError, MeasurementError, OSError, ValueError) as error:
-        raise SweepError(f"no V0 from {wave_path}: {error}") from None
+        return lane.untrained_v0(run_dir, vdd)
+    except lane.LaneError as error:
+        raise SweepError(str(error)) from None
 
 
 def lane_failure(text):

@@ -16,6 +16,7 @@
 #include "verilated.h"
 
 #include "lane_regs.h"
+#include "lane_support.h"
 
 namespace {
 
@@ -110,6 +111,8 @@ void LaneBench::half_cycle()
 
     if (phase == 0 && released)
         word_count++;
+    if (phase == 0 && rx_logging && top->rx_valid)
+        rx_log.push_back(top->rx_symbols);
     if (top->clk250) {
         last_rise = time_s();
         if (logging)
@@ -148,6 +151,7 @@ void LaneBench::reset()
     word_count = 0;
     shadow.fill(0);
     commits.clear();
+    windows.clear();
     train_done_seen = false;
     frozen          = false;
     frozen_ready    = false;
@@ -222,8 +226,10 @@ void LaneBench::write_table(const Table &table)
 // Far end
 // ============================================================================
 
+// The table live through a window is the last one committed before it starts.
 void LaneBench::report_start()
 {
+    window_table = commits.empty() ? reset_table() : commits.back().table;
     scope("TOP.lane_model.far_end");
     far_end_report_start();
 }
@@ -233,6 +239,7 @@ int LaneBench::report_read(struct lane_report *report)
 {
     if (frozen && frozen_ready) {
         *report = frozen_report;
+        note_report(*report);
         return 0;
     }
 
@@ -251,7 +258,13 @@ int LaneBench::report_read(struct lane_report *report)
         frozen_report = *report;
         frozen_ready  = true;
     }
+    note_report(*report);
     return 0;
+}
+
+void LaneBench::note_report(const struct lane_report &report)
+{
+    windows.push_back({window_table, report_eyes(report).worst_v});
 }
 
 void LaneBench::inject_error()

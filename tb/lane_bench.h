@@ -25,6 +25,12 @@ struct Commit {
     Table    table;
 };
 
+// one level report read by the firmware, and the table committed before it
+struct ReportWindow {
+    Table  table;
+    double worst_eye_v;
+};
+
 // SEG word seen at a CLK250 rise, with the time of that launch edge
 struct Launch {
     uint64_t seg;
@@ -58,6 +64,11 @@ public:
     void inject_error();
     void last_sample(double *x_v, double *y_v);
 
+    // far-end decisions received by the checker
+    void start_rx_log() { rx_log.clear(); rx_logging = true; }
+    void stop_rx_log() { rx_logging = false; }
+    const std::vector<uint32_t> &rx_words() const { return rx_log; }
+
     // SEG log and replay
     void start_log() { log.clear(); logging = true; }
     void stop_log() { logging = false; }
@@ -68,9 +79,10 @@ public:
     bool wave_open(const std::string &path, double start_s, double end_s);
     int  wave_close();
 
-    // bookkeeping of the register writes
-    Table               shadow;
-    std::vector<Commit> commits;
+    // bookkeeping of the register writes and report reads
+    Table                     shadow;
+    std::vector<Commit>       commits;
+    std::vector<ReportWindow> windows;
     uint64_t            train_start_word = 0;
     uint64_t            train_done_word  = 0;
     bool                train_done_seen  = false;
@@ -81,6 +93,7 @@ private:
     void     half_cycle();
     uint32_t transfer(bool write, uint32_t offset, uint32_t value, bool *error);
     void     note_write(uint32_t offset, uint32_t value);
+    void     note_report(const struct lane_report &report);
 
     VerilatedContext     *context;
     uint64_t              half_period;
@@ -91,6 +104,9 @@ private:
     uint64_t              word_count = 0;
     bool                  logging = false;
     std::vector<Launch>   log;
+    bool                  rx_logging = false;
+    std::vector<uint32_t> rx_log;
+    Table                 window_table;
     std::vector<uint64_t> replay_words;
     size_t                replay_next = 0;
     bool                  frozen = false;

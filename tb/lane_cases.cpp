@@ -4,6 +4,7 @@
 
 #include "lane_cases.h"
 
+#include <algorithm>
 #include <cstdarg>
 #include <cstdio>
 #include <cstdlib>
@@ -22,12 +23,19 @@ namespace {
 constexpr uint32_t CTRL_RUN         = LANE_CTRL_ENABLE_MASK | LANE_CTRL_PRBS_SELECT_MASK;
 constexpr double   RLM_MIN          = 0.93;
 constexpr unsigned WATCHDOG_WORDS   = 125000;
-constexpr unsigned SHORT_WATCHDOG   = 4000;
 constexpr unsigned COMMIT_TRIALS    = 6;
 constexpr unsigned CHECK_WORDS      = 1024;
 constexpr unsigned LOCK_WORDS       = 64;
 constexpr uint64_t WORDS_SLACK      = 4;
 constexpr unsigned EARLY_WORDS      = 10;
+constexpr unsigned UNLOCKED_WORDS   = 4096;
+constexpr unsigned EDGE_WORDS       = 4;
+constexpr unsigned MIN_FAR_ERRORS   = 1000;
+constexpr unsigned PRBS_PERIOD      = 127;
+constexpr unsigned WORD_SYMBOLS     = 16;
+constexpr unsigned ABORT_WORDS      = 100;
+constexpr unsigned STEP_WORDS       = 16;
+constexpr unsigned POLL_LIMIT       = 200;
 
 std::string prefixed(const char *name, const char *figure_name)
 {
@@ -130,45 +138,243 @@ bool train_10db(LaneBench &bench, Verdict &verdict)
 }
 
 // ============================================================================
-// A calibration that cannot succeed
+// Training that cannot succeed
 // ============================================================================
 
+// A failed training must leave a flag, and the table of its best window live
+// with the coefficients that built it.
+bool failure_path(LaneBench &bench, Verdict &verdict, const char *name, enum train_status status,
+                  const struct train_result &result)
+{
+    uint32_t flags = bench.read(LANE_STATUS);
+
+    verdict.check(status != TRAIN_OK, "train_run returned TRAIN_OK");
+    verdict.check(flags & (LANE_STATUS_FAILED_MASK | LANE_STATUS_TIMEOUT_MASK),
+                  "STATUS %03x has neither failed nor timeout set", flags);
+    verdict.check(!(flags & LANE_STATUS_TRAINED_MASK), "STATUS.trained is 1");
+    verdict.check(!(flags & LANE_STATUS_BUSY_MASK), "STATUS.busy is 1");
+
+    // best window as the bench saw the reports, the first of equals
+    size_t measured = std::min<size_t>(result.iterations, bench.windows.size());
+    size_t best     = 0;
+    for (size_t window = 1; window < measured; window++)
+        if (bench.windows[window].worst_eye_v > bench.windows[best].worst_eye_v)
+            best = window;
+    verdict.check(measured > 0, "no window was measured");
+
+    Table live = bench.read_table(LANE_LIVE_BASE);
+    Table built;
+    if (measured > 0)
+        verdict.check(live == bench.windows[best].table,
+                      "LIVE is not the table of window %zu, the best", best);
+    verdict.check(result.coeffs_live, "no coefficients were confirmed on LIVE");
+    verdict.check(build_table(result.coeffs, &built) && built == live,
+                  "the coefficients reported do not build the LIVE table");
+
+    figure(prefixed(name, "status"), train_status_name(status));
+    figure(prefixed(name, "flags"), flags);
+    figure(prefixed(name, "windows"), result.iterations);
+    figure(prefixed(name, "best_window"), static_cast<double>(best));
+    if (measured > 0) {
+        figure(prefixed(name, "best_eye_mv"), bench.windows[best].worst_eye_v * 1e3);
+        figure(prefixed(name, "last_eye_mv"), bench.windows[measured - 1].worst_eye_v * 1e3);
+    }
+    return verdict.passed();
+}
+
 // The far end repeats its first report for ever, so no table ever seems to
-// help. The watchdog is shortened to keep the case brief.
+// help. Training runs at the default limits until the firmware gives up.
 bool no_calibration(LaneBench &bench, Verdict &verdict)
 {
     struct lut_coeffs   start;
     struct train_result result;
 
     bench.reset();
-    bench.write(LANE_WATCHDOG, SHORT_WATCHDOG);
     bench.freeze_report();
     lut_reset_coeffs(&start);
     enum train_status status = train_run(&start, &result);
-    uint32_t          flags  = bench.read(LANE_STATUS);
+    return failure_path(bench, verdict, "no_calibration", status, result);
+}
 
-    verdict.check(status == TRAIN_TIMEOUT, "train_run returned %s, not TRAIN_TIMEOUT",
-                  train_status_name(status));
-    verdict.check(flags & LANE_STATUS_TIMEOUT_MASK, "STATUS.timeout is 0");
-    verdict.check(!(flags & LANE_STATUS_TRAINED_MASK), "STATUS.trained is 1");
+// The leg fault's far end: every pull-up wider than one unit is weak, so the
+// levels bend more than the table can correct (parameters from logic.py).
+bool leg_fault(LaneBench &bench, Verdict &verdict)
+{
+    struct lut_coeffs   start;
+    struct train_result result;
 
-    // last commit before the time-out, or one landing on its edge
-    uint64_t timeout_word = bench.train_start_word + SHORT_WATCHDOG;
-    Table    expected     = reset_table();
-    Table    edge_case    = expected;
-    for (const Commit &commit : bench.commits) {
-        if (commit.word + 2 <= timeout_word)
-            expected = edge_case = commit.table;
-        else if (commit.word <= timeout_word + 2)
-            edge_case = commit.table;
+    bench.reset();
+    lut_reset_coeffs(&start);
+    enum train_status status = train_run(&start, &result);
+    return failure_path(bench, verdict, "leg_fault", status, result);
+}
+
+// ============================================================================
+// Sequencer: abort while busy, commit in TIMEOUT
+// ============================================================================
+
+unsigned state_of(uint32_t flags)
+{
+    return (flags & LANE_STATUS_STATE_MASK) >> LANE_STATUS_STATE_LOW;
+}
+
+bool poll_flag(LaneBench &bench, uint32_t mask)
+{
+    for (unsigned poll = 0; poll < POLL_LIMIT; poll++) {
+        if (bench.read(LANE_STATUS) & mask)
+            return true;
+        bench.run_words(STEP_WORDS);
     }
-    Table live = bench.read_table(LANE_LIVE_BASE);
+    return false;
+}
 
-    verdict.check(expected != reset_table(), "no table was committed before the time-out");
-    verdict.check(live == expected || live == edge_case,
-                  "LIVE differs from the last table committed before the time-out");
-    figure("no_calibration_commits", bench.commits.size());
-    figure("no_calibration_iterations", result.iterations);
+// A table whose codes all differ from the reset table's
+Table other_table()
+{
+    Table table = reset_table();
+
+    for (uint8_t &code : table)
+        code = code < LUT_CODE_MAX ? code + 1 : LUT_CODE_MAX - 1;
+    return table;
+}
+
+bool abort_busy(LaneBench &bench, Verdict &verdict)
+{
+    Table other = other_table();
+
+    // abort in WINDOW
+    bench.reset();
+    bench.write(LANE_CTRL, CTRL_RUN | LANE_CTRL_TRAIN_START_MASK);
+    bench.run_words(ABORT_WORDS);
+    uint32_t flags = bench.read(LANE_STATUS);
+    verdict.check((flags & LANE_STATUS_BUSY_MASK) && state_of(flags) == LANE_STATE_WINDOW,
+                  "STATUS %03x is not busy in WINDOW before the abort", flags);
+    bench.write(LANE_CTRL, CTRL_RUN | LANE_CTRL_ABORT_MASK);
+    flags = bench.read(LANE_STATUS);
+    verdict.check(!(flags & LANE_STATUS_BUSY_MASK) && state_of(flags) == LANE_STATE_IDLE,
+                  "STATUS %03x after an abort in WINDOW", flags);
+    verdict.check(flags & LANE_STATUS_FAILED_MASK, "an abort in WINDOW leaves no failed flag");
+    verdict.check(bench.read_table(LANE_LIVE_BASE) == reset_table(),
+                  "an abort without commit changed LIVE");
+
+    // a restart clears the flag, an abort in FIT takes its commit
+    bench.write(LANE_CTRL, CTRL_RUN | LANE_CTRL_TRAIN_START_MASK);
+    flags = bench.read(LANE_STATUS);
+    verdict.check(!(flags & LANE_STATUS_FAILED_MASK), "train_start leaves the failed flag set");
+    verdict.check(poll_flag(bench, LANE_STATUS_WINDOW_DONE_MASK), "the window never ended");
+    bench.write_table(other);
+    flags = bench.read(LANE_STATUS);
+    verdict.check(state_of(flags) == LANE_STATE_FIT, "STATUS %03x is not in FIT", flags);
+    bench.write(LANE_CTRL, CTRL_RUN | LANE_CTRL_COMMIT_MASK | LANE_CTRL_ABORT_MASK);
+    flags = bench.read(LANE_STATUS);
+    verdict.check(!(flags & LANE_STATUS_BUSY_MASK) && state_of(flags) == LANE_STATE_IDLE
+                  && (flags & LANE_STATUS_FAILED_MASK),
+                  "STATUS %03x after an abort with commit in FIT", flags);
+    verdict.check(bench.read_table(LANE_LIVE_BASE) == other, "the commit with the abort was lost");
+
+    figure("abort_busy_flags", flags);
+    return verdict.passed();
+}
+
+bool commit_timeout(LaneBench &bench, Verdict &verdict)
+{
+    Table other = other_table();
+
+    bench.reset();
+    bench.write(LANE_STEP_TIMEOUT, STEP_WORDS);
+    bench.write(LANE_CTRL, CTRL_RUN | LANE_CTRL_TRAIN_START_MASK);
+    verdict.check(poll_flag(bench, LANE_STATUS_TIMEOUT_MASK), "the step time-out never fired");
+    uint32_t flags = bench.read(LANE_STATUS);
+    verdict.check(state_of(flags) == LANE_STATE_TIMEOUT, "STATUS %03x is not in TIMEOUT", flags);
+
+    // dropped in TIMEOUT
+    bench.write_table(other);
+    bench.write(LANE_CTRL, CTRL_RUN | LANE_CTRL_COMMIT_MASK);
+    bench.run_words(2);
+    verdict.check(bench.read_table(LANE_LIVE_BASE) == reset_table(),
+                  "a commit in TIMEOUT changed LIVE");
+    flags = bench.read(LANE_STATUS);
+    verdict.check(state_of(flags) == LANE_STATE_TIMEOUT, "a commit left TIMEOUT (STATUS %03x)", flags);
+
+    // an abort leaves TIMEOUT with its flag, and the next commit is taken
+    bench.write(LANE_CTRL, CTRL_RUN | LANE_CTRL_ABORT_MASK);
+    flags = bench.read(LANE_STATUS);
+    verdict.check(state_of(flags) == LANE_STATE_IDLE && (flags & LANE_STATUS_TIMEOUT_MASK)
+                  && !(flags & LANE_STATUS_FAILED_MASK),
+                  "STATUS %03x after an abort in TIMEOUT", flags);
+    bench.write(LANE_CTRL, CTRL_RUN | LANE_CTRL_COMMIT_MASK);
+    verdict.check(bench.read_table(LANE_LIVE_BASE) == other, "a commit after the abort was lost");
+
+    figure("commit_timeout_flags", flags);
+    return verdict.passed();
+}
+
+// ============================================================================
+// Checker on a link that never locks
+// ============================================================================
+
+// Far-end decisions against the sent PRBS7Q symbols, at the alignment with
+// the fewest differences
+unsigned far_end_errors(const std::vector<uint32_t> &words, unsigned *shift_found)
+{
+    std::vector<unsigned> sent = prbs_symbols(PRBS_PERIOD);
+    unsigned              best = ~0u;
+
+    for (unsigned shift = 0; shift < PRBS_PERIOD; shift++) {
+        unsigned wrong = 0;
+
+        for (size_t word = 0; word < words.size(); word++)
+            for (unsigned symbol = 0; symbol < WORD_SYMBOLS; symbol++) {
+                size_t   index    = word * WORD_SYMBOLS + symbol;
+                unsigned received = (words[word] >> (2 * symbol)) & 3u;
+
+                wrong += received != sent[(index + shift) % PRBS_PERIOD];
+            }
+        if (wrong < best) {
+            best         = wrong;
+            *shift_found = shift;
+        }
+    }
+    return best;
+}
+
+// The reset table on the 10 dB channel: PRBS_ERRORS must hold at least every
+// wrong symbol of the far end, and every symbol of a word while unlocked.
+bool checker_unlocked(LaneBench &bench, Verdict &verdict)
+{
+    unsigned shift = 0;
+
+    bench.reset();
+    bench.write(LANE_CTRL, CTRL_RUN);
+    bench.write(LANE_PRBS_ERRORS, 0);
+    bench.start_rx_log();
+    bench.run_words(UNLOCKED_WORDS);
+    bench.stop_rx_log();
+    uint32_t errors = bench.read(LANE_PRBS_ERRORS);
+    uint32_t flags  = bench.read(LANE_STATUS);
+
+    // the clear and the read each fall a few words from the log's ends
+    const std::vector<uint32_t> &words = bench.rx_words();
+    unsigned far_end = far_end_errors(words, &shift);
+    uint64_t symbols = static_cast<uint64_t>(words.size()) * WORD_SYMBOLS;
+    uint64_t edge    = static_cast<uint64_t>(EDGE_WORDS) * WORD_SYMBOLS;
+
+    verdict.check(words.size() + EDGE_WORDS >= UNLOCKED_WORDS, "only %zu words received",
+                  words.size());
+    verdict.check(far_end >= MIN_FAR_ERRORS, "the far end made only %u symbol errors", far_end);
+    verdict.check(errors + edge >= far_end, "PRBS_ERRORS %u is below the far end's %u", errors,
+                  far_end);
+    verdict.check(errors <= symbols + edge, "PRBS_ERRORS %u exceeds the %llu symbols received",
+                  errors, static_cast<unsigned long long>(symbols));
+    if (!(flags & LANE_STATUS_LOCKED_MASK))
+        verdict.check(errors + edge >= symbols, "never locked, yet PRBS_ERRORS %u of %llu symbols",
+                      errors, static_cast<unsigned long long>(symbols));
+
+    figure("checker_unlocked_symbols", static_cast<double>(symbols));
+    figure("checker_unlocked_far_end_errors", far_end);
+    figure("checker_unlocked_prbs_errors", errors);
+    figure("checker_unlocked_locked", (flags & LANE_STATUS_LOCKED_MASK) ? 1 : 0);
+    figure("checker_unlocked_sync_lost", (flags & LANE_STATUS_SYNC_LOST_MASK) ? 1 : 0);
     return verdict.passed();
 }
 
@@ -254,8 +460,7 @@ bool commit_mid_word(LaneBench &bench, Verdict &verdict)
     Table tables[2];
 
     tables[0] = reset_table();
-    for (unsigned address = 0; address < TABLE_ENTRIES; address++)
-        tables[1][address] = tables[0][address] < LUT_CODE_MAX ? tables[0][address] + 1 : LUT_CODE_MAX - 1;
+    tables[1] = other_table();
 
     bench.reset();
     bench.start_log();
@@ -389,9 +594,13 @@ const LogicCase LOGIC_CASES[] = {
     {"train_8db",        train_8db},
     {"train_10db",       train_10db},
     {"no_calibration",   no_calibration},
+    {"leg_fault",        leg_fault},
     {"table_taps",       table_taps},
     {"checker_error",    checker_error},
+    {"checker_unlocked", checker_unlocked},
     {"commit_mid_word",  commit_mid_word},
+    {"abort_busy",       abort_busy},
+    {"commit_timeout",   commit_timeout},
     {"watchdog_restart", watchdog_restart},
 };
 

@@ -17,6 +17,10 @@ LANE_TB = ROOT / "build" / "tb" / "lane_tb"
 STEP_DECK = ROOT / "tb" / "nominal_step.sp"
 FIRST_CUT = ROOT / "fw" / "coeffs" / "first_cut.txt"
 TAPS_TABLE = ROOT / "tests" / "cases" / "taps_table.txt"
+LEG_FAULT = ROOT / "tests" / "cases" / "leg_fault_pullups.txt"
+
+sys.path.insert(0, str(ROOT / "benches"))
+import lane  # noqa: E402
 
 STEP_DT = 2e-12
 STEP_START = 100e-12
@@ -24,26 +28,35 @@ LOSS_TARGET_DB = 10.0
 LOSS_TOLERANCE_DB = 0.002
 LOSS_ITERATIONS = 8
 PARALLEL_RUNS = 2
+V0_TOLERANCE_V = 1e-3
+V0_PASSES = 3
 
 UNIT_OHM = 6350.0
 WEIGHTS = (1, 2, 4, 8, 16, 32)
 NOMINAL = {
     "vdd_v":       1.8,
     "ui_s":        500e-12,
-    "v0_v":        0.580,
     "compression": 0.2,
 }
 EDGE_S = 60e-12
 
-# case, channel, extra plusargs
+# The 8 dB channel keeps the far end's V0 fixed on the transistor lane, and the
+# 10 dB channel gets its own, measured on the untrained model here.
+V0_8DB = lane.far_end_v0(ROOT)
+
+# case, parameter set, extra plusargs
 CASES = (
-    ("train_8db",        "8db",  []),
-    ("train_10db",       "10db", []),
-    ("no_calibration",   "8db",  []),
-    ("table_taps",       "8db",  ["taps"]),
-    ("checker_error",    "8db",  ["coeffs"]),
-    ("commit_mid_word",  "8db",  []),
-    ("watchdog_restart", "8db",  []),
+    ("train_8db",        "8db",       []),
+    ("train_10db",       "10db",      []),
+    ("no_calibration",   "8db",       []),
+    ("leg_fault",        "leg_fault", []),
+    ("table_taps",       "8db",       ["taps"]),
+    ("checker_error",    "8db",       ["coeffs"]),
+    ("checker_unlocked", "10db",      []),
+    ("commit_mid_word",  "8db",       []),
+    ("abort_busy",       "8db",       []),
+    ("commit_timeout",   "8db",       []),
+    ("watchdog_restart", "8db",       []),
 )
 
 VERDICT = re.compile(r"^case (\w+) = (pass|fail)$")
@@ -146,19 +159,67 @@ def write_spiceinit(folder):
 # Parameter files
 # ------------------------------------------------------------------------------
 
-def write_params(folder, channel):
-    lines = [f"{name} {value!r}" for name, value in NOMINAL.items()]
+def read_leg_fault():
+    pullups = {}
+    for number, line in enumerate(LEG_FAULT.read_text().splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        try:
+            weight, ohm = int(fields[0]), float(fields[1])
+        except (ValueError, IndexError):
+            fail(f"{LEG_FAULT.name}:{number}: expected 'weight ohm'")
+        if len(fields) != 2 or weight not in WEIGHTS or not ohm > 0 or weight in pullups:
+            fail(f"{LEG_FAULT.name}:{number}: expected 'weight ohm' once for each weight")
+        pullups[weight] = ohm
+    if sorted(pullups) != sorted(WEIGHTS):
+        fail(f"{LEG_FAULT.name} gives weights {sorted(pullups)}, not {list(WEIGHTS)}")
+    return pullups
+
+
+def write_params(folder, name, channel, v0, pullups=None):
+    lines = [f"{key} {value!r}" for key, value in NOMINAL.items()]
+    lines.append(f"v0_v {v0!r}")
     for weight in WEIGHTS:
-        lines += [f"leg_up_ohm_{weight} {UNIT_OHM / weight!r}",
+        up = pullups[weight] if pullups else UNIT_OHM / weight
+        lines += [f"leg_up_ohm_{weight} {up!r}",
                   f"leg_down_ohm_{weight} {UNIT_OHM / weight!r}",
                   f"leg_delay_rise_s_{weight} 0",
                   f"leg_delay_fall_s_{weight} 0",
                   f"leg_edge_s_{weight} {EDGE_S!r}"]
     lines += [f"slot_start_s_{slot} {slot * NOMINAL['ui_s']!r}" for slot in range(4)]
     lines += [f"step_dt_s {STEP_DT!r}", f"step_file step_{channel}.txt"]
-    path = folder / f"params_{channel}.txt"
+    path = folder / f"params_{name}.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+# ------------------------------------------------------------------------------
+# V0 of the 10 dB channel, as the 8 dB one was fixed: the mean of x at the
+# sampling instant over the top symbols, untrained table, PRBS7Q
+# ------------------------------------------------------------------------------
+
+def untrained_v0(folder, channel):
+    run_dir = folder / f"untrained_{channel}"
+    run_dir.mkdir(exist_ok=True)
+    v0 = V0_8DB
+    for _ in range(V0_PASSES):
+        params = write_params(run_dir, channel, channel, v0)
+        command = [str(LANE_TB), "+case=untrained", f"+params={params}",
+                   f"+seg={run_dir / 'seg.txt'}", f"+sent={run_dir / 'sent.txt'}",
+                   f"+wave={run_dir / 'model_wave.txt'}"]
+        with open(run_dir / "untrained.log", "w") as log:
+            status = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+        if status != 0:
+            fail(f"the untrained {channel} run exited with {status}, see {run_dir / 'untrained.log'}")
+        try:
+            measured = round(lane.untrained_v0(run_dir, NOMINAL["vdd_v"]), 4)
+        except lane.LaneError as error:
+            fail(str(error))
+        if abs(measured - v0) < V0_TOLERANCE_V:
+            return measured
+        v0 = measured
+    fail(f"V0 of the {channel} channel moved by 1 mV or more in each of {V0_PASSES} runs")
 
 
 # ------------------------------------------------------------------------------
@@ -245,7 +306,12 @@ def main():
     print(f"loss_scale_10db = {scale:.6f}")
     print(f"loss_10db_db = {loss:.4f}")
     step_responses(folder, scale)
-    params = {channel: write_params(folder, channel) for channel in ("8db", "10db")}
+    v0_10db = untrained_v0(folder, "10db")
+    print(f"v0_8db_v = {V0_8DB:.4f}")
+    print(f"v0_10db_v = {v0_10db:.4f}")
+    params = {"8db": write_params(folder, "8db", "8db", V0_8DB),
+              "10db": write_params(folder, "10db", "10db", v0_10db),
+              "leg_fault": write_params(folder, "leg_fault", "8db", V0_8DB, read_leg_fault())}
 
     # cases
     results = run_cases(folder, params)

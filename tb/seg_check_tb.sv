@@ -76,7 +76,9 @@ module seg_check_tb;
   int commit_mismatches;
   int word_latency;
   int word_mismatches;
+  int prbs_errors_unlocked;
   int prbs_errors_clean;
+  int checker_failures = 0;
   int prbs_errors_injected;
   int sequencer_failures;
 
@@ -264,15 +266,16 @@ module seg_check_tb;
   endfunction
 
   task automatic expect_status(input string step, input int busy, input int window_done,
-                               input int trained, input int timeout, input int state);
+                               input int trained, input int timeout, input int state,
+                               input int failed);
     logic [31:0] status;
 
     read(STATUS, status);
     if (field(status, 0, 1) != busy || field(status, 1, 1) != window_done ||
         field(status, 2, 1) != trained || field(status, 3, 1) != timeout ||
-        field(status, 4, 4) != state) begin
-      $display("seg_check: %s, STATUS %02h, expected busy %0d window_done %0d trained %0d timeout %0d state %0d",
-               step, status[7:0], busy, window_done, trained, timeout, state);
+        field(status, 4, 4) != state || field(status, 8, 1) != failed) begin
+      $display("seg_check: %s, STATUS %03h, expected busy %0d window_done %0d trained %0d timeout %0d state %0d failed %0d",
+               step, status[10:0], busy, window_done, trained, timeout, state, failed);
       sequencer_failures++;
     end
   endtask
@@ -435,14 +438,22 @@ module seg_check_tb;
     // Receive checker: lock, then one injected symbol error
     // ------------------------------------------------------------------------
 
-    // zero words must not lock the checker
+    // zero words must not lock the checker, and count every symbol
     rx_valid   = 1'b1;
     rx_symbols = '0;
     idle(12);
+    read(PRBS_ERRORS, data);
+    prbs_errors_unlocked = int'(data);
+    read(STATUS, data);
+    if (data[9] || data[10]) checker_failures++;
 
     rx_state  = 7'h35;
     rx_run    = 1'b1;
     idle(40);
+    read(STATUS, data);
+    if (!data[9] || data[10]) checker_failures++;
+    write(PRBS_ERRORS, 32'd0);
+    idle(20);
     read(PRBS_ERRORS, data);
     prbs_errors_clean = int'(data);
 
@@ -457,6 +468,18 @@ module seg_check_tb;
     if (data != 0)
       prbs_errors_injected = -1;
     rx_run = 1'b0;
+
+    // zero words while locked lose the lock, and a clear starts both flags
+    // again from the checker's state
+    rx_valid   = 1'b1;
+    rx_symbols = '0;
+    idle(6);
+    read(STATUS, data);
+    if (!data[9] || !data[10]) checker_failures++;
+    write(PRBS_ERRORS, 32'd0);
+    read(STATUS, data);
+    if (data[9] || data[10]) checker_failures++;
+    rx_valid = 1'b0;
 
     // ------------------------------------------------------------------------
     // Sequencer, registers and decode
@@ -489,17 +512,17 @@ module seg_check_tb;
     write(WINDOW, 32'd20);
     write(STEP_TIMEOUT, 32'd30);
     write(WATCHDOG, 32'd1000);
-    expect_status("after reset", 0, 0, 0, 0, 0);
+    expect_status("after reset", 0, 0, 0, 0, 0, 0);
 
     // window, fit, commit, window again
     write(CTRL, TRAIN_START);
-    expect_status("train_start", 1, 0, 0, 0, 1);
+    expect_status("train_start", 1, 0, 0, 0, 1, 0);
     poll_status(1, polls);
     if (polls < 0) sequencer_failures++;
-    expect_status("window done", 1, 1, 0, 0, 2);
+    expect_status("window done", 1, 1, 0, 0, 2, 0);
     write(TABLE, 32'd99);
     write(CTRL, COMMIT);
-    expect_status("commit in FIT", 1, 0, 0, 0, 1);
+    expect_status("commit in FIT", 1, 0, 0, 0, 1, 0);
     read(LIVE, data);
     if (data != 99) sequencer_failures++;
 
@@ -508,7 +531,7 @@ module seg_check_tb;
     if (polls < 0) sequencer_failures++;
     poll_status(3, polls);
     if (polls < 0) sequencer_failures++;
-    expect_status("step time-out", 0, 1, 0, 1, 4);
+    expect_status("step time-out", 0, 1, 0, 1, 4, 0);
     write(TABLE, 32'd77);
     write(CTRL, COMMIT);
     idle(2);
@@ -517,10 +540,10 @@ module seg_check_tb;
 
     // restart clears the flag, train_done ends it
     write(CTRL, TRAIN_START);
-    expect_status("restart", 1, 0, 0, 0, 1);
+    expect_status("restart", 1, 0, 0, 0, 1, 0);
     poll_status(1, polls);
     write(CTRL, TRAIN_DONE);
-    expect_status("train_done", 0, 1, 1, 0, 3);
+    expect_status("train_done", 0, 1, 1, 0, 3, 0);
 
     // a commit in DONE loads the table
     write(CTRL, COMMIT);
@@ -536,7 +559,7 @@ module seg_check_tb;
     poll_status(3, polls);
     read(WORDS, data);
     words_after = int'(data);
-    expect_status("watchdog", 0, 0, 0, 1, 4);
+    expect_status("watchdog", 0, 0, 0, 1, 4, 0);
     if (words_after - words_before < 200 || words_after - words_before > 212) begin
       $display("seg_check: watchdog fired %0d words after train_start", words_after - words_before);
       sequencer_failures++;
@@ -544,10 +567,10 @@ module seg_check_tb;
 
     // abort
     write(CTRL, ABORT);
-    expect_status("abort", 0, 0, 0, 1, 0);
+    expect_status("abort", 0, 0, 0, 1, 0, 0);
     write(CTRL, TRAIN_START);
     write(CTRL, ABORT);
-    expect_status("abort in WINDOW", 0, 0, 0, 0, 0);
+    expect_status("abort in WINDOW", 0, 0, 0, 0, 0, 1);
 
     // ------------------------------------------------------------------------
     // Results
@@ -559,6 +582,10 @@ module seg_check_tb;
       failures++;
     if (prbs_errors_clean != 0 || prbs_errors_injected != 1)
       failures++;
+    // the checker's input register still holds the twelfth zero word
+    if (prbs_errors_unlocked < 11 * 16 || prbs_errors_unlocked % 16 != 0)
+      failures++;
+    failures += checker_failures;
 
     $display("reset_table_failures = %0d", reset_table_failures);
     $display("table_write_failures = %0d", table_write_failures);
@@ -570,7 +597,9 @@ module seg_check_tb;
     $display("commit_mismatches = %0d", commit_mismatches);
     $display("word_latency_clk250 = %0d", word_latency);
     $display("word_mismatches = %0d", word_mismatches);
+    $display("prbs_errors_unlocked = %0d", prbs_errors_unlocked);
     $display("prbs_errors_clean = %0d", prbs_errors_clean);
+    $display("checker_failures = %0d", checker_failures);
     $display("prbs_errors_injected = %0d", prbs_errors_injected);
     $display("sequencer_failures = %0d", sequencer_failures);
     $display("check_failures = %0d", failures);

@@ -199,8 +199,10 @@ def test_converges_from_reset(programs, case, steps, eyes):
     values, printed = figures(train(programs, case))
     assert values["status"] == "TRAIN_OK"
     assert printed == steps
-    assert values["words"] == "1059"
+    # train_done at word 1059, then 64 reads of LIVE at two words each
+    assert values["words"] == "1187"
     assert (values["trained"], values["timeout"], values["state"]) == ("1", "0", "3")
+    assert (values["failed"], values["coeffs_live"]) == ("0", "1")
     assert values["live_eyes_mv"] == eyes
     assert float(values["live_rlm"]) == steps[-1][2] >= 0.97
     assert values["live_is_result"] == "1"
@@ -214,12 +216,12 @@ def test_converges_from_reset(programs, case, steps, eyes):
     assert min(measured) / np.mean(measured) >= 0.97
 
 
-# windows, WORDS at the end, ratio of the live table
+# windows, WORDS at the end (LIVE read back included), ratio of the live table
 SWEEP = {
-    ("loss8", 0.1): (3, 1059, 0.9789),
-    ("loss8", 0.3): (3, 1059, 0.9826),
-    ("loss10", 0.1): (3, 1059, 0.9924),
-    ("loss10", 0.3): (4, 1451, 0.9854),
+    ("loss8", 0.1): (3, 1187, 0.9789),
+    ("loss8", 0.3): (3, 1187, 0.9826),
+    ("loss10", 0.1): (3, 1187, 0.9924),
+    ("loss10", 0.3): (4, 1579, 0.9854),
 }
 
 
@@ -245,28 +247,45 @@ def test_first_cut_start_is_loaded(programs):
 # Failures
 # ------------------------------------------------------------------------------
 
+RESET_TABLE = [(0, 42, 127, 85)[(address >> 2) & 3] for address in range(64)]
+
+
 def test_frozen_report_times_out(programs):
     values, printed = figures(train(programs, "frozen"))
     assert values["status"] == "TRAIN_TIMEOUT"
-    assert (values["trained"], values["timeout"], values["state"]) == ("0", "1", "4")
-    assert len(printed) == 22 and values["words"] == "6207"
+    # TIMEOUT is left by an abort, which keeps its flag, so the best table can be committed
+    assert (values["trained"], values["timeout"], values["failed"], values["state"]) == \
+        ("0", "1", "0", "0")
+    assert len(printed) == 22
     assert all(step[2:] == (0.7367, 49.2, 308.0) for step in printed)
-    # fitted once, then the same table again while the report stays stale
-    assert values["live_rlm"] == "0.9466"
+    # every window reads the same, so the first window's table, the reset table, goes back live
+    assert values["best_window"] == "0"
+    assert [int(c) for c in values["live"].split()] == RESET_TABLE
+    assert (values["live_rlm"], values["live_is_result"], values["coeffs_live"]) == \
+        ("0.7367", "1", "1")
 
 
 @pytest.mark.parametrize("case, status", [
     ("garbled", "TRAIN_FIT_FAILED"),
     ("no_report", "TRAIN_NO_REPORT"),
-    ("dead", "TRAIN_NO_RESPONSE"),
 ])
-def test_failures_leave_reset_table(programs, case, status):
+def test_failures_flag_and_leave_best_table(programs, case, status):
     values, printed = figures(train(programs, case))
     assert values["status"] == status
     assert printed == []
-    assert (values["trained"], values["timeout"], values["state"]) == ("0", "0", "0")
-    reset = [(0, 42, 127, 85)[(address >> 2) & 3] for address in range(64)]
-    assert [int(c) for c in values["live"].split()] == reset
+    assert (values["trained"], values["timeout"], values["failed"], values["state"]) == \
+        ("0", "0", "1", "0")
+    assert [int(c) for c in values["live"].split()] == RESET_TABLE
+    assert values["coeffs_live"] == "1"
+
+
+def test_dead_lane_reports_no_coefficients(programs):
+    values, printed = figures(train(programs, "dead"))
+    assert values["status"] == "TRAIN_NO_RESPONSE"
+    assert printed == []
+    # LIVE reads back zeros, so the start table is not confirmed
+    assert values["coeffs_live"] == "0"
+    assert [int(c) for c in values["live"].split()] == RESET_TABLE
 
 
 def test_missing_cursor_file_fails(programs, tmp_path):

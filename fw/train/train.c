@@ -2,6 +2,7 @@
  * train.c                 Table training over the lane registers
  * ------------------------------------------------------------------------- */
 
+#include <math.h>
 #include <stdint.h>
 #include <string.h>
 
@@ -23,7 +24,14 @@
 #define CTRL_RUN  (LANE_CTRL_ENABLE_MASK | LANE_CTRL_PRBS_SELECT_MASK)
 
 static const char *const status_names[] = {
-    "TRAIN_OK", "TRAIN_TIMEOUT", "TRAIN_NO_RESPONSE", "TRAIN_NO_REPORT", "TRAIN_FIT_FAILED"
+    "TRAIN_OK", "TRAIN_TIMEOUT", "TRAIN_NO_RESPONSE", "TRAIN_NO_REPORT", "TRAIN_FIT_FAILED",
+    "TRAIN_NOT_LIVE"
+};
+
+/* a table and the coefficients that built it */
+struct train_table {
+    uint8_t           codes[PAM4_ENTRIES];
+    struct lut_coeffs coeffs;
 };
 
 const char *train_status_name(enum train_status status)
@@ -58,15 +66,34 @@ static enum train_status wait_window(unsigned window_words)
     return TRAIN_NO_RESPONSE;
 }
 
-static enum train_status load_table(const struct lut_coeffs *coeffs, uint8_t codes[PAM4_ENTRIES])
+static void write_shadow(const uint8_t codes[PAM4_ENTRIES])
 {
-    if (lut_build(coeffs, codes) != LUT_OK)
-        return TRAIN_FIT_FAILED;
-
     for (unsigned address = 0; address < PAM4_ENTRIES; address++)
         lane_write(LANE_TABLE(address), codes[address] & LANE_TABLE_CODE_MASK);
+}
+
+static enum train_status load_table(const struct lut_coeffs *coeffs, struct train_table *table)
+{
+    struct train_table next;
+
+    if (lut_build(coeffs, next.codes) != LUT_OK)
+        return TRAIN_FIT_FAILED;
+    next.coeffs = *coeffs;
+
+    write_shadow(next.codes);
     ctrl_pulse(LANE_CTRL_COMMIT_MASK);
+    *table = next;
     return TRAIN_OK;
+}
+
+static int live_equals(const uint8_t codes[PAM4_ENTRIES])
+{
+    int equal = 1;
+
+    for (unsigned address = 0; address < PAM4_ENTRIES; address++)
+        if ((lane_read(LANE_LIVE(address)) & LANE_TABLE_CODE_MASK) != codes[address])
+            equal = 0;
+    return equal;
 }
 
 static int is_reset_table(const uint8_t codes[PAM4_ENTRIES])
@@ -86,13 +113,36 @@ static int same_levels(const struct lane_report *report, const struct lane_repor
     return 1;
 }
 
-/* the sequencer already sits in TIMEOUT, any other failure leaves it idle */
-static enum train_status finish(struct train_result *result, enum train_status status)
+/* the coefficients are reported once LIVE holds their table */
+static enum train_status finish(struct train_result *result, enum train_status status,
+                                const struct train_table *live)
 {
-    if (status != TRAIN_OK && status != TRAIN_TIMEOUT)
-        ctrl_pulse(LANE_CTRL_ABORT_MASK);
+    if (live_equals(live->codes)) {
+        result->coeffs      = live->coeffs;
+        result->coeffs_live = 1;
+    } else if (status == TRAIN_OK) {
+        status = TRAIN_NOT_LIVE;
+    }
     result->status = status;
     return status;
+}
+
+/*
+ * The best table goes back live on every failure. An abort while busy flags
+ * the failure in STATUS and takes the commit with it. TIMEOUT drops commits,
+ * so it is left by an abort first and keeps its own flag.
+ */
+static enum train_status give_up(struct train_result *result, enum train_status status,
+                                 const struct train_table *best)
+{
+    write_shadow(best->codes);
+    if (lane_read(LANE_STATUS) & LANE_STATUS_TIMEOUT_MASK) {
+        ctrl_pulse(LANE_CTRL_ABORT_MASK);
+        ctrl_pulse(LANE_CTRL_COMMIT_MASK);
+    } else {
+        ctrl_pulse(LANE_CTRL_COMMIT_MASK | LANE_CTRL_ABORT_MASK);
+    }
+    return finish(result, status, best);
 }
 
 /* ============================================================================
@@ -103,24 +153,28 @@ enum train_status train_run(const struct lut_coeffs *start, struct train_result 
 {
     struct lane_report report;
     struct lane_report fitted;
-    uint8_t            codes[PAM4_ENTRIES];
+    struct train_table live;
+    struct train_table best;
     uint8_t            fitted_codes[PAM4_ENTRIES];
-    struct lut_coeffs  coeffs  = *start;
-    int                updated = 0;
+    struct lut_coeffs  coeffs    = *start;
+    double             best_eye  = -HUGE_VAL;
+    int                updated   = 0;
     enum train_status  status;
 
     memset(result, 0, sizeof *result);
-    result->coeffs = coeffs;
 
     /* PRBS on, start table */
     lane_write(LANE_CTRL, CTRL_RUN);
-    if (lut_build(&coeffs, codes) != LUT_OK)
-        return finish(result, TRAIN_FIT_FAILED);
-    if (!is_reset_table(codes)) {
+    if (lut_build(&coeffs, live.codes) != LUT_OK) {
+        result->status = TRAIN_FIT_FAILED;
+        return TRAIN_FIT_FAILED;
+    }
+    live.coeffs = coeffs;
+    best        = live;
+    if (!is_reset_table(live.codes)) {
         ctrl_pulse(LANE_CTRL_ABORT_MASK);
-        status = load_table(&coeffs, codes);
-        if (status != TRAIN_OK)
-            return finish(result, status);
+        write_shadow(live.codes);
+        ctrl_pulse(LANE_CTRL_COMMIT_MASK);
     }
 
     unsigned window_words = lane_read(LANE_WINDOW);
@@ -136,7 +190,7 @@ enum train_status train_run(const struct lut_coeffs *start, struct train_result 
 
         status = wait_window(window_words);
         if (status != TRAIN_OK)
-            return finish(result, status);
+            return give_up(result, status, &best);
 
         /* measure */
         struct train_step *step = &result->steps[window];
@@ -145,31 +199,37 @@ enum train_status train_run(const struct lut_coeffs *start, struct train_result 
         step->iteration = window;
         step->words     = lane_read(LANE_WORDS);
         if (lane_report_read(&report) != 0)
-            return finish(result, TRAIN_NO_REPORT);
+            return give_up(result, TRAIN_NO_REPORT, &best);
         if (fit_measure(report.level_v, report.count, &eyes) != FIT_OK)
-            return finish(result, TRAIN_FIT_FAILED);
+            return give_up(result, TRAIN_FIT_FAILED, &best);
 
         step->rlm          = eyes.rlm;
         step->worst_eye_v  = eyes.worst_eye_v;
         step->isi_v        = eyes.isi_v;
         result->iterations = window + 1;
 
+        if (eyes.worst_eye_v > best_eye) {
+            best_eye            = eyes.worst_eye_v;
+            best                = live;
+            result->best_window = window;
+        }
+
         /* targets met */
         if (eyes.rlm >= TRAIN_RLM_TARGET && eyes.isi_v <= TRAIN_ISI_RATIO * eyes.mean_eye_v) {
             ctrl_pulse(LANE_CTRL_TRAIN_DONE_MASK);
             if (lane_read(LANE_STATUS) & LANE_STATUS_TIMEOUT_MASK)
-                return finish(result, TRAIN_TIMEOUT);
-            return finish(result, TRAIN_OK);
+                return give_up(result, TRAIN_TIMEOUT, &best);
+            return finish(result, TRAIN_OK, &live);
         }
         if (result->iterations >= TRAIN_WINDOW_LIMIT)
-            return finish(result, TRAIN_FIT_FAILED);
+            return give_up(result, TRAIN_FIT_FAILED, &best);
 
         /*
          * A report that stays the same while the table changed is stale.
          * Commit the same table again for a fresh window instead of fitting,
          * so that a stuck far end cannot walk the table away.
          */
-        if (updated && memcmp(codes, fitted_codes, sizeof codes) != 0
+        if (updated && memcmp(live.codes, fitted_codes, sizeof fitted_codes) != 0
             && same_levels(&report, &fitted)) {
             ctrl_pulse(LANE_CTRL_COMMIT_MASK);
             continue;
@@ -177,14 +237,13 @@ enum train_status train_run(const struct lut_coeffs *start, struct train_result 
 
         /* next table */
         fitted = report;
-        memcpy(fitted_codes, codes, sizeof codes);
+        memcpy(fitted_codes, live.codes, sizeof fitted_codes);
         updated = 1;
 
         if (fit_update(&coeffs, report.level_v, report.count, TRAIN_DAMPING) != FIT_OK)
-            return finish(result, TRAIN_FIT_FAILED);
-        status = load_table(&coeffs, codes);
+            return give_up(result, TRAIN_FIT_FAILED, &best);
+        status = load_table(&coeffs, &live);
         if (status != TRAIN_OK)
-            return finish(result, status);
-        result->coeffs = coeffs;
+            return give_up(result, status, &best);
     }
 }

@@ -39,6 +39,7 @@ static struct plant {
     int              window_done;
     int              trained;
     int              timeout;
+    int              failed;
     int              commit_pending;
     uint32_t         window_count;
     uint32_t         step_count;
@@ -200,6 +201,7 @@ static void write_ctrl(uint32_t value)
         plant.busy           = 1;
         plant.timeout        = 0;
         plant.trained        = 0;
+        plant.failed         = 0;
         plant.window_done    = 0;
         plant.window_count   = 0;
         plant.watchdog_count = 0;
@@ -212,6 +214,8 @@ static void write_ctrl(uint32_t value)
         plant.busy    = 0;
     }
     if (value & LANE_CTRL_ABORT_MASK) {
+        if (plant.busy)
+            plant.failed = 1;
         plant.state = STATE_IDLE;
         plant.busy  = 0;
     }
@@ -223,7 +227,8 @@ static uint32_t status_word(void)
          | (uint32_t)plant.window_done << LANE_STATUS_WINDOW_DONE_LOW
          | (uint32_t)plant.trained << LANE_STATUS_TRAINED_LOW
          | (uint32_t)plant.timeout << LANE_STATUS_TIMEOUT_LOW
-         | (uint32_t)plant.state << LANE_STATUS_STATE_LOW;
+         | (uint32_t)plant.state << LANE_STATUS_STATE_LOW
+         | (uint32_t)plant.failed << LANE_STATUS_FAILED_LOW;
 }
 
 /* ============================================================================

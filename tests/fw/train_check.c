@@ -170,6 +170,9 @@ static int run(const struct check_case *check, const char *cursor_path, double c
     printf("trained = %u\n", (lane_status & LANE_STATUS_TRAINED_MASK) ? 1u : 0u);
     printf("timeout = %u\n", (lane_status & LANE_STATUS_TIMEOUT_MASK) ? 1u : 0u);
     printf("state = %u\n", (lane_status & LANE_STATUS_STATE_MASK) >> LANE_STATUS_STATE_LOW);
+    printf("failed = %u\n", (lane_status & LANE_STATUS_FAILED_MASK) ? 1u : 0u);
+    printf("best_window = %u\n", result.best_window);
+    printf("coeffs_live = %d\n", result.coeffs_live);
     printf("live_rlm = %.4f\n", eyes.rlm);
     printf("live_eyes_mv = %.1f %.1f %.1f\n", 1e3 * eyes.eye_v[0], 1e3 * eyes.eye_v[1],
            1e3 * eyes.eye_v[2]);
