@@ -2,9 +2,9 @@
 .. design_review.rst         plan review findings and their cover
 .. ------------------------------------------------------------------------------
 
-=====================
+======================
 aster-lane plan review
-=====================
+======================
 
 1 Review
 ========
@@ -129,8 +129,10 @@ The first transistor lane was reviewed as built. Its leaf netlists and SPICE lev
      - Fix
      - Cover
    * - L1
-     - link and slots benches at each corner with the package model and twelve split decap slices (489 pF), CI run of commit fe030b3
-     - link: IP rail 1.777 to 1.812 V at typical, 1.690 to 1.718 V at slow, 1.864 to 1.902 V at fast, every lane row met. slots, every segment toggling, worst of 10 samples: 1.782, 1.694 and 1.870 V at its lowest, within 50 mV of the supply at every corner
+     - The IP has no decoupling and every bench feeds it from an ideal supply. With 1 nH and 0.1 Ω in each of VDD and VSS at fast, the rail swings from 1.42 to 2.32 V and the four pulse widths at the ser4 inputs spread 0.16 UI.
+     - high
+     - A damped decap leaf cell of kit MOS capacitance across the IP rail, now twelve slices of 40.8 pF, each split into a fast half behind 0.42 Ω and a damped half behind 41 Ω. The link and slots benches feed the IP through the package model and print the rail's lowest and highest voltage.
+     - Now: the link and slots benches at every corner with the package model (section 6).
    * - L2
      - The pad diodes are 5 × 5 µm with 20 µm of perimeter, about 0.3 to 0.9 kV HBM, and the MIM takes most of the 200 fF budget.
      - high
@@ -147,7 +149,47 @@ The first transistor lane was reviewed as built. Its leaf netlists and SPICE lev
      - None required. The logic now holds the mid code on SEG while CTRL.enable is low, so the output is defined once div2 runs. An idle state held from reset inside the analog path is a candidate mode for later.
      - No test.
 
-5 Runs
+5 Findings of the review of the trained lane
+============================================
+
+The lane at commit 0d3bde6 was reviewed as built, with its logic, firmware, model and flow read and rerun in short probes. The findings repaired so far are listed below with their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T1
+     - With the reset table on the 10 dB channel the far end gets 9,804 of 65,536 symbols wrong, yet PRBS_ERRORS reads 0, because errors were counted only while the checker was locked and it never locks.
+     - high
+     - Every symbol of a word received while unlocked counts as an error. STATUS gains a lock bit and a sync-lost bit, both held until PRBS_ERRORS is written.
+     - Now: the logic case checker_unlocked, which checks PRBS_ERRORS against the far end's wrong decisions counted by the bench, and the planted fault checker_locked_only that it catches. seg-check covers the flags.
+   * - T2
+     - A calibration that cannot succeed ended with the firmware's give-up and an abort, which left STATUS as if the lane had never been trained. The no-calibration case reached a flag only because it shortened WATCHDOG.
+     - high
+     - An abort while busy sets STATUS.failed, which the next train_start clears, and the firmware ends every failure with an abort or, in TIMEOUT, with the time-out flag. The no-calibration case runs at the default WATCHDOG.
+     - Now: the logic cases no_calibration and leg_fault (the leg fault's far end on the model) check the flag, and abort_busy checks the abort itself.
+   * - T3
+     - With the leg fault the table left live after the give-up was the last one tried (window 39, 22 mV), not the best (window 4, 58.5 mV), and the coefficients reported could describe a table never committed.
+     - medium
+     - The firmware keeps the table and coefficients of the window with the largest worst eye, writes them back and commits them on any failure or time-out, and reports coefficients only once LIVE reads back their table.
+     - Now: the logic cases no_calibration and leg_fault compare LIVE with the best window's table as the bench saw the reports, and the coefficients with LIVE.
+   * - T10
+     - An abort ignored while busy and a commit accepted in TIMEOUT both passed all seven logic cases. The 10 dB case ran at the 8 dB channel's V0 of 580 mV, a milder far end than that channel's own.
+     - medium
+     - Cases abort_busy and commit_timeout. The logic bench measures the 10 dB channel's V0 on the untrained model, as the far end's V0 was fixed, and runs train_10db and checker_unlocked at it.
+     - Now: the eleven logic cases, each of the two sequencer slips caught by its case.
+   * - T14
+     - The logic did not close in the stock flow: the rx path into the checker's count missed setup at slow, and detailed routing stalled at 33 to 55 violations on a met1 planned to 70 %.
+     - high
+     - rx_symbols and rx_valid registered at the checker input, each sequencer count held one ahead so that each expiry is one compare of two registers, APB write targets decoded in the setup phase, a project fastroute.tcl with met1 at 0.6 and met2 to met5 at 0.3, 40 % utilisation and a222oi_1 on the don't-use list.
+     - Now: the flow bench of signoff/lane.toml with the rows route_violations, setup_slack and hold_slack.
+
+6 Runs
 ======
 
 The runs below cover the findings marked "Now" above. Runs before commit 748a832 were made on the schematic netlists, and later ones on the extracted pulse_gen and ser4.

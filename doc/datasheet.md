@@ -68,16 +68,18 @@ The registers are listed below. Table entries are written to the shadow table an
 | Offset | Name | Fields |
 |---|---|---|
 | 0x000 | CTRL | enable [0], prbs_select [1], train_start [2], commit [3], train_done [4], abort [5]; bits 2 to 5 are write-1 pulses |
-| 0x004 | STATUS | busy [0], window_done [1], trained [2], timeout [3], state [7:4] |
+| 0x004 | STATUS | busy [0], window_done [1], trained [2], timeout [3], state [7:4], failed [8], checker locked [9], checker sync lost [10] |
 | 0x008 | WINDOW | report window in words, default 256 |
 | 0x00C | STEP_TIMEOUT | words allowed for one firmware step, default 4096 |
 | 0x010 | WATCHDOG | words allowed to a trained table, default 125,000 |
 | 0x014 | WORDS | words since reset release |
-| 0x018 | PRBS_ERRORS | checker symbol errors on rx_symbols, cleared on write |
+| 0x018 | PRBS_ERRORS | checker symbol errors on rx_symbols, every symbol of a word received while unlocked counted; a write clears it and restarts STATUS bits 9 and 10 |
 | 0x100–0x1FC | TABLE[0..63] | shadow table, code[6:0] |
 | 0x200–0x2FC | LIVE[0..63] | live table, read only |
 
 While CTRL.enable is low, SEG carries the mid code (63 on TXP, 64 on TXN). The first word after enable is sent 28 ns after the write that sets it.
+
+The state field reads 0 (IDLE), 1 (WINDOW), 2 (FIT), 3 (DONE) or 4 (TIMEOUT). STATUS.failed is set by an abort while the sequencer is busy and cleared by train_start, like STATUS.timeout. STATUS.locked is set once the PRBS checker locks and STATUS.sync_lost once a locked checker loses lock, and both hold until PRBS_ERRORS is written, after which locked restarts from the checker's present state. The checker registers rx_symbols at its input, so a received word reaches PRBS_ERRORS two CLK125 cycles after it is presented.
 
 ## 5 Training sequence
 
@@ -89,7 +91,7 @@ Training starts from the reset table, which is plain PAM4 (codes 0, 42, 85 and 1
 4. Write TABLE[0..63] and CTRL.commit.
 5. Repeat from step 2 until the level mismatch ratio is at least 0.97 and the residual ISI is within a fifth of the mean eye, then write CTRL.train_done.
 
-A step that is not serviced within STEP_TIMEOUT words, or training that runs past WATCHDOG words, sets STATUS.timeout and leaves the last committed table live. The level report stands for the module's management interface and is read through a DPI call in the model.
+A step that is not serviced within STEP_TIMEOUT words, or training that runs past WATCHDOG words, sets STATUS.timeout, and the sequencer drops commits until it is left by an abort or a new train_start. The firmware keeps the table and coefficients of the window with the largest worst eye. When training fails, whether by a time-out, a missing report, a failed fit or its own limit of 40 windows, it writes that table back to the shadow and commits it, with an abort in the same write while the sequencer is busy (which sets STATUS.failed) or after an abort in TIMEOUT (which keeps STATUS.timeout). It reports coefficients only once LIVE reads back their table, also after a successful training. The level report stands for the module's management interface and is read through a DPI call in the model.
 
 ## 6 Specification
 
@@ -291,7 +293,20 @@ The block benches were also run at four corners that break the pairing of the lo
 
 ## 15 Logic and stock flow
 
-The logic bench closes lane_logic around the nominal model in Verilator and runs seven cases, among them a calibration with a frozen report that must end in a time-out with the last committed table live. The Icarus reset test finds no output bit unknown after reset. Both are rows of section 6.
+The logic bench closes lane_logic around the nominal model in Verilator, with the firmware over the registers. Its cases are listed below. The 8 dB channel runs at the far end's fixed V0 of 580 mV, and the 10 dB channel at its own V0, which the bench measures on the untrained model in the same way (about 505 mV). The Icarus reset test finds no output bit unknown after reset. Both are rows of section 6.
+
+| Case | Channel | What it checks |
+|---|---|---|
+| train_8db, train_10db | 8 dB, 10 dB | training from the reset table ends trained, with a level mismatch ratio of at least 0.93 on a fresh report |
+| no_calibration | 8 dB | a far end that repeats its first report: training fails at the default limits with a flag in STATUS, the best window's table live and its coefficients confirmed on LIVE |
+| leg_fault | 8 dB | the same on the far end of the leg fault (pull-ups of tests/cases/leg_fault_pullups.txt) |
+| table_taps | 8 dB | the table of taps [−0.125, 1, −0.0625] written, committed and read back, against tests/cases/taps_table.txt |
+| checker_error | 8 dB | one injected far-end error counted exactly once |
+| checker_unlocked | 10 dB | the reset table, which never lets the checker lock: PRBS_ERRORS holds at least every wrong far-end decision |
+| commit_mid_word | 8 dB | commits take effect at word boundaries, no word mixes two tables |
+| abort_busy | 8 dB | an abort in WINDOW and in FIT ends training with STATUS.failed, and takes a commit written with it |
+| commit_timeout | 8 dB | a commit in TIMEOUT is dropped, and taken after an abort |
+| watchdog_restart | 8 dB | no time-out without training, training after 125,000 words, and a time-out exactly WATCHDOG words after train_start |
 
 The stock OpenROAD flow for lane_logic is in `flow/` (`make flow`). It runs the kit's sky130hd platform with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty and a 5 % derate, with an SDC in which SEG may change only 0.3 to 2.7 ns after CLK250 at the pin and the CLK125 to CLK250 crossing is timed as one synchronous pair. After the flow, each corner is timed alone on the flow's extracted parasitics. The block holds about 15,700 cells (161,700 µm² of cells in a 293,800 µm² core, 55 % used). After global routing the worst setup slack was −0.07 ns at slow, on the path from rx_symbols to the PRBS checker's lock count, and +0.62 ns at fast, and the hold slack +0.27 and +0.19 ns. Detailed routing has not yet ended without violations: the last run stood at 33 metal 3 spacing violations after nine passes and was stopped. A run takes over 70 minutes on two threads, so it is not a bench of CI yet, and the rows route_violations, setup_slack and hold_slack stand in `signoff/pending`. The failures met so far are in `doc/notes/flow-*.md`.
 
