@@ -168,8 +168,30 @@ meas tran edge_p_fall  trig v(p0)  val=$&vhigh fall=1 td=4.2n targ v(p0)  val=$&
 meas tran edge_pb_fall trig v(pb0) val=$&vhigh fall=1 td=4.2n targ v(pb0) val=$&vlow  fall=1 td=4.2n
 meas tran edge_pb_rise trig v(pb0) val=$&vlow  rise=1 td=4.2n targ v(pb0) val=$&vhigh rise=1 td=4.2n
 
-compose slopes values $&edge_p_rise $&edge_p_fall $&edge_pb_fall $&edge_pb_rise
-compose edges values $&t_p0_rise $&t_p0_fall $&t_pb0_fall $&t_pb0_rise $&t_p1_rise $&t_p1_fall $&t_pb1_fall $&t_pb1_rise $&t_p2_rise $&t_p2_fall $&t_pb2_fall $&t_pb2_rise $&t_p3_rise $&t_p3_fall $&t_pb3_fall $&t_pb3_rise
+* Vectors are built by index, because compose folds a negative entry into the
+* one before it.
+let slopes = vector(4)
+let slopes[0] = edge_p_rise
+let slopes[1] = edge_p_fall
+let slopes[2] = edge_pb_fall
+let slopes[3] = edge_pb_rise
+let edges = vector(16)
+let edges[0] = t_p0_rise
+let edges[1] = t_p0_fall
+let edges[2] = t_pb0_fall
+let edges[3] = t_pb0_rise
+let edges[4] = t_p1_rise
+let edges[5] = t_p1_fall
+let edges[6] = t_pb1_fall
+let edges[7] = t_pb1_rise
+let edges[8] = t_p2_rise
+let edges[9] = t_p2_fall
+let edges[10] = t_pb2_fall
+let edges[11] = t_pb2_rise
+let edges[12] = t_p3_rise
+let edges[13] = t_p3_fall
+let edges[14] = t_pb3_fall
+let edges[15] = t_pb3_rise
 if vecmax(edges) > 1u or vecmax(slopes) > 1u or vecmin(slopes) <= 0
   echo "error: a P or PB edge was not found in the measured period"
   quit 1
@@ -179,7 +201,11 @@ let width0 = t_p0_fall - t_p0_rise
 let width1 = t_p1_fall - t_p1_rise
 let width2 = t_p2_fall - t_p2_rise
 let width3 = t_p3_fall - t_p3_rise
-compose widths values $&width0 $&width1 $&width2 $&width3
+let widths = vector(4)
+let widths[0] = width0
+let widths[1] = width1
+let widths[2] = width2
+let widths[3] = width3
 if vecmin(widths) < 300p or vecmax(widths) > 700p
   echo "error: a slot pulse is outside 300 to 700 ps"
   quit 1
@@ -194,7 +220,15 @@ let offset4 = t_pb2_fall - t_p2_rise
 let offset5 = t_pb2_rise - t_p2_fall
 let offset6 = t_pb3_fall - t_p3_rise
 let offset7 = t_pb3_rise - t_p3_fall
-compose offsets values $&offset0 $&offset1 $&offset2 $&offset3 $&offset4 $&offset5 $&offset6 $&offset7
+let offsets = vector(8)
+let offsets[0] = offset0
+let offsets[1] = offset1
+let offsets[2] = offset2
+let offsets[3] = offset3
+let offsets[4] = offset4
+let offsets[5] = offset5
+let offsets[6] = offset6
+let offsets[7] = offset7
 let skew = vecmax(abs(offsets))
 
 let width0_ps = width0*1e12

@@ -189,17 +189,60 @@ def test_model_wave_figures(tmp_path, capsys):
     assert figures["margin_mv"] == pytest.approx(110.0 - 7.03, abs=0.05)
 
 
+LANE_HEIGHTS_TEXT = "symbol_errors = 0\neye_bottom_mv = 200.000\neye_middle_mv = 250.000\neye_top_mv = 240.000\n"
+
+
 def test_model_error_against_lane(tmp_path, capsys):
     levels = np.array([-0.36, -0.12, 0.10, 0.34])
     wave, sent, t_first = write_model_wave(tmp_path, levels)
     lane = tmp_path / "lane.txt"
-    lane.write_text("symbol_errors = 0\neye_bottom_mv = 200.000\n"
-                    "eye_middle_mv = 250.000\neye_top_mv = 240.000\n")
+    lane.write_text(LANE_HEIGHTS_TEXT + "latency_ui = 11\nsampling_phase_ui = 0.500000\n")
     status, figures, _ = run_compare(capsys, ["--wave", wave, "--sent", sent, "--y-col", "v(fe_y)",
                                               "--t-first", t_first, "--lane", lane])
     assert status == 0
+    # the lane sampled where the model's own search lands
+    assert figures["model_phase_offset_ui"] == 0
+    assert figures["model_lane_phase_eye_bottom_mv"] == pytest.approx(240.0, abs=0.01)
     # bottom 240 against 200 is the largest, 20 %
     assert figures["model_error_pct"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_model_read_at_the_lane_phase(tmp_path, capsys):
+    # The lane sampled a quarter UI before the model's centre. There each
+    # sample is b of its own level and 1 - b of the symbol before it, with
+    # b = 0.5 - 0.5 cos(0.75 pi), so an eye of spacing d closes to
+    # b d - (1 - b) (0.34 + 0.36).
+    levels = np.array([-0.36, -0.12, 0.10, 0.34])
+    wave, sent, t_first = write_model_wave(tmp_path, levels)
+    lane = tmp_path / "lane.txt"
+    lane.write_text(LANE_HEIGHTS_TEXT + "latency_ui = 11\nsampling_phase_ui = 0.250000\n")
+    status, figures, _ = run_compare(capsys, ["--wave", wave, "--sent", sent, "--y-col", "v(fe_y)",
+                                              "--t-first", t_first, "--lane", lane])
+    assert status == 0
+    blend = 0.5 - 0.5 * math.cos(0.75 * math.pi)
+    expected = [1e3 * (blend * spacing - (1 - blend) * 0.70) for spacing in (0.24, 0.22, 0.24)]
+    assert figures["model_phase_offset_ui"] == pytest.approx(0.25)
+    assert figures["model_lane_phase_eye_bottom_mv"] == pytest.approx(expected[0], abs=0.01)
+    assert figures["model_lane_phase_eye_middle_mv"] == pytest.approx(expected[1], abs=0.01)
+    assert figures["model_lane_phase_eye_top_mv"] == pytest.approx(expected[2], abs=0.01)
+    # the model's own eyes are still printed, at its own phase
+    assert figures["model_eye_bottom_mv"] == pytest.approx(240.0, abs=0.01)
+    # middle 85.3 against 250 is the largest error
+    assert figures["model_error_pct"] == pytest.approx(100 * (250 - expected[1]) / 250, abs=0.01)
+
+
+def test_model_one_ui_late_against_lane(tmp_path, capsys):
+    # a whole UI of model delay reads the wrong symbols and closes the eyes
+    levels = np.array([-0.36, -0.12, 0.10, 0.34])
+    wave, sent, t_first = write_model_wave(tmp_path, levels)
+    lane = tmp_path / "lane.txt"
+    lane.write_text(LANE_HEIGHTS_TEXT + "latency_ui = 10\nsampling_phase_ui = 0.500000\n")
+    status, figures, _ = run_compare(capsys, ["--wave", wave, "--sent", sent, "--y-col", "v(fe_y)",
+                                              "--t-first", t_first, "--lane", lane])
+    assert status == 0
+    assert figures["model_phase_offset_ui"] == pytest.approx(1.0)
+    assert figures["model_lane_phase_eye_middle_mv"] < 0
+    assert figures["model_error_pct"] > 100
 
 
 @pytest.mark.parametrize("model, lane, error", [
@@ -212,11 +255,21 @@ def test_model_error_picks_the_largest(model, lane, error):
     assert compare.model_error_pct(model, lane) == pytest.approx(error)
 
 
+TIMING = "latency_ui = 11\nsampling_phase_ui = 0.5\n"
+
+
 @pytest.mark.parametrize("text", [
-    "eye_bottom_mv = 200\neye_middle_mv = 250\n",
-    "eye_bottom_mv = 200\neye_middle_mv = 250\neye_top_mv = abc\n",
-    "eye_bottom_mv = 200\neye_middle_mv = 250\neye_top_mv = 240\neye_top_mv = 240\n",
-    "eye_bottom_mv = 0\neye_middle_mv = 250\neye_top_mv = 240\n",
+    "eye_bottom_mv = 200\neye_middle_mv = 250\n" + TIMING,
+    "eye_bottom_mv = 200\neye_middle_mv = 250\neye_top_mv = abc\n" + TIMING,
+    "eye_bottom_mv = 200\neye_middle_mv = 250\neye_top_mv = 240\neye_top_mv = 240\n" + TIMING,
+    "eye_bottom_mv = 0\neye_middle_mv = 250\neye_top_mv = 240\n" + TIMING,
+    "eye_bottom_mv = 200\neye_middle_mv = 250\neye_top_mv = 240\nlatency_ui = 11\n",
+    "eye_bottom_mv = 200\neye_middle_mv = 250\neye_top_mv = 240\n"
+    "latency_ui = 11\nsampling_phase_ui = 0.51\n",
+    "eye_bottom_mv = 200\neye_middle_mv = 250\neye_top_mv = 240\n"
+    "latency_ui = 11.5\nsampling_phase_ui = 0.5\n",
+    "eye_bottom_mv = 200\neye_middle_mv = 250\neye_top_mv = 240\n"
+    "latency_ui = 400\nsampling_phase_ui = 0.5\n",
 ])
 def test_missing_or_garbled_lane_figures_fail(tmp_path, capsys, text):
     levels = np.array([-0.36, -0.12, 0.10, 0.34])

@@ -296,7 +296,19 @@ foreach w 1 2 4 8 16 32
   meas tran n_rise20 when v(xw{$w}.xlegn.drv)=$&n20 rise=1 td=$&q_fall
   meas tran n_rise50 when v(xw{$w}.xlegn.drv)=$&n50 rise=1 td=$&q_fall
   meas tran n_rise80 when v(xw{$w}.xlegn.drv)=$&n80 rise=1 td=$&q_fall
-  compose found values $&p_rise20 $&p_rise50 $&p_rise80 $&p_fall80 $&p_fall50 $&p_fall20 $&n_fall80 $&n_fall50 $&n_fall20 $&n_rise20 $&n_rise50 $&n_rise80
+  let found = vector(12)
+  let found[0] = p_rise20
+  let found[1] = p_rise50
+  let found[2] = p_rise80
+  let found[3] = p_fall80
+  let found[4] = p_fall50
+  let found[5] = p_fall20
+  let found[6] = n_fall80
+  let found[7] = n_fall50
+  let found[8] = n_fall20
+  let found[9] = n_rise20
+  let found[10] = n_rise50
+  let found[11] = n_rise80
   if vecmin(found) < 0
     echo "error: leg edges of weight $w not measured"
     let failed = 1

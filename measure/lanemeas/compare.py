@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .eye import EYE_NAMES, align_and_measure
+from .eye import EYE_NAMES, align_and_measure, heights_at_delay
 from .margin import eye_margins, sampled_slopes
 from .options import fail, parser, settings
 from .tables import MeasurementError, read_symbols, read_wave
@@ -17,7 +17,9 @@ from .tables import MeasurementError, read_symbols, read_wave
 TOOL = "lanemeas.compare"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 LANE_HEIGHTS = tuple(f"eye_{name}_mv" for name in EYE_NAMES)
+LANE_TIMING = ("latency_ui", "sampling_phase_ui")
 MIN_LANE_HEIGHT_MV = 1e-3
+PHASE_STEP_TOLERANCE = 1e-3
 
 FIGURES = (
     ("model_symbol_errors",     "{:d}"),
@@ -43,7 +45,10 @@ FIGURES = (
 
 def measure_model(wave, sent, y_name, t_first, options):
     grid, eye = align_and_measure(wave, sent, y_name, t_first, options)
+    return model_figures(grid, eye, sent, y_name), grid, eye
 
+
+def model_figures(grid, eye, sent, y_name):
     # The ratio is taken over the magnitude of the mean, as for the lane.
     mean_height = abs(eye.heights.mean())
     if mean_height == 0:
@@ -115,6 +120,31 @@ def read_figures(path, names):
     return parse_figures(text, names, path)
 
 
+def lane_delay_index(lane, points):
+    # the lane's latency and sampling phase as a delay on the model's grid
+    latency = lane["latency_ui"]
+    steps = lane["sampling_phase_ui"] * points
+    if latency != round(latency) or latency < 0:
+        raise MeasurementError(f"lane latency_ui {latency:g} is not a whole number of UI")
+    if not 0 <= steps < points or abs(steps - round(steps)) > PHASE_STEP_TOLERANCE:
+        raise MeasurementError(f"lane sampling_phase_ui {lane['sampling_phase_ui']:g} "
+                               f"is not a step of 1/{points} UI")
+    return int(round(latency)) * points + int(round(steps))
+
+
+def lane_phase_figures(grid, eye, sent, y_name, lane):
+    # The model is read where the lane was, so that a timing error of the
+    # model shows in its heights instead of being searched away.
+    delay = lane_delay_index(lane, eye.points)
+    heights_mv = heights_at_delay(grid, y_name, sent, eye.first, eye.count, delay, eye.points) * 1e3
+    lane_mv = [lane[name] for name in LANE_HEIGHTS]
+    figures = {f"model_lane_phase_eye_{name}_mv": heights_mv[position]
+               for position, name in enumerate(EYE_NAMES)}
+    figures["model_phase_offset_ui"] = (eye.delay_index - delay) / eye.points
+    figures["model_error_pct"] = model_error_pct(heights_mv, lane_mv)
+    return figures
+
+
 def model_error_pct(model_mv, lane_mv):
     # Largest relative error of the three eye heights against the lane's.
     model_mv = np.asarray(model_mv, dtype=float)
@@ -134,19 +164,21 @@ def model_error_pct(model_mv, lane_mv):
 
 def main(argv=None):
     options = parser("Eyes, level mismatch and margin of one model lane run.", False)
-    options.add_argument("--lane", help="figures of the transistor lane; prints model_error_pct")
+    options.add_argument("--lane", help="figures of the transistor lane; prints model_error_pct "
+                         "from the model's eyes at the lane's latency and sampling phase")
     arguments = options.parse_args(argv)
     try:
         wave = read_wave(arguments.wave, [arguments.y_col])
         sent = read_symbols(arguments.sent)
-        figures = measure_model(wave, sent, arguments.y_col, arguments.t_first,
-                                settings(arguments))
+        figures, grid, eye = measure_model(wave, sent, arguments.y_col, arguments.t_first,
+                                           settings(arguments))
         lines = format_figures(figures)
         if arguments.lane:
-            lane = read_figures(arguments.lane, LANE_HEIGHTS)
-            model = [figures[f"model_{name}"] for name in LANE_HEIGHTS]
-            error = model_error_pct(model, [lane[name] for name in LANE_HEIGHTS])
-            lines.append(f"model_error_pct = {error:.3f}")
+            lane = read_figures(arguments.lane, LANE_HEIGHTS + LANE_TIMING)
+            at_lane = lane_phase_figures(grid, eye, sent, arguments.y_col, lane)
+            lines += [f"{name} = {value:.3f}" for name, value in at_lane.items()
+                      if name != "model_phase_offset_ui"]
+            lines.append(f"model_phase_offset_ui = {at_lane['model_phase_offset_ui']:.6f}")
     except Exception as error:
         return fail(TOOL, error)
 

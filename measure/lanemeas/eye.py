@@ -211,6 +211,18 @@ def measure_eye(grid, y_name, sent, settings):
                means, thresholds, errors, points)
 
 
+def heights_at_delay(grid, y_name, sent, first, count, delay_index, points):
+    # eyes over the given symbols at one fixed delay, with no search
+    sampler = Sampler(grid, y_name, points)
+    if count < 1 or not (sampler.fits(delay_index, first, 0)
+                         and sampler.fits(delay_index, first + count - 1, 0)):
+        raise MeasurementError(
+            f"symbols {first} to {first + count - 1} at delay index {delay_index} "
+            f"lie outside the waveform")
+    symbols = np.arange(first, first + count)
+    return eye_heights(sampler.at(delay_index, symbols), sent[symbols])[0]
+
+
 # ------------------------------------------------------------------------------
 # Supply energy and far-end helper
 # ------------------------------------------------------------------------------
