@@ -24,8 +24,9 @@ The figures come from the three runs below.
 | D | `python3 scripts/crossed.py --jobs 3` | commit 66b8bbc (the working tree differed only in the script's `--jobs` bound) |
 | E | `signoff sim build/crossed/crossed.toml BENCH --corner NAME` for clkbuf_edge, pulse_width and div2_start at each corner | commit 0dafecc, the widened clkbuf |
 | F | `signoff sim build/crossed/crossed.toml mux2_window --corner NAME` at each corner | working tree on a0196f1, the latch mux with keepers on its masters |
+| G | `python3 scripts/crossed.py --bench pulse_width --jobs 4` | working tree after commit 4842a3c, equal to commit 0c29fe7 in every file it ran: pulse_width with its vectors built by index |
 
-Run D covered every bench, 32 runs in 5796 CPU seconds. It found clkbuf's rise at slow_rc_low 0.28 ps over 60 ps with the drawn pulse_gen's clock bus, and the same bench read 65.1 ps at the locked slow corner. clkbuf was widened in commit 0dafecc (`doc/notes/clkbuf-edge-rate.md`), and run E repeats the three benches that hold clkbuf on it. Earlier runs of this table, on the schematic pulse_gen and ser4 and on the pad diodes before the islands, are in the history of this file.
+Run D covered every bench, 32 runs in 5796 CPU seconds. It found clkbuf's rise at slow_rc_low 0.28 ps over 60 ps with the drawn pulse_gen's clock bus, and the same bench read 65.1 ps at the locked slow corner. clkbuf was widened in commit 0dafecc (`doc/notes/clkbuf-edge-rate.md`), and run E repeats the three benches that hold clkbuf on it. Earlier runs of this table, on the schematic pulse_gen and ser4 and on the pad diodes before the islands, are in the history of this file. Run G repeats pulse_width after its P/PB offsets were found folded by ngspice's compose, which had merged a negative offset into the one before it and printed 6.4 and 6.2 ps at cold_slow and slow_rc_low. Its widths and spreads equal those of run E.
 
 ## 3 Results
 
@@ -36,9 +37,9 @@ The figures at each crossed corner are listed below against the targets of READM
 | clkbuf_edge | 20–80 % rise at pulse_gen | E | 49.1 ps | 48.9 ps | 44.4 ps | 52.7 ps | ≤ 60 ps | pass |
 | clkbuf_edge | 20–80 % fall at pulse_gen | E | 40.6 ps | 42.6 ps | 37.9 ps | 44.4 ps | ≤ 60 ps | pass |
 | clkbuf_edge | 20–80 % rise at pulse_gen, before the widening | D | 56.2 ps | 54.7 ps | 50.2 ps | 60.3 ps | ≤ 60 ps | miss at slow_rc_low, mended in E |
-| pulse_width | P0 width (P0..P3 equal) | E | 496.8 ps | 485.6 ps | 489.3 ps | 494.4 ps | 500 ps | report |
-| pulse_width | pulse width spread | E | 0.061 ps | 0.054 ps | 0.049 ps | 0.066 ps | ≤ 20 ps | pass |
-| pulse_width | P against PB skew | E | 6.4 ps | 7.3 ps | 5.3 ps | 6.2 ps | none | report |
+| pulse_width | P0 width (P0..P3 equal) | G | 496.8 ps | 485.6 ps | 489.3 ps | 494.4 ps | 500 ps | report |
+| pulse_width | pulse width spread | G | 0.061 ps | 0.054 ps | 0.049 ps | 0.066 ps | ≤ 20 ps | pass |
+| pulse_width | P against PB skew | G | 12.3 ps | 7.3 ps | 5.3 ps | 12.1 ps | none | report |
 | div2_start | phase equal from both initial states | E | 1 | 1 | 1 | 1 | 1 | pass |
 | div2_start | CLK250 rise to CK250A capture edge | E | 3.55 ns | 3.56 ns | 3.61 ns | 3.48 ns | 3.5 ± 0.3 ns | pass |
 | div2_start | CK250B after CK250A | E | 1004 ps | 1004 ps | 1004 ps | 1004 ps | 1000 ± 100 ps | pass |

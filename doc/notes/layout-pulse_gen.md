@@ -69,13 +69,13 @@ The checks were run with `signoff run signoff/serialiser.toml --only drc,lvs,pex
 | pulse_gen.area_um2 | 1670.3 |
 | pulse_gen.wiring_fF | 375.6 |
 
-The row below comes from the CI run of commit 0dafecc (`signoff run signoff/serialiser.toml`, extracted pulse_gen and the final extracted ser4 as loads, with the bench's 2 ps step limit). The schematic column comes from `signoff sim signoff/serialiser.toml pulse_width --corner typical --schematic` on commit 748a832's circuit. The row pulse_spread requires pulse_spread_ps of 40 ps at most.
+The row below comes from `signoff sim signoff/lane.toml pulse_width --corner C` on commit 0c29fe7 (extracted pulse_gen and the final extracted ser4 as loads, with the bench's 2 ps step limit), whose circuit is that of the CI run of commit 0dafecc. The schematic column comes from `signoff sim signoff/serialiser.toml pulse_width --corner typical --schematic` on the same commit. The row pulse_spread requires pulse_spread_ps of 40 ps at most. Earlier copies of this table printed pb_skew_ps as 6.48 and 5.28 ps at typical and slow, because ngspice's compose had folded a negative P/PB offset into the one before it. The deck now builds its vectors by index.
 
 | Figure | Typical | Slow | Fast | Schematic typical |
 |---|---|---|---|---|
 | pulse_spread_ps | 0.058 | 0.073 | 0.046 | 0.001 |
-| p0_width_ps | 493.44 | 489.92 | 491.45 | 497.59 |
-| pb_skew_ps | 6.48 | 5.28 | 4.53 | 8.11 |
+| p0_width_ps | 493.44 | 489.92 | 491.45 | 498.32 |
+| pb_skew_ps | 8.12 | 9.88 | 4.53 | 9.10 |
 | pulse_edge_ps | 41.1 | 49.8 | 34.9 | 35.5 |
 
 The wiring narrows every pulse by about 4 ps and slows the output edges by about 6 ps at typical, alike in all four paths.

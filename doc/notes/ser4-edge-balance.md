@@ -45,4 +45,4 @@ These figures were taken while the bench loaded Q and QB with 35 fF each. The be
 
 In segment_skew, with the predriver as Q and QB's real load, Q rises in 38 ps and falls in 34 ps at typical, and the Q/QB crossing reads 1.6, 3.0 and 4.4 ps at typical, slow and fast (ser4_q_qb_skew_ps), against 10.3, 8.1 and 13.1 ps before.
 
-The pulse devices keep their widths, so P and PB see the same gate load. pulse_width reads 497.6 ps and 8.1 ps of P/PB skew at typical with this netlist, against 492.7 and 6.8 ps before, but its transient then had no maximum step and the reading moved with the order of the devices in the netlist. With its maximum step set to 2 ps, as the deck now has, it gave 492.6 and 6.6 ps.
+The pulse devices keep their widths, so P and PB see the same gate load. pulse_width reads 497.6 ps and 8.1 ps of P/PB skew at typical with this netlist, against 492.7 and 6.8 ps before, but its transient then had no maximum step and the reading moved with the order of the devices in the netlist. With its maximum step set to 2 ps, as the deck now has, it gave 492.6 and 6.6 ps. These P/PB skews were read before the deck built its offsets by index, when ngspice's compose folded a negative offset into the one before it, so they can understate the skew. They were not rerun on these netlists. On the final cells the skew reads 8.12 ps at typical (doc/notes/layout-pulse_gen.md).
