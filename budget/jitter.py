@@ -241,8 +241,14 @@ def verdict(value, limit):
     return "meets" if value >= limit else "misses"
 
 
-def rows(figures):
+def rows(figures, bathtub=None):
     # term, UI, ps, plan, source
+    scan = []
+    if bathtub is not None:
+        width = bathtub["bathtub_width_ui"]
+        scan = [("Eye width at 1e-12, model phase scan", width, width * UI_PS, "none",
+                 f"{verdict(width, ROW_EYE_UI)} the {ROW_EYE_UI:.2f} UI row, "
+                 f"1 mV rms noise and {RJ_RMS_PS:g} ps rms random jitter (section 3)")]
     return [
         ("Residual ISI", figures["budget_isi_ui"], figures["budget_isi_ps"], f"{PLAN_ISI_UI:.2f}",
          f"model eye width {figures['model_eye_width_ui']:.4f} UI less its slot offsets "
@@ -259,6 +265,7 @@ def rows(figures):
          figures["budget_eye_width_ps"], f"{PLAN_EYE_UI:.2f}",
          f"{verdict(figures['budget_eye_width_ui'], ROW_EYE_UI)} the {ROW_EYE_UI:.2f} UI row, "
          f"{verdict(figures['budget_eye_width_ui'], PLAN_EYE_UI)} the {PLAN_EYE_UI:.2f} UI plan"),
+        *scan,
         ("Transistor lane, measured", figures["lane_eye_width_ui"],
          figures["lane_eye_width_ui"] * UI_PS, "none", "link bench, no random jitter"),
     ]
@@ -305,6 +312,30 @@ def describe():
     return result.stdout.strip()
 
 
+def scan_paragraph(figures, bathtub):
+    # the phase scan beside the additive budget, and why they differ
+    if bathtub is None:
+        return []
+    width = bathtub["bathtub_width_ui"]
+    eye = figures["budget_eye_width_ui"]
+    text = (f"The phase scan of section 3 keeps the estimated error rate of the worst eye below "
+            f"1e-12 over {width:.3f} UI, which {verdict(width, ROW_EYE_UI)} the row's "
+            f"{ROW_EYE_UI:.2f} UI")
+    if width < eye:
+        text += (f", {eye - width:.3f} UI less than the additive budget. The budget takes random "
+                 f"jitter off as a horizontal 2 × {Q_1E12} × {RJ_RMS_PS:g} ps from an eye width "
+                 f"read without noise, which holds for an eye with vertical edges. The model's eye "
+                 f"closes gradually towards its edges, and at every phase the scan needs a vertical "
+                 f"opening of {Q_1E12} times the noise of 1 mV rms combined with the jitter "
+                 f"through the steepest slope, so it loses more width than 2 × {Q_1E12} × "
+                 f"{RJ_RMS_PS:g} ps. The scan holds no slot mismatch or TXP against TXN skew "
+                 f"beyond the model's own, so the difference does not come from those terms. "
+                 f"Widening the scanned eye is a design goal, not a row of the specification.")
+    else:
+        text += f", and the additive budget gives {eye:.3f} UI."
+    return [text, ""]
+
+
 def markdown(figures, spreads, folders, command, bathtub=None, image=None):
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     eye = figures["budget_eye_width_ui"]
@@ -331,7 +362,7 @@ def markdown(figures, spreads, folders, command, bathtub=None, image=None):
         "| Term | UI | ps | Plan (UI) | Source |",
         "|---|---|---|---|---|",
     ]
-    for term, ui, ps, plan, source in rows(figures):
+    for term, ui, ps, plan, source in rows(figures, bathtub):
         lines.append(f"| {term} | {ui:.4f} | {ps:.1f} | {plan} | {source} |")
     lines += [
         "",
@@ -345,6 +376,7 @@ def markdown(figures, spreads, folders, command, bathtub=None, image=None):
         f"{figures['budget_eye_no_rj_ui']:.3f} UI left before it. Every eye width is read on a "
         f"1/64 UI grid (7.8 ps).",
         "",
+        *scan_paragraph(figures, bathtub),
         f"The model's legs switch TXP and TXN at their own rise and fall delays "
         f"({figures['model_rise_fall_ps']:.1f} ps apart for the 32-unit leg), so part of the "
         f"TXP against TXN skew is already in the model's eye and is counted again here.",

@@ -216,6 +216,17 @@ def test_page_names_its_generator_and_run(tmp_path, capsys):
     assert "## 1 Budget" in lines
     assert "## 3 Margin against sampling phase" in lines
     assert any(line.startswith("| Eye width left, random jitter | 0.3838 |") for line in lines)
+    # the scanned width stands beside the budget, with the difference explained
+    assert any(line.startswith("| Eye width at 1e-12, model phase scan | 0.2969 |") for line in lines)
+    assert any(line.startswith("The phase scan of section 3") and "0.297 UI" in line
+               and "0.087 UI less than the additive budget" in line for line in lines)
+
+
+def test_page_without_scan_has_no_scan_row(tmp_path):
+    page = tmp_path / "jitter_budget.md"
+    assert jitter.main(arguments(CASES, "--doc", str(page))) == 0
+    text = page.read_text()
+    assert "model phase scan" not in text and "## 3 Margin" not in text
 
 
 def test_bathtub_figures_must_be_complete(tmp_path):
