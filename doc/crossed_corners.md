@@ -38,7 +38,7 @@ The figures at each crossed corner are listed below against the targets of READM
 | clkbuf_edge | 20–80 % fall at pulse_gen | E | 40.6 ps | 42.6 ps | 37.9 ps | 44.4 ps | ≤ 60 ps | pass |
 | clkbuf_edge | 20–80 % rise at pulse_gen, before the widening | D | 56.2 ps | 54.7 ps | 50.2 ps | 60.3 ps | ≤ 60 ps | miss at slow_rc_low, mended in E |
 | pulse_width | P0 width (P0..P3 equal) | G | 496.8 ps | 485.6 ps | 489.3 ps | 494.4 ps | 500 ps | report |
-| pulse_width | pulse width spread | G | 0.061 ps | 0.054 ps | 0.049 ps | 0.066 ps | ≤ 20 ps | pass |
+| pulse_width | pulse width spread | G | 0.061 ps | 0.054 ps | 0.049 ps | 0.066 ps | ≤ 20 ps (design target, row 40 ps) | pass |
 | pulse_width | P against PB skew | G | 12.3 ps | 7.3 ps | 5.3 ps | 12.1 ps | none | report |
 | div2_start | phase equal from both initial states | E | 1 | 1 | 1 | 1 | 1 | pass |
 | div2_start | CLK250 rise to CK250A capture edge | E | 3.55 ns | 3.56 ns | 3.61 ns | 3.48 ns | 3.5 ± 0.3 ns | pass |
@@ -48,7 +48,7 @@ The figures at each crossed corner are listed below against the targets of READM
 | mux2_window | CKC to Y | F | 254.4 ps | 225.7 ps | 211.4 ps | 275.1 ps | ≤ 300 ps | pass |
 | mux2_window | stored-level droop | F | 15.5 mV | 17.5 mV | 17.0 mV | 4.4 mV | ≤ 50 mV (design target) | pass |
 | mux2_window | stored-level droop, before the keepers | D | 64.2 mV | 53.9 mV | 46.4 mV | 68.7 mV | ≤ 50 mV (design target) | miss at cold_slow, hot_fast_low, slow_rc_low, mended in F |
-| ser4_slots | slot width spread, no mismatch | D | 0.032 ps | 0.024 ps | 0.019 ps | 0.047 ps | ≤ 20 ps | pass |
+| ser4_slots | slot width spread, no mismatch | D | 0.032 ps | 0.024 ps | 0.019 ps | 0.047 ps | ≤ 20 ps (design target, row 40 ps) | pass |
 | ser4_slots | Q against QB skew | D | 2.4 ps | 9.6 ps | 6.8 ps | 4.0 ps | none | report |
 | leg_drive | 32-unit leg resistance | D | 217.7 Ω | 180.8 Ω | 218.4 Ω | 178.0 Ω | 198.4 Ω at typical | report |
 | leg_drive | smallest resistor share of a leg | D | 0.826 | 0.788 | 0.847 | 0.768 | ≥ 0.75 | pass |
