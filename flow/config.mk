@@ -31,8 +31,8 @@ export FAST_LIB_FILES = $(LANE_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Floorplan, placement and repair
 # ------------------------------------------------------------------------------
 
-export CORE_UTILIZATION  = 45
-export PLACE_DENSITY     = 0.55
+export CORE_UTILIZATION  = 40
+export PLACE_DENSITY     = 0.50
 export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT   = 100
 
@@ -41,18 +41,17 @@ export TNS_END_PERCENT   = 100
 # clock tree synthesis.
 export SETUP_SLACK_MARGIN = 0.1
 
-# The platform's routing script keeps 80 % of each layer for the global router,
-# which left 8,500 violations, mostly met1 shorts, after the first detailed
-# routing pass. At 60 % the global router overflowed on met2, so 70 % is kept.
-export FASTROUTE_TCL            =
-export ROUTING_LAYER_ADJUSTMENT = 0.3
+# met1 carries a rail every 2.72 um and every cell's pin access, so the global
+# router gets 40 % of it and 70 % of met2 to met5. The platform's script would
+# leave 80 % of met1 to the global router, and detailed routing then starts at
+# several thousand violations. The adjustment is set at the floorplan, so every
+# later stage's congestion estimate sees it.
+export FASTROUTE_TCL = $(LANE_ROOT)/flow/fastroute.tcl
+
+# The detailed router's last violations gathered on a222oi_1, so it is kept out
+# of synthesis and repair, next to the platform's own list.
+export DONT_USE_CELLS += sky130_fd_sc_hd__a222oi_1
 
 # Left to itself, buffer_ports puts clkdlybuf4s15_1 on every port, and the
 # footprint rule then keeps it there (0.8 ns on each SEG bit at slow).
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
-
-# ------------------------------------------------------------------------------
-# Run time
-# ------------------------------------------------------------------------------
-
-export NUM_CORES = 2

@@ -17,20 +17,24 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "lane_logic.sdc"
 RTL_MAKEFILE = ROOT / "rtl" / "rtl.mk"
-WORK = ROOT / "build" / "flow"
-ORFS_WORK = WORK / "orfs"
 STAGE = Path("sky130hd") / "lane_logic" / "base"
 
-THREADS = 2
+THREADS = len(os.sched_getaffinity(0))
 CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
 SEG_BITS = 64
 
+# The flow's own worst slack and the corner runs below read the same odb and
+# SPEF, so they may differ by rounding only.
+AGREEMENT_NS = 0.002
+
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-DRT_VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?$")
+WORST_PATH = re.compile(r"^worst_path (setup|hold) (\S+) (\S+) (\S+)$")
+DRT_START = re.compile(r"^\[INFO DRT-0194\] Start detail routing\.")
 DRT_ITERATION = re.compile(r"^\[INFO DRT-0195\] Start (\d+)\w* [\w ]*iteration")
+DRT_VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?$")
 DRT_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.")
 
 
@@ -47,6 +51,26 @@ def number(text, what):
     if value != value or value in (float("inf"), float("-inf")):
         fail(f"{what} is not finite: {text}")
     return value
+
+
+def work_folder():
+    # Under signoff every bench runs in its own folder, and alone the flow
+    # keeps its results under build/.
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder:
+        return Path(folder).resolve() / "flow"
+    return ROOT / "build" / "flow"
+
+
+WORK = work_folder()
+ORFS_WORK = WORK / "orfs"
+
+
+def shown(path):
+    try:
+        return path.relative_to(ROOT)
+    except ValueError:
+        return path
 
 
 # ------------------------------------------------------------------------------
@@ -97,36 +121,52 @@ def run_flow(flow_home, files):
         f"NUM_CORES={THREADS}",
     ]
     with open(log, "w") as stream:
-        status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT).returncode
     if status != 0:
         tail = log.read_text(errors="replace").splitlines()[-30:]
         print("\n".join(tail), file=sys.stderr)
-        fail(f"ORFS stopped with status {status}, see {log.relative_to(ROOT)}")
+        fail(f"ORFS stopped with status {status}, see {shown(log)}")
 
 
-def route_violations():
+def route_figures():
     log = ORFS_WORK / "logs" / STAGE / "5_2_route.log"
     if not log.is_file():
         fail("no detailed routing log")
-    last_iteration = None
-    count = None
-    done = False
+
+    # one entry per detailed_route call: passes, last count, completed
+    calls = []
     for line in log.read_text(errors="replace").splitlines():
-        match = DRT_ITERATION.match(line)
-        if match:
-            last_iteration = int(match.group(1))
-            count = None
+        if DRT_START.match(line):
+            calls.append({"passes": 0, "violations": None, "done": False})
+            continue
+        if not calls:
+            continue
+        call = calls[-1]
+        if DRT_ITERATION.match(line):
+            call["passes"] += 1
+            call["violations"] = None
         match = DRT_VIOLATIONS.match(line)
-        if match and last_iteration is not None:
-            count = int(match.group(1))
+        if match and call["passes"]:
+            call["violations"] = int(match.group(1))
         if DRT_DONE.match(line):
-            done = True
-    if last_iteration is None or count is None or not done:
-        fail("detailed routing log has no final violation count")
-    return count, last_iteration
+            call["done"] = True
+
+    if not calls:
+        fail("detailed routing log holds no routing call")
+    for index, call in enumerate(calls, 1):
+        if not call["done"]:
+            fail(f"detailed routing call {index} did not complete")
+    last = calls[-1]
+    if last["passes"] == 0 or last["violations"] is None:
+        fail("last detailed routing call has no final violation count")
+    return {
+        "route_violations": last["violations"],
+        "route_iterations": sum(call["passes"] for call in calls),
+        "route_calls": len(calls),
+    }
 
 
-def design_figures():
+def final_metrics():
     report = ORFS_WORK / "logs" / STAGE / "6_report.json"
     try:
         metrics = json.loads(report.read_text())
@@ -136,6 +176,9 @@ def design_figures():
         "cells": "finish__design__instance__count__stdcell",
         "cell_area_um2": "finish__design__instance__area__stdcell",
         "core_area_um2": "finish__design__core__area",
+        "utilisation": "finish__design__instance__utilization__stdcell",
+        "setup_slack_ns": "finish__timing__setup__ws",
+        "hold_slack_ns": "finish__timing__hold__ws",
     }
     figures = {}
     for name, key in keys.items():
@@ -148,6 +191,11 @@ def design_figures():
 # ------------------------------------------------------------------------------
 # Corner timing
 # ------------------------------------------------------------------------------
+
+# The flow loads both corners in one session, and its final report and metrics
+# give only the worse of the two (finish__timing__setup__ws and __hold__ws).
+# Each corner is therefore timed alone here, on the flow's final odb and SPEF,
+# and the worse of the two is checked against the flow's own figure.
 
 STA_SCRIPT = """\
 read_liberty {liberty}
@@ -164,6 +212,22 @@ proc figure {{name value}} {{
 # worst slack, recovery and removal included
 figure setup_slack_ns [format %.4f [worst_slack -max]]
 figure hold_slack_ns [format %.4f [worst_slack -min]]
+
+# worst path of each kind, for the datasheet
+foreach {{kind min_max}} {{setup max hold min}} {{
+    set worst ""
+    foreach path [find_timing_paths -path_delay $min_max -group_path_count 1 -sort_by_slack] {{
+        if {{$worst == "" || [get_property $path slack] < [get_property $worst slack]}} {{
+            set worst $path
+        }}
+    }}
+    if {{$worst != ""}} {{
+        puts [format "worst_path %s %s %s %.4f" $kind \\
+            [get_full_name [get_property $worst startpoint]] \\
+            [get_full_name [get_property $worst endpoint]] \\
+            [get_property $worst slack]]
+    }}
+}}
 
 # unconstrained endpoints, missing clocks or delays, loops
 set problems 0
@@ -224,15 +288,21 @@ def time_corner(corner, liberty):
     text = log.read_text(errors="replace")
     if status != 0 or re.search(r"^(\[ERROR|Error)", text, re.MULTILINE):
         print("\n".join(text.splitlines()[-20:]), file=sys.stderr)
-        fail(f"timing at {corner} failed, see {log.relative_to(ROOT)}")
+        fail(f"timing at {corner} failed, see {shown(log)}")
 
     figures = {}
+    paths = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = number(match.group(2), f"{corner} {match.group(1)}")
+        match = WORST_PATH.match(line)
+        if match:
+            kind, start, end, slack = match.groups()
+            paths[kind] = (start, end, number(slack, f"{corner} worst {kind} path slack"))
     wanted = ("setup_slack_ns", "hold_slack_ns", "timing_problems", "seg_ports_timed", "crossing_checks")
     absent = [name for name in wanted if name not in figures]
+    absent += [f"worst {kind} path" for kind in ("setup", "hold") if kind not in paths]
     if absent:
         fail(f"timing at {corner} printed no {', '.join(absent)}")
     if figures["timing_problems"] != 0:
@@ -243,7 +313,16 @@ def time_corner(corner, liberty):
         fail(f"only {figures['seg_ports_timed']:.0f} of {SEG_BITS} SEG bits are timed at {corner}")
     if figures["crossing_checks"] == 0:
         fail(f"no clk125 path into a clk250 register is timed at {corner}")
+    figures["paths"] = paths
     return figures
+
+
+def check_agreement(corners, metrics):
+    for name in ("setup_slack_ns", "hold_slack_ns"):
+        ours = min(figures[name] for figures in corners.values())
+        if abs(ours - metrics[name]) > AGREEMENT_NS:
+            fail(f"{name} of the corner runs ({ours:.4f}) differs from the flow's own "
+                 f"({metrics[name]:.4f})")
 
 
 # ------------------------------------------------------------------------------
@@ -254,26 +333,42 @@ def main():
     flow_home, libraries = environment()
     files = rtl_files()
     WORK.mkdir(parents=True, exist_ok=True)
+    print(f"flow: {THREADS} threads, results in {shown(WORK)}", flush=True)
 
     start = time.monotonic()
     run_flow(flow_home, files)
-    violations, iteration = route_violations()
-    design = design_figures()
+    route = route_figures()
+    metrics = final_metrics()
     corners = {corner: time_corner(corner, path) for corner, path in libraries.items()}
+    check_agreement(corners, metrics)
     wall = time.monotonic() - start
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
+    # worst paths
+    for corner, figures in corners.items():
+        for kind in ("setup", "hold"):
+            start_point, end_point, slack = figures["paths"][kind]
+            print(f"worst {kind} path at {corner}: {start_point} -> {end_point}, slack {slack:+.3f} ns")
+
+    # corner figures
     for corner, figures in corners.items():
         print(f"setup_slack_ns_{corner} = {figures['setup_slack_ns']:.4f}")
         print(f"hold_slack_ns_{corner} = {figures['hold_slack_ns']:.4f}")
         print(f"crossing_checks_{corner} = {figures['crossing_checks']:.0f}")
+
+    # judged figures
     print(f"setup_slack_ns = {min(f['setup_slack_ns'] for f in corners.values()):.4f}")
     print(f"hold_slack_ns = {min(f['hold_slack_ns'] for f in corners.values()):.4f}")
-    print(f"route_violations = {violations}")
-    print(f"route_iterations = {iteration + 1}")
-    print(f"cells = {design['cells']:.0f}")
-    print(f"cell_area_um2 = {design['cell_area_um2']:.0f}")
-    print(f"core_area_um2 = {design['core_area_um2']:.0f}")
+    print(f"route_violations = {route['route_violations']}")
+    print(f"route_iterations = {route['route_iterations']}")
+    print(f"route_calls = {route['route_calls']}")
+
+    # size and run time
+    print(f"cells = {metrics['cells']:.0f}")
+    print(f"cell_area_um2 = {metrics['cell_area_um2']:.0f}")
+    print(f"core_area_um2 = {metrics['core_area_um2']:.0f}")
+    print(f"utilisation_pct = {100 * metrics['utilisation']:.1f}")
+    print(f"threads = {THREADS}")
     print(f"wall_minutes = {wall / 60:.1f}")
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.1f}")
 
