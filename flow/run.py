@@ -229,6 +229,13 @@ foreach {{kind min_max}} {{setup max hold min}} {{
     }}
 }}
 
+# the SDC's transition and fanout limits and Liberty's capacitance limits
+# The report comes first, because the fanout count alone crashes OpenSTA.
+report_check_types -max_slew -max_capacitance -max_fanout -violators > {reports}/limits.rpt
+figure slew_violations [sta::max_slew_violation_count]
+figure capacitance_violations [sta::max_capacitance_violation_count]
+figure fanout_violations [sta::max_fanout_violation_count]
+
 # unconstrained endpoints, missing clocks or delays, loops
 set problems 0
 foreach problem [sta::check_timing_cmd 1 1 1 1 1 1 1] {{
@@ -300,7 +307,8 @@ def time_corner(corner, liberty):
         if match:
             kind, start, end, slack = match.groups()
             paths[kind] = (start, end, number(slack, f"{corner} worst {kind} path slack"))
-    wanted = ("setup_slack_ns", "hold_slack_ns", "timing_problems", "seg_ports_timed", "crossing_checks")
+    wanted = ("setup_slack_ns", "hold_slack_ns", "timing_problems", "seg_ports_timed", "crossing_checks",
+              "slew_violations", "capacitance_violations", "fanout_violations")
     absent = [name for name in wanted if name not in figures]
     absent += [f"worst {kind} path" for kind in ("setup", "hold") if kind not in paths]
     if absent:
@@ -355,6 +363,8 @@ def main():
         print(f"setup_slack_ns_{corner} = {figures['setup_slack_ns']:.4f}")
         print(f"hold_slack_ns_{corner} = {figures['hold_slack_ns']:.4f}")
         print(f"crossing_checks_{corner} = {figures['crossing_checks']:.0f}")
+        for name in ("slew_violations", "capacitance_violations", "fanout_violations"):
+            print(f"{name}_{corner} = {figures[name]:.0f}")
 
     # judged figures
     print(f"setup_slack_ns = {min(f['setup_slack_ns'] for f in corners.values()):.4f}")
