@@ -159,6 +159,14 @@ def route_figures():
     last = calls[-1]
     if last["passes"] == 0 or last["violations"] is None:
         fail("last detailed routing call has no final violation count")
+
+    # the stage's own metric holds the last call's count
+    metrics = read_json(log.with_suffix(".json"), "detailed routing metrics")
+    key = "detailedroute__route__drc_errors"
+    if key not in metrics:
+        fail(f"detailed routing metrics lack {key}")
+    if number(str(metrics[key]), key) != last["violations"]:
+        fail(f"{key} ({metrics[key]}) differs from the log's last count ({last['violations']})")
     return {
         "route_violations": last["violations"],
         "route_iterations": sum(call["passes"] for call in calls),
@@ -166,12 +174,15 @@ def route_figures():
     }
 
 
-def final_metrics():
-    report = ORFS_WORK / "logs" / STAGE / "6_report.json"
+def read_json(path, what):
     try:
-        metrics = json.loads(report.read_text())
+        return json.loads(path.read_text())
     except (OSError, ValueError) as error:
-        fail(f"final metrics unreadable: {error}")
+        fail(f"{what} unreadable: {error}")
+
+
+def final_metrics():
+    metrics = read_json(ORFS_WORK / "logs" / STAGE / "6_report.json", "final metrics")
     keys = {
         "cells": "finish__design__instance__count__stdcell",
         "cell_area_um2": "finish__design__instance__area__stdcell",
