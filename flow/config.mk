@@ -31,9 +31,12 @@ export FAST_LIB_FILES = $(LANE_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Floorplan, placement and repair
 # ------------------------------------------------------------------------------
 
+# Hold is repaired to 0.1 ns because detailed routing takes about 0.04 ns off
+# the APB input paths at slow. With 0.05 ns the routed block kept +0.014 ns on
+# paddr[1] to window_held.
 export CORE_UTILIZATION  = 40
 export PLACE_DENSITY     = 0.50
-export HOLD_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100
 
 # Setup is repaired to 0.1 ns, and hold buffers may not take it below that,
