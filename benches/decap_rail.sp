@@ -75,12 +75,32 @@ let rail_z_peak_ohm   = rail_z[peak]
 let rail_f_peak_mhz   = real(frequency[peak]) / 1e6
 let rail_z_251mhz_ohm = rail_z[240]
 
-if (decap_pf > 0) & (decap_esr_ohm > 0) & (peak > 0) & (peak < length(rail_z) - 1)
+* highest impedance from 100 to 300 MHz, the repeat rates of the rail bench
+let band = -1
+let index = 0
+while index < length(rail_z)
+  let hertz = real(frequency[index])
+  if (hertz >= 100e6) & (hertz <= 300e6)
+    if band < 0
+      let band = index
+    end
+    if rail_z[index] > rail_z[band]
+      let band = index
+    end
+  end
+  let index = index + 1
+end
+let rail_z_band_ohm = rail_z[band]
+let rail_f_band_mhz = real(frequency[band]) / 1e6
+
+if (decap_pf > 0) & (decap_esr_ohm > 0) & (peak > 0) & (peak < length(rail_z) - 1) & (band >= 0)
   echo "decap_pf = $&decap_pf"
   echo "decap_esr_ohm = $&decap_esr_ohm"
   echo "rail_z_peak_ohm = $&rail_z_peak_ohm"
   echo "rail_f_peak_mhz = $&rail_f_peak_mhz"
   echo "rail_z_251mhz_ohm = $&rail_z_251mhz_ohm"
+  echo "rail_z_band_ohm = $&rail_z_band_ohm"
+  echo "rail_f_band_mhz = $&rail_f_band_mhz"
 else
   echo "error: decap bank or rail impedance not measured"
   quit 1
