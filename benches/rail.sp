@@ -31,38 +31,38 @@ rpkg_vss pkg_vss  rail_vss 0.1
 * and VSS bond pads, and the DAC sits right behind the four pads, so the package
 * lands on the DAC's rails (rail_vdd, rail_vss). The serialisers and clocks sit
 * behind the DAC and draw from the same rails. The twelve decap slices, each
-* about 80 x 80 um, stand in four rows of three, two rows on either side of the
+* about 110 x 110 um, stand in four rows of three, two rows on either side of the
 * DAC, running outward from it. Each row is covered by a VDD strap and a VSS
 * strap of met4, each half a slice wide, and reaches every slice through the
-* ones nearer the DAC. One slice of strap is therefore 80 / 40 = 2 squares in
+* ones nearer the DAC. One slice of strap is therefore 110 / 55 = 2 squares in
 * each rail, 0.092 ohm at the kit's 0.046 ohm/sq (res_generic_m4, which moves
 * with the corner). Vias, the slices' own met1 and the DAC's side rails that
 * feed the second row of each side are left out.
 
-rg11_vdd rail_vdd vdd_11  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg12_vdd vdd_11   vdd_12  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg13_vdd vdd_12   vdd_13  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg11_vss rail_vss vss_11  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg12_vss vss_11   vss_12  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg13_vss vss_12   vss_13  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg21_vdd rail_vdd vdd_21  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg22_vdd vdd_21   vdd_22  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg23_vdd vdd_22   vdd_23  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg21_vss rail_vss vss_21  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg22_vss vss_21   vss_22  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg23_vss vss_22   vss_23  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg31_vdd rail_vdd vdd_31  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg32_vdd vdd_31   vdd_32  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg33_vdd vdd_32   vdd_33  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg31_vss rail_vss vss_31  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg32_vss vss_31   vss_32  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg33_vss vss_32   vss_33  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg41_vdd rail_vdd vdd_41  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg42_vdd vdd_41   vdd_42  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg43_vdd vdd_42   vdd_43  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg41_vss rail_vss vss_41  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg42_vss vss_41   vss_42  sky130_fd_pr__res_generic_m4 w=40 l=80
-rg43_vss vss_42   vss_43  sky130_fd_pr__res_generic_m4 w=40 l=80
+rg11_vdd rail_vdd vdd_11  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg12_vdd vdd_11   vdd_12  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg13_vdd vdd_12   vdd_13  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg11_vss rail_vss vss_11  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg12_vss vss_11   vss_12  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg13_vss vss_12   vss_13  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg21_vdd rail_vdd vdd_21  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg22_vdd vdd_21   vdd_22  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg23_vdd vdd_22   vdd_23  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg21_vss rail_vss vss_21  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg22_vss vss_21   vss_22  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg23_vss vss_22   vss_23  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg31_vdd rail_vdd vdd_31  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg32_vdd vdd_31   vdd_32  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg33_vdd vdd_32   vdd_33  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg31_vss rail_vss vss_31  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg32_vss vss_31   vss_32  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg33_vss vss_32   vss_33  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg41_vdd rail_vdd vdd_41  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg42_vdd vdd_41   vdd_42  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg43_vdd vdd_42   vdd_43  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg41_vss rail_vss vss_41  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg42_vss vss_41   vss_42  sky130_fd_pr__res_generic_m4 w=55 l=110
+rg43_vss vss_42   vss_43  sky130_fd_pr__res_generic_m4 w=55 l=110
 
 xdec11 vdd_11 vss_11 decap
 xdec12 vdd_12 vss_12 decap

@@ -140,7 +140,7 @@ xpadp TXP VDD VSS pad_esd
 xpadn TXN VDD VSS pad_esd
 
 * ------------------------------------------------------------------------------
-* Rail decoupling, twelve slices of 40.8 pF
+* Rail decoupling, twelve slices of 81.3 pF
 * ------------------------------------------------------------------------------
 
 * Twelve slices rather than one bank, so that the layout can spread them beside
