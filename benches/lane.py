@@ -490,7 +490,7 @@ def main(argv):
             print(f"model_cpu_minutes = {model_cpu / 60:.2f}")
             return
 
-        stage(f"link at {corner}: transistor lane, 105 ns of transient (168 symbols), "
+        stage(f"link at {corner}: transistor lane, 113 ns of transient (168 symbols), "
               f"about 13 CPU minutes")
         arguments, link_text, compared, symbols, lane_cpu = link_stage(root, run_dir, vdd)
         stage(f"link at {corner}: {compared} symbols compared, measuring the model on them")

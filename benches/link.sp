@@ -23,28 +23,31 @@ aster-lane link bench: PRBS7Q through the transistor lane, channel and far end
 * puts 1 nH and 0.1 ohm in each of VDD and VSS, and the IP's own ground is the
 * net rail_vss, not node 0.
 *
-* The IP's supply rises from zero in a raised-cosine ramp over 8 ns. Under KLU
+* The IP's supply rises from zero in a raised-cosine ramp over 16 ns. Under KLU
 * the operating point does not converge through the package at full supply, and
 * the transient fallback runs for microseconds. At zero supply it converges,
-* and the smooth ramp leaves the package little to ring.
+* and the smooth ramp leaves the package little to ring. The ramp was 8 ns
+* until the decap doubled. Its inrush then lifted rail_vss 0.13 V above the
+* pads at fast, and the pad diodes stopped the run at 4.1 ns under every
+* tolerance, gmin and method that was tried.
 vip      vip_p    0        pwl(
 +  0.00n {vdd*0.000000}
-+  0.50n {vdd*0.009607}
-+  1.00n {vdd*0.038060}
-+  1.50n {vdd*0.084265}
-+  2.00n {vdd*0.146447}
-+  2.50n {vdd*0.222215}
-+  3.00n {vdd*0.308658}
-+  3.50n {vdd*0.402455}
-+  4.00n {vdd*0.500000}
-+  4.50n {vdd*0.597545}
-+  5.00n {vdd*0.691342}
-+  5.50n {vdd*0.777785}
-+  6.00n {vdd*0.853553}
-+  6.50n {vdd*0.915735}
-+  7.00n {vdd*0.961940}
-+  7.50n {vdd*0.990393}
-+  8.00n {vdd*1.000000}
++  1.00n {vdd*0.009607}
++  2.00n {vdd*0.038060}
++  3.00n {vdd*0.084265}
++  4.00n {vdd*0.146447}
++  5.00n {vdd*0.222215}
++  6.00n {vdd*0.308658}
++  7.00n {vdd*0.402455}
++  8.00n {vdd*0.500000}
++  9.00n {vdd*0.597545}
++ 10.00n {vdd*0.691342}
++ 11.00n {vdd*0.777785}
++ 12.00n {vdd*0.853553}
++ 13.00n {vdd*0.915735}
++ 14.00n {vdd*0.961940}
++ 15.00n {vdd*0.990393}
++ 16.00n {vdd*1.000000}
 + )
 lpkg_vdd vip_p    pkg_vdd  1n
 rpkg_vdd pkg_vdd  rail_vdd 0.1
@@ -66,7 +69,7 @@ rck180 ck180_s ck180 50
 rck270 ck270_s ck270 50
 
 * reset released 2.5 ns after the supply ramp, 0.5 ns before a CK180 rise
-vrst  rst_s 0 pwl(0 0 10.40n 0 10.50n {vdd})
+vrst  rst_s 0 pwl(0 0 18.40n 0 18.50n {vdd})
 rrst  rst_s rst_n 1k
 
 * ------------------------------------------------------------------------------
@@ -342,7 +345,7 @@ xfe  rxp rxn fe_x fe_y far_end c=0.2
 .control
 set num_threads=1
 save v(fe_x) v(fe_y) i(vip) v(clk250) v(txp) v(txn) v(rail_vdd) v(rail_vss)
-tran 25p 105n
+tran 25p 113n
 * Points closer than wrdata's default nine digits appear at source
 * breakpoints, and the measurement refuses a time that does not increase.
 set numdgt=15
