@@ -42,8 +42,6 @@ SEGMENTS = ("b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2")
 
 WINDOW_LINE = re.compile(r"^rail window (\S+) lowest (\S+) highest (\S+)\s*$")
 
-DECKS = ("rail_clocks.sp", "rail.sp")
-
 
 def fail(message):
     print(f"rail: {message}", file=sys.stderr)

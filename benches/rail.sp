@@ -223,7 +223,10 @@ rterm txp txn 100
 set num_threads=1
 save v(rail_vdd) v(rail_vss)
 
+* A transient that stops early keeps its partial waveform, so the run is
+* voided here before anything is measured.
 let tstop = points * span
+let tend = 0
 tran 50p $&tstop
 let tend = time[length(time)-1]
 if tend < tstop - 1p
