@@ -111,7 +111,7 @@ The rail in the slots bench now dips 15, 13 and 17 mV below the supply. With the
 
 The link bench's IP supply rises from zero through the package, and with the new decap its 8 ns ramp failed at fast. At 7b438ed, `signoff sim signoff/lane.toml link --corner fast` stopped at 4.1 ns with "Timestep too small" in a pad diode. The inrush into twice the capacitance lifted rail_vss 0.13 V above the pads, whose channel holds them near ground. The first 12 ns were rerun with gmin 1e-9 S, with method gear and with a relative tolerance of 3e-3, and each stopped at the same point. The ramp was stretched to 16 ns at commit 5f3fb2d, which quarters the inrush's bounce, and reset and the end of the run moved 8 ns later with it. Typical and slow had run through on the 8 ns ramp at 7b438ed (eyes 229.23 and 194.89 mV, rail 1.7810 to 1.8067 V and 1.6941 to 1.7149 V).
 
-The whole lane was run at 5f3fb2d with `signoff sim signoff/lane.toml link --corner C`, one corner at a time. The table gives its figures beside those of the CI run of fe030b3 in the datasheet. That run read model_error_pct at the model's own sampling phase, and the lane's phase has been used since 0c29fe7, so those two rows are not alike.
+The whole lane was run at 5f3fb2d with `signoff sim signoff/lane.toml link --corner C`, one corner at a time. The table gives its figures beside those of the CI run of fe030b3 in the datasheet. That run read model_error_pct at the model's own sampling phase, and the lane's phase has been used since 0c29fe7, so that row is not alike. For that row, the link bench was also run on fb628ff with the same command, at typical and fast. It read a model error of 2.832 and 1.946 %, with worst eyes of 230.25 and 257.99 mV and the rail at 1.7768 to 1.8120 and 1.8636 to 1.9022 V. At fast the lane's sampling phase moved from 0.000 UI at a latency of 12 UI to 0.984 UI at 11 UI, one step of the phase grid earlier, while the eyes moved by 0.3 mV. The model is read at the lane's phase, so its error rose to 4.81 %, well inside the 20 % of model_agreement.
 
 | Figure, before / after | typical | slow | fast |
 |---|---|---|---|
