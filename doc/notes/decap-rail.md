@@ -1,5 +1,7 @@
 # decap: rail decoupling of the IP
 
+The slice described here was later enlarged: its damped half now holds 384 gates behind 20 Ω, 81.3 pF a slice (doc/notes/rail-resonance.md). The figures below are those of the slice as it was then.
+
 ## 1 Design
 
 The decap cell is one slice in two halves across VDD and VSS, both of thin-oxide nfet_01v8 gates in inversion with source, drain and body to VSS. The fast half is 256 gates of 5 × 2 µm, each gate to VDD through a res_generic_po strip of 0.5 × 1 µm. The damped half is 128 gates of 5 × 4 µm, whose gates reach VDD through sixteen strips of 0.5 × 6 µm. tx_analog carries twelve slices, so the fast halves hold 246 pF behind 0.035 Ω and the damped halves 244 pF behind 3.4 Ω. The fast halves supply the legs' current pulse at every unit interval, and the damped halves damp the package resonance (`doc/notes/decap-slots-rail.md`). The kit's MOS model is quasi-static and shows no channel resistance, about 0.49 Ω a slice for the fast half's 2 µm gates.

@@ -1,5 +1,7 @@
 # decap: IP rail in the slots bench
 
+The slice described here was later enlarged: its damped half now holds 384 gates behind 20 Ω, 81.3 pF a slice (doc/notes/rail-resonance.md). The figures below are those of the slice as it was then.
+
 ## 1 Design
 
 Each decap slice is split into two halves that share VDD and VSS. The fast half supplies the current pulse that the legs draw at every unit interval, so it sits behind a small poly resistance. The damped half sits behind a resistance near the characteristic impedance of the package against the fast halves, and it damps the package resonance. The gates are thin-oxide nfet_01v8 in inversion, gate to VDD through the poly and source, drain and body to VSS. The halves are listed in the table below, with resistances from the kit's model at typical.
