@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 2240 -30 0 1 {name=l26 lab=xq}
 C {devices/lab_pin.sym} 2240 30 0 1 {name=l27 lab=sn_q0}
 C {devices/lab_pin.sym} 2240 0 0 1 {name=l28 lab=VSS}
 T {6 fF budget on P} 2280 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 0 0 0 {name=MNDQ0 W=1.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2540 0 0 0 {name=MNDQ0 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 2520 0 0 0 {name=l29 lab=D0}
 C {devices/lab_pin.sym} 2560 -30 0 1 {name=l30 lab=sn_q0}
 C {devices/lab_pin.sym} 2560 30 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 2560 0 0 1 {name=l32 lab=VSS}
-T {held back to the p stack's pace} 2600 -10 0 0 0.2 0.2 {}
+T {1.2, held back to the keeper-slowed p stack} 2600 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2860 0 0 0 {name=MPCQ0 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 3520 -30 0 1 {name=l42 lab=xb}
 C {devices/lab_pin.sym} 3520 30 0 1 {name=l43 lab=sn_b0}
 C {devices/lab_pin.sym} 3520 0 0 1 {name=l44 lab=VSS}
 T {6 fF budget on P} 3560 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 0 0 0 {name=MNDB0 W=1.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3820 0 0 0 {name=MNDB0 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 3800 0 0 0 {name=l45 lab=db0}
 C {devices/lab_pin.sym} 3840 -30 0 1 {name=l46 lab=sn_b0}
 C {devices/lab_pin.sym} 3840 30 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 3840 0 0 1 {name=l48 lab=VSS}
-T {held back to the p stack's pace} 3880 -10 0 0 0.2 0.2 {}
+T {1.2, held back to the keeper-slowed p stack} 3880 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4140 0 0 0 {name=MPCB0 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -216,7 +216,7 @@ C {devices/lab_pin.sym} 2240 130 0 1 {name=l82 lab=xq}
 C {devices/lab_pin.sym} 2240 190 0 1 {name=l83 lab=sn_q1}
 C {devices/lab_pin.sym} 2240 160 0 1 {name=l84 lab=VSS}
 T {6 fF budget on P} 2280 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 160 0 0 {name=MNDQ1 W=1.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2540 160 0 0 {name=MNDQ1 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 2520 160 0 0 {name=l85 lab=D1}
 C {devices/lab_pin.sym} 2560 130 0 1 {name=l86 lab=sn_q1}
 C {devices/lab_pin.sym} 2560 190 0 1 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 2560 160 0 1 {name=l88 lab=VSS}
-T {held back to the p stack's pace} 2600 150 0 0 0.2 0.2 {}
+T {1.2, held back to the keeper-slowed p stack} 2600 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2860 160 0 0 {name=MPCQ1 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -252,7 +252,7 @@ C {devices/lab_pin.sym} 3520 130 0 1 {name=l98 lab=xb}
 C {devices/lab_pin.sym} 3520 190 0 1 {name=l99 lab=sn_b1}
 C {devices/lab_pin.sym} 3520 160 0 1 {name=l100 lab=VSS}
 T {6 fF budget on P} 3560 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 160 0 0 {name=MNDB1 W=1.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3820 160 0 0 {name=MNDB1 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 3800 160 0 0 {name=l101 lab=db1}
 C {devices/lab_pin.sym} 3840 130 0 1 {name=l102 lab=sn_b1}
 C {devices/lab_pin.sym} 3840 190 0 1 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 3840 160 0 1 {name=l104 lab=VSS}
-T {held back to the p stack's pace} 3880 150 0 0 0.2 0.2 {}
+T {1.2, held back to the keeper-slowed p stack} 3880 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4140 160 0 0 {name=MPCB1 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -343,7 +343,7 @@ C {devices/lab_pin.sym} 2240 290 0 1 {name=l138 lab=xq}
 C {devices/lab_pin.sym} 2240 350 0 1 {name=l139 lab=sn_q2}
 C {devices/lab_pin.sym} 2240 320 0 1 {name=l140 lab=VSS}
 T {6 fF budget on P} 2280 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 320 0 0 {name=MNDQ2 W=1.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2540 320 0 0 {name=MNDQ2 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -351,7 +351,7 @@ C {devices/lab_pin.sym} 2520 320 0 0 {name=l141 lab=D2}
 C {devices/lab_pin.sym} 2560 290 0 1 {name=l142 lab=sn_q2}
 C {devices/lab_pin.sym} 2560 350 0 1 {name=l143 lab=VSS}
 C {devices/lab_pin.sym} 2560 320 0 1 {name=l144 lab=VSS}
-T {held back to the p stack's pace} 2600 310 0 0 0.2 0.2 {}
+T {1.2, held back to the keeper-slowed p stack} 2600 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2860 320 0 0 {name=MPCQ2 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -379,7 +379,7 @@ C {devices/lab_pin.sym} 3520 290 0 1 {name=l154 lab=xb}
 C {devices/lab_pin.sym} 3520 350 0 1 {name=l155 lab=sn_b2}
 C {devices/lab_pin.sym} 3520 320 0 1 {name=l156 lab=VSS}
 T {6 fF budget on P} 3560 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 320 0 0 {name=MNDB2 W=1.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3820 320 0 0 {name=MNDB2 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -387,7 +387,7 @@ C {devices/lab_pin.sym} 3800 320 0 0 {name=l157 lab=db2}
 C {devices/lab_pin.sym} 3840 290 0 1 {name=l158 lab=sn_b2}
 C {devices/lab_pin.sym} 3840 350 0 1 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 3840 320 0 1 {name=l160 lab=VSS}
-T {held back to the p stack's pace} 3880 310 0 0 0.2 0.2 {}
+T {1.2, held back to the keeper-slowed p stack} 3880 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4140 320 0 0 {name=MPCB2 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -470,7 +470,7 @@ C {devices/lab_pin.sym} 2240 450 0 1 {name=l194 lab=xq}
 C {devices/lab_pin.sym} 2240 510 0 1 {name=l195 lab=sn_q3}
 C {devices/lab_pin.sym} 2240 480 0 1 {name=l196 lab=VSS}
 T {6 fF budget on P} 2280 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 480 0 0 {name=MNDQ3 W=1.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2540 480 0 0 {name=MNDQ3 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -478,7 +478,7 @@ C {devices/lab_pin.sym} 2520 480 0 0 {name=l197 lab=D3}
 C {devices/lab_pin.sym} 2560 450 0 1 {name=l198 lab=sn_q3}
 C {devices/lab_pin.sym} 2560 510 0 1 {name=l199 lab=VSS}
 C {devices/lab_pin.sym} 2560 480 0 1 {name=l200 lab=VSS}
-T {held back to the p stack's pace} 2600 470 0 0 0.2 0.2 {}
+T {1.2, held back to the keeper-slowed p stack} 2600 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2860 480 0 0 {name=MPCQ3 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -506,7 +506,7 @@ C {devices/lab_pin.sym} 3520 450 0 1 {name=l210 lab=xb}
 C {devices/lab_pin.sym} 3520 510 0 1 {name=l211 lab=sn_b3}
 C {devices/lab_pin.sym} 3520 480 0 1 {name=l212 lab=VSS}
 T {6 fF budget on P} 3560 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3820 480 0 0 {name=MNDB3 W=1.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3820 480 0 0 {name=MNDB3 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -514,7 +514,7 @@ C {devices/lab_pin.sym} 3800 480 0 0 {name=l213 lab=db3}
 C {devices/lab_pin.sym} 3840 450 0 1 {name=l214 lab=sn_b3}
 C {devices/lab_pin.sym} 3840 510 0 1 {name=l215 lab=VSS}
 C {devices/lab_pin.sym} 3840 480 0 1 {name=l216 lab=VSS}
-T {held back to the p stack's pace} 3880 470 0 0 0.2 0.2 {}
+T {1.2, held back to the keeper-slowed p stack} 3880 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4140 480 0 0 {name=MPCB3 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -570,3 +570,78 @@ C {devices/lab_pin.sym} 1280 610 0 1 {name=l238 lab=VDD}
 C {devices/lab_pin.sym} 1280 670 0 1 {name=l239 lab=QB}
 C {devices/lab_pin.sym} 1280 640 0 1 {name=l240 lab=VDD}
 T {same as Q} 1320 630 0 0 0.2 0.2 {}
+T {keepers} 300 740 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MNKQ W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l241 lab=xb}
+C {devices/lab_pin.sym} 320 770 0 1 {name=l242 lab=xq}
+C {devices/lab_pin.sym} 320 830 0 1 {name=l243 lab=kn_q}
+C {devices/lab_pin.sym} 320 800 0 1 {name=l244 lab=VSS}
+T {keeper switch, gated from the other output} 360 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 800 0 0 {name=MPKQ W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 600 800 0 0 {name=l245 lab=xb}
+C {devices/lab_pin.sym} 640 830 0 1 {name=l246 lab=xq}
+C {devices/lab_pin.sym} 640 770 0 1 {name=l247 lab=kp_q}
+C {devices/lab_pin.sym} 640 800 0 1 {name=l248 lab=VDD}
+T {keeper switch, gated from the other output} 680 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 800 0 0 {name=MNKB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 800 0 0 {name=l249 lab=xq}
+C {devices/lab_pin.sym} 960 770 0 1 {name=l250 lab=xb}
+C {devices/lab_pin.sym} 960 830 0 1 {name=l251 lab=kn_b}
+C {devices/lab_pin.sym} 960 800 0 1 {name=l252 lab=VSS}
+T {keeper switch, gated from the other output} 1000 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 800 0 0 {name=MPKB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1240 800 0 0 {name=l253 lab=xq}
+C {devices/lab_pin.sym} 1280 830 0 1 {name=l254 lab=xb}
+C {devices/lab_pin.sym} 1280 770 0 1 {name=l255 lab=kp_b}
+C {devices/lab_pin.sym} 1280 800 0 1 {name=l256 lab=VDD}
+T {keeper switch, gated from the other output} 1320 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=MNLQ W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l257 lab=VDD}
+C {devices/lab_pin.sym} 320 870 0 1 {name=l258 lab=kn_q}
+C {devices/lab_pin.sym} 320 930 0 1 {name=l259 lab=VSS}
+C {devices/lab_pin.sym} 320 900 0 1 {name=l260 lab=VSS}
+T {long gate sets the keeper current} 360 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 900 0 0 {name=MPLQ W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 600 900 0 0 {name=l261 lab=VSS}
+C {devices/lab_pin.sym} 640 930 0 1 {name=l262 lab=kp_q}
+C {devices/lab_pin.sym} 640 870 0 1 {name=l263 lab=VDD}
+C {devices/lab_pin.sym} 640 900 0 1 {name=l264 lab=VDD}
+T {long gate sets the keeper current} 680 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 900 0 0 {name=MNLB W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 900 0 0 {name=l265 lab=VDD}
+C {devices/lab_pin.sym} 960 870 0 1 {name=l266 lab=kn_b}
+C {devices/lab_pin.sym} 960 930 0 1 {name=l267 lab=VSS}
+C {devices/lab_pin.sym} 960 900 0 1 {name=l268 lab=VSS}
+T {long gate sets the keeper current} 1000 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 900 0 0 {name=MPLB W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1240 900 0 0 {name=l269 lab=VSS}
+C {devices/lab_pin.sym} 1280 930 0 1 {name=l270 lab=kp_b}
+C {devices/lab_pin.sym} 1280 870 0 1 {name=l271 lab=VDD}
+C {devices/lab_pin.sym} 1280 900 0 1 {name=l272 lab=VDD}
+T {long gate sets the keeper current} 1320 890 0 0 0.2 0.2 {}
+T {Keepers hold xq and xb while no slot drives them, as when the phases stop.} 300 1000 0 0 0.25 0.25 {}
+T {Each is gated from the other output, which moves with it, so that it lets go early in every slot.} 300 1030 0 0 0.25 0.25 {}

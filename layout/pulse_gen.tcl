@@ -3,10 +3,11 @@
 # ------------------------------------------------------------------------------
 
 # Symmetry: the four paths are one proc placed at a fixed pitch under a clock
-# bus that runs the full width. Every first-stage gate strap crosses all nine
-# bus tracks and drops one via on its own clock, so each clock carries one gate
-# of each kind and crosses the same wires in every path. VSS shields lie between
-# the clock tracks. The P and PB halves share one inverter chain drawing.
+# bus that runs the full width. Every clocked gate strap crosses all nine bus
+# tracks and drops one via on its own clock, so each clock carries one gate of
+# each kind and two local inverters, and crosses the same wires in every path.
+# VSS shields lie between the clock tracks. The P and PB halves share one
+# inverter chain drawing.
 
 drc off
 load pulse_gen -force
@@ -28,7 +29,7 @@ set y_well_top    19.55
 set y_pout        [expr {$y_pdiff + 0.6}]
 set y_nout        [expr {$y_ndiff - 0.5}]
 
-set half_pitch    10.4
+set half_pitch    13.8
 set margin        1.0
 set cell_width    [expr {2 * $margin + 8 * $half_pitch}]
 
@@ -86,6 +87,10 @@ proc track_y {index} {
     global y_bus track_pitch
     return [expr {$y_bus + $index * $track_pitch}]
 }
+
+# A single finger of 1 um or less has its stripes 0.22 um off its centre, not
+# the 0.24 um that stripe_x gives, which leaves notches under a via.
+set narrow 0.22
 
 proc stripe_x {cx nf index} {
     return [expr {$cx + ($index - $nf / 2.0) * 0.48}]
@@ -215,16 +220,44 @@ proc inverter {prefix pw nw nf cx out} {
     via1 $out $y_nout
 }
 
+# Third first-stage device in parallel: one finger of 0.42 um at cs, one
+# stripe to its rail, the other up or down to the output strap in m2.
+proc third_parallel {cs y_edge y_rail y_out y_reach mid} {
+    global narrow
+    stripe_to [expr {$cs - $narrow}] $y_edge $y_rail
+    stripe_to [expr {$cs + $narrow}] $y_edge $y_reach
+    via1 [expr {$cs + $narrow}] $y_out
+    hwire metal2 [expr {$cs + $narrow}] $mid $y_out
+}
+
+# Third first-stage device at the rail end of the series stack: two fingers at
+# cs whose outer stripes go to the rail (one directly, both joined in m2) and
+# whose middle stripe joins the stack's outer stripe l0 in m2.
+proc third_series {cs rail_stripe y_edge y_rail y_supply y_node l0} {
+    stripe_to [stripe_x $cs 2 $rail_stripe] $y_edge $y_rail
+    hwire metal2 [stripe_x $cs 2 0] [stripe_x $cs 2 2] $y_supply
+    via1 [stripe_x $cs 2 0] $y_supply
+    via1 [stripe_x $cs 2 2] $y_supply
+    via1 [stripe_x $cs 2 1] $y_node
+    hwire metal2 [stripe_x $cs 2 1] $l0 $y_node
+    via1 $l0 $y_node
+}
+
 # ------------------------------------------------------------------------------
 # One half: first stage, then three inverters up to the output port
 # ------------------------------------------------------------------------------
 
-# kind P: NAND of a = CK_k and b = CK_k-1.  kind PB: pfet stack and nfet pair
-# on c = CK_k+1 and d = CK_k+2.  inputs gives the two bus tracks, left first.
-proc half {x0 kind k inputs} {
+# kind P: NAND of a = CK_k, b = CK_k-1 and e = NOT CK_k+1.  kind PB: pfet stack
+# and nfet trio on c = CK_k+1, d = CK_k+2 and e = NOT CK_k-1.  inputs gives the
+# two bus tracks of the first stage, left first, and the track that the local
+# inverter makes e from.
+proc half {x0 kind k inputs inverted} {
     global y_pdiff y_ndiff y_vdd rail_height y_pout y_nout y_jog
 
-    set c0 [expr {$x0 + 0.7}]
+    set ci [expr {$x0 + 0.7}]
+    set oi [expr {$ci + 0.85}]
+    set cs [expr {$oi + 1.1}]
+    set c0 [expr {$cs + 1.45}]
     set c1 [expr {$c0 + 1.2}]
     set o1 [expr {$c1 + 0.85}]
     set c2 [expr {$o1 + 0.85}]
@@ -234,7 +267,15 @@ proc half {x0 kind k inputs} {
     set c4 [expr {$o3 + 1.55}]
     set o4 [expr {$c4 + 1.55}]
 
-    # First stage
+    # Local inverter for the third input, on its own clock track
+    if {$kind eq "P"} {set tag E$k} else {set tag QE$k}
+    inverter $tag 0.84 0.42 1 $ci $oi
+    via1 $ci [track_y $inverted]
+    output_column $oi
+    hwire metal1 $oi $cs $y_jog
+
+    # First stage: the clocked pair and the third device, which sits at the
+    # rail end of the series stack
     if {$kind eq "P"} {
         set pw 4;   set nw 1.8
         set names {XMPB XMPA XMNB XMNA}
@@ -251,30 +292,47 @@ proc half {x0 kind k inputs} {
         gate_strap $cx
         via1 $cx [track_y $track]
     }
+    gate_strap $cs
 
     set l0 [stripe_x $c0 1 0]
     set r0 [stripe_x $c0 1 1]
     set l1 [stripe_x $c1 1 0]
     set r1 [stripe_x $c1 1 1]
     set mid [expr {($c0 + $c1) / 2}]
-    stripe_to $l0 [expr {$y_pdiff + $pw}] [expr {$y_vdd + 0.1}]
-    stripe_to $l0 [expr {$y_ndiff - $nw}] [expr {$rail_height - 0.1}]
     bridge $r0 $l1 $y_pout
     bridge $r0 $l1 $y_nout
     if {$kind eq "P"} {
         # pfets in parallel, nfets in series with the output on the right
+        stripe_to $l0 [expr {$y_pdiff + $pw}] [expr {$y_vdd + 0.1}]
         stripe_to $r1 [expr {$y_pdiff + $pw}] [expr {$y_vdd + 0.1}]
         via1 $mid $y_pout
         hwire metal2 $mid $o1 $y_pout
         via1 $o1 $y_pout
         bridge $r1 $o1 $y_nout
+
+        # third pfet in parallel, third nfet below MNB at the VSS end
+        set sw [device XMPC$k pfet 0.42 1 $cs]
+        third_parallel $cs [expr {$y_pdiff + $sw}] [expr {$y_vdd + 0.1}] \
+            $y_pout [expr {$y_pout + 0.16}] $mid
+        set sw [device XMNC$k nfet 3.6 2 $cs]
+        third_series $cs 2 [expr {$y_ndiff - $sw}] [expr {$rail_height - 0.1}] \
+            [expr {$y_ndiff - $sw + 0.5}] $y_nout $l0
     } else {
         # pfets in series with the output on the right, nfets in parallel
+        stripe_to $l0 [expr {$y_ndiff - $nw}] [expr {$rail_height - 0.1}]
         stripe_to $r1 [expr {$y_ndiff - $nw}] [expr {$rail_height - 0.1}]
         bridge $r1 $o1 $y_pout
         via1 $mid $y_nout
         hwire metal2 $mid $o1 $y_nout
         via1 $o1 $y_nout
+
+        # third pfet above MQA at the VDD end, third nfet in parallel
+        set sw [device XMQC$k pfet 13 2 $cs]
+        third_series $cs 0 [expr {$y_pdiff + $sw}] [expr {$y_vdd + 0.1}] \
+            [expr {$y_pdiff + $sw - 0.5}] $y_pout $l0
+        set sw [device XMRC$k nfet 0.42 1 $cs]
+        third_parallel $cs [expr {$y_ndiff - $sw}] [expr {$rail_height - 0.1}] \
+            $y_nout [expr {$y_nout - 0.16}] $mid
     }
     output_column $o1
 
@@ -300,15 +358,18 @@ proc half {x0 kind k inputs} {
 # Paths
 # ------------------------------------------------------------------------------
 
-# Clock n sits on track 2n+1.  Path k: a = CK_k, b = CK_k-1, c = CK_k+1, d = CK_k+2.
+# Clock n sits on track 2n+1.  Path k: a = CK_k, b = CK_k-1, c = CK_k+1,
+# d = CK_k+2, and the P half inverts CK_k+1, the PB half CK_k-1.
 proc clock_track {n} {
     return [expr {2 * (($n % 4 + 4) % 4) + 1}]
 }
 
 for {set k 0} {$k < 4} {incr k} {
     set x0 [expr {$margin + 2 * $k * $half_pitch}]
-    half $x0 P $k [list [clock_track [expr {$k - 1}]] [clock_track $k]]
-    half [expr {$x0 + $half_pitch}] PB $k [list [clock_track [expr {$k + 1}]] [clock_track [expr {$k + 2}]]]
+    half $x0 P $k [list [clock_track [expr {$k - 1}]] [clock_track $k]] \
+        [clock_track [expr {$k + 1}]]
+    half [expr {$x0 + $half_pitch}] PB $k [list [clock_track [expr {$k + 1}]] [clock_track [expr {$k + 2}]]] \
+        [clock_track [expr {$k - 1}]]
 }
 
 # ------------------------------------------------------------------------------

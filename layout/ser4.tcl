@@ -15,11 +15,11 @@ set devices {
     MNY    nfet  0.42  1
     MPY    pfet  0.42  1
     MNCQ   nfet  1.00  1
-    MNDQ   nfet  1.40  1
+    MNDQ   nfet  1.20  1
     MPCQ   pfet  2.00  1
     MPDQ   pfet  7.00  1
     MNCB   nfet  1.00  1
-    MNDB   nfet  1.40  1
+    MNDB   nfet  1.20  1
     MPCB   pfet  2.00  1
     MPDB   pfet  7.00  1
     MNQ    nfet  2.90  1
@@ -28,6 +28,14 @@ set devices {
     MPQB   pfet  6.00  1
 }
 set length 0.15
+
+# Keeper devices, drawn upright beside the output inverters (W, L in um)
+set keepers {
+    MNK    nfet  0.42  0.15
+    MPK    pfet  0.42  0.15
+    MNL    nfet  0.42  1.00
+    MPL    pfet  0.42  1.00
+}
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -444,6 +452,113 @@ proc draw_inverter {n p out x dir index} {
 }
 
 # ------------------------------------------------------------------------------
+# Keepers: each stack output is held by a switch pair gated from the other
+# output, with a long device to its rail, drawn upright left of the gate line
+# ------------------------------------------------------------------------------
+
+foreach {name type keeper_w keeper_l} $keepers {
+    set KTYPE($name) $type
+    set KW($name)    $keeper_w
+    set KL($name)    $keeper_l
+}
+
+# Generator cell with its own gate contact, placed so that its diffusion is
+# centred on (x, y). side 1 puts the contact above the diffusion and -1 below.
+array set keeper_cell {}
+
+proc upright {base inst x y side} {
+    global KTYPE KW KL keeper_cell
+    set type $KTYPE($base)
+    if {$side > 0} {set top 1; set bottom 0} else {set top 0; set bottom 1}
+    set key "$base $side"
+    if {![info exists keeper_cell($key)]} {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__${type}_01v8 SEED w $KW($base) l $KL($base) \
+            nf 1 guard 0 topc $top botc $bottom
+        set keeper_cell($key) [instance list celldef SEED]
+        select cell SEED
+        delete
+    }
+    # the generator centres the diffusion off the cell origin, away from the contact
+    set shift [expr {$type eq "pfet" ? 0.18 : 0.155}]
+    set oy [expr {$y + $side * $shift}]
+    box values 0 0 0 0
+    getcell $keeper_cell($key) child 0 0 parent [format %.3fum $x] [format %.3fum $oy]
+    identify $inst
+}
+
+# source/drain strip of an upright device, off its centre
+proc upright_strip {base} {
+    global KL
+    return [expr {$KL($base) / 2.0 + 0.145}]
+}
+
+# The switches share one gate poly at x_k. The long NMOS lies to its right and
+# the long PMOS to its left, so that no two gate heads of different nets face
+# each other across the gap between the rows. The gate comes in m3 from the
+# other output's spine at x_tap, and the m3 runs on to x_stub, so that both
+# outputs carry the same length of it.
+proc draw_keeper {x_gate node_n node_p dir suffix x_tap x_stub} {
+    global inv_vdd rail_half
+    set y_n   [expr {$dir * 0.97}]
+    set y_p   [expr {$dir * 2.43}]
+    set x_k   [expr {$x_gate - 4.0}]
+    set x_ln  [expr {$x_k + 1.5}]
+    set x_lp  [expr {$x_k - 1.5}]
+    set half  0.21
+
+    upright MNK XMNK$suffix $x_k  $y_n $dir
+    upright MNL XMNL$suffix $x_ln $y_n $dir
+    upright MPK XMPK$suffix $x_k  $y_p [expr {-$dir}]
+    upright MPL XMPL$suffix $x_lp $y_p [expr {-$dir}]
+
+    set sl [upright_strip MNL]
+    set sk [upright_strip MNK]
+
+    # NMOS: output, switch, long device, rail
+    rect m1 [expr {$x_k + $sk - 0.115}] [expr {$y_n - 0.115}] \
+            [expr {$x_ln - $sl + 0.115}] [expr {$y_n + 0.115}]
+    name_net $node_n m1 [expr {($x_k + $x_ln) / 2.0}] $y_n
+    rect m1 [expr {$x_ln + $sl - 0.115}] [expr {$y_n - $dir * $half}] \
+            [expr {$x_ln + $sl + 0.115}] [expr {$dir * ($rail_half - 0.1)}]
+
+    # PMOS: output, switch, long device, rail
+    rect m1 [expr {$x_lp + $sl - 0.115}] [expr {$y_p - 0.115}] \
+            [expr {$x_k - $sk + 0.115}] [expr {$y_p + 0.115}]
+    name_net $node_p m1 [expr {($x_k + $x_lp) / 2.0}] $y_p
+    rect m1 [expr {$x_lp - $sl - 0.115}] [expr {$y_p + $dir * $half}] \
+            [expr {$x_lp - $sl + 0.115}] [expr {$dir * ($inv_vdd - $rail_half + 0.1)}]
+
+    # switch outputs to the gate line in m2; the NMOS run ends on the pad of
+    # the gate line's own via down to the spine
+    via1 [expr {$x_k - $sk}] $y_n
+    rect m2 [expr {$x_k - $sk}] [expr {$y_n - 0.13}] $x_gate [expr {$y_n + 0.13}]
+    via1 [expr {$x_k + $sk}] $y_p
+    via1 $x_gate $y_p
+    rect m2 [expr {$x_k + $sk}] [expr {$y_p - 0.13}] $x_gate [expr {$y_p + 0.13}]
+
+    # switch gates: one poly, fed in m3 from the other spine
+    set y_g [expr {$dir * 1.70}]
+    rect poly [expr {$x_k - 0.165}] [expr {$y_n + $dir * 0.45}] \
+              [expr {$x_k + 0.165}] [expr {$y_p - $dir * 0.45}]
+    rect m1 [expr {$x_k - 0.115}] [expr {$y_n + $dir * 0.40}] \
+            [expr {$x_k + 0.115}] [expr {$y_p - $dir * 0.44}]
+    via1 $x_k $y_g
+    via2 $x_k $y_g
+    via3 $x_tap $y_g
+    rect m3 [expr {min($x_k, $x_tap, $x_stub) - 0.19}] [expr {$y_g - 0.19}] \
+            [expr {max($x_k, $x_tap, $x_stub) + 0.19}] [expr {$y_g + 0.19}]
+
+    # long-device gates: the NMOS up to VDD, the PMOS down to VSS
+    set x_tn [expr {$x_ln + 0.2}]
+    rect m1 [expr {$x_tn - 0.115}] [expr {$y_n + $dir * 0.40}] \
+            [expr {$x_tn + 0.115}] [expr {$dir * ($inv_vdd - $rail_half + 0.1)}]
+    set x_tp [expr {$x_lp - 0.2}]
+    rect m1 [expr {$x_tp - 0.115}] [expr {$y_p - $dir * 0.44}] \
+            [expr {$x_tp + 0.115}] [expr {$dir * ($rail_half - 0.1)}]
+}
+
+# ------------------------------------------------------------------------------
 # Slots, spines and inverters
 # ------------------------------------------------------------------------------
 
@@ -455,6 +570,12 @@ foreach {rail dir} $slot_rail {
 
 draw_inverter MNQ  MPQ  Q  $col_q  1 13
 draw_inverter MNQB MPQB QB $col_b -1 14
+# The xq keeper's gate runs from col_b and the xb keeper's from col_q, which
+# is nearer, so the latter's m3 runs on past col_q by the difference.
+set tap_q [expr {$col_b - ($col_q - 4.0)}]
+set tap_b [expr {($col_b - 4.0) - $col_q}]
+draw_keeper $col_q kn_q kp_q  1 Q $col_b $col_b
+draw_keeper $col_b kn_b kp_b -1 B $col_q [expr {$col_q - ($tap_q - $tap_b)}]
 
 foreach {net col} [list xq $col_q xb $col_b] {
     # m3 joins of S0 with S1 and of S2 with S3, at their shared VSS rail
