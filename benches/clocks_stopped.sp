@@ -163,6 +163,18 @@ set num_threads=1
 * resting level before the current is read (about 10 ms at fast, 0 C).
 tran 10p 20.01m 0 100u
 
+* The phases must have run: slot 0's pulse and the lone 1 of ser4 0 appear at
+* full swing before the stop.
+let vtop = v(vdd_pg)[0]
+let p0_max = 0
+let q0_max = 0
+meas tran p0_max max v(p0) from=0 to=8.2n
+meas tran q0_max max v(xs0.q) from=0 to=8.2n
+if p0_max < 0.8*vtop or q0_max < 0.8*vtop
+  echo "error: the pulses or ser4 0's output did not run before the stop"
+  quit 1
+end
+
 * Currents are averaged over the last millisecond of each hold, which ends at
 * thigh and tend of the parameters above.
 let low_from = 9.0000082m
