@@ -252,6 +252,11 @@ rterm txp txn 100
 
 .options klu
 
+* The phases start low, which selects no slot, so xq and xb of each ser4 are a
+* latch held only by its keepers. The operating point is steered to one state
+* of each, because with mismatch at fast it could fail to find either.
+.nodeset v(xst0.xser.xq)=0 v(xst0.xser.xb)=1.8 v(xrser.xq)=0 v(xrser.xb)=1.8
+
 .control
 set num_threads=1
 save v(txp) v(txn) v(rail_vdd) v(rail_vss) v(p0) v(p1) v(p2) v(p3)
