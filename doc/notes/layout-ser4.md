@@ -43,13 +43,24 @@ The device table at the top of the script holds every width and finger count, an
 | MNX | nfet | 0.42 | 1 | MPX | pfet | 0.42 | 1 |
 | MNY | nfet | 0.42 | 1 | MPY | pfet | 0.42 | 1 |
 | MNCQ | nfet | 1.00 | 1 | MPCQ | pfet | 2.00 | 1 |
-| MNDQ | nfet | 1.40 | 1 | MPDQ | pfet | 7.00 | 1 |
+| MNDQ | nfet | 1.20 | 1 | MPDQ | pfet | 7.00 | 1 |
 | MNCB | nfet | 1.00 | 1 | MPCB | pfet | 2.00 | 1 |
-| MNDB | nfet | 1.40 | 1 | MPDB | pfet | 7.00 | 1 |
+| MNDB | nfet | 1.20 | 1 | MPDB | pfet | 7.00 | 1 |
 | MNQ | nfet | 2.90 | 1 | MPQ | pfet | 6.00 | 1 |
 | MNQB | nfet | 2.90 | 1 | MPQB | pfet | 6.00 | 1 |
 
-All gates are 0.15 um long. Each finger is a generator cell without gate contacts, and the script draws the gate poly out to a contact at each end with the generator's own contact geometry. The top-cell poly starts 0.05 um beyond each diffusion edge, inside the generator's 0.13 um end cap, so that no gate forms outside the generator cells. A device of several fingers is drawn as that many generator cells of W/fingers side by side along the gate, 0.34 um apart, with the gate poly and both m1 strips carried across the gaps. A trial with fingers on MPDQ, MPQ and MNQB passed DRC and LVS, the fingers being merged as parallel devices.
+The keepers on xq and xb are listed in a table of their own, because they are drawn upright (gate along y) in the free space of the inverter rows, left of the gate line of the Q or QB inverter. Each is a generator cell with its own gate contact on the side that faces the other row.
+
+| Device | Type | W (um) | L (um) | Gate |
+|---|---|---|---|---|
+| MNKQ, MNKB | nfet | 0.42 | 0.15 | xb, xq |
+| MPKQ, MPKB | pfet | 0.42 | 0.15 | xb, xq |
+| MNLQ, MNLB | nfet | 0.42 | 1.00 | VDD |
+| MPLQ, MPLB | pfet | 0.42 | 1.00 | VSS |
+
+The two switches of a keeper share one poly. The long NMOS lies to their right and the long PMOS to their left, so that no two gate heads of different nets face each other across the gap between the rows, where they would be 0.12 um apart against the 0.21 um poly spacing. The switch outputs reach the inverter's gate line in m2, and the switch gate is fed in m3 from the other output's m4 spine. The feed of the xb keeper runs on past the xq spine by 8 um, the amount by which it is shorter than the feed of the xq keeper, so that xq and xb carry the same m3. The keepers fit in the cell's existing outline.
+
+Every turned gate is 0.15 um long. Each finger is a generator cell without gate contacts, and the script draws the gate poly out to a contact at each end with the generator's own contact geometry. The top-cell poly starts 0.05 um beyond each diffusion edge, inside the generator's 0.13 um end cap, so that no gate forms outside the generator cells. A device of several fingers is drawn as that many generator cells of W/fingers side by side along the gate, 0.34 um apart, with the gate poly and both m1 strips carried across the gaps. A trial with fingers on MPDQ, MPQ and MNQB passed DRC and LVS, the fingers being merged as parallel devices.
 
 ## 4 Wiring
 
@@ -101,6 +112,28 @@ The table below compares the extracted cell with the schematic. The row ser4_slo
 | q_fall_ps | 41.3 | 51.2 | 34.7 | 33.0 | 40.9 | 27.9 |
 
 The bench loads Q and QB with their next stage as in segment 6: 20 um of route, a predriver each, and the 32-unit leg into its share of the 50 ohm DAC. The slot spread stays below 0.1 ps. The wiring slows the Q edges by 4 to 11 ps and changes the Q/QB skew by −0.8 to +3.4 ps. xq and xb carry the same wiring within 0.02 fF. The figures are for the cell with MPDQ and MPDB at 7.0 um, after the Q/QB evening of the schematic (segment-txp-txn-skew.md).
+
+With the keepers and MNDQ and MNDB at 1.2 um, the cell was checked again with `signoff run signoff/serialiser.toml` on commit a7dcd03 (SIGNOFF PASS), which gave the figures below.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck | 0 |
+| DRC, Magic drc(full) | 0 |
+| LVS | 68 devices and 16 ports match |
+| ser4.area_um2 | 899.25 |
+| ser4.wiring_fF | 169.4 |
+
+The row's figures from the same run are listed below, beside those of `signoff sim signoff/serialiser.toml ser4_slots --schematic` on the same commit.
+
+| Figure | Typical | Slow | Fast | Schematic typical | Schematic slow | Schematic fast |
+|---|---|---|---|---|---|---|
+| slot_spread_ps | 0.083 | 0.206 | 0.050 | 0.0002 | 0.0008 | 0.0002 |
+| slot0_width_ps | 502.5 | 489.9 | 509.4 | 501.9 | 495.6 | 505.7 |
+| q_qb_skew_ps | 2.99 | 8.48 | 9.53 | 1.95 | 4.55 | 5.73 |
+| q_rise_ps | 50.4 | 65.8 | 40.7 | 38.8 | 49.8 | 32.0 |
+| q_fall_ps | 45.0 | 55.8 | 37.7 | 33.7 | 41.8 | 28.3 |
+
+Against the cell before the keepers, Q's edges are 3 to 7 ps slower and the Q/QB skew has grown by 2 to 4 ps at slow and fast, where Q rises late at slow and early at fast.
 
 ## 7 Rules met on the way
 
