@@ -64,40 +64,19 @@ set length 0.15
 # Set-up
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] draw.tcl]
+
 foreach {name type width fingers} $devices {
     set TYPE($name) $type
     set W($name)    $width
     set NF($name)   $fingers
 }
 
-file mkdir build/layout
-cd build/layout
-# Remove the last run's cell, which load would otherwise read back.
-foreach old [glob -nocomplain ser4.mag ser4.gds] {
-    file delete $old
-}
-
-drc off
-load ser4 -silent
-cellname delete "(UNNAMED)"
-units internal
-snap internal
-box values 0 0 0 0
+open_cell ser4
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-
-# um to internal units (5 nm)
-proc to_grid {x} {
-    return [expr {int(round($x * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [to_grid [expr {min($x1, $x2)}]] [to_grid [expr {min($y1, $y2)}]] \
-               [to_grid [expr {max($x1, $x2)}]] [to_grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
 
 proc crect {layer x y w h} {
     rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
@@ -514,14 +493,6 @@ pin VSS m1 [expr {$width / 2.0}] 0.0 16
 # Check and write
 # ------------------------------------------------------------------------------
 
-select top cell
-drc on
-drc check
-drc catchup
-drc count total
+write_cell ser4
 puts [format "ser4: %.2f um wide, %.2f um high" $width [expr {2 * $top}]]
-
-save ser4
-writeall force
-gds write ser4
 quit -noprompt

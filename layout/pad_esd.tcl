@@ -1,0 +1,196 @@
+# ------------------------------------------------------------------------------
+# pad_esd.tcl                 bond pad and its two ESD diodes
+# ------------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# Sizes (um)
+# ------------------------------------------------------------------------------
+
+# diode stripes
+set d1_stripes      16
+set d2_stripes      8
+set stripe_length   9.5
+set diode_width     0.25
+set tap_width       0.41
+set junction_gap    0.27
+set pitch           [expr {$tap_width + $junction_gap + $diode_width + $junction_gap}]
+
+# bond pad, as the kit's own pad cells: 60 x 70 um opening, metal5 2.7 um
+# beyond it, and a contacted metal4 ring under the rim only
+set opening_width   60.0
+set opening_height  70.0
+set rim             2.7
+
+# buses
+set bus_gap         0.50
+set block_gap       1.50
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] draw.tcl]
+open_cell pad_esd
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+# Metal stack from m1 up to top over one box, with a via field on each level.
+# Magic cuts each via field into an array.
+proc stack {x1 y1 x2 y2 top} {
+    set levels {m1 m2 m3 m4}
+    set vias   {via1 via2 via3}
+    set inset  {0.06 0.08 0.10}
+    for {set i 0} {$i < [lsearch $levels $top] + 1} {incr i} {
+        rect [lindex $levels $i] $x1 $y1 $x2 $y2
+        if {$i > 0} {
+            set margin [lindex $inset [expr {$i - 1}]]
+            rect [lindex $vias [expr {$i - 1}]] [expr {$x1 + $margin}] [expr {$y1 + $margin}] \
+                                                [expr {$x2 - $margin}] [expr {$y2 - $margin}]
+        }
+    }
+}
+
+# Vertical stripe of diffusion with one contact row, li and mcon along it.
+# The row stops end_inset short of the stripe's ends (0.06 in a diode, 0.12 in
+# a tap).
+proc stripe {diff contact x y1 y2 width end_inset} {
+    set half [expr {$width / 2.0}]
+    rect $diff [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    set first [expr {$y1 + $end_inset}]
+    set last  [expr {$y2 - $end_inset}]
+    rect $contact [expr {$x - 0.085}] $first [expr {$x + 0.085}] $last
+    rect li       [expr {$x - 0.085}] [expr {$first - 0.08}] [expr {$x + 0.085}] [expr {$last + 0.08}]
+    rect mcon     [expr {$x - 0.085}] $first [expr {$x + 0.085}] $last
+}
+
+# m1 finger over a stripe
+proc finger {x y1 y2} {
+    rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+
+# Via stack from a diode finger up to the metal4 of the pad rim, two cuts wide
+proc riser {x y1 y2} {
+    rect m1   [expr {$x - 0.40}] $y1 [expr {$x + 0.40}] $y2
+    rect via1 [expr {$x - 0.35}] [expr {$y1 + 0.06}] [expr {$x + 0.35}] [expr {$y2 - 0.06}]
+    rect m2   [expr {$x - 0.40}] $y1 [expr {$x + 0.40}] $y2
+    rect via2 [expr {$x - 0.35}] [expr {$y1 + 0.06}] [expr {$x + 0.35}] [expr {$y2 - 0.06}]
+    rect m3   [expr {$x - 0.40}] $y1 [expr {$x + 0.40}] $y2
+    rect via3 [expr {$x - 0.36}] [expr {$y1 + 0.06}] [expr {$x + 0.36}] [expr {$y2 - 0.06}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# ------------------------------------------------------------------------------
+# Floorplan (y up from the bottom of the rail buses)
+# ------------------------------------------------------------------------------
+
+set tap_bar_low     1.05
+set tap_bar_high    [expr {$tap_bar_low + $tap_width}]
+set stripe_low      [expr {$tap_bar_high + $junction_gap}]
+set stripe_high     [expr {$stripe_low + $stripe_length}]
+set pad_low         [expr {$stripe_high + $bus_gap}]
+
+set d1_width        [expr {$d1_stripes * $pitch + $tap_width}]
+set d2_width        [expr {$d2_stripes * $pitch + $tap_width}]
+set pad_width       [expr {$opening_width + 2 * $rim}]
+set pad_height      [expr {$opening_height + 2 * $rim}]
+set d1_left         [expr {($pad_width - $d1_width - $block_gap - $d2_width) / 2.0}]
+set d2_left         [expr {$d1_left + $d1_width + $block_gap}]
+
+# ------------------------------------------------------------------------------
+# One diode: taps and diode stripes alternating, taps outermost
+# ------------------------------------------------------------------------------
+
+# D1 is n+ on the substrate with p+ taps to VSS, D2 is p+ in an n-well with n+
+# taps to VDD. The diode fingers reach up into the pad bus and the tap fingers
+# down into the rail bus.
+proc diode_block {left stripes diff diff_contact tap tap_contact} {
+    global pitch tap_width diode_width junction_gap
+    global tap_bar_low tap_bar_high stripe_low stripe_high pad_low rim
+
+    set right [expr {$left + $stripes * $pitch + $tap_width}]
+
+    # tap bar along the rail bus, contacted over its whole length
+    rect $tap $left $tap_bar_low $right $tap_bar_high
+    set mid [expr {($tap_bar_low + $tap_bar_high) / 2.0}]
+    rect $tap_contact [expr {$left + 0.12}] [expr {$mid - 0.085}] [expr {$right - 0.12}] [expr {$mid + 0.085}]
+    rect li           [expr {$left + 0.04}] [expr {$mid - 0.085}] [expr {$right - 0.04}] [expr {$mid + 0.085}]
+    rect mcon         [expr {$left + 0.12}] [expr {$mid - 0.085}] [expr {$right - 0.12}] [expr {$mid + 0.085}]
+
+    for {set i 0} {$i <= $stripes} {incr i} {
+        set x [expr {$left + $i * $pitch + $tap_width / 2.0}]
+        stripe $tap $tap_contact $x $tap_bar_low $stripe_high $tap_width 0.12
+        finger $x 0.0 [expr {$stripe_high - 0.06}]
+    }
+    for {set i 0} {$i < $stripes} {incr i} {
+        set x [expr {$left + $i * $pitch + $tap_width + $junction_gap + $diode_width / 2.0}]
+        stripe $diff $diff_contact $x $stripe_low $stripe_high $diode_width 0.06
+        finger $x $stripe_low [expr {$pad_low + 0.3}]
+        riser $x [expr {$pad_low + 0.3}] [expr {$pad_low + $rim - 0.3}]
+    }
+    return $right
+}
+
+# ------------------------------------------------------------------------------
+# Diodes
+# ------------------------------------------------------------------------------
+
+set d1_right [diode_block $d1_left $d1_stripes ndiode ndic psd psc]
+set d2_right [diode_block $d2_left $d2_stripes pdiode pdic nsd nsc]
+
+rect nwell [expr {$d2_left - 0.18}] [expr {$tap_bar_low - 0.18}] \
+           [expr {$d2_right + 0.18}] [expr {$stripe_high + 0.18}]
+
+# ------------------------------------------------------------------------------
+# Rail buses: m1 to m3 under each tap bar
+# ------------------------------------------------------------------------------
+
+stack $d1_left 0.0 $d1_right $tap_bar_high m3
+stack $d2_left 0.0 $d2_right $tap_bar_high m3
+
+# ------------------------------------------------------------------------------
+# Pad: metal4 rim ring with via4, metal5 plate, opening
+# ------------------------------------------------------------------------------
+
+set pad_high    [expr {$pad_low + $pad_height}]
+set inner_low   [expr {$pad_low + $rim}]
+set inner_high  [expr {$pad_high - $rim}]
+
+# the bottom rim takes every diode finger's riser
+rect m4 0.0 $pad_low $pad_width $inner_low
+rect m4 0.0 $inner_high $pad_width $pad_high
+rect m4 0.0 $inner_low $rim $inner_high
+rect m4 [expr {$pad_width - $rim}] $inner_low $pad_width $inner_high
+
+foreach {x1 y1 x2 y2} [list \
+        0.0 $pad_low $pad_width $inner_low \
+        0.0 $inner_high $pad_width $pad_high \
+        0.0 $inner_low $rim $inner_high \
+        [expr {$pad_width - $rim}] $inner_low $pad_width $inner_high] {
+    rect via4 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+}
+rect m5 0.0 $pad_low $pad_width $pad_high
+rect glass $rim $inner_low [expr {$pad_width - $rim}] $inner_high
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+set pad_mid [expr {$pad_width / 2.0}]
+pin PAD m5 [expr {$pad_mid - 1.0}] [expr {$pad_low + 1.0}] [expr {$pad_mid + 1.0}] [expr {$pad_low + 2.0}]
+pin VSS m3 [expr {$d1_left + 0.5}] 0.2 [expr {$d1_left + 1.5}] 1.2
+pin VDD m3 [expr {$d2_left + 0.5}] 0.2 [expr {$d2_left + 1.5}] 1.2
+
+# ------------------------------------------------------------------------------
+# Check and write
+# ------------------------------------------------------------------------------
+
+write_cell pad_esd
+puts [format "pad_esd: %.2f um wide, %.2f um high" $pad_width $pad_high]
+quit -noprompt
