@@ -29,7 +29,7 @@ The table lists each finding with its failing case, its severity, the fix, and t
      - The stock flow times only tt_025C_1v80, so the slack rows would be typical figures without derate, and the SEG output window and the CLK125 to CLK250 crossing go unchecked.
      - high
      - The flow script sets the slow and fast corners (ss_100C_1v60, ff_n40C_1v95) with a 5 % derate and prints the worse.
-     - Later part: flow/run.py prints the setup and hold slack of each corner beside the worse, but the flow does not close yet and is not a bench of signoff/lane.toml (pending ``flow``).
+     - Now: the flow bench of signoff/lane.toml, whose script times the routed block at each corner alone and prints the setup and hold slack of each beside the worse, which the rows judge.
    * - R2
      - V0 taken from the settled 0.85 V level makes the far end too mild (14 % top-eye shrink instead of 20 %), so untrained data already meets the level mismatch row.
      - high
@@ -152,7 +152,7 @@ The first transistor lane was reviewed as built. Its leaf netlists and SPICE lev
 5 Findings of the review of the trained lane
 ============================================
 
-The lane at commit 0d3bde6 was reviewed as built, with its logic, firmware, model and flow read and rerun in short probes. The findings repaired so far are listed below with their cover.
+The lane at commit 0d3bde6 was reviewed as built, with its logic, firmware, model and flow read and rerun in short probes. Its findings are listed below with their cover.
 
 .. list-table::
    :header-rows: 1
@@ -178,11 +178,56 @@ The lane at commit 0d3bde6 was reviewed as built, with its logic, firmware, mode
      - medium
      - The firmware keeps the table and coefficients of the window with the largest worst eye, writes them back and commits them on any failure or time-out, and reports coefficients only once LIVE reads back their table.
      - Now: the logic cases no_calibration and leg_fault compare LIVE with the best window's table as the bench saw the reports, and the coefficients with LIVE.
+   * - T4
+     - model_error_pct compared the lane's eyes with the model's after a latency and phase search of the model's own, so a timing error of the model was searched away. With every leg delay of the model 150 ps late the agreement still read 3.8 %.
+     - medium
+     - The model's eyes are read at the lane's latency and sampling phase over the same symbols, and the link bench prints the model's own best phase and the difference beside model_error_pct.
+     - Now: the model_agreement row of the link bench at every corner, and tests of a quarter-UI and a whole-UI offset (doc/notes/model-lane-phase.md). The late model reads 80.3 % at the lane's phase.
+   * - T5
+     - D1's 151 µm counted all four sides of 84 single-contact islands, about 16 mA a contact at 1.33 A, and the ESD diode models put 2.49 V across D1 at that current.
+     - high
+     - D1 and D2 are plain kit diodes drawn as contacted stripes with a tap on each side: 304 µm of D1 edge and 152 µm of D2 edge face a contacted tap, 4.4 and 8.8 mA/µm at 1.33 A, with 448 and 224 diode contacts. The datasheet gives the HBM budget and the rail clamp that the pad ring must provide.
+     - Now: the drawn cell's DRC and LVS in signoff/pad.toml, and the pad_hbm bench at 1.33 A. The budget does not close at slow with the contact resistance counted (doc/notes/pad_esd-drawn.md).
+   * - T6
+     - The schematic scaled the ESD models' area to reach 200 fF, Magic and netgen know only the plain diodes, and the bond pad and its wiring were not counted.
+     - high
+     - pad_esd is drawn in Magic with its bond pad, on the plain diodes, and the lane simulates the extracted cell.
+     - Now: the pad_cap row on the extracted cell in signoff/pad.toml at every corner, with DRC 0 and an LVS match, and the planted fault pad_d2_stripe_count.
+   * - T7
+     - The package resonance sat at 175 MHz with 5.6 Ω of rail impedance, and no bench drove it. A pattern of outer and inner symbols repeating near the resonance moved the rail by more than the 50 mV budget at fast.
+     - medium
+     - The damped half of each decap slice was tripled to 384 gates behind 20 Ω (976 pF in all), which lowers the peak to 2.6 to 2.7 Ω.
+     - Now: the rail bench with the rows rail_droop and rail_peak (50 mV) at every corner, sweeping the repeat rate from 100 to 300 MHz (doc/notes/rail-resonance.md).
+   * - T8
+     - With the four phases stopped, every PB was low, and a slot's data pull-up fought another slot's preset: 273 to 538 µA a ser4.
+     - medium
+     - pulse_gen's first stages take a third phase input, so stopped phases give P low and PB high, and ser4 gains keepers on xq and xb gated from the other output. Both cells were redrawn.
+     - Now: the clocks_stopped bench with the row ser4_stopped_current (10 µA) in signoff/serialiser.toml (doc/notes/ser4-stopped-clocks.md).
+   * - T9
+     - ngspice's compose folded a negative P/PB offset into the one before it, so pulse_width printed 6.48 ps for offsets of +8.05 and −1.67 ps.
+     - low
+     - Every vector of measured values is built by index. The notes and the crossed-corner table were corrected.
+     - Now: tests/test_bench_vectors.py, with a known negative offset, and a check that no bench composes measured values.
    * - T10
      - An abort ignored while busy and a commit accepted in TIMEOUT both passed all seven logic cases. The 10 dB case ran at the 8 dB channel's V0 of 580 mV, a milder far end than that channel's own.
      - medium
      - Cases abort_busy and commit_timeout. The logic bench measures the 10 dB channel's V0 on the untrained model, as the far end's V0 was fixed, and runs train_10db and checker_unlocked at it.
      - Now: the eleven logic cases, each of the two sequencer slips caught by its case.
+   * - T11
+     - With 4 ps rms of random jitter the model's phase scan at slow opens 0.297 UI at 1e-12, under the 0.30 UI that the transient meets, while the datasheet printed only the additive budget.
+     - medium
+     - The jitter budget prints the scanned width beside the additive budget and explains the difference. Widening it is a design goal, not a row.
+     - Now: ``make jitter`` writes both (doc/jitter_budget.md).
+   * - T12
+     - The README and the datasheet described an earlier commit, design_review.rst's L1 row had three cells in a five-column table, figures disagreed between documents, and the README had no block diagram or set-up commands.
+     - medium
+     - The documents take their figures from the CI run of the final commit, the L1 row is whole, and the README opens with the IP, its diagram, its results and its two set-up commands.
+     - Now: tests/test_docs.py renders this page with docutils and fails on any warning.
+   * - T13
+     - The SST source impedance is not trimmed, and the datasheet gave no swing, common mode, edge time or return loss.
+     - medium
+     - None yet for the trim. The datasheet gives the output at the pads at each corner, with the source impedance as measured, and says plainly that it is not trimmed.
+     - Now: the return_loss bench (differential impedance and SDD22 at 1 GHz at the mid code, swing, common mode and edges into 100 Ω).
    * - T14
      - The logic did not close in the stock flow: the rx path into the checker's count missed setup at slow, and detailed routing stalled at 33 to 55 violations on a met1 planned to 70 %.
      - high
