@@ -50,20 +50,23 @@ include rtl/rtl.mk model/model.mk fw/fw.mk tb/tb.mk benches/crossed.mk layout/la
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# The drawn cells' configurations run beside the lane's, whose link bench
-# leaves most cores idle, and their logs are printed after the lane's verdict.
+# Every configuration in signoff/ is run whole. The drawn cells' own
+# configurations run beside the lane's, whose link bench leaves most cores
+# idle, and their logs are printed after the lane's verdict.
+CONFIGS := $(filter-out lane,$(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
+
 signoff: all layout
 	@mkdir -p $(BUILD)
-	signoff run signoff/serialiser.toml > $(BUILD)/signoff-serialiser.log 2>&1 & \
-	serialiser=$$!; \
-	signoff run signoff/pad.toml > $(BUILD)/signoff-pad.log 2>&1 & \
-	pad=$$!; \
-	signoff run signoff/lane.toml; lane=$$?; \
-	wait $$serialiser; drawn=$$?; \
-	wait $$pad; pad_cell=$$?; \
-	echo; echo "signoff run signoff/serialiser.toml"; cat $(BUILD)/signoff-serialiser.log; \
-	echo; echo "signoff run signoff/pad.toml"; cat $(BUILD)/signoff-pad.log; \
-	test $$lane -eq 0 && test $$drawn -eq 0 && test $$pad_cell -eq 0
+	@pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run signoff/$$config.toml > $(BUILD)/signoff-$$config.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/lane.toml; status=$$?; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo; echo "signoff run signoff/$$config.toml"; cat $(BUILD)/signoff-$$config.log; \
+	done; \
+	exit $$status
 
 check: test signoff
 
