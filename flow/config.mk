@@ -49,7 +49,8 @@ export SETUP_SLACK_MARGIN = 0.1
 # leave 80 % of met1 to the global router, and detailed routing then starts at
 # several thousand violations. The adjustment is set at the floorplan, so every
 # later stage's congestion estimate sees it.
-export FASTROUTE_TCL = $(LANE_ROOT)/flow/fastroute.tcl
+export FASTROUTE_TCL         = $(LANE_ROOT)/flow/fastroute.tcl
+export POST_GLOBAL_ROUTE_TCL = $(LANE_ROOT)/flow/antenna.tcl
 
 # The detailed router's last violations gathered on a222oi_1, so it is kept out
 # of synthesis and repair, next to the platform's own list.

@@ -19,3 +19,7 @@ flow/config.mk repairs hold to 0.1 ns. A run of `python3 flow/run.py` on 4 threa
 | Transition / capacitance / fanout violations | 0 / 0 / 3 | 0 / 0 / 3 |
 
 Routing ended at 0 violations after 17 passes in 4 calls, on 14,459 cells (154,323 µm² in a 315,998 µm² core, 48.8 %). The run took 46.7 min of wall time and 117.4 CPU minutes on a machine loaded by other simulations. The three fanout violations remain, each a buffer driving 17 loads where the antenna repair added a diode after the last repair of the design rules. No row judges them, and they stand in signoff/pending.
+
+## 4 Routing calls
+
+Each antenna repair after detailed routing starts a further detailed routing call, and each call first analyses pin access again, about 9 CPU minutes on this block. The run above made four calls (14, 1 and 1 antenna violations repaired in turn), and detailed routing took 91 of its 117 CPU minutes. flow/antenna.tcl, given as POST_GLOBAL_ROUTE_TCL, repairs antennas once more on the global routes with a ratio margin of 20 %, which places about 70 diodes more before detailed routing. A run of `python3 flow/run.py` on 4 threads (commit 8d91d31 with antenna.tcl as now committed) then made two calls (13 antenna violations repaired once), 11 passes in all, and read setup +0.205 / +0.631 ns and hold +0.110 / +0.194 ns at slow / fast with 0 routing violations, on 14,520 cells. It took 97.4 CPU minutes and 34.5 min of wall time, against 117.4 and 46.7. The added diodes leave 7 buffers at 17 loads against the fanout limit of 16 at each corner, where the run above left 3. A repair_design after the margin's diodes, inside an incremental global route, stopped the flow with EST-0104 (inconsistent parasitics state) in two runs, so it was dropped.
