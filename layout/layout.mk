@@ -4,7 +4,7 @@
 
 MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS    := pulse_gen ser4
+LAYOUTS    := pulse_gen ser4 mux2_latch
 LAYOUT_GDS := $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
 .PHONY: layout
