@@ -50,16 +50,20 @@ include rtl/rtl.mk model/model.mk fw/fw.mk tb/tb.mk benches/crossed.mk layout/la
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# The drawn cells' configuration runs beside the lane's, whose link bench
-# leaves most cores idle, and its log is printed after the lane's verdict.
+# The drawn cells' configurations run beside the lane's, whose link bench
+# leaves most cores idle, and their logs are printed after the lane's verdict.
 signoff: all layout
 	@mkdir -p $(BUILD)
 	signoff run signoff/serialiser.toml > $(BUILD)/signoff-serialiser.log 2>&1 & \
 	serialiser=$$!; \
+	signoff run signoff/mux2.toml > $(BUILD)/signoff-mux2.log 2>&1 & \
+	mux2=$$!; \
 	signoff run signoff/lane.toml; lane=$$?; \
 	wait $$serialiser; drawn=$$?; \
+	wait $$mux2; latch=$$?; \
 	echo; echo "signoff run signoff/serialiser.toml"; cat $(BUILD)/signoff-serialiser.log; \
-	test $$lane -eq 0 && test $$drawn -eq 0
+	echo; echo "signoff run signoff/mux2.toml"; cat $(BUILD)/signoff-mux2.log; \
+	test $$lane -eq 0 && test $$drawn -eq 0 && test $$latch -eq 0
 
 check: test signoff
 

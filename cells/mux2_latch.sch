@@ -15,7 +15,7 @@ C {devices/opin.sym} 0 -120 0 0 {name=p7 lab=Y}
 C {devices/iopin.sym} 0 -90 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} 0 -60 0 0 {name=p9 lab=VSS}
 T {A master, open while CKC is low} 300 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNAM W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNAM W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -23,8 +23,8 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l1 lab=CKCB}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l2 lab=am}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l3 lab=A}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l4 lab=VSS}
-T {minimum; am is kept while CKC is high} 360 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 0 0 0 {name=MPAM W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {am settles at slow with its drawn wiring} 360 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 0 0 0 {name=MPAM W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 600 0 0 0 {name=l5 lab=CKC}
 C {devices/lab_pin.sym} 640 -30 0 1 {name=l6 lab=A}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l7 lab=am}
 C {devices/lab_pin.sym} 640 0 0 1 {name=l8 lab=VDD}
-T {minimum} 680 -10 0 0 0.2 0.2 {}
+T {carries the top of a rising am} 680 -10 0 0 0.2 0.2 {}
 T {A select, on while CKC and CKS are high} 300 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 160 0 0 {name=MPYAD W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 320 130 0 1 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 320 190 0 1 {name=l11 lab=ya_p1}
 C {devices/lab_pin.sym} 320 160 0 1 {name=l12 lab=VDD}
 T {three in series, clock to Y} 360 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 160 0 0 {name=MPYAC W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 620 160 0 0 {name=MPYAC W=4.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -51,8 +51,8 @@ C {devices/lab_pin.sym} 600 160 0 0 {name=l13 lab=CKCB}
 C {devices/lab_pin.sym} 640 130 0 1 {name=l14 lab=ya_p1}
 C {devices/lab_pin.sym} 640 190 0 1 {name=l15 lab=ya_p2}
 C {devices/lab_pin.sym} 640 160 0 1 {name=l16 lab=VDD}
-T {held down by the CKCB pin load} 680 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 160 0 0 {name=MPYAS W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {clock to Y at slow, drawn cell} 680 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 160 0 0 {name=MPYAS W=4.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -60,8 +60,8 @@ C {devices/lab_pin.sym} 920 160 0 0 {name=l17 lab=CKSB}
 C {devices/lab_pin.sym} 960 130 0 1 {name=l18 lab=ya_p2}
 C {devices/lab_pin.sym} 960 190 0 1 {name=l19 lab=yb}
 C {devices/lab_pin.sym} 960 160 0 1 {name=l20 lab=VDD}
-T {three in series, clock to Y} 1000 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 160 0 0 {name=MNYAS W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {clock to Y at slow, drawn cell} 1000 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 160 0 0 {name=MNYAS W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -69,8 +69,8 @@ C {devices/lab_pin.sym} 1240 160 0 0 {name=l21 lab=CKS}
 C {devices/lab_pin.sym} 1280 130 0 1 {name=l22 lab=yb}
 C {devices/lab_pin.sym} 1280 190 0 1 {name=l23 lab=ya_n2}
 C {devices/lab_pin.sym} 1280 160 0 1 {name=l24 lab=VSS}
-T {lvt: clock to Y within the CKS pin load} 1320 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 160 0 0 {name=MNYAC W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {lvt: clock to Y at slow, drawn cell} 1320 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 160 0 0 {name=MNYAC W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -78,8 +78,8 @@ C {devices/lab_pin.sym} 1560 160 0 0 {name=l25 lab=CKC}
 C {devices/lab_pin.sym} 1600 130 0 1 {name=l26 lab=ya_n2}
 C {devices/lab_pin.sym} 1600 190 0 1 {name=l27 lab=ya_n1}
 C {devices/lab_pin.sym} 1600 160 0 1 {name=l28 lab=VSS}
-T {lvt: clock to Y within the CKC pin load} 1640 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 160 0 0 {name=MNYAD W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {lvt: clock to Y at slow, drawn cell} 1640 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 160 0 0 {name=MNYAD W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1880 160 0 0 {name=l29 lab=am}
 C {devices/lab_pin.sym} 1920 130 0 1 {name=l30 lab=ya_n1}
 C {devices/lab_pin.sym} 1920 190 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1920 160 0 1 {name=l32 lab=VSS}
-T {three in series, clock to Y} 1960 150 0 0 0.2 0.2 {}
+T {pulls yb down while am still rises} 1960 150 0 0 0.2 0.2 {}
 T {B master, open while CKC is low} 300 260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 320 0 0 {name=MPBMD W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 320 770 0 1 {name=l74 lab=VDD}
 C {devices/lab_pin.sym} 320 830 0 1 {name=l75 lab=yb_p}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l76 lab=VDD}
 T {select to B} 360 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 800 0 0 {name=MPYBC W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 620 800 0 0 {name=MPYBC W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -199,8 +199,8 @@ C {devices/lab_pin.sym} 600 800 0 0 {name=l77 lab=CKS}
 C {devices/lab_pin.sym} 640 770 0 1 {name=l78 lab=yb_p}
 C {devices/lab_pin.sym} 640 830 0 1 {name=l79 lab=yb}
 C {devices/lab_pin.sym} 640 800 0 1 {name=l80 lab=VDD}
-T {select to B} 680 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 800 0 0 {name=MNYBC W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {select to B under the larger yb load} 680 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 800 0 0 {name=MNYBC W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 920 800 0 0 {name=l81 lab=CKSB}
 C {devices/lab_pin.sym} 960 770 0 1 {name=l82 lab=yb}
 C {devices/lab_pin.sym} 960 830 0 1 {name=l83 lab=yb_n}
 C {devices/lab_pin.sym} 960 800 0 1 {name=l84 lab=VSS}
-T {select to B; CKSB pin load} 1000 790 0 0 0.2 0.2 {}
+T {select to B under the larger yb load} 1000 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 800 0 0 {name=MNYBD W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -219,7 +219,7 @@ C {devices/lab_pin.sym} 1280 830 0 1 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 1280 800 0 1 {name=l88 lab=VSS}
 T {select to B} 1320 790 0 0 0.2 0.2 {}
 T {output} 300 900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 960 0 0 {name=MNY W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 960 0 0 {name=MNY W=3.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -227,8 +227,8 @@ C {devices/lab_pin.sym} 280 960 0 0 {name=l89 lab=yb}
 C {devices/lab_pin.sym} 320 930 0 1 {name=l90 lab=Y}
 C {devices/lab_pin.sym} 320 990 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 320 960 0 1 {name=l92 lab=VSS}
-T {ser4 D input and 20 fF route} 360 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 960 0 0 {name=MPY W=3.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {ser4 D input, 20 fF route, drawn wiring} 360 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 960 0 0 {name=MPY W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 600 960 0 0 {name=l93 lab=yb}
 C {devices/lab_pin.sym} 640 930 0 1 {name=l94 lab=VDD}
 C {devices/lab_pin.sym} 640 990 0 1 {name=l95 lab=Y}
 C {devices/lab_pin.sym} 640 960 0 1 {name=l96 lab=VDD}
-T {low threshold speeds the Y fall} 680 950 0 0 0.2 0.2 {}
+T {ser4 D input, 20 fF route, drawn wiring} 680 950 0 0 0.2 0.2 {}
 T {A keeper, on while CKC is high} 300 1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1120 0 0 {name=MNAMI W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

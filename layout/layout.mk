@@ -12,7 +12,7 @@ LAYOUT_GDS := $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 layout: $(LAYOUT_GDS)
 
 # Each script draws its own cell and writes build/layout/CELL.gds and CELL.mag.
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(BUILD)/layout
 	@echo "layout: drawing $* with Magic in batch"
 	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > $(BUILD)/layout/$*.log 2>&1 \

@@ -8,14 +8,14 @@
 
 # name, kit device, W and L in um
 set devices {
-    MNAM    nfet_01v8      0.42  0.15
-    MPAM    pfet_01v8      0.42  0.15
+    MNAM    nfet_01v8      0.84  0.15
+    MPAM    pfet_01v8      1.26  0.15
     MPYAD   pfet_01v8      3.00  0.15
-    MPYAC   pfet_01v8      2.00  0.15
-    MPYAS   pfet_01v8      3.00  0.15
-    MNYAS   nfet_01v8_lvt  1.00  0.15
-    MNYAC   nfet_01v8_lvt  1.00  0.15
-    MNYAD   nfet_01v8      1.50  0.15
+    MPYAC   pfet_01v8      4.50  0.15
+    MPYAS   pfet_01v8      4.50  0.15
+    MNYAS   nfet_01v8_lvt  1.50  0.15
+    MNYAC   nfet_01v8_lvt  1.50  0.15
+    MNYAD   nfet_01v8      2.50  0.15
     MPBMD   pfet_01v8      1.00  0.15
     MPBMC   pfet_01v8      0.42  0.15
     MNBMC   nfet_01v8      0.42  0.15
@@ -27,11 +27,11 @@ set devices {
     MNBL    nfet_01v8      0.42  0.15
     MPBL    pfet_01v8      0.42  0.15
     MPYBD   pfet_01v8      1.50  0.15
-    MPYBC   pfet_01v8      1.50  0.15
-    MNYBC   nfet_01v8      0.65  0.15
+    MPYBC   pfet_01v8      2.50  0.15
+    MNYBC   nfet_01v8      1.00  0.15
     MNYBD   nfet_01v8      0.65  0.15
-    MNY     nfet_01v8      2.50  0.15
-    MPY     pfet_01v8      3.50  0.15
+    MNY     nfet_01v8      3.50  0.15
+    MPY     pfet_01v8      4.00  0.15
     MNAMI   nfet_01v8_lvt  0.42  0.15
     MPAMI   pfet_01v8      0.42  0.15
     MNAMK   nfet_01v8      0.42  0.15
@@ -49,46 +49,46 @@ set devices {
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Every device is turned so that its gate runs along x, and each series stack
-# is one column between the VSS rail (bottom) and the VDD rail (top). Rows:
+# One PMOS row over one NMOS row, gates vertical and contacted on the channel
+# side, as in pulse_gen. A device pair that shares a data gate is joined by an
+# m1 strap across the channel, and a node that joins the rows is an m1 column.
+# Slots from the left, P over N:
 #
-#   VDD rail and tap
-#   P1    data gates next to VDD
-#   P2    CKCB track (m3)
-#   P3    CKSB track (m3)
-#         channel: m1 and m2 joins between columns
-#   N3    CKS track (m3)
-#   N2    CKC track (m3)
-#   N1    data gates next to VSS
-#   VSS rail and tap
+#   B master     MPBMD MPBMC  / MNBMD MNBMC      | bm
+#   bm keeper    MPBMI        / MNBMI            | bmb    MPBMK MPBMKC
+#   B slave      MPBSD MPBSC  / MNBSD MNBSC      | bs
+#   B latch      MPBL         / MNBL             | bl
+#   B select     MPYBD MPYBC  / MNYBD MNYBC      | yb
+#   output       MPY          / MNY              | Y  | yb
+#   A select     MPYAS MPYAC MPYAD / MNYAS MNYAC MNYAD
+#   am inverter  MPAMI        / MNAMI            | amb | A
+#   A master     MPAM         / MNAM             | am
+#   am keeper    MPAMK MPAMKC / MNAMK MNAMKC MNAMKW
 #
-# Columns from the left:
-#
-#   1 B master      MNBMD MNBMC | MPBMC MPBMD      B in, bm out
-#   2 bm inverter   MNBMI | MPBMI                  bmb
-#   3 bm keeper     MPBMK MPBMKC
-#   4 B slave       MNBSD MNBSC | MPBSC MPBSD      bs out
-#   5 B latch       MNBL | MPBL                    bl
-#   6 B select      MNYBD MNYBC | MPYBC MPYBD      yb
-#   7 output        MNY | MPY                      Y
-#   8 A select      MNYAD MNYAC MNYAS | MPYAS MPYAC MPYAD   yb
-#   9 am keeper     MNAMKW MNAMKC MNAMK | MPAMK MPAMKC
-#  10 am inverter   MNAMI | MPAMI                  amb
-#  11 A master      MNAM | MPAM                    A in, am out
-#
-# A gate on a clock row drops a via stack onto its own m3 track. The six gates
-# whose clock runs on the other half (MNBMC, MPBMC, MNYBC, MPYBC, MNAM, MPAM)
-# reach their track by an m2 jumper beside the column.
+# CKC and CKS run as m3 tracks over the NMOS row, CKCB and CKSB over the PMOS
+# row, from the pins at the left edge. A gate on its clock's row reaches the
+# track by an m2 stub outwards, away from the channel where the stored nodes
+# am, bm, bs, bl and yb run. The six gates whose clock runs over the other row
+# (MPBMC, MNBMC, MPYBC, MNYBC, MPAM, MNAM) cross the channel beside their slot,
+# on the side away from the stored node. Links across other slots run at two
+# levels of the channel, bm and yb in m2, am and amb in m3.
 
 # ------------------------------------------------------------------------------
 # Set-up
 # ------------------------------------------------------------------------------
 
+# Both transmission gates draw their stripes in li only, because m1 stripes
+# facing each other more than doubled the coupling from bs into a held bl
+# and from A into a held am.
+set li_only {MNBL MPBL MNAM MPAM}
+
 foreach {name model width length} $devices {
-    set MODEL($name)  $model
-    set W($name)      $width
-    set L($name)      $length
+    set MODEL($name) $model
+    set W($name)     $width
+    set L($name)     $length
 }
+
+source layout/draw.tcl
 
 file mkdir build/layout
 cd build/layout
@@ -105,36 +105,117 @@ snap internal
 box values 0 0 0 0
 
 # ------------------------------------------------------------------------------
-# Drawing helpers
+# Rows and tracks (um)
 # ------------------------------------------------------------------------------
 
-# um to internal units (5 nm)
-proc to_grid {x} {
-    return [expr {int(round($x * 200.0))}]
+# The rows are as tall as MNY (3.5 um) and MPYAS (4.5 um), and the channel
+# between them is 2.6 um.
+set rail_half  0.30
+set y_vss      0.30
+set y_ndiff    4.40          ;# top edge of every NMOS diffusion
+set y_pdiff    7.00          ;# bottom edge of every PMOS diffusion
+set y_vdd      12.10
+
+set y_ngate    [expr {$y_ndiff + 0.275}]
+set y_pgate    [expr {$y_pdiff - 0.32}]
+set y_nout     [expr {$y_ndiff - 0.21}]
+set y_pout     [expr {$y_pdiff + 0.21}]
+set y_low      [expr {$y_ndiff + 0.80}]
+set y_jog      [expr {$y_ndiff + 1.28}]
+set y_high     [expr {$y_ndiff + 1.75}]
+set vss_top    [expr {$y_vss + $rail_half}]
+set vdd_bottom [expr {$y_vdd - $rail_half}]
+
+# clock tracks: CKC and CKS over the NMOS, CKCB and CKSB over the PMOS
+set track(CKC)  [expr {$y_ndiff - 0.55}]
+set track(CKS)  [expr {$y_ndiff - 2.40}]
+set track(CKCB) [expr {$y_pdiff + 0.55}]
+set track(CKSB) [expr {$y_pdiff + 2.40}]
+set half(CKC)   N
+set half(CKS)   N
+set half(CKCB)  P
+set half(CKSB)  P
+array set reach {CKC 0 CKCB 0 CKS 0 CKSB 0}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+# Stripe x of device NAME at cx, side -1 (left) or 1 (right)
+proc stripe {name cx side} {
+    global L
+    return [expr {$cx + $side * ($L($name) / 2.0 + 0.145)}]
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [to_grid [expr {min($x1, $x2)}]] [to_grid [expr {min($y1, $y2)}]] \
-               [to_grid [expr {max($x1, $x2)}]] [to_grid [expr {max($y1, $y2)}]]
-    paint $layer
+# Place kit device NAME with its gate at cx, in row P or N, and contact its
+# gate on the channel side with the generator's own contact geometry. The
+# generator cell carries no gate contact, so its diffusion is centred, and
+# top-cell poly starts 0.05 um beyond the diffusion, inside the generator's
+# end cap, so that no gate forms here. m1 covers each stripe over the full
+# width, except on the li_only devices. The gate contact's m1 is widened into
+# the channel to meet the m1 minimum area.
+proc device {name cx row} {
+    global MODEL W L y_pdiff y_ndiff y_pgate y_ngate li_only
+    set w $W($name)
+    set l $L($name)
+    if {$row eq "P"} {
+        set cy [expr {$y_pdiff + $w / 2.0}]
+        set yc $y_pgate
+        set edge [expr {$y_pdiff - 0.05}]
+        set side -1
+    } else {
+        set cy [expr {$y_ndiff - $w / 2.0}]
+        set yc $y_ngate
+        set edge [expr {$y_ndiff + 0.05}]
+        set side 1
+    }
+
+    box values 0 0 0 0
+    if {$name in $li_only} {
+        magic::gencell sky130::sky130_fd_pr__$MODEL($name) $name \
+            w $w l $l nf 1 guard 0 topc 0 botc 0 full_metal 0 viasrc 0 viadrn 0
+    } else {
+        magic::gencell sky130::sky130_fd_pr__$MODEL($name) $name \
+            w $w l $l nf 1 guard 0 topc 0 botc 0
+    }
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[to_grid $cx] - ($x2 - $x1) / 2}] [expr {[to_grid $cy] - ($y2 - $y1) / 2}]
+    select clear
+
+    if {$name ni $li_only} {
+        foreach s {-1 1} {
+            rect m1 [expr {$cx + $s * ($l / 2.0 + 0.03)}] [expr {$cy - $w / 2.0}] \
+                    [expr {$cx + $s * ($l / 2.0 + 0.26)}] [expr {$cy + $w / 2.0}]
+        }
+    }
+
+    rect poly [expr {$cx - $l / 2.0}] $edge [expr {$cx + $l / 2.0}] $yc
+    crect poly     $cx $yc 0.33 0.33
+    crect polycont $cx $yc 0.17 0.17
+    crect li       $cx $yc 0.33 0.17
+    crect mcon     $cx $yc 0.17 0.17
+    rect m1 [expr {$cx - 0.145}] [expr {$yc - $side * 0.115}] \
+            [expr {$cx + 0.145}] [expr {$yc + $side * 0.245}]
 }
 
-proc crect {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
-                [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+# A stripe of a device in li_only is brought out in li, away from the other
+# stripe, to an m1 landing at cx + side * reach, in the row's output band.
+proc li_out {name cx row side reach} {
+    global y_pout y_nout
+    set y  [expr {$row eq "P" ? $y_pout : $y_nout}]
+    set x1 [stripe $name $cx $side]
+    set x2 [expr {$cx + $side * $reach}]
+    rect li [expr {min($x1, $x2) - 0.085}] [expr {$y - 0.085}] \
+            [expr {max($x1, $x2) + 0.085}] [expr {$y + 0.085}]
+    crect mcon $x2 $y 0.17 0.17
+    crect m1   $x2 $y 0.29 0.32
+    return $x2
 }
 
-proc via1 {x y} {
-    crect via1 $x $y 0.26 0.26
-    crect m1   $x $y 0.32 0.32
-    crect m2   $x $y 0.32 0.32
-}
-
-proc via2 {x y} {
-    crect via2 $x $y 0.28 0.28
-    crect m2   $x $y 0.38 0.38
-    crect m3   $x $y 0.38 0.38
-}
+# ------------------------------------------------------------------------------
+# Wiring helpers
+# ------------------------------------------------------------------------------
 
 proc hwire {layer x1 x2 y width} {
     rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
@@ -144,508 +225,398 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
-proc name_net {name layer x y} {
-    crect $layer $x $y 0.20 0.20
-    label $name c $layer
+# m1 between two stripes or a stripe and a column, in the row's output band
+proc bridge {row x1 x2} {
+    global y_pout y_nout
+    set y [expr {$row eq "P" ? $y_pout : $y_nout}]
+    rect m1 [expr {min($x1, $x2) - 0.115}] [expr {$y - 0.16}] \
+            [expr {max($x1, $x2) + 0.115}] [expr {$y + 0.16}]
 }
 
-proc pin {name layer x y index} {
-    name_net $name $layer $x $y
-    port make $index
-}
-
-# ------------------------------------------------------------------------------
-# Turned device
-# ------------------------------------------------------------------------------
-
-# Place kit device NAME centred on (x, y) with its gate along x. Its source and
-# drain strips lie at y +- (L/2 + 0.145), in m1 over the whole width. Gate
-# contacts sit at x +- reach, on the sides listed (-1 left, 1 right), with the
-# generator's own contact geometry. Top-cell poly starts 0.05 um beyond the
-# diffusion, inside the generator's end cap, so that no gate forms here.
-proc device {name x y reach sides} {
-    global MODEL W L
-    set w $W($name)
-    set l $L($name)
-
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$MODEL($name) $name \
-        w $w l $l nf 1 guard 0 topc 0 botc 0
-    select cell $name
-    clockwise 90
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [expr {[to_grid $x] - ($x2 - $x1) / 2}] [expr {[to_grid $y] - ($y2 - $y1) / 2}]
-    select clear
-
-    foreach side {-1 1} {
-        rect m1 [expr {$x - $w / 2.0}] [expr {$y + $side * ($l / 2.0 + 0.03)}] \
-                [expr {$x + $w / 2.0}] [expr {$y + $side * ($l / 2.0 + 0.26)}]
-    }
-
-    # The m1 pad is widened outwards to meet the m1 minimum area.
-    foreach side $sides {
-        set pad [expr {$x + $side * $reach}]
-        rect poly [expr {$x + $side * ($w / 2.0 + 0.05)}] [expr {$y - $l / 2.0}] \
-                  $pad [expr {$y + $l / 2.0}]
-        crect poly     $pad $y 0.33 0.33
-        crect polycont $pad $y 0.17 0.17
-        crect li       $pad $y 0.17 0.33
-        crect mcon     $pad $y 0.17 0.17
-        rect m1 [expr {$pad - $side * 0.115}] [expr {$y - 0.145}] \
-                [expr {$pad + $side * 0.245}] [expr {$y + 0.145}]
+# a stripe run out to its rail
+proc to_rail {name cx side row} {
+    global W y_pdiff y_ndiff vss_top vdd_bottom
+    set x [stripe $name $cx $side]
+    if {$row eq "P"} {
+        vwire m1 $x [expr {$y_pdiff + $W($name) - 0.1}] $vdd_bottom 0.23
+    } else {
+        vwire m1 $x [expr {$y_ndiff - $W($name) + 0.1}] $vss_top 0.23
     }
 }
 
-# y of the strip of device NAME on side -1 (below) or 1 (above)
-proc strip {name y side} {
-    global L
-    return [expr {$y + $side * ($L($name) / 2.0 + 0.145)}]
+# column across the channel, from the NMOS band to the PMOS band
+proc column {x} {
+    global y_pout y_nout
+    vwire m1 $x [expr {$y_nout - 0.16}] [expr {$y_pout + 0.16}] 0.23
 }
 
-# m1 plate at x between y1 and y2, width w
-proc plate {x y1 y2 w} {
-    rect m1 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+# data gate strap from the NMOS contact to the PMOS contact
+proc strap {cx} {
+    global y_pgate y_ngate
+    vwire m1 $cx [expr {$y_ngate - 0.115}] [expr {$y_pgate + 0.115}] 0.32
 }
 
-# ------------------------------------------------------------------------------
-# Rows
-# ------------------------------------------------------------------------------
+# m1 jog across the channel between two vertical wires
+proc jog {x1 x2} {
+    global y_jog
+    hwire m1 $x1 $x2 $y_jog 0.23
+}
 
-set rail_half 0.60
-set pitch     1.05      ;# stacked devices at L = 0.15 um
-set n2        2.80
-set n1        [expr {$n2 - $pitch}]
-set n1_long   [expr {$n2 - 1.475}]  ;# MNAMKW, L = 1.0 um
-set n3        [expr {$n2 + $pitch}]
-set p3        [expr {$n3 + 1.70}]
-set p2        [expr {$p3 + $pitch}]
-set p1        [expr {$p2 + $pitch}]
-set vdd       [expr {$p1 + 0.90}]
-set channel   [expr {($n3 + $p3) / 2.0}]
-set vss_edge  $rail_half
-set vdd_edge  [expr {$vdd - $rail_half}]
+# m2 link on level y between two vertical m1 wires
+proc link {x1 x2 y} {
+    via1 $x1 $y
+    via1 $x2 $y
+    hwire m2 $x1 $x2 $y 0.32
+}
 
-set track(CKC)  $n2
-set track(CKS)  $n3
-set track(CKSB) $p3
-set track(CKCB) $p2
-
-# ------------------------------------------------------------------------------
-# Columns
-# ------------------------------------------------------------------------------
-
-# Gate contact reach of a column: the widest device's generator offset
-proc reach {args} {
-    global MODEL W
-    set r 0.0
-    foreach name $args {
-        set offset [expr {[string match p* $MODEL($name)] ? 0.32 : 0.275}]
-        set r [expr {max($r, $W($name) / 2.0 + $offset)}]
+# m3 link, for a level that crosses the m2 clock crossings of a slot
+proc link3 {x1 x2 y} {
+    foreach x [list $x1 $x2] {
+        via1 $x $y
+        via2 $x $y
     }
-    return $r
+    hwire m3 $x1 $x2 $y 0.30
 }
 
-proc half_width {args} {
-    global W
-    set h 0.0
-    foreach name $args {
-        set h [expr {max($h, $W($name) / 2.0)}]
+# Clock gate of the device at cx in row P or N to its m3 track. A gate whose
+# track lies over the other row crosses the channel in m2 from an m1 dog-leg
+# to one side of the slot, the NMOS gate at 0.5 um and the PMOS gate at 1.2 um,
+# so that the two crossings of one slot keep apart and away from the stored
+# node on the other side. A gate on its own row may take an offset that moves
+# its stub off the device's stripes. The NMOS via sits 0.06 um into the channel
+# to clear the stripes.
+proc clock {cx row net {side 0} {offset 0.0}} {
+    global y_pgate y_ngate y_low y_high track half reach
+    if {$row eq "P"} {
+        lassign [list $y_pgate $y_pgate $y_high 1.2] yc yv level cross
+    } else {
+        lassign [list $y_ngate [expr {$y_ngate + 0.06}] $y_low 0.5] yc yv level cross
     }
-    return $h
-}
-
-# column: devices, left and right m1 extent beyond the centre
-set columns {
-    bmaster   {MNBMD MNBMC MPBMC MPBMD}        line  pad
-    bminv     {MNBMI MPBMI}                    line  none
-    bmkeep    {MPBMK MPBMKC}                   pad   none
-    bslave    {MNBSD MNBSC MPBSC MPBSD}        line  none
-    blatch    {MNBL MPBL}                      none  pad
-    bselect   {MNYBD MNYBC MPYBC MPYBD}        line  pad
-    output    {MNY MPY}                        line  none
-    aselect   {MNYAD MNYAC MNYAS MPYAS MPYAC MPYAD}  none  line
-    amkeep    {MNAMKW MNAMKC MNAMK MPAMK MPAMKC}     pad   pad
-    aminv     {MNAMI MPAMI}                    line  none
-    amaster   {MNAM MPAM}                      aline jumpers
-}
-
-# m1 beyond the column centre on one side: a gate line lies 0.5 um beyond the
-# contacts, the A line 0.4 um beyond the strips.
-proc extent {kind names} {
-    set r [reach {*}$names]
-    switch $kind {
-        line    {return [expr {$r + 0.615}]}
-        pad     {return [expr {$r + 0.245}]}
-        jumpers {return [expr {$r + 0.6 + 0.19}]}
-        aline   {return [expr {[half_width {*}$names] + 0.515}]}
-        default {return [half_width {*}$names]}
+    if {$half($net) ne $row} {
+        set offset [expr {$side * $cross}]
+        set yv $level
     }
+    set xs [expr {$cx + $offset}]
+    if {$offset != 0.0} {
+        hwire m1 $cx $xs $yc 0.23
+    }
+    if {$yv != $yc} {
+        vwire m1 $xs $yc $yv 0.23
+    }
+    via1 $xs $yv
+    vwire m2 $xs $yv $track($net) 0.32
+    via2 $xs $track($net)
+    set reach($net) [expr {max($reach($net), $xs)}]
 }
 
-set gap  0.60
-set edge 0.40
-set x    $edge
-foreach {column names left right} $columns {
-    set x [expr {$x + [extent $left $names]}]
-    set col($column) $x
-    set R($column) [reach {*}$names]
-    set x [expr {$x + [extent $right $names] + $gap}]
-}
-set width [expr {$x - $gap + $edge}]
-
-proc left {column} {
-    global col R
-    return [expr {$col($column) - $R($column)}]
+proc node {name x y} {
+    name_net $name m1 $x $y
 }
 
-proc right {column} {
-    global col R
-    return [expr {$col($column) + $R($column)}]
-}
-
-# gate line beside a column, and a gate contact joined to it
-proc line_x {column side} {
-    global col R
-    return [expr {$col($column) + $side * ($R($column) + 0.5)}]
-}
-
-proc gate_to_line {column side y} {
-    set pad  [expr {$side > 0 ? [right $column] : [left $column]}]
-    set line [line_x $column $side]
-    rect m1 $pad [expr {$y - 0.115}] $line [expr {$y + 0.115}]
-}
-
-proc gate_line {column side y1 y2} {
-    set x [line_x $column $side]
-    rect m1 [expr {$x - 0.115}] [expr {$y1 - 0.115}] [expr {$x + 0.115}] [expr {$y2 + 0.115}]
-    gate_to_line $column $side $y1
-    gate_to_line $column $side $y2
-}
-
-# gate contact onto its clock track, straight up the via stack
-proc clock_stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-# gate contact onto a clock track on the other half, by an m2 jumper
-proc clock_jumper {x y clock} {
-    global track
-    via1 $x $y
-    vwire m2 $x $y $track($clock) 0.32
-    via2 $x $track($clock)
-}
-
-# supply plates from the outer strips to the rails
-proc to_vss {column name y} {
-    global col W vss_edge
-    plate $col($column) [strip $name $y -1] $vss_edge $W($name)
-}
-
-proc to_vdd {column name y} {
-    global col W vdd_edge
-    plate $col($column) [strip $name $y 1] $vdd_edge $W($name)
-}
-
-# stack node between a lower and an upper device of one column
-proc join_stack {column lower y_lower upper y_upper} {
-    global col W
-    plate $col($column) [expr {[strip $lower $y_lower 1] - 0.115}] \
-          [expr {[strip $upper $y_upper -1] + 0.115}] [expr {min($W($lower), $W($upper))}]
-}
-
-proc node_label {name column y} {
-    global col
-    name_net $name m1 $col($column) $y
+# Clocked pair that continues the stack of the pair at x_prev, with its two
+# joints named. Returns the new slot.
+proc clocked_pair {pdev ndev pclock nclock prev_p prev_n x_prev joints {side 0} {extra 0.0}} {
+    global y_pout y_nout
+    set cx [next_slot $extra]
+    device $pdev $cx P
+    device $ndev $cx N
+    clock $cx P $pclock $side
+    clock $cx N $nclock $side
+    bridge P [stripe $prev_p $x_prev 1] [stripe $pdev $cx -1]
+    bridge N [stripe $prev_n $x_prev 1] [stripe $ndev $cx -1]
+    set mid [expr {($x_prev + $cx) / 2.0}]
+    node [lindex $joints 0] $mid $y_pout
+    node [lindex $joints 1] $mid $y_nout
+    return $cx
 }
 
 # ------------------------------------------------------------------------------
-# 1 B master: clocked inverter from B to bm
+# Slots
 # ------------------------------------------------------------------------------
 
-set c bmaster
-device MNBMD $col($c) $n1 $R($c) -1
-device MNBMC $col($c) $n2 $R($c) -1
-device MPBMC $col($c) $p2 $R($c)  1
-device MPBMD $col($c) $p1 $R($c) -1
-to_vss $c MNBMD $n1
-to_vdd $c MPBMD $p1
-join_stack $c MNBMD $n1 MNBMC $n2
-join_stack $c MPBMC $p2 MPBMD $p1
-join_stack $c MNBMC $n2 MPBMC $p2
-node_label bm_n $c [expr {($n1 + $n2) / 2.0}]
-node_label bm_p $c [expr {($p2 + $p1) / 2.0}]
-node_label bm   $c $channel
-gate_line $c -1 $n1 $p1
-clock_jumper [left $c]  $n2 CKCB
-clock_jumper [right $c] $p2 CKC
+# Slots sit 1.1 um apart, and a column takes 0.6 um from each neighbour.
+set pitch    1.10
+set x        1.20
+set last_col -100.0
 
-# bm to the inverter's gate line
-hwire m1 $col($c) [line_x bminv -1] $channel 0.23
+proc next_slot {{extra 0.0}} {
+    global x pitch last_col
+    set x [expr {max($x + $pitch, $last_col + 0.6) + $extra}]
+    return $x
+}
 
-# ------------------------------------------------------------------------------
-# 2 bm inverter
-# ------------------------------------------------------------------------------
-
-set c bminv
-device MNBMI $col($c) $n1 $R($c) -1
-device MPBMI $col($c) $p1 $R($c) -1
-to_vss $c MNBMI $n1
-to_vdd $c MPBMI $p1
-join_stack $c MNBMI $n1 MPBMI $p1
-node_label bmb $c $channel
-gate_line $c -1 $n1 $p1
-
-# bmb to the keeper's gate, bm on to the keeper in m2
-hwire m1 $col($c) [left bmkeep] $p3 0.23
-via1 [line_x $c -1] $channel
-hwire m2 [line_x $c -1] $col(bmkeep) $channel 0.32
-
-# ------------------------------------------------------------------------------
-# 3 bm keeper: pull-up while CKC is high
-# ------------------------------------------------------------------------------
-
-set c bmkeep
-device MPBMK  $col($c) $p3 $R($c) -1
-device MPBMKC $col($c) $p2 $R($c) -1
-join_stack $c MPBMK $p3 MPBMKC $p2
-to_vdd $c MPBMKC $p2
-node_label bmk_p1 $c [expr {($p3 + $p2) / 2.0}]
-clock_stack [left $c] $p2
-plate $col($c) [expr {$channel - 0.16}] [expr {[strip MPBMK $p3 -1] + 0.115}] $W(MPBMK)
-via1 $col($c) $channel
-
-# bm on to the slave's gate line
-hwire m1 $col($c) [line_x bslave -1] $channel 0.23
-
-# ------------------------------------------------------------------------------
-# 4 B slave: clocked inverter from bm to bs
-# ------------------------------------------------------------------------------
-
-set c bslave
-device MNBSD $col($c) $n1 $R($c) -1
-device MNBSC $col($c) $n2 $R($c) -1
-device MPBSC $col($c) $p2 $R($c) -1
-device MPBSD $col($c) $p1 $R($c) -1
-to_vss $c MNBSD $n1
-to_vdd $c MPBSD $p1
-join_stack $c MNBSD $n1 MNBSC $n2
-join_stack $c MPBSC $p2 MPBSD $p1
-join_stack $c MNBSC $n2 MPBSC $p2
-node_label bs_n $c [expr {($n1 + $n2) / 2.0}]
-node_label bs_p $c [expr {($p2 + $p1) / 2.0}]
-node_label bs   $c $channel
-gate_line $c -1 $n1 $p1
-clock_stack [left $c] $n2
-clock_stack [left $c] $p2
-
-# bs to both strips of the B latch
-foreach y [list [strip MNBL $n3 -1] [strip MPBL $p3 1]] {
-    hwire m1 $col($c) $col(blatch) $y 0.23
+proc next_column {{extra 0.0}} {
+    global x last_col
+    set last_col [expr {max($x + 0.6, $last_col + 0.5) + $extra}]
+    return $last_col
 }
 
 # ------------------------------------------------------------------------------
-# 5 B latch: transmission gate from bs to bl
+# B master: clocked inverter from B to bm
 # ------------------------------------------------------------------------------
 
-set c blatch
-device MNBL $col($c) $n3 $R($c) 1
-device MPBL $col($c) $p3 $R($c) 1
-join_stack $c MNBL $n3 MPBL $p3
-node_label bl $c $channel
-clock_stack [right $c] $n3
-clock_stack [right $c] $p3
+set s_bmd $x
+device MPBMD $s_bmd P
+device MNBMD $s_bmd N
+strap $s_bmd
+to_rail MPBMD $s_bmd -1 P
+to_rail MNBMD $s_bmd -1 N
+pin B m1 $s_bmd $y_jog 2
 
-# bl to the select's gate line
-hwire m1 $col($c) [line_x bselect -1] $channel 0.23
+set s_bmc [clocked_pair MPBMC MNBMC CKC CKCB MPBMD MNBMD $s_bmd {bm_p bm_n} -1 0.8]
 
-# ------------------------------------------------------------------------------
-# 6 B select: clocked inverter from bl to yb
-# ------------------------------------------------------------------------------
-
-set c bselect
-device MNYBD $col($c) $n1 $R($c) -1
-device MNYBC $col($c) $n2 $R($c) -1
-device MPYBC $col($c) $p2 $R($c)  1
-device MPYBD $col($c) $p1 $R($c) -1
-to_vss $c MNYBD $n1
-to_vdd $c MPYBD $p1
-join_stack $c MNYBD $n1 MNYBC $n2
-join_stack $c MPYBC $p2 MPYBD $p1
-join_stack $c MNYBC $n2 MPYBC $p2
-node_label yb_n $c [expr {($n1 + $n2) / 2.0}]
-node_label yb_p $c [expr {($p2 + $p1) / 2.0}]
-node_label yb   $c $channel
-gate_line $c -1 $n1 $p1
-clock_jumper [left $c]  $n2 CKSB
-clock_jumper [right $c] $p2 CKS
-
-# yb to the output inverter's gate line
-hwire m1 $col($c) [line_x output -1] $channel 0.23
+set c_bm [next_column 0.3]
+column $c_bm
+bridge P [stripe MPBMC $s_bmc 1] $c_bm
+bridge N [stripe MNBMC $s_bmc 1] $c_bm
+node bm $c_bm $y_jog
 
 # ------------------------------------------------------------------------------
-# 7 Output inverter
+# bm keeper: inverter to bmb, pull-up while CKC is high
 # ------------------------------------------------------------------------------
 
-set c output
-device MNY $col($c) $n1 $R($c) -1
-device MPY $col($c) $p1 $R($c) -1
-to_vss $c MNY $n1
-to_vdd $c MPY $p1
-join_stack $c MNY $n1 MPY $p1
-gate_line $c -1 $n1 $p1
-pin Y m1 $col($c) $channel 7
+set s_bmi [next_slot]
+device MPBMI $s_bmi P
+device MNBMI $s_bmi N
+strap $s_bmi
+to_rail MPBMI $s_bmi -1 P
+to_rail MNBMI $s_bmi -1 N
+jog $c_bm $s_bmi
 
-# yb on to the A select in m2, over Y
-via1 [line_x $c -1] $channel
-hwire m2 [line_x $c -1] $col(aselect) $channel 0.32
+set c_bmb [next_column 0.5]
+column $c_bmb
+bridge P [stripe MPBMI $s_bmi 1] $c_bmb
+bridge N [stripe MNBMI $s_bmi 1] $c_bmb
+node bmb $c_bmb $y_jog
+
+set s_bmk [next_slot 0.1]
+device MPBMK $s_bmk P
+hwire m1 $c_bmb $s_bmk $y_pgate 0.23
+
+set s_bmkc [next_slot]
+device MPBMKC $s_bmkc P
+clock $s_bmkc P CKCB
+bridge P [stripe MPBMK $s_bmk 1] [stripe MPBMKC $s_bmkc -1]
+to_rail MPBMKC $s_bmkc 1 P
+node bmk_p1 [expr {($s_bmk + $s_bmkc) / 2.0}] $y_pout
 
 # ------------------------------------------------------------------------------
-# 8 A select: three in series on each side, gated by am, CKC and CKS
+# B slave: clocked inverter from bm to bs
 # ------------------------------------------------------------------------------
 
-set c aselect
-device MNYAD $col($c) $n1 $R($c) 1
-device MNYAC $col($c) $n2 $R($c) 1
-device MNYAS $col($c) $n3 $R($c) 1
-device MPYAS $col($c) $p3 $R($c) 1
-device MPYAC $col($c) $p2 $R($c) 1
-device MPYAD $col($c) $p1 $R($c) 1
-to_vss $c MNYAD $n1
-to_vdd $c MPYAD $p1
-join_stack $c MNYAD $n1 MNYAC $n2
-join_stack $c MNYAC $n2 MNYAS $n3
-join_stack $c MPYAS $p3 MPYAC $p2
-join_stack $c MPYAC $p2 MPYAD $p1
-join_stack $c MNYAS $n3 MPYAS $p3
-node_label ya_n1 $c [expr {($n1 + $n2) / 2.0}]
-node_label ya_n2 $c [expr {($n2 + $n3) / 2.0}]
-node_label ya_p2 $c [expr {($p3 + $p2) / 2.0}]
-node_label ya_p1 $c [expr {($p2 + $p1) / 2.0}]
-via1 $col($c) $channel
-gate_line $c 1 $n1 $p1
-foreach y [list $n2 $n3 $p3 $p2] {
-    clock_stack [right $c] $y
+set s_bsd [next_slot]
+device MPBSD $s_bsd P
+device MNBSD $s_bsd N
+strap $s_bsd
+to_rail MPBSD $s_bsd -1 P
+to_rail MNBSD $s_bsd -1 N
+
+# bm on to the slave's strap, and down to the keeper's drain
+link $s_bmi $s_bsd $y_high
+set x_drop [stripe MPBMK $s_bmk -1]
+vwire m2 $x_drop $y_high $y_pout 0.32
+via1 $x_drop $y_pout
+
+set s_bsc [clocked_pair MPBSC MNBSC CKCB CKC MPBSD MNBSD $s_bsd {bs_p bs_n}]
+
+set c_bs [next_column]
+column $c_bs
+node bs $c_bs $y_jog
+
+# ------------------------------------------------------------------------------
+# B latch: transmission gate from bs to bl
+# ------------------------------------------------------------------------------
+
+set s_bl [next_slot 0.3]
+device MPBL $s_bl P
+device MNBL $s_bl N
+clock $s_bl P CKSB
+clock $s_bl N CKS
+foreach {row name} {P MPBL N MNBL} {
+    bridge $row [stripe MPBSC $s_bsc 1] [li_out $name $s_bl $row -1 0.6]
 }
 
-# am from the select's gate line across to the keeper and the inverter
-hwire m1 [line_x $c 1] [line_x aminv -1] $channel 0.23
+set c_bl [next_column 0.3]
+column $c_bl
+foreach {row name} {P MPBL N MNBL} {
+    bridge $row [li_out $name $s_bl $row 1 0.6] $c_bl
+}
+node bl $c_bl $y_jog
 
 # ------------------------------------------------------------------------------
-# 9 am keeper: pull-down and pull-up while CKC is high
+# B select: clocked inverter from bl to yb
 # ------------------------------------------------------------------------------
 
-set c amkeep
-device MNAMKW $col($c) $n1_long $R($c) -1
-device MNAMKC $col($c) $n2 $R($c) 1
-device MNAMK  $col($c) $n3 $R($c) 1
-device MPAMK  $col($c) $p3 $R($c) 1
-device MPAMKC $col($c) $p2 $R($c) 1
-to_vss $c MNAMKW $n1_long
-to_vdd $c MPAMKC $p2
-join_stack $c MNAMKW $n1_long MNAMKC $n2
-join_stack $c MNAMKC $n2 MNAMK $n3
-join_stack $c MPAMK $p3 MPAMKC $p2
-join_stack $c MNAMK $n3 MPAMK $p3
-node_label amk_n2 $c [expr {($n1_long + $n2) / 2.0}]
-node_label amk_n1 $c [expr {($n2 + $n3) / 2.0}]
-node_label amk_p1 $c [expr {($p3 + $p2) / 2.0}]
-node_label am     $c $channel
-clock_stack [right $c] $n2
-clock_stack [right $c] $p2
+set s_ybd [next_slot]
+device MPYBD $s_ybd P
+device MNYBD $s_ybd N
+strap $s_ybd
+to_rail MPYBD $s_ybd -1 P
+to_rail MNYBD $s_ybd -1 N
+jog $c_bl $s_ybd
 
-# weak pull-down gate to VDD
-via1 [left $c] $n1_long
-vwire m2 [left $c] $n1_long [expr {$vdd - 0.2}] 0.32
-via1 [left $c] [expr {$vdd - 0.2}]
+set s_ybc [clocked_pair MPYBC MNYBC CKS CKSB MPYBD MNYBD $s_ybd {yb_p yb_n} 1]
 
-# amb from the inverter to both keeper gates
-foreach y [list $n3 $p3] {
-    via1 [right $c] $y
-    hwire m2 [right $c] $col(aminv) $y 0.32
-    via1 $col(aminv) $y
+set c_yb [next_column 2.0]
+column $c_yb
+foreach row {P N} {
+    bridge $row [stripe MPYBC $s_ybc 1] $c_yb
+}
+node yb $c_yb $y_jog
+
+# ------------------------------------------------------------------------------
+# Output inverter
+# ------------------------------------------------------------------------------
+
+set s_y [next_slot]
+device MPY $s_y P
+device MNY $s_y N
+strap $s_y
+to_rail MPY $s_y -1 P
+to_rail MNY $s_y -1 N
+jog $c_yb $s_y
+
+set c_y [next_column 1.0]
+column $c_y
+foreach row {P N} {
+    bridge $row [stripe MPY $s_y 1] $c_y
+}
+pin Y m1 $c_y $y_jog 7
+
+# yb on to the A select, over Y
+set c_yb2 [next_column 1.5]
+column $c_yb2
+link $s_y $c_yb2 $y_low
+
+# ------------------------------------------------------------------------------
+# A select: three in series on each side, gated by CKS, CKC and am
+# ------------------------------------------------------------------------------
+
+set s_yas [next_slot]
+device MPYAS $s_yas P
+device MNYAS $s_yas N
+clock $s_yas P CKSB 0 0.55
+clock $s_yas N CKS 0 0.55
+foreach row {P N} {
+    bridge $row $c_yb2 [stripe MPYAS $s_yas -1]
 }
 
-# ------------------------------------------------------------------------------
-# 10 am inverter
-# ------------------------------------------------------------------------------
+set s_yac [clocked_pair MPYAC MNYAC CKCB CKC MPYAS MNYAS $s_yas {ya_p2 ya_n2}]
 
-set c aminv
-device MNAMI $col($c) $n1 $R($c) -1
-device MPAMI $col($c) $p1 $R($c) -1
-to_vss $c MNAMI $n1
-to_vdd $c MPAMI $p1
-join_stack $c MNAMI $n1 MPAMI $p1
-node_label amb $c [expr {($n3 + $p3) / 2.0 + 0.5}]
-gate_line $c -1 $n1 $p1
-
-# am on to the A master in m2, over amb
-via1 [line_x $c -1] $channel
-hwire m2 [line_x $c -1] $col(amaster) $channel 0.32
-
-# ------------------------------------------------------------------------------
-# 11 A master: transmission gate from A to am
-# ------------------------------------------------------------------------------
-
-set c amaster
-device MNAM $col($c) $n3 $R($c) 1
-device MPAM $col($c) $p3 $R($c) 1
-join_stack $c MNAM $n3 MPAM $p3
-via1 $col($c) $channel
-
-# MPAM's contact is carried 0.6 um out, so that the two jumpers pass each other.
-set x_mnam [right $c]
-set x_mpam [expr {[right $c] + 0.6}]
-clock_jumper $x_mnam $n3 CKCB
-rect m1 $x_mnam [expr {$p3 - 0.145}] $x_mpam [expr {$p3 + 0.145}]
-clock_jumper $x_mpam $p3 CKC
-
-# A on both outer strips, joined beside the column
-set x_a [expr {$col($c) - [half_width MNAM MPAM] - 0.4}]
-set y_an [strip MNAM $n3 -1]
-set y_ap [strip MPAM $p3 1]
-foreach y [list $y_an $y_ap] {
-    hwire m1 $x_a $col($c) $y 0.23
+set s_yad [next_slot]
+device MPYAD $s_yad P
+device MNYAD $s_yad N
+strap $s_yad
+to_rail MPYAD $s_yad 1 P
+to_rail MNYAD $s_yad 1 N
+foreach row {P N} {
+    bridge $row [stripe MPYAC $s_yac 1] [stripe MPYAD $s_yad -1]
 }
-vwire m1 $x_a [expr {$y_an - 0.115}] [expr {$y_ap + 0.115}] 0.23
-pin A m1 $x_a $channel 1
+node ya_p1 [expr {($s_yac + $s_yad) / 2.0}] $y_pout
+node ya_n1 [expr {($s_yac + $s_yad) / 2.0}] $y_nout
 
 # ------------------------------------------------------------------------------
-# Clock tracks, rails and well
+# am inverter
+# ------------------------------------------------------------------------------
+
+set s_ami [next_slot]
+device MPAMI $s_ami P
+device MNAMI $s_ami N
+strap $s_ami
+to_rail MPAMI $s_ami -1 P
+to_rail MNAMI $s_ami -1 N
+jog $s_yad $s_ami
+
+set c_amb [next_column 0.5]
+column $c_amb
+foreach row {P N} {
+    bridge $row [stripe MPAMI $s_ami 1] $c_amb
+}
+node amb $c_amb $y_jog
+
+# ------------------------------------------------------------------------------
+# A master: transmission gate from A to am
+# ------------------------------------------------------------------------------
+
+# The clock crossings go to the A side, away from am.
+set c_a [next_column]
+column $c_a
+pin A m1 $c_a $y_jog 1
+
+set s_am [next_slot 1.2]
+device MPAM $s_am P
+device MNAM $s_am N
+clock $s_am P CKC -1
+clock $s_am N CKCB -1
+foreach {row name} {P MPAM N MNAM} {
+    bridge $row $c_a [li_out $name $s_am $row -1 0.6]
+}
+
+set c_am [next_column]
+column $c_am
+foreach {row name} {P MPAM N MNAM} {
+    bridge $row [li_out $name $s_am $row 1 0.6] $c_am
+}
+node am $c_am $y_jog
+
+# am back to the inverter and the select, over the A master's crossings
+link3 $s_ami $c_am $y_high
+
+# ------------------------------------------------------------------------------
+# am keeper: pull-down and pull-up while CKC is high
+# ------------------------------------------------------------------------------
+
+set s_amk [next_slot 0.5]
+device MPAMK $s_amk P
+device MNAMK $s_amk N
+strap $s_amk
+foreach row {P N} {
+    bridge $row $c_am [stripe MPAMK $s_amk -1]
+}
+link3 $c_amb $s_amk $y_low
+
+set s_amkc [next_slot]
+device MPAMKC $s_amkc P
+device MNAMKC $s_amkc N
+clock $s_amkc P CKCB
+clock $s_amkc N CKC
+to_rail MPAMKC $s_amkc 1 P
+foreach row {P N} {
+    bridge $row [stripe MPAMK $s_amk 1] [stripe MPAMKC $s_amkc -1]
+}
+node amk_p1 [expr {($s_amk + $s_amkc) / 2.0}] $y_pout
+node amk_n1 [expr {($s_amk + $s_amkc) / 2.0}] $y_nout
+
+# MNAMKW's gate goes straight up to VDD through the empty PMOS slot above it.
+set s_amkw [next_slot 0.45]
+device MNAMKW $s_amkw N
+to_rail MNAMKW $s_amkw 1 N
+vwire m1 $s_amkw [expr {$y_ngate - 0.115}] $vdd_bottom 0.23
+bridge N [stripe MNAMKC $s_amkc 1] [stripe MNAMKW $s_amkw -1]
+node amk_n2 [expr {($s_amkc + $s_amkw) / 2.0}] $y_nout
+
+set width [expr {$s_amkw + 1.2}]
+
+# ------------------------------------------------------------------------------
+# Clock tracks, from the pins at the left edge to the last gate
 # ------------------------------------------------------------------------------
 
 set index 3
-foreach clock {CKC CKCB CKS CKSB} {
-    hwire m3 0 $width $track($clock) 0.30
-    pin $clock m3 0.3 $track($clock) $index
+foreach net {CKC CKCB CKS CKSB} {
+    hwire m3 0.15 [expr {$reach($net) + 0.2}] $track($net) 0.30
+    pin $net m3 0.30 $track($net) $index
     incr index
 }
 
-proc tap {net x1 x2 y} {
-    global rail_half
-    if {$net eq "VDD"} {
-        set diff nsubdiff
-        set cont nsubdiffcont
-    } else {
-        set diff psubdiff
-        set cont psubdiffcont
-    }
-    rect m1    $x1 [expr {$y - $rail_half}] $x2 [expr {$y + $rail_half}]
-    rect $diff [expr {$x1 + 0.25}] [expr {$y - 0.225}] [expr {$x2 - 0.25}] [expr {$y + 0.225}]
-    rect li    [expr {$x1 + 0.30}] [expr {$y - 0.165}] [expr {$x2 - 0.30}] [expr {$y + 0.165}]
-    rect $cont [expr {$x1 + 0.40}] [expr {$y - 0.085}] [expr {$x2 - 0.40}] [expr {$y + 0.085}]
-    rect mcon  [expr {$x1 + 0.40}] [expr {$y - 0.085}] [expr {$x2 - 0.40}] [expr {$y + 0.085}]
-}
+# ------------------------------------------------------------------------------
+# Rails and well
+# ------------------------------------------------------------------------------
 
-tap VSS 0 $width 0
-tap VDD 0 $width $vdd
-rect nwell 0 [expr {$p3 - 0.545}] $width [expr {$vdd + $rail_half}]
-
-# B on the master's gate line
-pin B m1 [line_x bmaster -1] $channel 2
-pin VDD m1 [expr {$width / 2.0}] $vdd 8
-pin VSS m1 [expr {$width / 2.0}] 0 9
+tap VSS 0 $width $y_vss
+tap VDD 0 $width $y_vdd
+rect nwell 0 [expr {$y_pdiff - 0.50}] $width [expr {$y_vdd + $rail_half + 0.15}]
+pin VDD m1 [expr {$width / 2.0}] $y_vdd 8
+pin VSS m1 [expr {$width / 2.0}] $y_vss 9
 
 # ------------------------------------------------------------------------------
 # Check and write
@@ -656,7 +627,7 @@ drc on
 drc check
 drc catchup
 drc count total
-puts [format "mux2_latch: %.2f um wide, %.2f um high" $width [expr {$vdd + 2 * $rail_half}]]
+puts [format "mux2_latch: %.2f um wide, %.2f um high" $width [expr {$y_vdd + $rail_half + 0.15}]]
 
 save mux2_latch
 writeall force

@@ -25,6 +25,20 @@ SHOWN = {
 }
 
 
+def add_scale_bar(view, box):
+    """Ruler under the cell, of a round length near a fifth of its width."""
+    length = next(step for step in (1, 2, 5, 10, 20, 50, 100) if step >= box.width() / 5)
+    y = box.bottom - 0.06 * box.height()
+    ruler = lay.Annotation()
+    ruler.p1 = db.DPoint(box.left, y)
+    ruler.p2 = db.DPoint(box.left + length, y)
+    ruler.style = lay.Annotation.StyleRuler
+    ruler.outline = lay.Annotation.OutlineDiag
+    ruler.fmt = f"{length} um"
+    view.insert_annotation(ruler)
+    return db.DBox(box.left, y - 0.08 * box.height(), box.right, box.top)
+
+
 def main(argv):
     if len(argv) != 3:
         sys.exit("usage: png.py CELL OUT.png")
@@ -57,12 +71,12 @@ def main(argv):
     top = layout.top_cell()
     box = top.dbbox()
     width = WIDTH_PX
-    height = max(MIN_HEIGHT_PX, round(width * box.height() / box.width() * 1.1))
+    height = max(MIN_HEIGHT_PX, round(width * box.height() / box.width() * 1.25))
     if height > MAX_HEIGHT_PX:
         width = round(width * MAX_HEIGHT_PX / height)
         height = MAX_HEIGHT_PX
 
-    view.zoom_fit()
+    view.zoom_box(add_scale_bar(view, box).enlarged(0.02 * box.width(), 0.02 * box.height()))
     view.save_image(out, width, height)
     print(f"{cell}: {box.width():.2f} x {box.height():.2f} um drawn into {out}")
 

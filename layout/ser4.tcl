@@ -70,6 +70,8 @@ foreach {name type width fingers} $devices {
     set NF($name)   $fingers
 }
 
+source layout/draw.tcl
+
 file mkdir build/layout
 cd build/layout
 # Remove the last run's cell, which load would otherwise read back.
@@ -87,40 +89,6 @@ box values 0 0 0 0
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-
-# um to internal units (5 nm)
-proc to_grid {x} {
-    return [expr {int(round($x * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [to_grid [expr {min($x1, $x2)}]] [to_grid [expr {min($y1, $y2)}]] \
-               [to_grid [expr {max($x1, $x2)}]] [to_grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc crect {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
-                [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-proc via1 {x y} {
-    crect via1 $x $y 0.26 0.26
-    crect m1   $x $y 0.32 0.32
-    crect m2   $x $y 0.32 0.32
-}
-
-proc via2 {x y} {
-    crect via2 $x $y 0.28 0.28
-    crect m2   $x $y 0.38 0.38
-    crect m3   $x $y 0.38 0.38
-}
-
-proc via3 {x y} {
-    crect via3 $x $y 0.32 0.32
-    crect m3   $x $y 0.42 0.42
-    crect m4   $x $y 0.42 0.42
-}
 
 # Fingers are drawn side by side along the gate, 0.34 um apart.
 set finger_gap 0.34
@@ -211,34 +179,6 @@ proc strip_to {x y1 y2 width} {
 proc gate_to {name cx cy side x} {
     set pad [expr {$cx + $side * [gate_offset $name]}]
     rect m1 $pad [expr {$cy - 0.115}] $x [expr {$cy + 0.115}]
-}
-
-# rail centred on y with its tap along the middle
-proc tap {net x1 x2 y} {
-    global rail_half
-    if {$net eq "VDD"} {
-        set diff nsubdiff
-        set cont nsubdiffcont
-    } else {
-        set diff psubdiff
-        set cont psubdiffcont
-    }
-    rect m1    $x1 [expr {$y - $rail_half}] $x2 [expr {$y + $rail_half}]
-    rect $diff [expr {$x1 + 0.25}] [expr {$y - 0.225}] [expr {$x2 - 0.25}] [expr {$y + 0.225}]
-    rect li    [expr {$x1 + 0.30}] [expr {$y - 0.165}] [expr {$x2 - 0.30}] [expr {$y + 0.165}]
-    rect $cont [expr {$x1 + 0.40}] [expr {$y - 0.085}] [expr {$x2 - 0.40}] [expr {$y + 0.085}]
-    rect mcon  [expr {$x1 + 0.40}] [expr {$y - 0.085}] [expr {$x2 - 0.40}] [expr {$y + 0.085}]
-}
-
-proc pin {name layer x y index} {
-    crect $layer $x $y 0.20 0.20
-    label $name c $layer
-    port make $index
-}
-
-proc name_net {name layer x y} {
-    crect $layer $x $y 0.20 0.20
-    label $name c $layer
 }
 
 # ------------------------------------------------------------------------------

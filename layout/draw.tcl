@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# draw.tcl                    drawing helpers for the Magic layout scripts
+# ------------------------------------------------------------------------------
+
+# Boxes are given in um and drawn in internal units, so a script must set
+# `units internal` and `snap internal` before it draws.
+
+# um to internal units (5 nm)
+proc to_grid {x} {
+    return [expr {int(round($x * 200.0))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [to_grid [expr {min($x1, $x2)}]] [to_grid [expr {min($y1, $y2)}]] \
+               [to_grid [expr {max($x1, $x2)}]] [to_grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc crect {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
+                [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+proc via1 {x y} {
+    crect via1 $x $y 0.26 0.26
+    crect m1   $x $y 0.32 0.32
+    crect m2   $x $y 0.32 0.32
+}
+
+proc via2 {x y} {
+    crect via2 $x $y 0.28 0.28
+    crect m2   $x $y 0.38 0.38
+    crect m3   $x $y 0.38 0.38
+}
+
+proc via3 {x y} {
+    crect via3 $x $y 0.32 0.32
+    crect m3   $x $y 0.42 0.42
+    crect m4   $x $y 0.42 0.42
+}
+
+# rail centred on y with its tap along the middle, rail_half set by the script
+proc tap {net x1 x2 y} {
+    global rail_half
+    if {$net eq "VDD"} {
+        set diff nsubdiff
+        set cont nsubdiffcont
+    } else {
+        set diff psubdiff
+        set cont psubdiffcont
+    }
+    rect m1    $x1 [expr {$y - $rail_half}] $x2 [expr {$y + $rail_half}]
+    rect $diff [expr {$x1 + 0.25}] [expr {$y - 0.225}] [expr {$x2 - 0.25}] [expr {$y + 0.225}]
+    rect li    [expr {$x1 + 0.30}] [expr {$y - 0.165}] [expr {$x2 - 0.30}] [expr {$y + 0.165}]
+    rect $cont [expr {$x1 + 0.40}] [expr {$y - 0.085}] [expr {$x2 - 0.40}] [expr {$y + 0.085}]
+    rect mcon  [expr {$x1 + 0.40}] [expr {$y - 0.085}] [expr {$x2 - 0.40}] [expr {$y + 0.085}]
+}
+
+proc pin {name layer x y index} {
+    crect $layer $x $y 0.20 0.20
+    label $name c $layer
+    port make $index
+}
+
+proc name_net {name layer x y} {
+    crect $layer $x $y 0.20 0.20
+    label $name c $layer
+}
