@@ -77,9 +77,9 @@ set devices {
 # Set-up
 # ------------------------------------------------------------------------------
 
-# Both transmission gates draw their stripes in li only, because m1 stripes
-# facing each other more than doubled the coupling from bs into a held bl
-# and from A into a held am.
+# Both transmission gates draw their stripes in li only. m1 stripes facing
+# each other more than double a device's own source-drain coupling (0.072
+# against 0.030 fF at 0.42 um), which bs and A would add to a held bl and am.
 set li_only {MNBL MPBL MNAM MPAM}
 
 foreach {name model width length} $devices {
