@@ -1,9 +1,22 @@
 # ------------------------------------------------------------------------------
-# draw.tcl                    drawing helpers for the Magic layout scripts
+# draw.tcl                    set-up, boxes and write-out for drawn cells
 # ------------------------------------------------------------------------------
 
-# Boxes are given in um and drawn in internal units, so a script must set
-# `units internal` and `snap internal` before it draws.
+# Open CELL empty in build/layout, in internal units. load reads back the last
+# run's CELL.mag if it exists, so that view is deleted first.
+proc open_cell {cell} {
+    file mkdir build/layout
+    cd build/layout
+    foreach old [glob -nocomplain $cell.mag $cell.gds] {
+        file delete $old
+    }
+    drc off
+    load $cell -silent
+    cellname delete "(UNNAMED)"
+    units internal
+    snap internal
+    box values 0 0 0 0
+}
 
 # um to internal units (5 nm)
 proc to_grid {x} {
@@ -56,13 +69,14 @@ proc tap {net x1 x2 y} {
     rect mcon  [expr {$x1 + 0.40}] [expr {$y - 0.085}] [expr {$x2 - 0.40}] [expr {$y + 0.085}]
 }
 
-proc pin {name layer x y index} {
-    crect $layer $x $y 0.20 0.20
-    label $name c $layer
-    port make $index
-}
-
-proc name_net {name layer x y} {
-    crect $layer $x $y 0.20 0.20
-    label $name c $layer
+# DRC count in the log, then CELL.mag with its children and CELL.gds
+proc write_cell {cell} {
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    drc count total
+    save $cell
+    writeall force
+    gds write $cell
 }

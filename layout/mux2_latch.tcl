@@ -88,21 +88,8 @@ foreach {name model width length} $devices {
     set L($name)     $length
 }
 
-source layout/draw.tcl
-
-file mkdir build/layout
-cd build/layout
-# load would read the last run's cell back
-foreach old [glob -nocomplain mux2_latch.mag mux2_latch.gds] {
-    file delete $old
-}
-
-drc off
-load mux2_latch -silent
-cellname delete "(UNNAMED)"
-units internal
-snap internal
-box values 0 0 0 0
+source [file join [file dirname [info script]] draw.tcl]
+open_cell mux2_latch
 
 # ------------------------------------------------------------------------------
 # Rows and tracks (um)
@@ -309,8 +296,17 @@ proc clock {cx row net {side 0} {offset 0.0}} {
     set reach($net) [expr {max($reach($net), $xs)}]
 }
 
+# label a net in the top cell, made a port when given its index
+proc label_net {name layer x y {index ""}} {
+    crect $layer $x $y 0.20 0.20
+    label $name c $layer
+    if {$index ne ""} {
+        port make $index
+    }
+}
+
 proc node {name x y} {
-    name_net $name m1 $x $y
+    label_net $name m1 $x $y
 }
 
 # Clocked pair that continues the stack of the pair at x_prev, with its two
@@ -361,7 +357,7 @@ device MNBMD $s_bmd N
 strap $s_bmd
 to_rail MPBMD $s_bmd -1 P
 to_rail MNBMD $s_bmd -1 N
-pin B m1 $s_bmd $y_jog 2
+label_net B m1 $s_bmd $y_jog 2
 
 set s_bmc [clocked_pair MPBMC MNBMC CKC CKCB MPBMD MNBMD $s_bmd {bm_p bm_n} -1 0.8]
 
@@ -481,7 +477,7 @@ column $c_y
 foreach row {P N} {
     bridge $row [stripe MPY $s_y 1] $c_y
 }
-pin Y m1 $c_y $y_jog 7
+label_net Y m1 $c_y $y_jog 7
 
 # yb on to the A select, over Y
 set c_yb2 [next_column 1.5]
@@ -541,7 +537,7 @@ node amb $c_amb $y_jog
 # The clock crossings go to the A side, away from am.
 set c_a [next_column]
 column $c_a
-pin A m1 $c_a $y_jog 1
+label_net A m1 $c_a $y_jog 1
 
 set s_am [next_slot 1.2]
 device MPAM $s_am P
@@ -604,7 +600,7 @@ set width [expr {$s_amkw + 1.2}]
 set index 3
 foreach net {CKC CKCB CKS CKSB} {
     hwire m3 0.15 [expr {$reach($net) + 0.2}] $track($net) 0.30
-    pin $net m3 0.30 $track($net) $index
+    label_net $net m3 0.30 $track($net) $index
     incr index
 }
 
@@ -615,21 +611,13 @@ foreach net {CKC CKCB CKS CKSB} {
 tap VSS 0 $width $y_vss
 tap VDD 0 $width $y_vdd
 rect nwell 0 [expr {$y_pdiff - 0.50}] $width [expr {$y_vdd + $rail_half + 0.15}]
-pin VDD m1 [expr {$width / 2.0}] $y_vdd 8
-pin VSS m1 [expr {$width / 2.0}] $y_vss 9
+label_net VDD m1 [expr {$width / 2.0}] $y_vdd 8
+label_net VSS m1 [expr {$width / 2.0}] $y_vss 9
 
 # ------------------------------------------------------------------------------
 # Check and write
 # ------------------------------------------------------------------------------
 
-select top cell
-drc on
-drc check
-drc catchup
-drc count total
+write_cell mux2_latch
 puts [format "mux2_latch: %.2f um wide, %.2f um high" $width [expr {$y_vdd + $rail_half + 0.15}]]
-
-save mux2_latch
-writeall force
-gds write mux2_latch
 quit -noprompt
