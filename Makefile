@@ -10,7 +10,7 @@ PYTHON  ?= python3
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists fw test signoff check clean eye untrained trace datasheet
+.PHONY: all netlists fw test signoff check clean eye untrained trace datasheet blocks
 
 all: netlists fw lane-tb
 
@@ -106,7 +106,18 @@ trace: all layout
 	    doc/img/training_typical.png "typical corner"
 	@echo "make trace: doc/img/training_typical.png"
 
+# every block bench at the three corners, and the datasheet's block and output
+# tables from that run
+BLOCK_BENCHES := clkbuf_edge div2_start pulse_width clocks_stopped mux2_window ser4_slots \
+                 leg_drive pad_cap return_loss segment_skew decap_rail
+JOBS ?= $(shell nproc)
+
+blocks: all layout
+	@test -n "$(RUN)" || { echo "make blocks RUN='signoff sim on COMMIT' names the run" >&2; exit 1; }
+	signoff sim signoff/lane.toml $(BLOCK_BENCHES) --corner typical,slow,fast -j $(JOBS) --out $(BUILD)/blocks
+	$(PYTHON) scripts/block_table.py "$(RUN)" $(BUILD)/blocks
+
 # datasheet tables from the last `make check` in this folder
-datasheet:
+datasheet: cell-sizes
 	@test -n "$(RUN)" || { echo "make datasheet RUN='CI run of COMMIT' names the run" >&2; exit 1; }
 	$(PYTHON) scripts/datasheet_tables.py "$(RUN)" $(BUILD)/signoff

@@ -32,3 +32,14 @@ layout-png: layout
 	    echo "layout-png: doc/img/layout_$$cell.png"; \
 	    $(PYTHON_EXE) layout/png.py $$cell doc/img/layout_$$cell.png || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Cell sizes for the datasheet's table of drawn cells
+# ------------------------------------------------------------------------------
+
+.PHONY: cell-sizes
+
+cell-sizes: $(BUILD)/layout/sizes.txt
+
+$(BUILD)/layout/sizes.txt: $(LAYOUT_GDS) layout/sizes.py
+	@$(PYTHON_EXE) layout/sizes.py $@ $(LAYOUTS)

@@ -5,9 +5,11 @@
 # usage: python3 scripts/datasheet_tables.py RUN_NAME [BUILD_SIGNOFF_DIR]
 #
 # Reads the locked limits files, the values.csv that `signoff run` left for
-# each configuration and the logs of its link, model and slots runs, and
-# rewrites each table between its markers in doc/datasheet.md. RUN_NAME names
-# the run that made the values.
+# each configuration, the logs of its link, model, slots, rail and flow runs,
+# the extracted netlists of the drawn cells and the cell sizes that make
+# cell-sizes wrote, and rewrites each table between its markers in
+# doc/datasheet.md and the results table of README.md. RUN_NAME names the run
+# that made the values.
 
 import csv
 import pathlib
@@ -18,17 +20,28 @@ ROOT      = pathlib.Path(__file__).resolve().parents[1]
 DATASHEET = ROOT / "doc" / "datasheet.md"
 CORNERS   = ("typical", "slow", "fast")
 
+README    = ROOT / "README.md"
+
 CONFIGS = (("lane", ROOT / "signoff" / "lane.limits.toml"),
-           ("serialiser", ROOT / "signoff" / "serialiser.limits.toml"))
+           ("serialiser", ROOT / "signoff" / "serialiser.limits.toml"),
+           ("pad", ROOT / "signoff" / "pad.limits.toml"),
+           ("mux2", ROOT / "signoff" / "mux2.limits.toml"))
+
+# drawn cells and the configuration whose run extracted each
+DRAWN = (("pulse_gen", "serialiser"), ("ser4", "serialiser"),
+         ("pad_esd", "pad"), ("mux2_latch", "mux2"))
 
 SOURCES = {
-    "link":       "transistors, pulse_gen and ser4 extracted",
-    "slots":      "transistors, pulse_gen and ser4 extracted, 10 mismatch samples",
+    "link":       "transistors, drawn cells extracted",
+    "slots":      "transistors, drawn cells extracted, 10 mismatch samples",
+    "rail":       "transistors, drawn cells extracted",
     "model":      "model",
     "logic":      "RTL (Verilator, Icarus)",
     "flow":       "routed netlist (OpenROAD)",
     "pulse_width": "extracted layout",
     "ser4_slots": "extracted layout",
+    "pad_cap":    "extracted layout",
+    "mux2_window": "extracted layout",
 }
 SOURCE_OF_ROW = {"model_agreement": "model against transistors"}
 
@@ -251,8 +264,167 @@ def energy_table(signoff_dir):
     return lines
 
 
+RAIL_ENTRIES = (
+    ("Largest dip below the supply, at the repeat rate", ("rail_droop_mv", "rail_droop_rate_mhz"),
+     "{:.1f} mV at {:.0f} MHz"),
+    ("Largest rise above the supply, at the repeat rate", ("rail_peak_mv", "rail_peak_rate_mhz"),
+     "{:.1f} mV at {:.0f} MHz"),
+    ("Clock and serialiser current, replayed", ("clock_current_ma",), "{:.2f} mA"),
+    ("CPU time", ("rail_cpu_minutes",), "{:.1f} min"),
+)
+
+
+def rail_table(signoff_dir):
+    logs = corner_logs(signoff_dir / "lane" / "spec" / "rail", "command.log")
+    return (["| Figure | Typical | Slow | Fast |", "|---|---|---|---|"]
+            + figure_rows(logs, "rail", RAIL_ENTRIES))
+
+
+def flow_log(signoff_dir):
+    path = signoff_dir / "lane" / "spec" / "flow" / "typical" / "command.log"
+    figures = printed(path)
+    paths = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("worst ") and ", slack " in line:
+            head, slack = line.rsplit(", slack ", 1)
+            kind, rest = head[len("worst "):].split(" path at ", 1)
+            corner, route = rest.split(": ", 1)
+            paths[kind, corner] = (route, slack)
+    return figures, paths
+
+
+def flow_table(signoff_dir):
+    figures, paths = flow_log(signoff_dir)
+    lines = ["| Figure | Slow | Fast |", "|---|---|---|"]
+    for label, name, form in (("Setup slack", "setup_slack_ns", "{:+.3f} ns"),
+                              ("Hold slack", "hold_slack_ns", "{:+.3f} ns"),
+                              ("Slew violations", "slew_violations", "{:.0f}"),
+                              ("Capacitance violations", "capacitance_violations", "{:.0f}"),
+                              ("Fanout violations", "fanout_violations", "{:.0f}")):
+        cells = [form.format(need(figures, f"{name}_{corner}", "flow")) for corner in ("slow", "fast")]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    for kind in ("setup", "hold"):
+        cells = []
+        for corner in ("slow", "fast"):
+            if (kind, corner) not in paths:
+                raise TableError(f"flow printed no worst {kind} path at {corner}")
+            route, slack = paths[kind, corner]
+            cells.append(f"{route.replace('|', '/')} ({slack})")
+        lines.append(f"| Worst {kind} path | " + " | ".join(cells) + " |")
+    lines += ["", "| Figure | Value |", "|---|---|"]
+    for label, name, form in (("Cells", "cells", "{:,.0f}"),
+                              ("Cell area", "cell_area_um2", "{:,.0f} µm²"),
+                              ("Core area", "core_area_um2", "{:,.0f} µm²"),
+                              ("Utilisation", "utilisation_pct", "{:.1f} %"),
+                              ("Detailed routing violations", "route_violations", "{:.0f}"),
+                              ("Detailed routing passes, routing calls", None, None),
+                              ("Threads, wall time, CPU time", None, None)):
+        if name is None and label.startswith("Detailed"):
+            value = (f"{need(figures, 'route_iterations', 'flow'):.0f}, "
+                     f"{need(figures, 'route_calls', 'flow'):.0f}")
+        elif name is None:
+            value = (f"{need(figures, 'threads', 'flow'):.0f}, {need(figures, 'wall_minutes', 'flow'):.1f} min, "
+                     f"{need(figures, 'cpu_minutes', 'flow'):.1f} min")
+        else:
+            value = form.format(need(figures, name, "flow"))
+        lines.append(f"| {label} | {value} |")
+    return lines
+
+
+def drawn_figures(signoff_dir, cell, config):
+    # device count and summed wiring capacitance of the extracted netlist that
+    # the configuration's run simulated
+    netlist = signoff_dir / config / "netlists" / f"{cell}.spice"
+    if not netlist.is_file():
+        raise TableError(f"{netlist} is missing")
+    devices, wiring = 0, 0.0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0][0] in "Xx" and any(word.startswith("sky130_fd_pr__") for word in words):
+            devices += 1
+        elif words[0][0] in "Cc" and len(words) >= 4:
+            try:
+                wiring += float(words[3])
+            except ValueError:
+                raise TableError(f"{netlist}: capacitor value {words[3]!r}") from None
+    return devices, wiring
+
+
+def cell_sizes(signoff_dir):
+    path = signoff_dir.parent / "layout" / "sizes.txt"
+    if not path.is_file():
+        raise TableError(f"{path} is missing (make cell-sizes)")
+    sizes = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 3:
+            raise TableError(f"{path}: line {line!r}")
+        sizes[words[0]] = (float(words[1]), float(words[2]))
+    return sizes
+
+
+def cells_table(signoff_dir):
+    sizes = cell_sizes(signoff_dir)
+    lines = ["| Cell | Size | Area | Wiring capacitance | Devices | Judged by |",
+             "|---|---|---|---|---|---|"]
+    for cell, config in DRAWN:
+        if cell not in sizes:
+            raise TableError(f"no size of {cell}")
+        width, height = sizes[cell]
+        devices, wiring = drawn_figures(signoff_dir, cell, config)
+        lines.append(f"| {cell} | {width:.2f} × {height:.2f} µm | {width * height:.1f} µm² | "
+                     f"{wiring * 1e15:.1f} fF | {devices} | signoff/{config}.toml |")
+    return lines
+
+
+def readme_table(signoff_dir):
+    values = {}
+    for config, _ in CONFIGS:
+        for key, found in read_values(signoff_dir / config / "spec" / "values.csv").items():
+            values[config, *key] = found
+    flow, _ = flow_log(signoff_dir)
+
+    def worst(config, row, corner, sense):
+        found = values.get((config, row, corner))
+        if not found:
+            raise TableError(f"{config}:{row} has no value at {corner}")
+        return min(found) if sense == "min" else max(found)
+
+    lines = ["| Figure | Typical | Slow | Fast | Limit |", "|---|---|---|---|---|"]
+    for label, config, row, sense, form, limit in (
+            ("Symbol errors (134 compared)", "lane", "prbs_errors", "max", "{:.0f}", "0"),
+            ("Worst eye height at the far end", "lane", "eye_height", "min", "{:.1f} mV", "≥ 60 mV"),
+            ("Worst eye width", "lane", "eye_width", "min", "{:.3f} UI", "≥ 0.30 UI"),
+            ("Level mismatch ratio", "lane", "level_mismatch", "min", "{:.3f}", "≥ 0.93"),
+            ("Energy per bit", "lane", "energy", "max", "{:.2f} pJ", "≤ 80 pJ"),
+            ("Slot spread, worst of 10 samples", "lane", "slot_spread", "max", "{:.4f} UI", "≤ 0.08 UI"),
+            ("Model against transistors", "lane", "model_agreement", "max", "{:.1f} %", "≤ 20 %"),
+            ("Word clocks to a trained table", "lane", "training_time", "max", "{:.0f}", "≤ 125,000"),
+            ("Margin at 1e-12, model estimate", "lane", "margin_stretch", "min", "{:.1f} mV", "≥ 25 mV"),
+            ("IP rail dip, resonant pattern", "lane", "rail_droop", "max", "{:.1f} mV", "≤ 50 mV"),
+            ("pad_esd capacitance, extracted", "pad", "pad_cap", "max", "{:.1f} fF", "180 to 220 fF"),
+            ("mux2_latch droop, extracted", "mux2", "mux2_droop", "max", "{:.1f} mV", "≤ 50 mV")):
+        cells = []
+        for corner in CORNERS:
+            if config == "pad" and row == "pad_cap":
+                found = values.get((config, row, corner))
+                if not found:
+                    raise TableError(f"pad:pad_cap has no value at {corner}")
+                cells.append(form.format(found[0]))
+            else:
+                cells.append(form.format(worst(config, row, corner, sense)))
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {limit} |")
+    lines.append(f"| Logic setup / hold slack, routed (slow and fast) | "
+                 f"{need(flow, 'setup_slack_ns', 'flow'):+.3f} / {need(flow, 'hold_slack_ns', 'flow'):+.3f} ns "
+                 f"| | | ≥ 0 |")
+    return lines
+
+
 TABLES = {"spec": spec_table, "link": link_table, "model": model_table,
-          "slots": slots_table, "energy": energy_table}
+          "slots": slots_table, "energy": energy_table, "rail": rail_table,
+          "flow": flow_table, "cells": cells_table}
 
 
 # ------------------------------------------------------------------------------
@@ -262,7 +434,7 @@ TABLES = {"spec": spec_table, "link": link_table, "model": model_table,
 def replace(text, name, body):
     begin, end = f"<!-- {name}-table begin -->", f"<!-- {name}-table end -->"
     if text.count(begin) != 1 or text.count(end) != 1:
-        raise TableError(f"{DATASHEET.name} must hold each {name}-table marker once")
+        raise TableError(f"the document must hold each {name}-table marker once")
     head, rest = text.split(begin)
     _, tail = rest.split(end)
     return f"{head}{begin}\n{body}\n{end}{tail}"
@@ -281,10 +453,15 @@ def main(argv):
             lines.append("")
             lines.append(f"Generated by scripts/datasheet_tables.py from the {run_name}.")
             text = replace(text, name, "\n".join(lines))
+        readme = README.read_text()
+        lines = readme_table(signoff_dir)
+        lines += ["", f"Generated by scripts/datasheet_tables.py from the {run_name}."]
+        readme = replace(readme, "results", "\n".join(lines))
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
         return 1
     DATASHEET.write_text(text)
+    README.write_text(readme)
     return 0
 
 
