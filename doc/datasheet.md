@@ -294,15 +294,14 @@ These figures come from `make jitter` on the link and slots runs of the CI run o
 
 ## 14 Training sweep
 
-`make sweep` on commit fe030b3 trains the model from the reset table at the typical corner over channel loss of 6, 8 and 10 dB at 1 GHz and far-end compression of 10, 20 and 30 %. V0 is measured on the untrained model for each channel (658.7, 583.0 and 507.3 mV). Every point is recorded in `doc/sweep.md`, failures included. All nine points trained and none missed a row of the specification on the model's own figures. The corners of the sweep are listed below.
+`make sweep` on commit ff41ee2 trains the model from the reset table at the typical corner over channel loss of 6, 8 and 10 dB at 1 GHz and far-end compression of 10, 20 and 30 %. V0 is measured on the untrained model for each channel (658.5, 582.9 and 509.7 mV). Every point is recorded in `doc/sweep.md`, failures included. All nine points trained and none missed a row of the specification on the model's own figures. The corners of the sweep are listed below.
 
 | Point | Word clocks | Level mismatch ratio | Worst eye | Margin at 1e-12 |
 |---|---|---|---|---|
-| 6 dB, c = 0.10 (fastest training, lowest ratio) | 735 | 0.971 | 280.6 mV | 110.6 mV |
-| 10 dB, c = 0.20 (smallest margin) | 1194 | 0.980 | 190.0 mV | 66.1 mV |
-| 10 dB, c = 0.30 (smallest eye, longest training) | 2112 | 0.977 | 186.1 mV | 70.9 mV |
+| 6 dB, c = 0.10 (fastest training, lowest ratio) | 735 | 0.970 | 280.6 mV | 109.7 mV |
+| 10 dB, c = 0.30 (smallest eye, smallest margin, longest training) | 1653 | 0.993 | 184.0 mV | 68.4 mV |
 
-The worst point is 10 dB with 30 % compression, which took five iterations and 2112 word clocks, 1.7 % of the watchdog.
+The worst point is 10 dB with 30 % compression, which took four iterations and 1653 word clocks, 1.3 % of the watchdog.
 
 ## 15 Crossed corners
 
