@@ -277,3 +277,33 @@ The runs below cover the findings marked "Now" above. Runs before commit 748a832
      - ``signoff sim signoff/lane.toml segment_skew --corner C`` on the circuit of commit 688ce11, extracted pulse_gen and ser4
      - TXP against TXN 2.9, 7.9 and 5.7 ps at typical, slow and fast, against 6.8, 16.2 and 9.1 ps before the repair
 
+   * - T1
+     - logic bench, CI run of commit ff41ee2
+     - checker_unlocked: of 65,536 symbols sent on the reset table through 10 dB the far end decided 9,393 wrongly, and PRBS_ERRORS read 65,552 with STATUS.locked 0. The planted fault checker_locked_only (errors counted only while locked) fails logic_failures in the same run
+   * - T2, T3
+     - logic bench, CI run of commit ff41ee2
+     - no_calibration: the firmware's give-up after 40 windows, STATUS 0x302 (failed, locked, window_done), the best window's table (window 0, 46.3 mV) live and its coefficients confirmed on LIVE. leg_fault: STATUS 0x702, best window 2 at 105.7 mV live against 35.3 mV for the last window tried. Both cases, and abort_busy, fail against the logic and firmware of commit 0d3bde6 run under the new bench
+   * - T4
+     - link bench at each corner, CI run of commit ff41ee2
+     - model_error_pct at the lane's latency and phase 1.37, 4.27 and 2.66 % at typical, slow and fast, with the model's own best phase 0.016, 0 and 0.031 UI away. With every leg delay of the model 150 ps late the same bench read 80.3 % at typical (doc/notes/model-lane-phase.md)
+   * - T5, T6
+     - ``signoff run signoff/pad.toml``, CI run of commit ff41ee2
+     - DRC 0 and an LVS match on the drawn pad_esd; pad_cap 200.5, 210.9 and 190.2 fF at typical, slow and fast on the extracted cell (the diodes' schematic alone reads 69.9, 80.3 and 59.5 fF); the planted fault pad_d2_stripe_count fails pad_cap
+   * - T7
+     - rail bench at each corner, CI run of commit ff41ee2
+     - rail_droop 37.1, 32.5 and 45.0 mV and rail_peak 22.8, 19.8 and 26.1 mV at typical, slow and fast, against 61.0, 49.5 and 75.8 mV and 46.2, 38.1 and 59.4 mV before the larger damped decap (doc/notes/rail-resonance.md)
+   * - T8
+     - clocks_stopped in ``signoff run signoff/serialiser.toml``, CI run of commit ff41ee2
+     - worst ser4 static current with the phases held low or high 0.0068, 0.015 and 0.029 µA at typical, slow and fast, against 273 to 538 µA before the repair (doc/notes/ser4-stopped-clocks.md)
+   * - T9
+     - tests/test_bench_vectors.py in the tests of the same CI run
+     - the known negative offset of tests/cases/negative_offset.sp is read back with its sign, and no bench composes measured values
+   * - T10
+     - logic bench, CI run of commit ff41ee2
+     - eleven cases pass, the 10 dB channel at its own V0 of 505.2 mV; abort_busy fails on a train_seq that ignores an abort while busy, and commit_timeout on one that takes a commit in TIMEOUT (doc/notes/flow-sequencer-limits.md)
+   * - T13
+     - ``make blocks`` (signoff sim of every block bench at each corner) on commit ff41ee2
+     - the datasheet's table of the output at the pad, from the return_loss bench
+   * - T14
+     - flow bench, CI run of commit ff41ee2
+     - the datasheet's flow table: route_violations, setup_slack and hold_slack met, with the figures of the routed block
