@@ -309,7 +309,7 @@ def flow_table(signoff_dir):
             if (kind, corner) not in paths:
                 raise TableError(f"flow printed no worst {kind} path at {corner}")
             route, slack = paths[kind, corner]
-            cells.append(f"{route.replace('|', '/')} ({slack})")
+            cells.append(f"`{route.replace('|', '/').replace('`', '')}` ({slack})")
         lines.append(f"| Worst {kind} path | " + " | ".join(cells) + " |")
     lines += ["", "| Figure | Value |", "|---|---|"]
     for label, name, form in (("Cells", "cells", "{:,.0f}"),
@@ -386,7 +386,12 @@ def readme_table(signoff_dir):
             values[config, *key] = found
     flow, _ = flow_log(signoff_dir)
 
+    link = corner_logs(signoff_dir / "lane" / "spec" / "link", "command.log")
+
     def worst(config, row, corner, sense):
+        if row == "energy":
+            # the row holds typical only; the link bench prints every corner
+            return need(link[corner], "energy_pj_per_bit", f"link at {corner}")
         found = values.get((config, row, corner))
         if not found:
             raise TableError(f"{config}:{row} has no value at {corner}")
@@ -398,7 +403,7 @@ def readme_table(signoff_dir):
             ("Worst eye height at the far end", "lane", "eye_height", "min", "{:.1f} mV", "≥ 60 mV"),
             ("Worst eye width", "lane", "eye_width", "min", "{:.3f} UI", "≥ 0.30 UI"),
             ("Level mismatch ratio", "lane", "level_mismatch", "min", "{:.3f}", "≥ 0.93"),
-            ("Energy per bit", "lane", "energy", "max", "{:.2f} pJ", "≤ 80 pJ"),
+            ("Energy per bit", "lane", "energy", "max", "{:.2f} pJ", "≤ 80 pJ at typical"),
             ("Slot spread, worst of 10 samples", "lane", "slot_spread", "max", "{:.4f} UI", "≤ 0.08 UI"),
             ("Model against transistors", "lane", "model_agreement", "max", "{:.1f} %", "≤ 20 %"),
             ("Word clocks to a trained table", "lane", "training_time", "max", "{:.0f}", "≤ 125,000"),
@@ -416,9 +421,10 @@ def readme_table(signoff_dir):
             else:
                 cells.append(form.format(worst(config, row, corner, sense)))
         lines.append(f"| {label} | " + " | ".join(cells) + f" | {limit} |")
-    lines.append(f"| Logic setup / hold slack, routed (slow and fast) | "
-                 f"{need(flow, 'setup_slack_ns', 'flow'):+.3f} / {need(flow, 'hold_slack_ns', 'flow'):+.3f} ns "
-                 f"| | | ≥ 0 |")
+    for label, name in (("Logic setup slack, routed, 5 % derate", "setup_slack_ns"),
+                        ("Logic hold slack, routed, 5 % derate", "hold_slack_ns")):
+        lines.append(f"| {label} | – | {need(flow, name + '_slow', 'flow'):+.3f} ns | "
+                     f"{need(flow, name + '_fast', 'flow'):+.3f} ns | ≥ 0 |")
     return lines
 
 

@@ -100,32 +100,33 @@ Every row of the specification is held by `signoff run` on `signoff/lane.toml` (
 <!-- spec-table begin -->
 | Row | What it holds | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
-| prbs_errors_typical | Symbol errors at the compression output, transistors, typical corner | ≤ 0 symbols | 0 | – | – | transistors, pulse_gen and ser4 extracted |
-| prbs_errors | Symbol errors at the compression output, trained codes, transistors | ≤ 0 symbols | 0 | 0 | 0 | transistors, pulse_gen and ser4 extracted |
-| prbs_symbols | PRBS7Q symbols compared with those sent, transistors | ≥ 127 symbols | 134 | 134 | 134 | transistors, pulse_gen and ser4 extracted |
-| eye_height | Worst of three eye heights, differential, at the compression output, transistors | ≥ 60 mV | 230.2 | 194.5 | 258 | transistors, pulse_gen and ser4 extracted |
-| eye_width | Worst of three eye widths at the compression output, transistors | ≥ 0.3 UI | 0.5469 | 0.5312 | 0.5469 | transistors, pulse_gen and ser4 extracted |
-| level_mismatch | Smallest eye height over the mean of three, after training, transistors | ≥ 0.93 | 0.9977 | 0.9763 | 0.9935 | transistors, pulse_gen and ser4 extracted |
-| level_mismatch_stretch | Level mismatch ratio, stretch goal, transistors | ≥ 0.97 (stretch) | 0.9977 | 0.9763 | 0.9935 | transistors, pulse_gen and ser4 extracted |
-| energy | Energy from the 250 MHz inputs to the pads, clock buffers included, transistors | ≤ 80 pJ/bit | 11.2 | – | – | transistors, pulse_gen and ser4 extracted |
-| model_agreement | Largest error of the model's three eye heights against the transistors | ≤ 20 % | 4.003 | 3.716 | 4.315 | model against transistors |
-| slot_spread | Spread of the four slot widths at the pad into 100 ohm, before trim, serialiser and leg with mismatch | ≤ 0.08 UI | 0.02831 | 0.03619 | 0.01963 | transistors, pulse_gen and ser4 extracted, 10 mismatch samples |
+| prbs_errors_typical | Symbol errors at the compression output, transistors, typical corner | ≤ 0 symbols | 0 | – | – | transistors, drawn cells extracted |
+| prbs_errors | Symbol errors at the compression output, trained codes, transistors | ≤ 0 symbols | 0 | 0 | 0 | transistors, drawn cells extracted |
+| prbs_symbols | PRBS7Q symbols compared with those sent, transistors | ≥ 127 symbols | 134 | 134 | 134 | transistors, drawn cells extracted |
+| eye_height | Worst of three eye heights, differential, at the compression output, transistors | ≥ 60 mV | 229.9 | 192.6 | 257.4 | transistors, drawn cells extracted |
+| eye_width | Worst of three eye widths at the compression output, transistors | ≥ 0.3 UI | 0.5469 | 0.5312 | 0.5312 | transistors, drawn cells extracted |
+| level_mismatch | Smallest eye height over the mean of three, after training, transistors | ≥ 0.93 | 0.9955 | 0.9735 | 0.9834 | transistors, drawn cells extracted |
+| level_mismatch_stretch | Level mismatch ratio, stretch goal, transistors | ≥ 0.97 (stretch) | 0.9955 | 0.9735 | 0.9834 | transistors, drawn cells extracted |
+| energy | Energy from the 250 MHz inputs to the pads, clock buffers included, transistors | ≤ 80 pJ/bit | 11.61 | – | – | transistors, drawn cells extracted |
+| model_agreement | Largest error of the model's three eye heights against the transistors | ≤ 20 % | 1.373 | 4.266 | 2.66 | model against transistors |
+| slot_spread | Spread of the four slot widths at the pad into 100 ohm, before trim, serialiser and leg with mismatch | ≤ 0.08 UI | 0.03047 | 0.04955 | 0.02116 | transistors, drawn cells extracted, 10 mismatch samples |
 | training_time | Word clocks from reset to a trained table, model | ≤ 125000 word clocks | 1194 | 1194 | 1194 | model |
 | training_done | Training ended with the trained flag and no time-out, model | ≥ 1 | 1 | 1 | 1 | model |
-| margin_stretch | Smallest margin per eye at 1e-12 symbol error rate, 1 mV rms noise and 4 ps rms random jitter, model estimate | ≥ 25 mV (stretch) | 85.39 | 71.2 | 99.69 | model |
+| margin_stretch | Smallest margin per eye at 1e-12 symbol error rate, 1 mV rms noise and 4 ps rms random jitter, model estimate | ≥ 25 mV (stretch) | 89.98 | 76.94 | 97.68 | model |
 | logic_failures | Failed checks in the logic bench closed around the model | ≤ 0 | 0 | – | – | RTL (Verilator, Icarus) |
-| logic_cases | Cases run by the logic bench, a calibration that cannot succeed among them | ≥ 6 | 7 | – | – | RTL (Verilator, Icarus) |
+| logic_cases | Cases run by the logic bench, a calibration that cannot succeed among them | ≥ 6 | 11 | – | – | RTL (Verilator, Icarus) |
 | reset_unknowns | Output bits unknown after reset in the Icarus reset test | ≤ 0 | 0 | – | – | RTL (Verilator, Icarus) |
-| route_violations | Routing violations after the kit's stock OpenROAD flow | ≤ 0 | not run | – | – | routed netlist (OpenROAD) |
-| setup_slack | Worst setup slack at the slow and fast corners with a 5 % derate | ≥ 0 ns | not run | – | – | routed netlist (OpenROAD) |
-| hold_slack | Worst hold slack at the slow and fast corners with a 5 % derate | ≥ 0 ns | not run | – | – | routed netlist (OpenROAD) |
-| pulse_spread | Spread of the four 1-UI pulse widths at the ser4 inputs, extracted pulse_gen, 0.08 UI | ≤ 40 ps | 0.058 | 0.073 | 0.046 | extracted layout |
-| ser4_slot_spread | Spread of the four slot widths at Q, extracted ser4, 0.08 UI | ≤ 40 ps | 0.0258 | 0.085 | 0.0184 | extracted layout |
+| route_violations | Routing violations after the kit's stock OpenROAD flow | ≤ 0 | 0 | – | – | routed netlist (OpenROAD) |
+| setup_slack | Worst setup slack at the slow and fast corners with a 5 % derate | ≥ 0 ns | 0.2054 | – | – | routed netlist (OpenROAD) |
+| hold_slack | Worst hold slack at the slow and fast corners with a 5 % derate | ≥ 0 ns | 0.11 | – | – | routed netlist (OpenROAD) |
+| pulse_spread | Spread of the four 1-UI pulse widths at the ser4 inputs, extracted pulse_gen, 0.08 UI | ≤ 40 ps | 0.069 | 0.084 | 0.055 | extracted layout |
+| ser4_slot_spread | Spread of the four slot widths at Q, extracted ser4, 0.08 UI | ≤ 40 ps | 0.0825 | 0.2063 | 0.0496 | extracted layout |
+| pad_cap | Pad and ESD capacitance at mid-rail, extracted pad_esd with its bond pad, 200 fF +-10 % | ≥ 180 fF, ≤ 220 fF | 200.5 | 210.9 | 190.2 | extracted layout |
+| mux2_droop | Droop of a stored level over its hold time, extracted mux2_latch | ≤ 50 mV | 34.26 | 43.07 | 43.33 | extracted layout |
 
 slot_spread gives the worst of its samples.
-Not run: lane:route_violations at typical, lane:setup_slack at typical, lane:hold_slack at typical.
 
-Generated by scripts/datasheet_tables.py from the CI run of fe030b3.
+Generated by scripts/datasheet_tables.py from the CI run of ff41ee2.
 <!-- spec-table end -->
 
 The lane's transistor figures come from the whole lane with every block of its data path as transistors. pulse_gen, ser4, mux2_latch and pad_esd are their extracted netlists (capacitance only) wherever they stand, and the other leaf cells are schematics with junction areas and estimated wire loads. The routes between blocks are estimated loads. rail_droop, rail_peak and ser4_stopped_current are the project's own rows, beside the specification's.
@@ -137,20 +138,20 @@ The link bench carries 168 Gray-coded PRBS7 symbols through the whole transistor
 <!-- link-table begin -->
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Eye heights, bottom / middle / top | 230.5 / 230.2 / 231.6 mV | 194.5 / 197.7 / 205.4 mV | 258.3 / 262.8 / 258.0 mV |
-| Eye widths, bottom / middle / top | 0.547 / 0.547 / 0.594 UI | 0.531 / 0.547 / 0.578 UI | 0.547 / 0.547 / 0.594 UI |
-| Model eye heights, same symbols | 236.1 / 239.5 / 232.3 mV | 200.2 / 205.1 / 207.9 mV | 263.6 / 274.1 / 262.0 mV |
-| Model eye error against transistors | 4.0 % | 3.7 % | 4.3 % |
-| Energy per bit | 11.20 pJ | 9.28 pJ | 13.56 pJ |
-| IP rail, lowest and highest | 1.777 to 1.812 V | 1.690 to 1.718 V | 1.864 to 1.902 V |
-| Latency, sampling phase | 11 UI, 0.859 UI | 11 UI, 0.609 UI | 12 UI, 0.000 UI |
+| Eye heights, bottom / middle / top | 229.9 / 230.8 / 232.1 mV | 192.6 / 197.0 / 204.0 mV | 257.4 / 268.1 / 259.8 mV |
+| Eye widths, bottom / middle / top | 0.547 / 0.547 / 0.578 UI | 0.547 / 0.531 / 0.594 UI | 0.531 / 0.547 / 0.594 UI |
+| Model eye heights, same symbols | 232.5 / 237.0 / 233.0 mV | 200.9 / 204.2 / 207.6 mV | 262.9 / 274.1 / 262.5 mV |
+| Model eye error against transistors | 1.4 % | 4.3 % | 2.7 % |
+| Energy per bit | 11.61 pJ | 9.62 pJ | 14.03 pJ |
+| IP rail, lowest and highest | 1.780 to 1.807 V | 1.693 to 1.715 V | 1.868 to 1.896 V |
+| Latency, sampling phase | 11 UI, 0.922 UI | 11 UI, 0.719 UI | 12 UI, 0.062 UI |
 | Symbols sent, compared | 168, 134 | 168, 134 | 168, 134 |
-| CPU time of the transistor lane | 16.2 min | 15.1 min | 17.8 min |
+| CPU time of the transistor lane | 28.9 min | 27.3 min | 31.6 min |
 
-Generated by scripts/datasheet_tables.py from the CI run of fe030b3.
+Generated by scripts/datasheet_tables.py from the CI run of ff41ee2.
 <!-- link-table end -->
 
-The model takes an ideal supply, while the rail at the IP sags under the package, and it reads each eye a few percent higher than the transistors. The eyes at the three corners are drawn below.
+The model's eyes are read at the transistor lane's latency and sampling phase, and the model takes an ideal supply while the rail at the IP sags under the package, so it reads each eye a few percent away from the transistors. The CI run shared the machine's cores with the flow's threads and other runs, so its CPU times are higher than those of a run alone. The eyes below were drawn by the link runs of the same CI run.
 
 ![Eye at the compression output, typical](img/eye_typical.png)
 
@@ -167,16 +168,16 @@ The model bench trains from reset on the model at each corner and measures the m
 |---|---|---|---|
 | Word clocks from reset release to trained | 1194 | 1194 | 1194 |
 | Trained flag, iterations | 1, 3 | 1, 3 | 1, 3 |
-| Eye heights, bottom / middle / top | 236.1 / 239.5 / 232.3 mV | 200.2 / 205.1 / 207.9 mV | 263.6 / 274.1 / 262.0 mV |
-| Eye width | 0.547 UI | 0.531 UI | 0.547 UI |
-| Level mismatch ratio | 0.984 | 0.979 | 0.983 |
-| Margin at 1e-12, bottom / middle / top | 85.4 / 96.6 / 90.5 mV | 71.2 / 81.4 / 80.0 mV | 99.7 / 111.0 / 103.5 mV |
-| CPU time, block runs and model | 0.75 + 0.03 min | 0.73 + 0.02 min | 0.85 + 0.03 min |
+| Eye heights, bottom / middle / top | 232.5 / 237.0 / 233.0 mV | 200.9 / 204.2 / 207.6 mV | 262.9 / 274.1 / 262.5 mV |
+| Eye width | 0.547 UI | 0.547 UI | 0.547 UI |
+| Level mismatch ratio | 0.993 | 0.984 | 0.985 |
+| Margin at 1e-12, bottom / middle / top | 90.0 / 96.9 / 94.9 mV | 76.9 / 81.2 / 84.3 mV | 97.7 / 110.3 / 102.9 mV |
+| CPU time, block runs and model | 1.17 + 0.03 min | 1.15 + 0.04 min | 1.28 + 0.02 min |
 
-Generated by scripts/datasheet_tables.py from the CI run of fe030b3.
+Generated by scripts/datasheet_tables.py from the CI run of ff41ee2.
 <!-- model-table end -->
 
-The training trace below is a training from reset at typical on the model, drawn by `make trace` on commit b026d7f. Each iteration is one report window, one fit and one commit.
+The training trace below is a training from reset at typical on the model, drawn by `make trace` on commit fed26cc. Each iteration is one report window, one fit and one commit.
 
 ![Training on the model, typical](img/training_typical.png)
 
@@ -188,10 +189,10 @@ The slots bench runs the clock buffers with their real loads, div2, pulse_gen lo
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Mismatch samples | 10 | 10 | 10 |
-| Slot width spread, worst sample | 0.0283 UI | 0.0362 UI | 0.0196 UI |
-| IP rail, lowest and highest of all samples | 1.782 to 1.804 V | 1.694 to 1.712 V | 1.870 to 1.894 V |
+| Slot width spread, worst sample | 0.0305 UI | 0.0496 UI | 0.0212 UI |
+| IP rail, lowest and highest of all samples | 1.784 to 1.805 V | 1.697 to 1.713 V | 1.872 to 1.896 V |
 
-Generated by scripts/datasheet_tables.py from the CI run of fe030b3.
+Generated by scripts/datasheet_tables.py from the CI run of ff41ee2.
 <!-- slots-table end -->
 
 ## 10 Drawn cells
@@ -199,6 +200,14 @@ Generated by scripts/datasheet_tables.py from the CI run of fe030b3.
 Four leaf cells are drawn in Magic by short scripts in `layout/` (`make layout`), and their extracted netlists (capacitance only) stand in every bench and every segment of the lane. Each is judged by a configuration of its own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match with its schematic, and its rows on the extracted netlist. The sizes come from each cell's bounding box, and the wiring capacitance is the sum of the extracted coupling and ground capacitors of the netlist that its configuration simulated.
 
 <!-- cells-table begin -->
+| Cell | Size | Area | Wiring capacitance | Devices | Judged by |
+|---|---|---|---|---|---|
+| pulse_gen | 112.40 × 19.61 µm | 2203.6 µm² | 480.4 fF | 184 | signoff/serialiser.toml |
+| ser4 | 29.98 × 30.00 µm | 899.2 µm² | 169.4 fF | 68 | signoff/serialiser.toml |
+| pad_esd | 65.40 × 87.13 µm | 5698.3 µm² | 146.0 fF | 24 | signoff/pad.toml |
+| mux2_latch | 33.45 × 12.60 µm | 421.5 µm² | 68.1 fF | 35 | signoff/mux2.toml |
+
+Generated by scripts/datasheet_tables.py from the CI run of ff41ee2.
 <!-- cells-table end -->
 
 Every drawn cell's layout, floorplan, wiring and attempts are described in its note (`doc/notes/layout-pulse_gen.md`, `layout-ser4.md`, `pad_esd-drawn.md` and `layout-mux2_latch.md`). The plots below come from `make layout-png`.
@@ -248,6 +257,14 @@ A zap from the pad to the rail that its forward diode does not reach must cross 
 The IP rail is decoupled by twelve decap slices (section 2). The package (1 nH and 0.1 Ω in each of VDD and VSS) resonates with them inside the data band, and the SST DAC draws its least current at the outer codes and its most at the mid codes. The rail bench therefore drives a pattern that alternates groups of outer and inner symbols, repeating at 16 rates from 100 to 300 MHz, through the sixteen predrivers and legs, the pads, 100 Ω, the package, a grid estimated from a stated floorplan and the decap, with the clock and serialiser current measured at the same corner and replayed (`doc/notes/rail-resonance.md`). Its rows, rail_droop and rail_peak, are the project's own.
 
 <!-- rail-table begin -->
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Largest dip below the supply, at the repeat rate | 37.1 mV at 125 MHz | 32.5 mV at 154 MHz | 45.0 mV at 125 MHz |
+| Largest rise above the supply, at the repeat rate | 22.8 mV at 125 MHz | 19.8 mV at 143 MHz | 26.1 mV at 125 MHz |
+| Clock and serialiser current, replayed | 6.74 mA | 6.41 mA | 7.18 mA |
+| CPU time | 10.5 min | 10.6 min | 10.4 min |
+
+Generated by scripts/datasheet_tables.py from the CI run of ff41ee2.
 <!-- rail-table end -->
 
 The link and slots benches also feed the IP through the package, with the bench's own sources on their own supply, and print the rail's lowest and highest voltage at the IP.
@@ -266,14 +283,14 @@ The energy per bit is the IP rail's supply energy over the compared symbols of t
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Supply | 1.80 V | 1.71 V | 1.89 V |
-| Measured supply power | 44.8 mW | 37.1 mW | 54.2 mW |
+| Measured supply power | 46.4 mW | 38.5 mW | 56.1 mW |
 | SST DAC, settled, from the codes sent | 25.9 mW | 20.1 mW | 33.1 mW |
-| Switching, the difference | 18.9 mW | 17.0 mW | 21.2 mW |
-| Measured energy per bit | 11.20 pJ | 9.28 pJ | 13.56 pJ |
+| Switching, the difference | 20.5 mW | 18.3 mW | 23.0 mW |
+| Measured energy per bit | 11.61 pJ | 9.62 pJ | 14.03 pJ |
 | SST DAC share | 6.48 pJ | 5.04 pJ | 8.27 pJ |
-| Switching share | 4.72 pJ | 4.24 pJ | 5.29 pJ |
+| Switching share | 5.13 pJ | 4.59 pJ | 5.76 pJ |
 
-Generated by scripts/datasheet_tables.py from the CI run of fe030b3.
+Generated by scripts/datasheet_tables.py from the CI run of ff41ee2.
 <!-- energy-table end -->
 
 ## 13 Jitter budget
@@ -305,7 +322,7 @@ The worst point is 10 dB with 30 % compression, which took four iterations and 1
 
 ## 15 Crossed corners
 
-The block benches were also run at four corners that break the pairing of the locked ones (cold_slow, hot_fast_low, fast_rc_high and slow_rc_low), with `make crossed`. `doc/crossed_corners.md` holds the table. Every figure met its target there. The latch mux's stored-level droop, which missed at three of them, was mended by keepers on its master nodes (commit fe030b3, run F of that table).
+The block benches were also run at four corners that break the pairing of the locked ones (cold_slow, hot_fast_low, fast_rc_high and slow_rc_low), with `make crossed`. `doc/crossed_corners.md` holds the table, with the commit of each run. Every figure met its target there. The latch mux's stored-level droop, which missed at three of them, was mended by keepers on its master nodes (commit fe030b3, run F of that table). The crossed corners were not run again on the final commit, so they do not cover the drawn pad_esd and mux2_latch, the stopped-clock repair of pulse_gen and ser4, or the larger decap.
 
 ## 16 Logic and stock flow
 
@@ -327,6 +344,27 @@ The logic bench closes lane_logic around the nominal model in Verilator, with th
 The stock OpenROAD flow for lane_logic is in `flow/` (`make flow`), and it is the lane's bench `flow`. It runs the kit's sky130hd platform with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty and a 5 % derate, with an SDC in which SEG may change only 0.3 to 2.7 ns after CLK250 at the pin and the CLK125 to CLK250 crossing is timed as one synchronous pair. After the flow, each corner is timed alone on the flow's extracted parasitics, and the bench judges the worse of the two against the rows route_violations, setup_slack and hold_slack. The repairs that closed it are in `doc/notes/flow-route-congestion.md`, `flow-hold-margin.md` and `flow-sequencer-limits.md`: the checker's registered input, single-compare sequencer limits, APB write targets decoded in the setup phase, the global router's met1 share cut to 40 %, a core of 40 % utilisation, a222oi_1 kept out, hold repaired to 0.1 ns and antennas repaired with a 20 % margin. The figures of the routed block are listed below.
 
 <!-- flow-table begin -->
+| Figure | Slow | Fast |
+|---|---|---|
+| Setup slack | +0.205 ns | +0.631 ns |
+| Hold slack | +0.110 ns | +0.194 ns |
+| Slew violations | 0 | 0 |
+| Capacitance violations | 0 | 0 |
+| Fanout violations | 7 | 7 |
+| Worst setup path | `psel -> tables.live[10]$_DFFE_PN0P_/D` (+0.205 ns) | `rst_n -> serialiser.seg_from_mid[18]$_DFF_PN0_/RESET_B` (+0.631 ns) |
+| Worst hold path | `paddr[3] -> regs.ctrl_held$_DFFE_PN0P_/D` (+0.110 ns) | `equaliser.ahead_word[12]$_DFF_PN0_/Q -> equaliser.current_word[12]$_DFF_PN0_/D` (+0.194 ns) |
+
+| Figure | Value |
+|---|---|
+| Cells | 14,520 |
+| Cell area | 154,476 µm² |
+| Core area | 315,998 µm² |
+| Utilisation | 48.9 % |
+| Detailed routing violations | 0 |
+| Detailed routing passes, routing calls | 11, 2 |
+| Threads, wall time, CPU time | 8, 31.4 min, 91.5 min |
+
+Generated by scripts/datasheet_tables.py from the CI run of ff41ee2.
 <!-- flow-table end -->
 
 Sign-off extraction at slow reads about 11 % more RC than the flow's own, so the setup slack at slow is the thin figure. The fanout violations are buffers that drive 17 loads against the SDC's limit of 16, where the antenna repair added diodes after the last repair of the design rules; no row judges them, and they stand in `signoff/pending`.
