@@ -83,7 +83,7 @@ EYE_PNG := doc/img/eye_$(CORNER).png
 # Whole transistor lane at one corner, with its eye drawn. Each stage of the
 # bench is printed while it runs.
 eye: all layout
-	@echo "make eye: link bench at $(CORNER), about 15 CPU minutes in all"
+	@echo "make eye: link bench at $(CORNER), about 25 CPU minutes in all"
 	@rm -f $(EYE_PNG)
 	@LINK_EYE_PNG=$(CURDIR)/$(EYE_PNG) scripts/lane_sim.sh link $(CORNER) $(BUILD)/eye/$(CORNER)
 	@test -s $(EYE_PNG) || { echo "make eye: no eye was drawn" >&2; exit 1; }
@@ -93,7 +93,7 @@ eye: all layout
 # reset table leaves the link's rows unmet, and the run is judged by the
 # samples it gives.
 untrained: all layout
-	@echo "make untrained: link bench at typical on the reset table, about 15 CPU minutes"
+	@echo "make untrained: link bench at typical on the reset table, about 25 CPU minutes"
 	@LANE_TABLE=reset scripts/lane_sim.sh link typical $(BUILD)/untrained rows-may-miss
 	@$(PYTHON) scripts/untrained_samples.py $(BUILD)/untrained/spec/link/typical tests/cases/untrained_x.txt
 	@echo "make untrained: tests/cases/untrained_x.txt"
@@ -115,7 +115,7 @@ JOBS ?= $(shell nproc)
 blocks: all layout
 	@test -n "$(RUN)" || { echo "make blocks RUN='signoff sim on COMMIT' names the run" >&2; exit 1; }
 	signoff sim signoff/lane.toml $(BLOCK_BENCHES) --corner typical,slow,fast -j $(JOBS) --out $(BUILD)/blocks
-	$(PYTHON) scripts/block_table.py "$(RUN)" $(BUILD)/blocks
+	$(PYTHON) scripts/datasheet_tables.py --blocks "$(RUN)" $(BUILD)/blocks
 
 # datasheet tables from the last `make check` in this folder
 datasheet: cell-sizes

@@ -491,7 +491,7 @@ def main(argv):
             return
 
         stage(f"link at {corner}: transistor lane, 113 ns of transient (168 symbols), "
-              f"about 13 CPU minutes")
+              f"about 22 CPU minutes")
         arguments, link_text, compared, symbols, lane_cpu = link_stage(root, run_dir, vdd)
         stage(f"link at {corner}: {compared} symbols compared, measuring the model on them")
 

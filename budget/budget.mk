@@ -32,9 +32,9 @@ JITTER_COMMAND := $(strip make jitter $(foreach name,LINK SLOTS SKEW,$(call jitt
 # Slow-corner benches
 # ------------------------------------------------------------------------------
 
-JITTER_NOTE_link         := link at slow (block runs, model, transistor lane): about 13 CPU minutes
+JITTER_NOTE_link         := link at slow (block runs, model, transistor lane): about 24 CPU minutes
 JITTER_NOTE_slots        := slots at slow, 10 samples two at a time: about 1 CPU minute each
-JITTER_NOTE_segment_skew := segment_skew at slow: about 11 CPU minutes
+JITTER_NOTE_segment_skew := segment_skew at slow: about 12 CPU minutes
 JITTER_FLAGS_slots       := --samples 10 -j 2
 
 # signoff sim also exits non-zero when a row of its bench is missed, and the

@@ -10,6 +10,13 @@
 # cell-sizes wrote, and rewrites each table between its markers in
 # doc/datasheet.md and the results table of README.md. RUN_NAME names the run
 # that made the values.
+#
+# usage: python3 scripts/datasheet_tables.py --blocks RUN_NAME [RUN_DIR]
+#
+# Reads the logs that `signoff sim signoff/lane.toml BENCH ... --corner
+# typical,slow,fast --out RUN_DIR` left (make blocks) and rewrites the
+# blocks-table and output-table of doc/datasheet.md. A figure that a bench did
+# not print stops the script.
 
 import csv
 import pathlib
@@ -434,6 +441,87 @@ TABLES = {"spec": spec_table, "link": link_table, "model": model_table,
 
 
 # ------------------------------------------------------------------------------
+# Block benches (make blocks): the last "name = value" line that each bench
+# printed at each corner
+# ------------------------------------------------------------------------------
+
+# (bench, label, figures, format, target)
+BLOCKS = (
+    ("clkbuf_edge", "20–80 % rise / fall at pulse_gen", ("clkbuf_rise_ps", "clkbuf_fall_ps"),
+     "{:.1f} / {:.1f} ps", "≤ 60 ps"),
+    ("div2_start", "phase equal from both initial states", ("div2_phase_match",), "{:.0f}", "1"),
+    ("div2_start", "CLK250 rise to CK250A capture edge", ("clk250_to_capture_ns",), "{:.2f} ns",
+     "3.5 ± 0.3 ns"),
+    ("div2_start", "CK250B after CK250A", ("ck250b_after_a_ps",), "{:.0f} ps", "1000 ± 100 ps"),
+    ("pulse_width", "P0 width, spread of the four", ("p0_width_ps", "pulse_spread_ps"),
+     "{:.1f} ps, {:.2f} ps", "500 ps, spread ≤ 40 ps"),
+    ("pulse_width", "P against PB skew", ("pb_skew_ps",), "{:.2f} ps", "none"),
+    ("clocks_stopped", "static current, worst ser4 / pulse_gen", ("ser4_static_ua", "pulse_gen_static_ua"),
+     "{:.3f} / {:.3f} µA", "≤ 10 µA a ser4"),
+    ("mux2_window", "capture with data 0.5 ns before and after CKC", ("mux2_setup_ok", "mux2_hold_ok"),
+     "{:.0f} / {:.0f}", "1 / 1"),
+    ("mux2_window", "CKC to Y", ("mux2_clk_to_y_ps",), "{:.1f} ps", "≤ 300 ps"),
+    ("mux2_window", "stored-level droop", ("mux2_hold_droop_mv",), "{:.1f} mV", "≤ 50 mV"),
+    ("ser4_slots", "slot width spread, no mismatch", ("slot_spread_ps",), "{:.3f} ps", "≤ 40 ps"),
+    ("ser4_slots", "Q against QB skew", ("q_qb_skew_ps",), "{:.1f} ps", "none"),
+    ("leg_drive", "32-unit leg resistance", ("leg_r_w32_ohm",), "{:.1f} Ω", "198.4 Ω"),
+    ("leg_drive", "smallest resistor share of a leg", ("resistor_share_min",), "{:.3f}", "≥ 0.75"),
+    ("pad_cap", "pad_esd capacitance at mid-rail", ("pad_cap_ff",), "{:.1f} fF", "200 ± 20 fF"),
+    ("segment_skew", "skew across the eight weights", ("seg_skew_ps",), "{:.2f} ps", "≤ 10 ps"),
+    ("segment_skew", "TXP against TXN", ("txp_txn_skew_ps",), "{:.2f} ps", "plan 10 ps"),
+    ("decap_rail", "decap capacitance", ("decap_pf",), "{:.0f} pF", "none"),
+    ("decap_rail", "rail impedance peak, at", ("rail_z_peak_ohm", "rail_f_peak_mhz"),
+     "{:.2f} Ω, {:.0f} MHz", "goal 2.5 Ω"),
+)
+
+OUTPUT = (
+    ("Differential swing, peak to peak, codes 0 and 127", ("swing_vppd",), "{:.2f} V"),
+    ("Common mode", ("common_mode_v",), "{:.3f} V"),
+    ("Source impedance of each side (leg_drive, untrimmed)", ("side_ohm",), "{:.1f} Ω"),
+    ("Differential impedance at 1 MHz / 1 GHz", ("zdiff_1mhz_ohm", "zdiff_1ghz_ohm"),
+     "{:.1f} / {:.1f} Ω"),
+    ("Edge time 20 to 80 %, rise / fall", ("edge_rise_ps", "edge_fall_ps"), "{:.1f} / {:.1f} ps"),
+    ("Differential return loss sdd22 at 1 GHz", ("sdd22_db_1ghz",), "{:.1f} dB"),
+)
+
+BENCHES = sorted({entry[0] for entry in BLOCKS} | {"return_loss"})
+
+
+def block_logs(run_dir):
+    found = {}
+    for bench in BENCHES:
+        for corner in CORNERS:
+            found[bench, corner] = printed(run_dir / "spec" / bench / corner / "run.log")
+    return found
+
+
+def block_cell(figures, bench, corner, names, form):
+    values = []
+    for name in names:
+        if name not in figures[bench, corner]:
+            raise TableError(f"{bench} at {corner} printed no {name}")
+        values.append(figures[bench, corner][name])
+    return form.format(*values)
+
+
+def blocks_table(figures):
+    lines = ["| Bench | Figure | Typical | Slow | Fast | Target |",
+             "|---|---|---|---|---|---|"]
+    for bench, label, names, form, target in BLOCKS:
+        cells = [block_cell(figures, bench, corner, names, form) for corner in CORNERS]
+        lines.append(f"| {bench} | {label} | " + " | ".join(cells) + f" | {target} |")
+    return lines
+
+
+def output_table(figures):
+    lines = ["| Figure | Typical | Slow | Fast |", "|---|---|---|---|"]
+    for label, names, form in OUTPUT:
+        cells = [block_cell(figures, "return_loss", corner, names, form) for corner in CORNERS]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
+
+
+# ------------------------------------------------------------------------------
 # Datasheet
 # ------------------------------------------------------------------------------
 
@@ -446,28 +534,47 @@ def replace(text, name, body):
     return f"{head}{begin}\n{body}\n{end}{tail}"
 
 
-def main(argv):
+def arguments(argv, usage, default_dir):
+    # RUN_NAME and an optional folder, or None after printing the usage
     if len(argv) not in (1, 2):
-        print("usage: datasheet_tables.py RUN_NAME [BUILD_SIGNOFF_DIR]", file=sys.stderr)
+        print(f"usage: {usage}", file=sys.stderr)
+        return None
+    return argv[0], pathlib.Path(argv[1]) if len(argv) == 2 else default_dir
+
+
+def rewrite(text, makers, source, stamp):
+    # each (name, make) table of the text made again from source, stamped
+    for name, make in makers:
+        text = replace(text, name, "\n".join(make(source) + ["", stamp]))
+    return text
+
+
+def main(argv):
+    # --blocks RUN_NAME [RUN_DIR]: the block and output tables from make blocks
+    blocks = argv[:1] == ["--blocks"]
+    usage = ("datasheet_tables.py --blocks RUN_NAME [RUN_DIR]" if blocks
+             else "datasheet_tables.py RUN_NAME [BUILD_SIGNOFF_DIR]")
+    given = arguments(argv[1:] if blocks else argv, usage,
+                      ROOT / "build" / ("blocks" if blocks else "signoff"))
+    if given is None:
         return 2
-    run_name = argv[0]
-    signoff_dir = pathlib.Path(argv[1]) if len(argv) == 2 else ROOT / "build" / "signoff"
+    run_name, folder = given
     try:
-        text = DATASHEET.read_text()
-        for name, make in TABLES.items():
-            lines = make(signoff_dir)
-            lines.append("")
-            lines.append(f"Generated by scripts/datasheet_tables.py from the {run_name}.")
-            text = replace(text, name, "\n".join(lines))
-        readme = README.read_text()
-        lines = readme_table(signoff_dir)
-        lines += ["", f"Generated by scripts/datasheet_tables.py from the {run_name}."]
-        readme = replace(readme, "results", "\n".join(lines))
+        if blocks:
+            stamp = f"Generated by scripts/datasheet_tables.py --blocks from {run_name}."
+            text = rewrite(DATASHEET.read_text(), (("blocks", blocks_table), ("output", output_table)),
+                           block_logs(folder), stamp)
+            readme = None
+        else:
+            stamp = f"Generated by scripts/datasheet_tables.py from the {run_name}."
+            text = rewrite(DATASHEET.read_text(), TABLES.items(), folder, stamp)
+            readme = rewrite(README.read_text(), (("results", readme_table),), folder, stamp)
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
         return 1
     DATASHEET.write_text(text)
-    README.write_text(readme)
+    if readme is not None:
+        README.write_text(readme)
     return 0
 
 

@@ -47,7 +47,7 @@ The datasheet gives every row at each corner, the link's eyes, the energy split,
 
 The tools are on the machine: ngspice 45, xschem, Magic, Netgen, KLayout, Verilator, Icarus, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`, with Python 3 (numpy, matplotlib, pytest, docutils). `.ci/run` installs the Python packages from `requirements.txt` and stops with a message where `$PDK_ROOT` or `$FLOW_HOME` is unset. Two commands set the lane up and judge it:
 
-- `make eye` runs the lane's main job: it builds the netlists, the drawn cells and the firmware, trains the table on the model, and runs the whole transistor lane at one corner (`CORNER=slow`, typical by default) with its eye drawn into `doc/img/eye_CORNER.png`, in about 15 CPU minutes.
+- `make eye` runs the lane's main job: it builds the netlists, the drawn cells and the firmware, trains the table on the model, and runs the whole transistor lane at one corner (`CORNER=slow`, typical by default) with its eye drawn into `doc/img/eye_CORNER.png`, in about 25 CPU minutes.
 - `make check` runs the tests and then `signoff run` on every configuration in `signoff/`. This is what CI runs.
 
 The other targets are listed below.
