@@ -454,7 +454,7 @@ BLOCKS = (
      "3.5 ± 0.3 ns"),
     ("div2_start", "CK250B after CK250A", ("ck250b_after_a_ps",), "{:.0f} ps", "1000 ± 100 ps"),
     ("pulse_width", "P0 width, spread of the four", ("p0_width_ps", "pulse_spread_ps"),
-     "{:.1f} ps, {:.2f} ps", "500 ps, spread ≤ 40 ps"),
+     "{:.1f} ps, {:.2f} ps", "one UI (500 ps), spread ≤ 40 ps"),
     ("pulse_width", "P against PB skew", ("pb_skew_ps",), "{:.2f} ps", "none"),
     ("clocks_stopped", "static current, worst ser4 / pulse_gen", ("ser4_static_ua", "pulse_gen_static_ua"),
      "{:.3f} / {:.3f} µA", "≤ 10 µA a ser4"),
