@@ -415,7 +415,7 @@ def readme_table(signoff_dir):
             ("Model against transistors", "lane", "model_agreement", "max", "{:.1f} %", "≤ 20 %"),
             ("Word clocks to a trained table", "lane", "training_time", "max", "{:.0f}", "≤ 125,000"),
             ("Margin at 1e-12, model estimate", "lane", "margin_stretch", "min", "{:.1f} mV", "≥ 25 mV"),
-            ("IP rail dip, resonant pattern", "lane", "rail_droop", "max", "{:.1f} mV", "≤ 50 mV"),
+            ("IP rail dip, resonant pattern (the project's own row)", "lane", "rail_droop", "max", "{:.1f} mV", "≤ 50 mV"),
             ("pad_esd capacitance, extracted", "pad", "pad_cap", "max", "{:.1f} fF", "180 to 220 fF"),
             ("mux2_latch droop, extracted", "mux2", "mux2_droop", "max", "{:.1f} mV", "≤ 50 mV")):
         cells = []
