@@ -300,7 +300,7 @@ The runs below cover the findings marked "Now" above. Runs before commit 748a832
      - the known negative offset of tests/cases/negative_offset.sp is read back with its sign, and no bench composes measured values
    * - T10
      - logic bench, CI run of commit ff41ee2
-     - eleven cases pass, the 10 dB channel at its own V0 of 505.2 mV; abort_busy fails on a train_seq that ignores an abort while busy, and commit_timeout on one that takes a commit in TIMEOUT (doc/notes/flow-sequencer-limits.md)
+     - eleven cases pass, the 10 dB channel at its own V0 of 505.2 mV; abort_busy fails on a train_seq that ignores an abort while busy, and commit_timeout on one that takes a commit in TIMEOUT (doc/notes/logic-failure-cases.md)
    * - T13
      - ``make blocks`` (signoff sim of every block bench at each corner) on commit ff41ee2
      - the datasheet's table of the output at the pad, from the return_loss bench
