@@ -420,13 +420,7 @@ def readme_table(signoff_dir):
             ("mux2_latch droop, extracted", "mux2", "mux2_droop", "max", "{:.1f} mV", "≤ 50 mV")):
         cells = []
         for corner in CORNERS:
-            if config == "pad" and row == "pad_cap":
-                found = values.get((config, row, corner))
-                if not found:
-                    raise TableError(f"pad:pad_cap has no value at {corner}")
-                cells.append(form.format(found[0]))
-            else:
-                cells.append(form.format(worst(config, row, corner, sense)))
+            cells.append(form.format(worst(config, row, corner, sense)))
         lines.append(f"| {label} | " + " | ".join(cells) + f" | {limit} |")
     for label, name in (("Logic setup slack, routed, 5 % derate", "setup_slack_ns"),
                         ("Logic hold slack, routed, 5 % derate", "hold_slack_ns")):
