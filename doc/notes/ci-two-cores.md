@@ -17,14 +17,14 @@ The two-core run above, item by item. The wall times are those that signoff prin
 | build, 509 tests and the drawn cells | under 3 minutes before the sign-offs began (the lane's items took 9,939 s of the run's 10,092 s); the tests alone 75 s | the run's log |
 | serialiser, pad and mux2 configurations | all three ended SIGNOFF PASS by minute 46; mux2's spec 1,336 s and its fault 1,236 s of wall time | signoff's item times |
 | link, transistor lane, three corners | 27.9, 26.2 and 28.6 CPU minutes at typical, slow and fast | lane_cpu_minutes |
-| slots, 30 samples | about 1.8 CPU minutes a sample alone (215 s for two samples at slow, attempt 5) | not printed by the bench |
+| slots, 30 samples | about 1.8 CPU minutes a sample (215 s for two samples at slow on one core, beside the other runs of section 3; attempt 5) | not printed by the bench |
 | rail, three corners | 10.3, 10.9 and 9.9 CPU minutes | rail_cpu_minutes |
 | flow, two threads | 63.2 minutes of wall time and 91.7 CPU minutes, started 98.7 minutes into the run | flow's wall_minutes and cpu_minutes; start from the process table |
 | lane's sign-off | spec 9,567 s, faults 372 s of wall time | signoff's item times |
 
 The flow is the last of the lane's runs, so on two cores it starts only once the links, the slots samples and the rail runs have started, and its hour on two threads then stands mostly alone at the end of the run: it began 98.7 minutes in, shared the two cores with the last rail run, and ended about 6 minutes before the lane's faults did.
 
-The specification fixes what must run: the transistor lane at three corners, 30 slot samples, the drawn cells' rows on their extracted netlists with a planted fault each, and the stock flow on the logic it describes (sixteen lookups a word at 125 MHz). In the run above the link, the flow and the rail alone took 206 CPU minutes (82.7, 91.7 and 31.1), the slots samples about 54 more (1.8 a sample alone) and the mux2 configuration about 31 (attempt 4 of section 3). Two cores cannot give that inside 120 minutes.
+The specification fixes what must run: the transistor lane at three corners, 30 slot samples, the drawn cells' rows on their extracted netlists with a planted fault each, and the stock flow on the logic it describes (sixteen lookups a word at 125 MHz). In the run above the link, the flow and the rail alone took 206 CPU minutes (82.7, 91.7 and 31.1), the slots samples about 54 more (1.8 a sample, as above) and the mux2 configuration about 31 (attempt 4 of section 3). Two cores cannot give that inside 120 minutes.
 
 ## 3 Attempts
 
