@@ -5,40 +5,55 @@ mux2_window: mux2_latch capture window, read windows and clock to Y
 
 .include build/xschem/mux2_latch.spice
 .include build/xschem/ser4.spice
+.include build/xschem/ck250buf.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd    = 1.8
 .param tck    = 4n
 .param period = 4n
 .param cedge  = 80p
-.param ckload = 120f
 
-* Lane clock load, taken when lane_clock is 1. CK250A carries CKC of the 32
-* cells and CKS of streams 0 and 1, CK250B the CKS of streams 2 and 3, and
-* each line is the 1 mm route of 100 fF, 100 ohm and 100 fF. The bench holds
-* four CKC and two CKS pins on ckc and two CKS pins on cks, and lumps the rest
-* at the far end, at the extracted pin loads below, which the run checks
-* against its own.
-.param lane_clock = 0
-.param pin_ckc    = 13.1f
-.param pin_ckcb   = 14.0f
-.param pin_cks    = 9.1f
-.param pin_cksb   = 9.2f
-.param route      = 100f
-.param load_near  = {lane_clock > 0.5 ? route : 1a}
-.param load_ckc   = {lane_clock > 0.5 ? 28*pin_ckc + 14*pin_cks + route : ckload}
-.param load_ckcb  = {lane_clock > 0.5 ? 28*pin_ckcb + 14*pin_cksb + route : ckload}
-.param load_cks   = {lane_clock > 0.5 ? 14*pin_cks + route : ckload}
-.param load_cksb  = {lane_clock > 0.5 ? 14*pin_cksb + route : ckload}
-.csparam lane       = {lane_clock}
-.csparam pinckc     = {pin_ckc*1e15}
-.csparam pinckcb    = {pin_ckcb*1e15}
-.csparam pincks     = {pin_cks*1e15}
-.csparam pincksb    = {pin_cksb*1e15}
-.csparam loadckc    = {load_ckc*1e15}
-.csparam loadckcb   = {load_ckcb*1e15}
-.csparam loadcks    = {load_cks*1e15}
-.csparam loadcksb   = {load_cksb*1e15}
+* ------------------------------------------------------------------------------
+* Clock tree
+* ------------------------------------------------------------------------------
+
+* Extracted clock pins of mux2_latch. The run measures its own and stops when
+* they differ from these by more than 10 %.
+.param pin_ckc  = 13.1f
+.param pin_ckcb = 14.0f
+.param pin_cks  = 9.1f
+.param pin_cksb = 9.2f
+
+* div2 output stage, 1 mm line and 150 um local route (wire estimates)
+.param rdiv2      = 100
+.param line_end   = 100f
+.param rline      = 100
+.param local_end  = 15f
+.param rlocal     = 15
+
+* One segment: 4 CKC and 2 CKS pins on local A, 2 CKS pins and the dummy of
+* 4 CKC pins on local B, complements alike
+.param dummy_b  = {4*pin_ckc}
+.param dummy_bb = {4*pin_ckcb}
+.param seg_a    = {4*pin_ckc  + 2*pin_cks  + 2*local_end}
+.param seg_ab   = {4*pin_ckcb + 2*pin_cksb + 2*local_end}
+.param seg_b    = {2*pin_cks  + dummy_b    + 2*local_end}
+.param seg_bb   = {2*pin_cksb + dummy_bb   + 2*local_end}
+
+.csparam pinckc  = {pin_ckc*1e15}
+.csparam pinckcb = {pin_ckcb*1e15}
+.csparam pincks  = {pin_cks*1e15}
+.csparam pincksb = {pin_cksb*1e15}
+.csparam sega    = {seg_a*1e15}
+.csparam segab   = {seg_ab*1e15}
+.csparam segb    = {seg_b*1e15}
+.csparam segbb   = {seg_bb*1e15}
+
+* local buffer of another segment with its local load
+.subckt ck250tap IN VDD VSS load=100f
+xbuf  IN  out VDD VSS ck250buf
+cload out VSS {load}
+.ends
 
 * ------------------------------------------------------------------------------
 * Supply and clocks
@@ -46,29 +61,83 @@ mux2_window: mux2_latch capture window, read windows and clock to Y
 
 vsupply vdd 0 {vdd}
 
-* CKC crosses mid-rail at tck + n*period. CKS of the delayed cells is 1 ns later.
-vckc   ckcraw   0 pulse(0 {vdd} {tck-cedge/2}    {cedge} {cedge} {period/2-cedge} {period})
-vckcb  ckcbraw  0 pulse({vdd} 0 {tck-cedge/2}    {cedge} {cedge} {period/2-cedge} {period})
-vcks   cksraw   0 pulse(0 {vdd} {tck+1n-cedge/2} {cedge} {cedge} {period/2-cedge} {period})
-vcksb  cksbraw  0 pulse({vdd} 0 {tck+1n-cedge/2} {cedge} {cedge} {period/2-cedge} {period})
+* CK250A crosses mid-rail at tck + n*period at div2, CK250B 1 ns later
+vckc   ckcsrc   0 pulse(0 {vdd} {tck-cedge/2}    {cedge} {cedge} {period/2-cedge} {period})
+vckcb  ckcbsrc  0 pulse({vdd} 0 {tck-cedge/2}    {cedge} {cedge} {period/2-cedge} {period})
+vcks   ckssrc   0 pulse(0 {vdd} {tck+1n-cedge/2} {cedge} {cedge} {period/2-cedge} {period})
+vcksb  cksbsrc  0 pulse({vdd} 0 {tck+1n-cedge/2} {cedge} {cedge} {period/2-cedge} {period})
 
-* div2 output stage, the route and the clock pins of the other 28 cells
-rckc   ckcraw    ckcnear  100
-rckcb  ckcbraw   ckcbnear 100
-rcks   cksraw    cksnear  100
-rcksb  cksbraw   cksbnear 100
-cckcn  ckcnear   0 {load_near}
-cckcbn ckcbnear  0 {load_near}
-ccksn  cksnear   0 {load_near}
-ccksbn cksbnear  0 {load_near}
-rckcw  ckcnear   ckc  100
-rckcbw ckcbnear  ckcb 100
-rcksw  cksnear   cks  100
-rcksbw cksbnear  cksb 100
-cckc  ckc  0 {load_ckc}
-cckcb ckcb 0 {load_ckcb}
-ccks  cks  0 {load_cks}
-ccksb cksb 0 {load_cksb}
+* div2 output stage and 1 mm line
+rckcd   ckcsrc   ckcdiv   {rdiv2}
+rckcbd  ckcbsrc  ckcbdiv  {rdiv2}
+rcksd   ckssrc   cksdiv   {rdiv2}
+rcksbd  cksbsrc  cksbdiv  {rdiv2}
+cckcd   ckcdiv   0 {line_end}
+cckcbd  ckcbdiv  0 {line_end}
+ccksd   cksdiv   0 {line_end}
+ccksbd  cksbdiv  0 {line_end}
+rckcl   ckcdiv   ckcline  {rline}
+rckcbl  ckcbdiv  ckcbline {rline}
+rcksl   cksdiv   cksline  {rline}
+rcksbl  cksbdiv  cksbline {rline}
+cckcl   ckcline  0 {line_end}
+cckcbl  ckcbline 0 {line_end}
+ccksl   cksline  0 {line_end}
+ccksbl  cksbline 0 {line_end}
+
+* The seven other segments' buffers sit with this one at the far end of each
+* line, which is the slowest arrangement.
+xtapa1  ckcline  vdd 0 ck250tap load={seg_a}
+xtapa2  ckcline  vdd 0 ck250tap load={seg_a}
+xtapa3  ckcline  vdd 0 ck250tap load={seg_a}
+xtapa4  ckcline  vdd 0 ck250tap load={seg_a}
+xtapa5  ckcline  vdd 0 ck250tap load={seg_a}
+xtapa6  ckcline  vdd 0 ck250tap load={seg_a}
+xtapa7  ckcline  vdd 0 ck250tap load={seg_a}
+xtapab1 ckcbline vdd 0 ck250tap load={seg_ab}
+xtapab2 ckcbline vdd 0 ck250tap load={seg_ab}
+xtapab3 ckcbline vdd 0 ck250tap load={seg_ab}
+xtapab4 ckcbline vdd 0 ck250tap load={seg_ab}
+xtapab5 ckcbline vdd 0 ck250tap load={seg_ab}
+xtapab6 ckcbline vdd 0 ck250tap load={seg_ab}
+xtapab7 ckcbline vdd 0 ck250tap load={seg_ab}
+xtapb1  cksline  vdd 0 ck250tap load={seg_b}
+xtapb2  cksline  vdd 0 ck250tap load={seg_b}
+xtapb3  cksline  vdd 0 ck250tap load={seg_b}
+xtapb4  cksline  vdd 0 ck250tap load={seg_b}
+xtapb5  cksline  vdd 0 ck250tap load={seg_b}
+xtapb6  cksline  vdd 0 ck250tap load={seg_b}
+xtapb7  cksline  vdd 0 ck250tap load={seg_b}
+xtapbb1 cksbline vdd 0 ck250tap load={seg_bb}
+xtapbb2 cksbline vdd 0 ck250tap load={seg_bb}
+xtapbb3 cksbline vdd 0 ck250tap load={seg_bb}
+xtapbb4 cksbline vdd 0 ck250tap load={seg_bb}
+xtapbb5 cksbline vdd 0 ck250tap load={seg_bb}
+xtapbb6 cksbline vdd 0 ck250tap load={seg_bb}
+xtapbb7 cksbline vdd 0 ck250tap load={seg_bb}
+
+* this segment's buffers and local route
+xbufa   ckcline  ckclocal  vdd 0 ck250buf
+xbufab  ckcbline ckcblocal vdd 0 ck250buf
+xbufb   cksline  ckslocal  vdd 0 ck250buf
+xbufbb  cksbline cksblocal vdd 0 ck250buf
+cckcn   ckclocal  0 {local_end}
+cckcbn  ckcblocal 0 {local_end}
+ccksn   ckslocal  0 {local_end}
+ccksbn  cksblocal 0 {local_end}
+rckcw   ckclocal  ckc  {rlocal}
+rckcbw  ckcblocal ckcb {rlocal}
+rcksw   ckslocal  cks  {rlocal}
+rcksbw  cksblocal cksb {rlocal}
+cckcf   ckc  0 {local_end}
+cckcbf  ckcb 0 {local_end}
+ccksf   cks  0 {local_end}
+ccksbf  cksb 0 {local_end}
+
+* Stand-in for the B lines' dummy gate load, which is not drawn yet. It is to
+* be replaced by the dummy cell.
+ccksdum  cks  0 {dummy_b}
+ccksbdum cksb 0 {dummy_bb}
 
 * pin current sensors on one delayed cell
 vickc  ckc  ckc_pin  0
@@ -80,52 +149,138 @@ vicksb cksb cksb_pin 0
 * Data
 * ------------------------------------------------------------------------------
 
-* A toggles once a cycle, B is its complement. The edge at the buffer input is
-* set 135 ps early for the buffer, so the pin offsets below are nominal and the
-* measured ones are used. Two cycles of each offset give both polarities. The
-* first 20 cycles must capture the new value, the last 18 the old one.
-vadata araw 0 pwl(
-+ 0 0  11.325n 0  11.405n {vdd}  15.325n {vdd}
-+ 15.405n 0  19.525n 0  19.605n {vdd}  23.525n {vdd}
-+ 23.605n 0  27.625n 0  27.705n {vdd}  31.625n {vdd}
-+ 31.705n 0  35.675n 0  35.755n {vdd}  39.675n {vdd}
-+ 39.755n 0  43.725n 0  43.805n {vdd}  47.725n {vdd}
-+ 47.805n 0  51.755n 0  51.835n {vdd}  55.755n {vdd}
-+ 55.835n 0  59.775n 0  59.855n {vdd}  63.775n {vdd}
-+ 63.855n 0  67.795n 0  67.875n {vdd}  71.795n {vdd}
-+ 71.875n 0  75.805n 0  75.885n {vdd}  79.805n {vdd}
-+ 79.885n 0  83.815n 0  83.895n {vdd}  87.815n {vdd}
-+ 87.895n 0  92.325n 0  92.405n {vdd}  96.325n {vdd}
-+ 96.405n 0  100.025n 0  100.105n {vdd}  104.025n {vdd}
-+ 104.105n 0  107.925n 0  108.005n {vdd}  111.925n {vdd}
-+ 112.005n 0  115.875n 0  115.955n {vdd}  119.875n {vdd}
-+ 119.955n 0  123.845n 0  123.925n {vdd}  127.845n {vdd}
-+ 127.925n 0  131.825n 0  131.905n {vdd}  135.825n {vdd}
-+ 135.905n 0  139.805n 0  139.885n {vdd}  143.805n {vdd}
-+ 143.885n 0  147.785n 0  147.865n {vdd}  151.785n {vdd}
-+ 151.865n 0  155.765n 0  155.845n {vdd}  159.765n {vdd}
-+ 159.845n 0)
-vbdata braw 0 pwl(
-+ 0 {vdd}  11.325n {vdd}  11.405n 0  15.325n 0
-+ 15.405n {vdd}  19.525n {vdd}  19.605n 0  23.525n 0
-+ 23.605n {vdd}  27.625n {vdd}  27.705n 0  31.625n 0
-+ 31.705n {vdd}  35.675n {vdd}  35.755n 0  39.675n 0
-+ 39.755n {vdd}  43.725n {vdd}  43.805n 0  47.725n 0
-+ 47.805n {vdd}  51.755n {vdd}  51.835n 0  55.755n 0
-+ 55.835n {vdd}  59.775n {vdd}  59.855n 0  63.775n 0
-+ 63.855n {vdd}  67.795n {vdd}  67.875n 0  71.795n 0
-+ 71.875n {vdd}  75.805n {vdd}  75.885n 0  79.805n 0
-+ 79.885n {vdd}  83.815n {vdd}  83.895n 0  87.815n 0
-+ 87.895n {vdd}  92.325n {vdd}  92.405n 0  96.325n 0
-+ 96.405n {vdd}  100.025n {vdd}  100.105n 0  104.025n 0
-+ 104.105n {vdd}  107.925n {vdd}  108.005n 0  111.925n 0
-+ 112.005n {vdd}  115.875n {vdd}  115.955n 0  119.875n 0
-+ 119.955n {vdd}  123.845n {vdd}  123.925n 0  127.845n 0
-+ 127.925n {vdd}  131.825n {vdd}  131.905n 0  135.825n 0
-+ 135.905n {vdd}  139.805n {vdd}  139.885n 0  143.805n 0
-+ 143.885n {vdd}  147.785n {vdd}  147.865n 0  151.785n 0
-+ 151.865n {vdd}  155.765n {vdd}  155.845n 0  159.765n 0
-+ 159.845n {vdd})
+* A toggles once a cycle and B is its complement. Each edge is set at its
+* nominal offset from the CKC edge at the pins, shifted by the clock tree's
+* delay less the data buffer's at typical, and the measured offsets are used.
+* Two cycles of each offset give both polarities. The setup cycles come
+* first, from 500 ps down to 90 ps in steps of 15 ps below 300 ps, and must
+* capture the new value. The hold cycles follow, from 500 ps after the edge
+* to 75 ps before it, and must capture the old one.
+.param lag  = 20p
+.param ramp = 40p
+.func edge(k, offset) {12n + k*4n + offset + lag}
+vadata araw 0 pwl(0 0
++ {edge(0,-500p)-ramp} 0      {edge(0,-500p)+ramp} {vdd}
++ {edge(1,-500p)-ramp} {vdd}  {edge(1,-500p)+ramp} 0
++ {edge(2,-420p)-ramp} 0      {edge(2,-420p)+ramp} {vdd}
++ {edge(3,-420p)-ramp} {vdd}  {edge(3,-420p)+ramp} 0
++ {edge(4,-360p)-ramp} 0      {edge(4,-360p)+ramp} {vdd}
++ {edge(5,-360p)-ramp} {vdd}  {edge(5,-360p)+ramp} 0
++ {edge(6,-300p)-ramp} 0      {edge(6,-300p)+ramp} {vdd}
++ {edge(7,-300p)-ramp} {vdd}  {edge(7,-300p)+ramp} 0
++ {edge(8,-285p)-ramp} 0      {edge(8,-285p)+ramp} {vdd}
++ {edge(9,-285p)-ramp} {vdd}  {edge(9,-285p)+ramp} 0
++ {edge(10,-270p)-ramp} 0      {edge(10,-270p)+ramp} {vdd}
++ {edge(11,-270p)-ramp} {vdd}  {edge(11,-270p)+ramp} 0
++ {edge(12,-255p)-ramp} 0      {edge(12,-255p)+ramp} {vdd}
++ {edge(13,-255p)-ramp} {vdd}  {edge(13,-255p)+ramp} 0
++ {edge(14,-240p)-ramp} 0      {edge(14,-240p)+ramp} {vdd}
++ {edge(15,-240p)-ramp} {vdd}  {edge(15,-240p)+ramp} 0
++ {edge(16,-225p)-ramp} 0      {edge(16,-225p)+ramp} {vdd}
++ {edge(17,-225p)-ramp} {vdd}  {edge(17,-225p)+ramp} 0
++ {edge(18,-210p)-ramp} 0      {edge(18,-210p)+ramp} {vdd}
++ {edge(19,-210p)-ramp} {vdd}  {edge(19,-210p)+ramp} 0
++ {edge(20,-195p)-ramp} 0      {edge(20,-195p)+ramp} {vdd}
++ {edge(21,-195p)-ramp} {vdd}  {edge(21,-195p)+ramp} 0
++ {edge(22,-180p)-ramp} 0      {edge(22,-180p)+ramp} {vdd}
++ {edge(23,-180p)-ramp} {vdd}  {edge(23,-180p)+ramp} 0
++ {edge(24,-165p)-ramp} 0      {edge(24,-165p)+ramp} {vdd}
++ {edge(25,-165p)-ramp} {vdd}  {edge(25,-165p)+ramp} 0
++ {edge(26,-150p)-ramp} 0      {edge(26,-150p)+ramp} {vdd}
++ {edge(27,-150p)-ramp} {vdd}  {edge(27,-150p)+ramp} 0
++ {edge(28,-135p)-ramp} 0      {edge(28,-135p)+ramp} {vdd}
++ {edge(29,-135p)-ramp} {vdd}  {edge(29,-135p)+ramp} 0
++ {edge(30,-120p)-ramp} 0      {edge(30,-120p)+ramp} {vdd}
++ {edge(31,-120p)-ramp} {vdd}  {edge(31,-120p)+ramp} 0
++ {edge(32,-105p)-ramp} 0      {edge(32,-105p)+ramp} {vdd}
++ {edge(33,-105p)-ramp} {vdd}  {edge(33,-105p)+ramp} 0
++ {edge(34,-90p)-ramp} 0      {edge(34,-90p)+ramp} {vdd}
++ {edge(35,-90p)-ramp} {vdd}  {edge(35,-90p)+ramp} 0
++ {edge(36,500p)-ramp} 0      {edge(36,500p)+ramp} {vdd}
++ {edge(37,500p)-ramp} {vdd}  {edge(37,500p)+ramp} 0
++ {edge(38,300p)-ramp} 0      {edge(38,300p)+ramp} {vdd}
++ {edge(39,300p)-ramp} {vdd}  {edge(39,300p)+ramp} 0
++ {edge(40,150p)-ramp} 0      {edge(40,150p)+ramp} {vdd}
++ {edge(41,150p)-ramp} {vdd}  {edge(41,150p)+ramp} 0
++ {edge(42,75p)-ramp} 0      {edge(42,75p)+ramp} {vdd}
++ {edge(43,75p)-ramp} {vdd}  {edge(43,75p)+ramp} 0
++ {edge(44,30p)-ramp} 0      {edge(44,30p)+ramp} {vdd}
++ {edge(45,30p)-ramp} {vdd}  {edge(45,30p)+ramp} 0
++ {edge(46,15p)-ramp} 0      {edge(46,15p)+ramp} {vdd}
++ {edge(47,15p)-ramp} {vdd}  {edge(47,15p)+ramp} 0
++ {edge(48,0p)-ramp} 0      {edge(48,0p)+ramp} {vdd}
++ {edge(49,0p)-ramp} {vdd}  {edge(49,0p)+ramp} 0
++ {edge(50,-15p)-ramp} 0      {edge(50,-15p)+ramp} {vdd}
++ {edge(51,-15p)-ramp} {vdd}  {edge(51,-15p)+ramp} 0
++ {edge(52,-30p)-ramp} 0      {edge(52,-30p)+ramp} {vdd}
++ {edge(53,-30p)-ramp} {vdd}  {edge(53,-30p)+ramp} 0
++ {edge(54,-45p)-ramp} 0      {edge(54,-45p)+ramp} {vdd}
++ {edge(55,-45p)-ramp} {vdd}  {edge(55,-45p)+ramp} 0
++ {edge(56,-60p)-ramp} 0      {edge(56,-60p)+ramp} {vdd}
++ {edge(57,-60p)-ramp} {vdd}  {edge(57,-60p)+ramp} 0
++ {edge(58,-75p)-ramp} 0      {edge(58,-75p)+ramp} {vdd}
++ {edge(59,-75p)-ramp} {vdd}  {edge(59,-75p)+ramp} 0)
+vbdata braw 0 pwl(0 {vdd}
++ {edge(0,-500p)-ramp} {vdd}  {edge(0,-500p)+ramp} 0
++ {edge(1,-500p)-ramp} 0      {edge(1,-500p)+ramp} {vdd}
++ {edge(2,-420p)-ramp} {vdd}  {edge(2,-420p)+ramp} 0
++ {edge(3,-420p)-ramp} 0      {edge(3,-420p)+ramp} {vdd}
++ {edge(4,-360p)-ramp} {vdd}  {edge(4,-360p)+ramp} 0
++ {edge(5,-360p)-ramp} 0      {edge(5,-360p)+ramp} {vdd}
++ {edge(6,-300p)-ramp} {vdd}  {edge(6,-300p)+ramp} 0
++ {edge(7,-300p)-ramp} 0      {edge(7,-300p)+ramp} {vdd}
++ {edge(8,-285p)-ramp} {vdd}  {edge(8,-285p)+ramp} 0
++ {edge(9,-285p)-ramp} 0      {edge(9,-285p)+ramp} {vdd}
++ {edge(10,-270p)-ramp} {vdd}  {edge(10,-270p)+ramp} 0
++ {edge(11,-270p)-ramp} 0      {edge(11,-270p)+ramp} {vdd}
++ {edge(12,-255p)-ramp} {vdd}  {edge(12,-255p)+ramp} 0
++ {edge(13,-255p)-ramp} 0      {edge(13,-255p)+ramp} {vdd}
++ {edge(14,-240p)-ramp} {vdd}  {edge(14,-240p)+ramp} 0
++ {edge(15,-240p)-ramp} 0      {edge(15,-240p)+ramp} {vdd}
++ {edge(16,-225p)-ramp} {vdd}  {edge(16,-225p)+ramp} 0
++ {edge(17,-225p)-ramp} 0      {edge(17,-225p)+ramp} {vdd}
++ {edge(18,-210p)-ramp} {vdd}  {edge(18,-210p)+ramp} 0
++ {edge(19,-210p)-ramp} 0      {edge(19,-210p)+ramp} {vdd}
++ {edge(20,-195p)-ramp} {vdd}  {edge(20,-195p)+ramp} 0
++ {edge(21,-195p)-ramp} 0      {edge(21,-195p)+ramp} {vdd}
++ {edge(22,-180p)-ramp} {vdd}  {edge(22,-180p)+ramp} 0
++ {edge(23,-180p)-ramp} 0      {edge(23,-180p)+ramp} {vdd}
++ {edge(24,-165p)-ramp} {vdd}  {edge(24,-165p)+ramp} 0
++ {edge(25,-165p)-ramp} 0      {edge(25,-165p)+ramp} {vdd}
++ {edge(26,-150p)-ramp} {vdd}  {edge(26,-150p)+ramp} 0
++ {edge(27,-150p)-ramp} 0      {edge(27,-150p)+ramp} {vdd}
++ {edge(28,-135p)-ramp} {vdd}  {edge(28,-135p)+ramp} 0
++ {edge(29,-135p)-ramp} 0      {edge(29,-135p)+ramp} {vdd}
++ {edge(30,-120p)-ramp} {vdd}  {edge(30,-120p)+ramp} 0
++ {edge(31,-120p)-ramp} 0      {edge(31,-120p)+ramp} {vdd}
++ {edge(32,-105p)-ramp} {vdd}  {edge(32,-105p)+ramp} 0
++ {edge(33,-105p)-ramp} 0      {edge(33,-105p)+ramp} {vdd}
++ {edge(34,-90p)-ramp} {vdd}  {edge(34,-90p)+ramp} 0
++ {edge(35,-90p)-ramp} 0      {edge(35,-90p)+ramp} {vdd}
++ {edge(36,500p)-ramp} {vdd}  {edge(36,500p)+ramp} 0
++ {edge(37,500p)-ramp} 0      {edge(37,500p)+ramp} {vdd}
++ {edge(38,300p)-ramp} {vdd}  {edge(38,300p)+ramp} 0
++ {edge(39,300p)-ramp} 0      {edge(39,300p)+ramp} {vdd}
++ {edge(40,150p)-ramp} {vdd}  {edge(40,150p)+ramp} 0
++ {edge(41,150p)-ramp} 0      {edge(41,150p)+ramp} {vdd}
++ {edge(42,75p)-ramp} {vdd}  {edge(42,75p)+ramp} 0
++ {edge(43,75p)-ramp} 0      {edge(43,75p)+ramp} {vdd}
++ {edge(44,30p)-ramp} {vdd}  {edge(44,30p)+ramp} 0
++ {edge(45,30p)-ramp} 0      {edge(45,30p)+ramp} {vdd}
++ {edge(46,15p)-ramp} {vdd}  {edge(46,15p)+ramp} 0
++ {edge(47,15p)-ramp} 0      {edge(47,15p)+ramp} {vdd}
++ {edge(48,0p)-ramp} {vdd}  {edge(48,0p)+ramp} 0
++ {edge(49,0p)-ramp} 0      {edge(49,0p)+ramp} {vdd}
++ {edge(50,-15p)-ramp} {vdd}  {edge(50,-15p)+ramp} 0
++ {edge(51,-15p)-ramp} 0      {edge(51,-15p)+ramp} {vdd}
++ {edge(52,-30p)-ramp} {vdd}  {edge(52,-30p)+ramp} 0
++ {edge(53,-30p)-ramp} 0      {edge(53,-30p)+ramp} {vdd}
++ {edge(54,-45p)-ramp} {vdd}  {edge(54,-45p)+ramp} 0
++ {edge(55,-45p)-ramp} 0      {edge(55,-45p)+ramp} {vdd}
++ {edge(56,-60p)-ramp} {vdd}  {edge(56,-60p)+ramp} 0
++ {edge(57,-60p)-ramp} 0      {edge(57,-60p)+ramp} {vdd}
++ {edge(58,-75p)-ramp} {vdd}  {edge(58,-75p)+ramp} 0
++ {edge(59,-75p)-ramp} 0      {edge(59,-75p)+ramp} {vdd})
 
 * The follow cells take A on both inputs, so Y moves at every capture edge
 * and the full path from CKC through the A flip-flop is timed.
@@ -171,17 +326,24 @@ cqb4 qb4 0 35f
 
 .control
 set num_threads=1
-tran 2p 166n 0 10p
+tran 2p 254n 0 10p
 
 let vtop = v(vdd)[0]
 let vmid = vtop/2
 let vlow = 0.2*vtop
 let vhigh = 0.8*vtop
-compose kind values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-let ncycles = 38
+let ncycles = 60
+let nsetup = 36
 let pass = vector(ncycles)
 let passlate = vector(ncycles)
+let inwindow = vector(ncycles)
+let inwindowlate = vector(ncycles)
 let pinoffset = vector(ncycles)
+let ckcrise = vector(ncycles)
+let ckcfall = vector(ncycles)
+let cksrise = vector(ncycles)
+let cksfall = vector(ncycles)
+let treedelay = 0
 let glitches = 0
 let glitcheslate = 0
 let fails = 0
@@ -196,32 +358,51 @@ while i < ncycles
   let t = 12n + i*4n
   let newvalue = 1 - value
   let expa = value
-  if kind[i] = 1
+  if i < nsetup
     let expa = newvalue
   end
 
-  * measured offset of the A edge from the CKC edge, at the pins
-  let from = t - 800p
+  * clock edges at the pins, and the A edge against the CKC edge
+  let from = t - 100p
+  let tcr = -1
+  let tcf = -1
+  let tsr = -1
+  let tsf = -1
   let ta = -1
-  let tc = -1
+  meas tran tcr when v(ckc)=$&vmid td=$&from rise=1
+  let from = t + 1n
+  meas tran tcf when v(ckc)=$&vmid td=$&from fall=1
+  let from = t + 0.9n
+  meas tran tsr when v(cks)=$&vmid td=$&from rise=1
+  let from = t + 2.9n
+  meas tran tsf when v(cks)=$&vmid td=$&from fall=1
+  let from = tcr - 800p
   meas tran ta when v(a)=$&vmid td=$&from cross=1
-  let from = t - 300p
-  meas tran tc when v(ckc)=$&vmid td=$&from rise=1
-  if ta < 0 or tc < 0
+  if tcr < 0 or tcf < 0 or tsr < 0 or tsf < 0 or ta < 0
     echo "error: cycle $&i edges not found"
     let fails = fails + 1
   end
-  let pinoffset[i] = ta - tc
+  let ckcrise[i] = tcr
+  let ckcfall[i] = tcf
+  let cksrise[i] = tsr
+  let cksfall[i] = tsf
+  let pinoffset[i] = ta - tcr
+  let treedelay = max(treedelay, tcr - t)
 
-  * Y in the ser4 read windows, A phase then B phase. Glitches count only
-  * where the data edge is at least 180 ps from the capture edge, because a
-  * dynamic master closing on a moving input may settle slowly.
+  * Y in the ser4 read windows, A phase then B phase, which stay where ser4
+  * reads in the lane, timed from the clock at div2. A cell captured when Y
+  * holds the expected value at the centre of both windows, and is in its
+  * windows when Y holds it throughout. Glitches count only where the data
+  * edge is at least 180 ps from the capture edge, because a dynamic master
+  * closing on a moving input may settle slowly.
   let judged = 0
   if abs(pinoffset[i]) > 180e-12
     let judged = 1
   end
   let pass[i] = 1
   let passlate[i] = 1
+  let inwindow[i] = 1
+  let inwindowlate[i] = 1
   let k = 0
   foreach node y y2 y3 y4
     let expb = 1 - expa
@@ -256,13 +437,15 @@ while i < ncycles
         let steady = 0
       end
       if delayedcell[k] = 1
-        let passlate[i] = passlate[i]*steady
+        let passlate[i] = passlate[i]*settled
+        let inwindowlate[i] = inwindowlate[i]*steady
         if judged = 1 and settled = 1 and steady = 0
           let glitcheslate = glitcheslate + 1
           echo "glitch: cycle $&i, $node, phase $&phase"
         end
       else
-        let pass[i] = pass[i]*steady
+        let pass[i] = pass[i]*settled
+        let inwindow[i] = inwindow[i]*steady
         if judged = 1 and settled = 1 and steady = 0
           let glitches = glitches + 1
           echo "glitch: cycle $&i, $node, phase $&phase"
@@ -273,8 +456,73 @@ while i < ncycles
     let k = k + 1
   end
 
+  let offset = pinoffset[i]*1e12
+  let captured = pass[i]
+  let capturedlate = passlate[i]
+  echo "cycle $&i: offset $&offset ps, captured $&captured $&capturedlate"
   let value = newvalue
   let i = i + 1
+end
+
+* ------------------------------------------------------------------------------
+* Capture window
+* ------------------------------------------------------------------------------
+
+* smallest offset, walking in from 0.5 ns, at which both polarities and
+* every larger offset still pass
+let setupok = pass[0]*pass[1]
+let holdok = pass[nsetup]*pass[nsetup+1]
+let setupoklate = passlate[0]*passlate[1]
+let holdoklate = passlate[nsetup]*passlate[nsetup+1]
+let setupneed = -1
+let setupneedlate = -1
+let setupfound = 0
+let setupfoundlate = 0
+let j = 0
+let open = 1
+let openlate = 1
+while j < nsetup
+  if open = 1 and pass[j]*pass[j+1] = 1
+    let setupneed = -(pinoffset[j] + pinoffset[j+1])/2
+    let setupfound = 1
+  else
+    let open = 0
+  end
+  if openlate = 1 and passlate[j]*passlate[j+1] = 1
+    let setupneedlate = -(pinoffset[j] + pinoffset[j+1])/2
+    let setupfoundlate = 1
+  else
+    let openlate = 0
+  end
+  let j = j + 2
+end
+let setupopen = open + openlate
+let holdneed = -1
+let holdneedlate = -1
+let holdfound = 0
+let holdfoundlate = 0
+let open = 1
+let openlate = 1
+while j < ncycles
+  if open = 1 and pass[j]*pass[j+1] = 1
+    let holdneed = (pinoffset[j] + pinoffset[j+1])/2
+    let holdfound = 1
+  else
+    let open = 0
+  end
+  if openlate = 1 and passlate[j]*passlate[j+1] = 1
+    let holdneedlate = (pinoffset[j] + pinoffset[j+1])/2
+    let holdfoundlate = 1
+  else
+    let openlate = 0
+  end
+  let j = j + 2
+end
+
+* A walk that passes its last step has found no edge of the window.
+if setupopen > 0 or open + openlate > 0
+  echo "error: a capture walk passed its last step, so the need lies beyond it"
+  let fails = fails + 1
 end
 
 * ------------------------------------------------------------------------------
@@ -283,42 +531,37 @@ end
 
 * Cycles with a full setup or hold margin where the follow cells' A changes.
 * CKC to Y of the same cells, CKS to Y of the delayed ones, and the select
-* fall to the B value of the cells whose B is the complement.
-compose timedcycles values 0 1 2 3 21 22 23
+* fall to the B value of the cells whose B is the complement, all from the
+* clock at the pins.
 let clktoy = 0
 let clktoylate = 0
 let selecttob = 0
 let n = 0
 while n < 7
-  let t = 12n + timedcycles[n]*4n
-  let from = t - 300p
-  let tc = -1
+  let c = n
+  if n > 3
+    let c = nsetup + n - 3
+  end
+  let tc = ckcrise[c]
+  let ts = cksrise[c]
   let ty = -1
-  let ts = -1
   let ty2 = -1
-  meas tran tc when v(ckc)=$&vmid td=$&from rise=1
-  meas tran ty when v(y3)=$&vmid td=$&from cross=1
-  let from = t + 700p
-  meas tran ts when v(cks)=$&vmid td=$&from rise=1
-  meas tran ty2 when v(y4)=$&vmid td=$&from cross=1
-  if tc < 0 or ty < tc or ts < 0 or ty2 < ts
+  meas tran ty when v(y3)=$&vmid td=$&tc cross=1
+  meas tran ty2 when v(y4)=$&vmid td=$&ts cross=1
+  if ty < tc or ty2 < ts
     echo "error: clock to Y edges not found"
     let fails = fails + 1
   end
   let clktoy = max(clktoy, ty - tc)
   let clktoylate = max(clktoylate, ty2 - ts)
 
-  let from = t + 1.7n
-  let tf = -1
+  let tf = ckcfall[c]
+  let ts = cksfall[c]
   let ty = -1
-  meas tran tf when v(ckc)=$&vmid td=$&from fall=1
-  meas tran ty when v(y)=$&vmid td=$&from cross=1
-  let from = t + 2.7n
-  let ts = -1
   let ty2 = -1
-  meas tran ts when v(cks)=$&vmid td=$&from fall=1
-  meas tran ty2 when v(y2)=$&vmid td=$&from cross=1
-  if tf < 0 or ty < tf or ts < 0 or ty2 < ts
+  meas tran ty when v(y)=$&vmid td=$&tf cross=1
+  meas tran ty2 when v(y2)=$&vmid td=$&ts cross=1
+  if ty < tf or ty2 < ts
     echo "error: select to B edges not found"
     let fails = fails + 1
   end
@@ -332,32 +575,76 @@ end
 * ------------------------------------------------------------------------------
 
 * Largest loss of each stored level toward mid-rail, from 100 ps after its
-* gate closes to 50 ps before it opens. A level pushed past its rail by the
-* closing edge counts from the rail. Masters hold while CKC is high, the B
-* slave while it is low, the B latch while CKS is low, and the delayed cell's
-* yb between the CKC fall and the CKS fall. The delayed cell's bs joins bl
-* until CKS falls and is not read after that. Only cycles whose data edge is
-* at least 180 ps from the capture edge are judged.
-compose holdstart  values 0 0 0 0 2n 2n 2n 3n 2n
-compose holdlength values 1.85n 1.85n 1.85n 1.85n 1.85n 1.85n 0.85n 1.85n 0.85n
+* gate closes to 50 ps before it opens, at the measured clock edges. A level
+* pushed past its rail by the closing edge counts from the rail. Masters
+* hold while CKC is high, the B slave while it is low, the B latch while CKS
+* is low, and the delayed cell's yb between the CKC fall and the CKS fall.
+* The delayed cell's bs joins bl until CKS falls and is not read after that.
+* A cycle is judged only where both cells captured and its data edge is at
+* least 50 ps beyond the setup or hold need of either cell.
+compose closeedge values 0 0 0 0 1 1 1 3 1
+compose openedge  values 1 1 1 1 0 0 3 2 3
+let setupmargin = max(setupneed, setupneedlate) + 50p
+let holdmargin = max(holdneed, holdneedlate) + 50p
+let readok = 1
+let readoklate = 1
 let droop = 0
+let droopcycle = -1
+let droopoffset = 0
+let droopsetup = 0
+let droophold = 0
+set droopnode = none
 let i = 1
 while i < ncycles - 1
-  if abs(pinoffset[i]) < 180e-12
+  let judged = pass[i]*passlate[i]
+  if i < nsetup and (setupfound*setupfoundlate = 0 or -pinoffset[i] < setupmargin)
+    let judged = 0
+  end
+  if i >= nsetup and (holdfound*holdfoundlate = 0 or pinoffset[i] < holdmargin)
+    let judged = 0
+  end
+  if judged = 0
     let i = i + 1
     continue
   end
+  let readok = readok*inwindow[i]
+  let readoklate = readoklate*inwindowlate[i]
+  if i < nsetup
+    let droopsetup = droopsetup + 1
+  else
+    let droophold = droophold + 1
+  end
+
+  * edges: 0 CKC rise, 1 CKC fall, 2 CKS rise, 3 CKS fall, and the next
+  * cycle's rises
   let k = 0
   foreach node xsame.am xsame.bm xdelayed.am xdelayed.bm xsame.bs xsame.bl xdelayed.bs xdelayed.bl xdelayed.yb
-    let from = 12n + i*4n + holdstart[k] + 100p
-    let to = from + holdlength[k]
+    let edge = ckcrise[i]
+    if closeedge[k] = 1
+      let edge = ckcfall[i]
+    end
+    if closeedge[k] = 3
+      let edge = cksfall[i]
+    end
+    let reopen = ckcfall[i]
+    if openedge[k] = 0
+      let reopen = ckcrise[i+1]
+    end
+    if openedge[k] = 2
+      let reopen = cksrise[i+1]
+    end
+    if openedge[k] = 3
+      let reopen = cksfall[i]
+    end
+    let from = edge + 100p
+    let to = reopen - 50p
     let vstart = -1
     let vmin = -1
     let vmax = -1
     meas tran vstart find v($node) at=$&from
     meas tran vmin min v($node) from=$&from to=$&to
     meas tran vmax max v($node) from=$&from to=$&to
-    if vstart < -0.5 or vmin < -0.5 or vmax < -0.5
+    if vstart < -0.5 or vmin < -0.5 or vmax < -0.5 or to < from + 500p
       echo "error: cycle $&i stored node levels not found"
       let fails = fails + 1
     end
@@ -365,30 +652,35 @@ while i < ncycles - 1
     if vstart > vmid
       let loss = min(vstart, vtop) - vmin
     end
-    let droop = max(droop, loss)
-    if loss > 50m
-      echo "droop: cycle $&i, $node"
+    if loss > droop
+      let droop = loss
+      let droopcycle = i
+      let droopoffset = pinoffset[i]
+      set droopnode = $node
     end
     let k = k + 1
   end
   let i = i + 1
+end
+if droopsetup = 0 or droophold = 0
+  echo "error: no captured cycle with margin on one side of the window"
+  let fails = fails + 1
 end
 
 * ------------------------------------------------------------------------------
 * Clock pin load
 * ------------------------------------------------------------------------------
 
-* Charge into each pin of the delayed cell over one full edge, as capacitance.
-* The window outlasts the edge under the lane load.
-let t = 12n + 21*4n
-let from = t - 200p
-let to = t + 700p
+* Charge into each pin of the delayed cell over one full edge, as capacitance
+let c = nsetup + 1
+let from = ckcrise[c] - 300p
+let to = ckcrise[c] + 500p
 let qckc = 0
 let qckcb = 0
 meas tran qckc integ i(vickc) from=$&from to=$&to
 meas tran qckcb integ i(vickcb) from=$&from to=$&to
-let from = from + 1n
-let to = to + 1n
+let from = cksrise[c] - 300p
+let to = cksrise[c] + 500p
 let qcks = 0
 let qcksb = 0
 meas tran qcks integ i(vicks) from=$&from to=$&to
@@ -403,52 +695,6 @@ if fails > 0
   quit 1
 end
 
-* ------------------------------------------------------------------------------
-* Capture window
-* ------------------------------------------------------------------------------
-
-* smallest offset, walking in from 0.5 ns, at which both polarities and
-* every larger offset still pass
-let setupok = pass[0]*pass[1]
-let holdok = pass[20]*pass[21]
-let setupoklate = passlate[0]*passlate[1]
-let holdoklate = passlate[20]*passlate[21]
-let setupneed = -1
-let setupneedlate = -1
-let j = 0
-let open = 1
-let openlate = 1
-while j < 20
-  if open = 1 and pass[j]*pass[j+1] = 1
-    let setupneed = -(pinoffset[j] + pinoffset[j+1])/2
-  else
-    let open = 0
-  end
-  if openlate = 1 and passlate[j]*passlate[j+1] = 1
-    let setupneedlate = -(pinoffset[j] + pinoffset[j+1])/2
-  else
-    let openlate = 0
-  end
-  let j = j + 2
-end
-let holdneed = -1
-let holdneedlate = -1
-let open = 1
-let openlate = 1
-while j < ncycles
-  if open = 1 and pass[j]*pass[j+1] = 1
-    let holdneed = (pinoffset[j] + pinoffset[j+1])/2
-  else
-    let open = 0
-  end
-  if openlate = 1 and passlate[j]*passlate[j+1] = 1
-    let holdneedlate = (pinoffset[j] + pinoffset[j+1])/2
-  else
-    let openlate = 0
-  end
-  let j = j + 2
-end
-
 let clktoy = clktoy*1e12
 let clktoylate = clktoylate*1e12
 let selecttob = selecttob*1e12
@@ -456,28 +702,32 @@ let setupneed = setupneed*1e12
 let holdneed = holdneed*1e12
 let setupneedlate = setupneedlate*1e12
 let holdneedlate = holdneedlate*1e12
+let treedelay = treedelay*1e12
 let droop = droop*1e3
+let droopoffset = droopoffset*1e12
 let cckc = abs(qckc)/vtop*1e15
 let cckcb = abs(qckcb)/vtop*1e15
 let ccks = abs(qcks)/vtop*1e15
 let ccksb = abs(qcksb)/vtop*1e15
 
-* The lane load holds only while the pins lumped into it are within 10 % of
-* this cell's own.
-if lane = 1
-  let pinerror = abs(cckc/pinckc - 1)
-  let pinerror = max(pinerror, abs(cckcb/pinckcb - 1))
-  let pinerror = max(pinerror, abs(ccks/pincks - 1))
-  let pinerror = max(pinerror, abs(ccksb/pincksb - 1))
-  if pinerror > 0.1
-    echo "error: clock pins differ from the lane load's by more than 10 %"
-    quit 1
-  end
-  echo "mux2_lane_ckc_load_ff = $&loadckc"
-  echo "mux2_lane_ckcb_load_ff = $&loadckcb"
-  echo "mux2_lane_cks_load_ff = $&loadcks"
-  echo "mux2_lane_cksb_load_ff = $&loadcksb"
+* The segment loads hold only while their pins are within 10 % of this
+* cell's own.
+let pinerror = abs(cckc/pinckc - 1)
+let pinerror = max(pinerror, abs(cckcb/pinckcb - 1))
+let pinerror = max(pinerror, abs(ccks/pincks - 1))
+let pinerror = max(pinerror, abs(ccksb/pincksb - 1))
+if pinerror > 0.1
+  echo "error: clock pins differ from the segment loads' by more than 10 %"
+  quit 1
 end
+
+echo "mux2_seg_a_load_ff = $&sega"
+echo "mux2_seg_ab_load_ff = $&segab"
+echo "mux2_seg_b_load_ff = $&segb"
+echo "mux2_seg_bb_load_ff = $&segbb"
+echo "mux2_ckc_tree_ps = $&treedelay"
+echo "mux2_read_ok = $&readok"
+echo "mux2_delayed_read_ok = $&readoklate"
 echo "mux2_setup_ok = $&setupok"
 echo "mux2_hold_ok = $&holdok"
 echo "mux2_clk_to_y_ps = $&clktoy"
@@ -492,6 +742,11 @@ echo "mux2_delayed_hold_need_ps = $&holdneedlate"
 echo "mux2_delayed_glitch_count = $&glitcheslate"
 echo "mux2_select_to_b_ps = $&selecttob"
 echo "mux2_hold_droop_mv = $&droop"
+echo "mux2_droop_cycle = $&droopcycle"
+echo "mux2_droop_offset_ps = $&droopoffset"
+echo "mux2_droop_setup_cycles = $&droopsetup"
+echo "mux2_droop_hold_cycles = $&droophold"
+echo "mux2_droop_node: $droopnode"
 echo "mux2_ckc_pin_ff = $&cckc"
 echo "mux2_ckcb_pin_ff = $&cckcb"
 echo "mux2_cks_pin_ff = $&ccks"

@@ -50,7 +50,12 @@ TARGETS = [
     ("mux2_window",  "mux2_hold_ok",              1,     1,     "1"),
     ("mux2_window",  "mux2_glitch_count",         None,  0,     "0"),
     ("mux2_window",  "mux2_clk_to_y_ps",          None,  300,   "≤ 300 ps"),
+    ("mux2_window",  "mux2_select_to_b_ps",       None,  None,  "none"),
+    ("mux2_window",  "mux2_setup_need_ps",        None,  None,  "none"),
+    ("mux2_window",  "mux2_delayed_setup_need_ps", None, None,  "none"),
+    ("mux2_window",  "mux2_hold_need_ps",         None,  None,  "none"),
     ("mux2_window",  "mux2_hold_droop_mv",        None,  50,    "≤ 50 mV"),
+    ("mux2_window",  "mux2_droop_cycle",          None,  None,  "none"),
     ("pulse_width",  "p0_width_ps",               None,  None,  "500 ps"),
     ("pulse_width",  "pulse_spread_ps",           None,  20,    "≤ 20 ps (design target, row 40 ps)"),
     ("pulse_width",  "pb_skew_ps",                None,  None,  "none"),
@@ -65,6 +70,10 @@ TARGETS = [
 ]
 
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+NAME_LINE = re.compile(r"^([a-z][a-z0-9_]*): ([A-Za-z][A-Za-z0-9_.]*)\s*$")
+
+# a figure shown with the name that the bench prints beside it
+NAMED = {"mux2_droop_cycle": "mux2_droop_node"}
 
 
 # ------------------------------------------------------------------------------
@@ -134,6 +143,7 @@ def run_bench(config, bench, corner):
 
     # a deck prints into run.log, a command bench into command.log
     figures = {}
+    names = {}
     for log_name in ("run.log", "command.log"):
         run_log = ROOT / out / "spec" / bench / corner / log_name
         if not run_log.exists():
@@ -142,6 +152,9 @@ def run_bench(config, bench, corner):
             match = FIGURE_LINE.match(line.strip())
             if match:
                 figures[match.group(1)] = float(match.group(2))
+            match = NAME_LINE.match(line.strip())
+            if match:
+                names[match.group(1)] = match.group(2)
 
     edges = [value for name, value in figures.items() if re.fullmatch(r"leg_edge_w\d+_ps", name)]
     if edges:
@@ -150,7 +163,7 @@ def run_bench(config, bench, corner):
     cpu_s = usage.ru_utime + usage.ru_stime
     print(f"{bench:<13} {corner:<13} rc={process.returncode} cpu={cpu_s:7.1f} s", flush=True)
     return {"bench": bench, "corner": corner, "rc": process.returncode, "cpu_s": cpu_s,
-            "figures": figures, "command": " ".join(command)}
+            "figures": figures, "names": names, "command": " ".join(command)}
 
 
 # ------------------------------------------------------------------------------
@@ -218,6 +231,8 @@ def main():
             failures += result == "no figure"
             misses += result == "miss"
             shown = "-" if value is None else f"{value:.4g}"
+            if value is not None and figure in NAMED:
+                shown += " " + run["names"].get(NAMED[figure], "?")
             rows.append([bench, figure, corner, shown, target, result])
 
     with open(ROOT / OUT / "judged.csv", "w", newline="") as handle:
@@ -227,7 +242,7 @@ def main():
 
     print()
     for row in rows:
-        print(f"{row[0]:<13} {row[1]:<22} {row[2]:<13} {row[3]:>10}  {row[4]:<20} {row[5]}")
+        print(f"{row[0]:<13} {row[1]:<27} {row[2]:<13} {row[3]:>18}  {row[4]:<20} {row[5]}")
 
     cpu_total = sum(run["cpu_s"] for run in runs)
     print(f"\ncrossed: {len(runs)} runs on the {label}, {cpu_total:.0f} CPU s, "
