@@ -30,6 +30,7 @@ The figures come from the runs below.
 | G | `python3 scripts/crossed.py --bench pulse_width --jobs 4` | working tree after commit 4842a3c, equal to commit 0c29fe7 in every file it ran: pulse_width with its vectors built by index |
 | H | `python3 scripts/crossed.py --bench mux2_window --jobs 2` | commit c2e3b36, the drawn mux2_latch with its am pull-down MNAMKW at 0.3 um |
 | H0 | the command of run H at hot_ff, hot_sf and hot_fs | a copy of commit 7c1c401 with the script and bench of c2e3b36, the drawn mux2_latch with MNAMKW at 1.0 um |
+| I | `python3 scripts/crossed.py --bench mux2_window --corner hot_sf --corner hot_fs --jobs 1` | commit 0445147, mux2_window with the lane's clock tree and droop judged only in captured cycles |
 
 Run D covered every bench, 32 runs in 5796 CPU seconds. It found clkbuf's rise at slow_rc_low 0.28 ps over 60 ps with the drawn pulse_gen's clock bus, and the same bench read 65.1 ps at the locked slow corner. clkbuf was widened in commit 0dafecc (`doc/notes/clkbuf-edge-rate.md`), and run E repeats the three benches that hold clkbuf on it. Earlier runs of this table, on the schematic pulse_gen and ser4 and on the pad diodes before the islands, are in the history of this file. Runs H and H0 cover only mux2_window, the other benches were not run at the three hot corners. Run G repeats pulse_width after its P/PB offsets were found folded by ngspice's compose, which had merged a negative offset into the one before it and printed 6.4 and 6.2 ps at cold_slow and slow_rc_low. Its widths and spreads equal those of run E.
 
@@ -78,5 +79,18 @@ Two blocks missed at a crossed corner in run D, and the drawn latch mux at two h
 | clkbuf rise over 60 ps, mended | slow_rc_low (60.3 ps), and 65.1 ps at the locked slow corner | `doc/notes/clkbuf-edge-rate.md` |
 | mux2_latch stored-level droop over 50 mV, mended | cold_slow, hot_fast_low, slow_rc_low, and 68.4 mV at the locked slow corner | `doc/notes/mux2_latch-droop-crossed.md`, `doc/notes/mux2_latch-droop-keeper.md` |
 | drawn mux2_latch stored-level droop over 50 mV, mended | hot_ff (55.0 mV), hot_sf (55.9 mV), and 51.7 mV at the locked fast_hot corner | note "mux2_latch: master hold at fast, 1.89 V, 85 C" |
+
+Runs F to H0 drove the clock pins through 120 fF behind 200 Ω. Run I drives them through the lane's clock tree (div2's output stage, the 1 mm line with eight ck250buf taps and the segment's pins), judges droop only in captured cycles at least 50 ps beyond the setup and hold needs, and prints the setup need. Its figures are listed below, and the note "mux2_latch under the lane's clock tree" compares them with the locked corners.
+
+| Figure | hot_sf | hot_fs | Target | Result |
+|---|---|---|---|---|
+| CKC to Y | 235.6 ps | 211.6 ps | ≤ 300 ps | pass |
+| select to B | 242.7 ps | 276.6 ps | none | report |
+| setup need | 150.9 ps | 142.8 ps | none | report |
+| hold need | -21.1 ps | -54.9 ps | none | report |
+| stored-level droop | 47.56 mV (xdelayed.bl, cycle 27) | 39.19 mV (xdelayed.yb, cycle 43) | ≤ 50 mV | pass |
+| glitches in the read windows | 0 | 16 | 0 | miss at hot_fs |
+
+At hot_fs Y reaches the B value late for the read windows, which now count the tree's delay, so every glitch there is in the B phase.
 
 With the keepers the schematic's droop read at most 17.6 mV at the locked and crossed corners. The drawn cell reads more, at most 45.7 mV (slow_rc_low) across the seven crossed corners of run H, after its am pull-down was shortened. The TXP against TXN skew stays inside 10 ps at every crossed corner on the extracted ser4, at most 5.94 ps at hot_fast_low. Run D was made on the clkbuf before its widening, and every bench that holds clkbuf was repeated in run E.
