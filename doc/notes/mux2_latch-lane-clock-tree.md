@@ -69,4 +69,4 @@ The cause is the tree's delay, which was not in the budget of 300 ps, and the sl
 
 ## 6 Sign-off
 
-`signoff run signoff/mux2.toml -j 2` on commit 0445147 with this note's tree is given in the history of this file.
+`signoff run signoff/mux2.toml -j 2` on commit 2813c95, whose bench equals that of 0445147, ended SIGNOFF PASS in 5 min 44 s and 11.3 CPU minutes. DRC read zero errors in both decks and LVS matched, mux2_droop read 36.01 to 46.82 mV over typical, slow, fast and fast_hot, and the planted fault mux2_keeper_clock_swap applied unchanged and was caught by mux2_droop at every corner (57.37 to 69.28 mV, 69.28 mV at slow). signoff kept the deck's ck250buf, which it does not list as a cell, and noted that the deck holds kit devices that are in no layout. The fault reads less than the 113.7 mV of the 120 fF bench, because cycles whose capture failed are no longer judged.
