@@ -14,9 +14,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lanemeas import compare  # noqa: E402
 from lanemeas.eye import Settings, align_and_measure, top_level_mean  # noqa: E402
 from lanemeas.tables import MeasurementError, read_symbols, read_wave  # noqa: E402
+from pad_wiring import WiringError, corner_netlist  # noqa: E402
 
 LEAD_IN_CYCLES = 2
 FIRST_COMPARED = 23
@@ -468,7 +470,8 @@ def main(argv):
     try:
         run_dir = Path(env("SIGNOFF_DIR"))
         vdd = float(env("SIGNOFF_VDD"))
-        prepare_run_dir(root, run_dir, env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"))
+        netlist, _, pad_ff = corner_netlist(root, run_dir, env("SIGNOFF_NETLIST"), env("SIGNOFF_CAP"))
+        prepare_run_dir(root, run_dir, env("SIGNOFF_HEADER"), netlist)
 
         # The link deck holds the nominal channel and far end, so a swept
         # point runs on the model alone.
@@ -486,6 +489,7 @@ def main(argv):
             stage(f"{bench} at {corner}: the reset table, untrained")
         if bench == "model":
             print_model(params, blocks, training, measure_model(root, run_dir, vdd))
+            print(f"pad_wiring_ff = {pad_ff:.4f}")
             print(f"block_cpu_minutes = {block_cpu / 60:.2f}")
             print(f"model_cpu_minutes = {model_cpu / 60:.2f}")
             return
@@ -503,6 +507,7 @@ def main(argv):
         print(f"lead_in_cycles = {LEAD_IN_CYCLES}")
         print(f"lane_cpu_minutes = {lane_cpu / 60:.2f}")
         print_model(params, blocks, training, model_text)
+        print(f"pad_wiring_ff = {pad_ff:.4f}")
         print(f"block_cpu_minutes = {block_cpu / 60:.2f}")
         print(f"model_cpu_minutes = {model_cpu / 60:.2f}")
 
@@ -514,7 +519,7 @@ def main(argv):
                     run_dir / "plot_eye.log")
         if picture:
             shutil.copy(run_dir / "eye.png", picture)
-    except (LaneError, OSError, ValueError) as error:
+    except (LaneError, WiringError, OSError, ValueError) as error:
         fail(error)
 
 

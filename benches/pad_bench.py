@@ -1,29 +1,29 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# pad_bench.py                pad_esd benches with corner wiring
+# pad_bench.py                decks holding pad_esd, with corner wiring
 # ------------------------------------------------------------------------------
 
+import os
 import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 from lane import LaneError, env, finish_ngspice, prepare_run_dir, start_ngspice
+from pad_wiring import WiringError, corner_netlist
 
-BENCHES = Path("benches")
-WIRING = Path("build") / "layout" / "pad_esd_wiring.txt"
-CELL   = "pad_esd"
-PORT   = "PAD"
+BENCHES     = Path("benches")
+FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$",
+                         re.MULTILINE)
 
-CAP_CORNERS = ("typ", "high", "low")
-UNITS       = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
-CAP_LINE    = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([afpn]?)\s*(.*)$", re.IGNORECASE)
-FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
-
-# figures that each deck must print
-FIGURES = {
-    "pad_cap": ["pad_cap_ff"],
-    "pad_hbm": ["d1_forward_v", "d2_forward_v", "d1_esd_model_v", "d2_esd_model_v"],
+# figures that each deck must print, and a script that measures its waveform
+DECKS = {
+    "pad_cap":     {"figures": ["pad_cap_ff"]},
+    "pad_hbm":     {"figures": ["d1_forward_v", "d2_forward_v", "d1_esd_model_v", "d2_esd_model_v"]},
+    "return_loss": {"figures": ["sdd22_db_1ghz", "zdiff_1mhz_ohm", "zdiff_1ghz_ohm", "side_ohm",
+                                "swing_vppd", "common_mode_v", "edge_rise_ps", "edge_fall_ps"]},
+    "slots":       {"figures": [], "post": BENCHES / "slots_post.py"},
 }
 
 
@@ -33,57 +33,45 @@ def fail(message):
 
 
 # ------------------------------------------------------------------------------
-# Corner wiring
+# Deck
 # ------------------------------------------------------------------------------
 
-def read_wiring(path):
-    # net pair -> {cap corner: fF}, from make layout
-    if not path.is_file():
-        raise LaneError(f"{path} is missing (make layout writes it)")
-    table = {}
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields or line.startswith("#"):
-            continue
-        if fields[:2] == ["net", "net"]:
-            if tuple(fields[2:]) != CAP_CORNERS:
-                raise LaneError(f"{path}: columns {fields[2:]} are not {list(CAP_CORNERS)}")
-            continue
-        if len(fields) != 2 + len(CAP_CORNERS):
-            raise LaneError(f"{path}: cannot read '{line}'")
-        values = [float(field) for field in fields[2:]]
-        if min(values) <= 0:
-            raise LaneError(f"{path}: '{line}' holds a capacitance that is not positive")
-        table[frozenset(fields[:2])] = dict(zip(CAP_CORNERS, values))
-    if not table:
-        raise LaneError(f"{path} holds no net pair")
-    return table
-
-
-def scale_wiring(netlist, table, cap):
-    # Each wiring capacitor of the cell is scaled by its net pair's ratio of
-    # the corner's extraction to the nominal one.
-    lines, inside, scaled, pad_ff = [], False, 0, 0.0
-    for line in netlist.splitlines():
+def run_deck(text):
+    # The run folder's header.spice and cells.spice go in after the title line
+    # of a deck that does not include them itself. A deck may not bring its
+    # own copy of a cell, which would stand beside the corner's.
+    lines = text.splitlines()
+    if not lines:
+        raise LaneError("the deck is empty")
+    for line in lines:
         words = line.split()
-        if words[:2] == [".subckt", CELL]:
-            inside = True
-        elif words[:1] == [".ends"]:
-            inside = False
-        match = CAP_LINE.match(line) if inside else None
-        if match:
-            name, first, second, value, unit, rest = match.groups()
-            pair = frozenset((first, second))
-            if pair not in table:
-                raise LaneError(f"wiring capacitor {name} between {first} and {second} "
-                                f"is not in {WIRING}")
-            farad = float(value) * UNITS[unit.lower()] * table[pair][cap] / table[pair]["typ"]
-            line = f"{name} {first} {second} {farad:.6e} {rest}".rstrip()
-            scaled += 1
-            if PORT in pair:
-                pad_ff += farad * 1e15
-        lines.append(line)
-    return "\n".join(lines) + "\n", scaled, pad_ff
+        if words[:1] == [".include"] and len(words) > 1 and "build/xschem" in words[1]:
+            raise LaneError(f"the deck includes {words[1]}, a cell that cells.spice supplies")
+    if not any(line.split()[:2] == [".include", "cells.spice"] for line in lines):
+        lines[1:1] = [".include header.spice", ".include cells.spice"]
+    return "\n".join(lines) + "\n"
+
+
+def figures_of(text, names, source):
+    found = FIGURE_LINE.findall(text)
+    printed = [name for name, _ in found]
+    for name in names:
+        if printed.count(name) != 1:
+            raise LaneError(f"{source} printed {name} {printed.count(name)} times, not once")
+    return [(name, float(value)) for name, value in found if name in names]
+
+
+def run_post(root, script, run_dir):
+    result = subprocess.run([sys.executable, str(root / script)], cwd=root, capture_output=True,
+                            text=True, env={**os.environ, "SIGNOFF_DIR": str(run_dir)})
+    (run_dir / "post.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.stderr.write(result.stderr)
+        raise LaneError(f"{script} exited with {result.returncode}, see {run_dir / 'post.log'}")
+    figures = FIGURE_LINE.findall(result.stdout)
+    if not figures:
+        raise LaneError(f"{script} printed no figure")
+    return [(name, float(value)) for name, value in figures]
 
 
 # ------------------------------------------------------------------------------
@@ -91,36 +79,27 @@ def scale_wiring(netlist, table, cap):
 # ------------------------------------------------------------------------------
 
 def main(argv):
-    if len(argv) != 1 or argv[0] not in FIGURES:
-        fail(f"usage: pad_bench.py {'|'.join(FIGURES)}")
+    if len(argv) != 1 or argv[0] not in DECKS:
+        fail(f"usage: pad_bench.py {'|'.join(DECKS)}")
     bench = argv[0]
+    settings = DECKS[bench]
     root = Path.cwd()
     try:
         run_dir = Path(env("SIGNOFF_DIR"))
-        cap = env("SIGNOFF_CAP")
-        if cap not in CAP_CORNERS:
-            raise LaneError(f"SIGNOFF_CAP is '{cap}', not one of {', '.join(CAP_CORNERS)}")
-        table = read_wiring(root / WIRING)
-        netlist, scaled, pad_ff = scale_wiring(Path(env("SIGNOFF_NETLIST")).read_text(), table, cap)
-
-        run_dir.mkdir(parents=True, exist_ok=True)
-        corner_netlist = run_dir / "cells_corner.spice"
-        corner_netlist.write_text(netlist)
-        prepare_run_dir(root, run_dir, env("SIGNOFF_HEADER"), corner_netlist)
+        netlist, scaled, pad_ff = corner_netlist(root, run_dir, env("SIGNOFF_NETLIST"),
+                                                 env("SIGNOFF_CAP"))
+        prepare_run_dir(root, run_dir, env("SIGNOFF_HEADER"), netlist)
         deck = run_dir / f"{bench}.sp"
-        shutil.copy(root / BENCHES / deck.name, deck)
+        deck.write_text(run_deck((root / BENCHES / deck.name).read_text()))
         text = finish_ngspice(deck, *start_ngspice(deck, run_dir), run_dir)
-    except (LaneError, OSError) as error:
+        figures = figures_of(text, settings["figures"], deck.name)
+        if "post" in settings:
+            figures += run_post(root, settings["post"], run_dir)
+    except (LaneError, WiringError, OSError) as error:
         fail(str(error))
 
-    figures = FIGURE_LINE.findall(text)
-    names = [name for name, _ in figures]
-    for name in FIGURES[bench]:
-        if names.count(name) != 1:
-            fail(f"{deck.name} printed {name} {names.count(name)} times, not once")
     for name, value in figures:
-        if name in FIGURES[bench]:
-            print(f"{name} = {float(value):.4f}")
+        print(f"{name} = {value:.6g}")
     print(f"pad_wiring_ff = {pad_ff:.4f}")
     print(f"wiring_capacitors = {scaled}")
 

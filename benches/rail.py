@@ -14,6 +14,7 @@ import numpy as np
 
 from lane import (LaneError, child_cpu_s, env, finish_ngspice, prepare_run_dir, stage,
                   start_ngspice)
+from pad_wiring import WiringError, corner_netlist
 
 UI             = 500e-12
 EDGE           = 80e-12
@@ -243,7 +244,8 @@ def main():
         run_dir = Path(env("SIGNOFF_DIR"))
         vdd = float(env("SIGNOFF_VDD"))
         corner = env("SIGNOFF_CORNER")
-        prepare_run_dir(root, run_dir, env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"))
+        netlist, _, pad_ff = corner_netlist(root, run_dir, env("SIGNOFF_NETLIST"), env("SIGNOFF_CAP"))
+        prepare_run_dir(root, run_dir, env("SIGNOFF_HEADER"), netlist)
         start = child_cpu_s()
 
         stage(f"rail at {corner}: clock and serialiser current, 24 ns")
@@ -262,8 +264,9 @@ def main():
             print(f"{name} = {value:.2f}")
         print(f"clock_current_ma = {clock_mean * 1e3:.3f}")
         print(f"rail_windows = {len(PERIODS)}")
+        print(f"pad_wiring_ff = {pad_ff:.4f}")
         print(f"rail_cpu_minutes = {(child_cpu_s() - start) / 60:.2f}")
-    except (LaneError, OSError, ValueError) as error:
+    except (LaneError, WiringError, OSError, ValueError) as error:
         fail(error)
 
 

@@ -2,9 +2,10 @@ return_loss: output impedance, return loss, swing and edge at the pads
 * ------------------------------------------------------------------------------
 * return_loss.sp      output of the DAC pair at the pads
 * ------------------------------------------------------------------------------
-.include build/xschem/predrv.spice
-.include build/xschem/sst_leg.spice
-.include build/xschem/pad_esd.spice
+* Run by benches/pad_bench.py, whose run folder holds the corner's header and
+* the cells with pad_esd's wiring at the corner.
+.include header.spice
+.include cells.spice
 
 .param vdd=1.8
 .param rsource=250

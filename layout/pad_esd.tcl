@@ -12,11 +12,19 @@ set d2_stripes      8
 set stripe_length   9.5
 set diode_width     0.25
 set tap_width       0.41
-set junction_gap    0.27
+set junction_gap    0.52
 set pitch           [expr {$tap_width + $junction_gap + $diode_width + $junction_gap}]
 
-# m1 and m2 straps over every stripe, joined by a via1 row along it
-set strap_width     0.46
+# m1 and m2 straps over every stripe, joined by a via1 row along it. The
+# junction gap is wider than the rule so that a strap can carry its stripe's
+# zap current within the short-pulse limit.
+set strap_width     0.71
+
+# via stack from a diode strap to the pad's metal4, 3 via1 and 2 via2 and via3
+# cuts wide
+set riser_width     1.00
+set riser_m3_width  0.90
+set riser_height    2.90
 
 # bond pad: 60 x 70 um opening, metal5 2.0 um beyond it, and a contacted
 # metal4 bar under the bottom rim across the diode blocks only
@@ -25,8 +33,15 @@ set opening_height  70.0
 set rim             2.0
 
 # buses
-set bus_gap         0.50
+set bus_gap         1.10
 set block_gap       1.50
+
+# PAD to VDD comb beside D2: fingers in m1 and m2 at minimum width and space,
+# the PAD fingers comb_length long
+set comb_fingers    8
+set comb_gap        0.14
+set comb_finger     0.14
+set comb_length     8.4
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -76,15 +91,21 @@ proc strap {x y1 y2 via_low via_high} {
     rect  via1 [expr {$x - 0.13}] $via_low [expr {$x + 0.13}] $via_high
 }
 
-# Via stack from a diode strap up to the pad's metal4 bar, two cuts wide.
-# m1 to m3 start at y1 above the stripe, via3 only under the bar from rim_low.
-proc riser {x y1 rim_low y2} {
-    rect m1   [expr {$x - 0.40}] $y1 [expr {$x + 0.40}] $y2
-    rect via1 [expr {$x - 0.35}] [expr {$y1 + 0.06}] [expr {$x + 0.35}] [expr {$y2 - 0.06}]
-    rect m2   [expr {$x - 0.40}] $y1 [expr {$x + 0.40}] $y2
-    rect via2 [expr {$x - 0.35}] [expr {$y1 + 0.06}] [expr {$x + 0.35}] [expr {$y2 - 0.06}]
-    rect m3   [expr {$x - 0.40}] $y1 [expr {$x + 0.40}] $y2
-    rect via3 [expr {$x - 0.36}] $rim_low [expr {$x + 0.36}] [expr {$y2 - 0.06}]
+# Via stack from a diode strap up to the pad's metal4, over its full height.
+# A metal4 finger joins it to the bar.
+proc riser {x y1 y2} {
+    global riser_width riser_m3_width
+    set half    [expr {$riser_width / 2.0}]
+    set half_m3 [expr {$riser_m3_width / 2.0}]
+    set low     [expr {$y1 + 0.03}]
+    set high    [expr {$y2 - 0.03}]
+    rect m1   [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    rect m2   [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    rect via1 [expr {$x - $half + 0.02}] $low [expr {$x + $half - 0.02}] $high
+    rect m3   [expr {$x - $half_m3}] $y1 [expr {$x + $half_m3}] $y2
+    rect m4   [expr {$x - $half_m3}] $y1 [expr {$x + $half_m3}] $y2
+    rect via2 [expr {$x - $half_m3 + 0.02}] $low [expr {$x + $half_m3 - 0.02}] $high
+    rect via3 [expr {$x - $half_m3 + 0.02}] $low [expr {$x + $half_m3 - 0.02}] $high
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -118,8 +139,8 @@ set d2_left         [expr {$d1_left + $d1_width + $block_gap}]
 # taps to VDD. The diode straps rise into the pad's metal4 bar and the tap
 # straps run down into the rail bus.
 proc diode_block {left stripes diff diff_contact tap tap_contact} {
-    global pitch tap_width diode_width junction_gap
-    global tap_bar_low tap_bar_high stripe_low stripe_high pad_low rim
+    global pitch tap_width diode_width junction_gap riser_height
+    global tap_bar_low tap_bar_high stripe_low stripe_high
 
     set right [expr {$left + $stripes * $pitch + $tap_width}]
 
@@ -143,7 +164,7 @@ proc diode_block {left stripes diff diff_contact tap tap_contact} {
         set x [expr {$left + $i * $pitch + $tap_width + $junction_gap + $diode_width / 2.0}]
         stripe $diff $diff_contact $x $stripe_low $stripe_high $diode_width 0.06
         strap $x $stripe_low [expr {$riser_low + 0.3}] [expr {$stripe_low + 0.06}] [expr {$stripe_high - 0.06}]
-        riser $x $riser_low [expr {$pad_low + 0.3}] [expr {$pad_low + $rim - 0.3}]
+        riser $x $riser_low [expr {$riser_low + $riser_height}]
     }
     return $right
 }
@@ -162,8 +183,40 @@ rect nwell [expr {$d2_left - 0.18}] [expr {$tap_bar_low - 0.18}] \
 # Rail buses: m1 to m3 under each tap bar
 # ------------------------------------------------------------------------------
 
+set comb_left   [expr {$d2_right + 0.43}]
+set comb_right  [expr {$comb_left + $comb_fingers * $comb_finger + ($comb_fingers - 1) * $comb_gap}]
+
 stack $d1_left 0.0 $d1_right $tap_bar_high m3
-stack $d2_left 0.0 $d2_right $tap_bar_high m3
+stack $d2_left 0.0 $comb_right $tap_bar_high m3
+
+# ------------------------------------------------------------------------------
+# Comb: PAD to VDD in m1 and m2
+# ------------------------------------------------------------------------------
+
+# Same-layer coupling at minimum space moves least between the capacitance
+# corners, so the comb centres pad_cap without widening its spread. VDD
+# fingers rise from the rail bus, PAD fingers hang from a header joined to the
+# last D2 riser.
+set riser_low     [expr {$stripe_high + 0.08}]
+set header_high   [expr {$riser_low + 0.5}]
+set last_riser    [expr {$d2_left + ($d2_stripes - 1) * $pitch + $tap_width + $junction_gap + $diode_width / 2.0}]
+foreach layer {m1 m2} {
+    rect $layer $last_riser $riser_low $comb_right $header_high
+}
+for {set i 0} {$i < $comb_fingers} {incr i} {
+    set x1 [expr {$comb_left + $i * ($comb_finger + $comb_gap)}]
+    set x2 [expr {$x1 + $comb_finger}]
+    if {$i % 2 == 0} {
+        set y1 0.0
+        set y2 [expr {$stripe_high - 0.06}]
+    } else {
+        set y1 [expr {$riser_low - $comb_length}]
+        set y2 $riser_low
+    }
+    foreach layer {m1 m2} {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Pad: metal4 bar with via4 under the bottom rim, metal5 plate, opening

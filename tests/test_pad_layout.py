@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_pad_layout.py          pad_esd passivation opening in the GDS
+# test_pad_layout.py          pad_esd opening and zap current in the GDS
 # ------------------------------------------------------------------------------
 
 import sys
@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 GDS  = ROOT / "build" / "layout" / "pad_esd.gds"
 sys.path.insert(0, str(ROOT / "layout"))
 
-from strap_current import LIMIT_A_CM2, strap_figures  # noqa: E402
+from strap_current import CUTS, current_rows  # noqa: E402
 
 GLASS   = (76, 20)
 OPENING = (60.0, 70.0)
@@ -62,10 +62,23 @@ def test_opening_inside_metal5(layout):
     assert (opening.sized(int(round(2.0 / layout.dbu))) - metal5).is_empty()
 
 
+@pytest.fixture(scope="module")
+def zap_rows():
+    return current_rows(GDS)
+
+
+@pytest.mark.parametrize("layer", ["m1", "m2", "m3", "m4", *CUTS])
+def test_layer_on_zap_path(zap_rows, layer):
+    # every metal and cut layer of the path from a stripe to the pad is counted
+    assert any(row["layer"] == layer for row in zap_rows), f"no {layer} on the zap path"
+
+
 @pytest.mark.parametrize("diode", ["D1", "D2"])
-def test_strap_current_density(diode):
-    # every diode and tap strap below the short-pulse limit at the 2 kV peak
-    found = strap_figures(GDS)[diode]
-    assert set(found["worst"]) == {"diode strap", "tap strap"}
-    for kind, (density, _, _) in found["worst"].items():
-        assert density <= LIMIT_A_CM2, f"{diode} {kind}: {density:.3g} A/cm2"
+def test_zap_current_density(zap_rows, diode):
+    # every metal section and cut group below its short-pulse limit at the 2 kV peak
+    rows = [row for row in zap_rows if row["diode"] in (diode, "both")]
+    assert rows
+    rows.sort(key=lambda row: row["density"] / row["limit"], reverse=True)
+    over = [f"{row['where']} {row['layer']}: {row['density']:.3g} A/cm2 against {row['limit']:.3g}"
+            for row in rows if row["density"] > row["limit"]]
+    assert not over, "; ".join(over[:6])
