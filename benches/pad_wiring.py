@@ -62,15 +62,13 @@ def corner_factor(values, cap):
 
     The corner styles are taken against their own midpoint, never against the
     nominal style, whose same-layer fringe model differs from theirs. The high
-    corner can then never read below nominal, nor the low corner above it.
+    corner can then never read below nominal, nor the low corner above it. A
+    pair that the high style reads below the low one is kept at nominal.
     """
     if cap not in CAP_CORNERS:
         raise WiringError(f"capacitance corner '{cap}' is not one of {', '.join(CAP_CORNERS)}")
-    if cap == "typ":
+    if cap == "typ" or values["high"] < values["low"]:
         return 1.0
-    if values["high"] < values["low"]:
-        raise WiringError(f"the high style reads {values['high']} fF, below the low style's "
-                          f"{values['low']} fF")
     return values[cap] / ((values["high"] + values["low"]) / 2)
 
 

@@ -11,13 +11,13 @@ set d1_stripes      8
 set d2_stripes      8
 set stripe_length   9.5
 set diode_width     0.25
-set tap_width       0.41
-set junction_gap    0.52
+set tap_width       0.91
+set junction_gap    0.27
 set pitch           [expr {$tap_width + $junction_gap + $diode_width + $junction_gap}]
 
-# m1 and m2 straps over every stripe, joined by a via1 row along it. The
-# junction gap is wider than the rule so that a strap can carry its stripe's
-# zap current within the short-pulse limit.
+# m1 and m2 straps over every stripe, joined by a via1 row along it. The taps
+# are wider than their contact row needs, so that the pitch leaves room for
+# straps that carry a stripe's zap current within the short-pulse limit.
 set strap_width     0.71
 
 # via stack from a diode strap to the pad's metal4, 3 via1 and 2 via2 and via3
@@ -41,7 +41,7 @@ set block_gap       1.50
 set comb_fingers    8
 set comb_gap        0.14
 set comb_finger     0.14
-set comb_length     8.4
+set comb_length     7.4
 
 # ------------------------------------------------------------------------------
 # Set-up

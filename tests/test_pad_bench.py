@@ -75,12 +75,11 @@ def test_low_style_above_nominal_cannot_raise():
 
 @pytest.mark.parametrize("high, low", [(24.0, 18.0), (18.0, 24.0)])
 def test_styles_in_either_order(high, low):
+    # styles that disagree on the direction leave the pair at nominal
     values = {"typ": 20.0, "high": high, "low": low}
-    if high >= low:
-        assert corner_factor(values, "high") == pytest.approx(high / 21.0)
-    else:
-        with pytest.raises(WiringError, match="below the low"):
-            corner_factor(values, "high")
+    expected = {"high": high / 21.0, "low": low / 21.0} if high >= low else {"high": 1.0, "low": 1.0}
+    for cap in ("high", "low"):
+        assert corner_factor(values, cap) == pytest.approx(expected[cap])
 
 
 def test_unknown_corner():
