@@ -1,5 +1,7 @@
 # pad_esd: passivation opening, corner wiring and strapped stripes
 
+The zap path, the short-pulse limit of section 6 and the corner method of section 3 were changed later. The note pad_esd: zap current through every via, and wiring at the corners describes the cell as it now stands.
+
 ## 1 Design
 
 pad_esd is drawn by layout/pad_esd.tcl as before (doc/notes/pad_esd-drawn.md), with three changes. The bond pad has its passivation opening, every diode and tap stripe is strapped in metal1 and metal2 over its whole length, and the cell is sized so that pad_cap holds at every corner with the wiring extracted in the kit's capacitance corners. The cell is 64.00 µm wide and 85.73 µm high.
