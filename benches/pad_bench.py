@@ -36,10 +36,20 @@ def fail(message):
 # Deck
 # ------------------------------------------------------------------------------
 
-def run_deck(text):
+def parameters(text):
+    names = set()
+    for line in text.splitlines():
+        words = line.replace("=", " = ").split()
+        if words[:1] == [".param"]:
+            names.update(word for word, following in zip(words[1:], words[2:]) if following == "=")
+    return names
+
+
+def run_deck(text, header=""):
     # The run folder's header.spice and cells.spice go in after the title line
     # of a deck that does not include them itself. A deck may not bring its
-    # own copy of a cell, which would stand beside the corner's.
+    # own copy of a cell, nor set a parameter of the corner's header, because
+    # either would stand in place of the corner's.
     lines = text.splitlines()
     if not lines:
         raise LaneError("the deck is empty")
@@ -47,6 +57,9 @@ def run_deck(text):
         words = line.split()
         if words[:1] == [".include"] and len(words) > 1 and "build/xschem" in words[1]:
             raise LaneError(f"the deck includes {words[1]}, a cell that cells.spice supplies")
+    shared = sorted(parameters(text) & parameters(header))
+    if shared:
+        raise LaneError(f"the deck sets {', '.join(shared)}, which the corner's header sets")
     if not any(line.split()[:2] == [".include", "cells.spice"] for line in lines):
         lines[1:1] = [".include header.spice", ".include cells.spice"]
     return "\n".join(lines) + "\n"
@@ -90,7 +103,8 @@ def main(argv):
                                                  env("SIGNOFF_CAP"))
         prepare_run_dir(root, run_dir, env("SIGNOFF_HEADER"), netlist)
         deck = run_dir / f"{bench}.sp"
-        deck.write_text(run_deck((root / BENCHES / deck.name).read_text()))
+        deck.write_text(run_deck((root / BENCHES / deck.name).read_text(),
+                                 Path(env("SIGNOFF_HEADER")).read_text()))
         text = finish_ngspice(deck, *start_ngspice(deck, run_dir), run_dir)
         figures = figures_of(text, settings["figures"], deck.name)
         if "post" in settings:

@@ -7,7 +7,6 @@ return_loss: output impedance, return loss, swing and edge at the pads
 .include header.spice
 .include cells.spice
 
-.param vdd=1.8
 .param rsource=250
 .param rload=100
 

@@ -21,7 +21,8 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@test -s $@ || { echo "error: layout/$*.tcl wrote no $@"; tail -30 $(BUILD)/layout/$*.log; exit 1; }
 
 # Wiring capacitance in the kit's capacitance corners, which signoff extracts
-# only at nominal; the pad_cap bench scales the extracted wiring by it.
+# only at nominal. Every bench that holds pad_esd scales its extracted wiring
+# by this table (benches/pad_wiring.py).
 $(BUILD)/layout/%_wiring.txt: $(BUILD)/layout/%.gds layout/wiring.tcl layout/wiring.py
 	@echo "layout: extracting $* in the capacitance corners"
 	@CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/wiring.tcl > $(BUILD)/layout/$*_wiring.log 2>&1 \

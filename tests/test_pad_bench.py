@@ -155,6 +155,15 @@ def test_deck_with_own_cell_fails():
         run_deck("title\n.include build/xschem/pad_esd.spice\n.end\n")
 
 
+def test_deck_setting_corner_parameter_fails():
+    header = "* slow\n.param MC_MM_SWITCH=0\n.temp 85\n.param vdd=1.71\n"
+    with pytest.raises(LaneError, match="sets vdd"):
+        run_deck("title\n.param vdd=1.8\n.param rload=100\n.end\n", header)
+    with pytest.raises(LaneError, match="sets vdd"):
+        run_deck("title\n.param rload = 100 vdd = 1.8\n.end\n", header)
+    assert "rload" in run_deck("title\n.param rload=100\n.end\n", header)
+
+
 def test_figures_once():
     log = "sdd22_db_1ghz = -21.1\nvp_hi               =  1.234e+00\nnoise\n"
     assert figures_of(log, ["sdd22_db_1ghz"], "deck") == [("sdd22_db_1ghz", -21.1)]
