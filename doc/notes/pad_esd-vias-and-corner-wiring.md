@@ -15,10 +15,10 @@ The changes are listed below.
 | Riser, metal3 | 0.8 µm wide, 10 via2 cuts | 0.9 µm wide, 14 via2 cuts (2 × 7) |
 | via3 under each riser | 6 cuts in a 0.72 × 1.34 µm field under the bar | 14 cuts over the riser's full 2.9 µm, a metal4 finger joining it to the bar |
 | Gap from stripe top to bond pad metal | 0.50 µm | 1.10 µm |
-| Tap bar and rail bus height | 0.41 µm | 0.91 µm |
+| Tap bar height, rail bus height | 0.41 µm, 1.46 µm | 0.91 µm, 1.96 µm |
 | PAD to VDD comb beside D2 | none | 8 fingers of metal1 and metal2, 0.14 µm wide and apart, PAD fingers 7.4 µm long |
 
-The taps are wider rather than the junction gap, because the gap sets the diode's path through the well to its tap. The rail bus under each tap bar grows with the tap width, to 0.91 µm of metal1 to metal3.
+The taps are wider rather than the junction gap, because the gap sets the diode's path through the well to its tap. The tap bar along each rail bus has the taps' width, so the bus of metal1 to metal3 under it grows from 1.46 to 1.96 µm.
 
 ## 2 Short-pulse limit
 
@@ -62,6 +62,8 @@ The worst rows of each layer are listed below, from `python3 layout/strap_curren
 | via2 in the riser | 4.16 × 10⁷ A/cm², 10 cuts | 1.21 | 2.97 × 10⁷ A/cm², 14 cuts | 0.86 |
 | via3 in the riser | 6.93 × 10⁷ A/cm², 6 cuts | 1.92 | 2.97 × 10⁷ A/cm², 14 cuts | 0.82 |
 | via4 under the bar, 1.33 A | 1.60 × 10⁷ A/cm², 13 cuts | 0.44 | 1.09 × 10⁷ A/cm², 19 cuts | 0.30 |
+
+The rail bus under each tap bar (metal1 to metal3, 1.96 µm high) is not on the cell's zap path, because the lane decides where the current leaves it. If the whole 1.33 A left one end of a bus, its metal3 would carry 4.6 × 10⁷ A/cm² (1.27 of its limit), and with the current taken off at both ends 0.64 of it. The lane must therefore join each bus at both ends or along its length.
 
 tests/test_pad_layout.py holds every row below its limit and requires metal1 to metal4 and every cut layer on the path. On the GDS of 09203f4 it fails for D1 and D2 (via3 first, at 1.92 of its limit), and on that of 4ed86d6 it passes. tests/test_strap_current.py checks the script on a small drawn cell with known cut counts and sections.
 
@@ -125,3 +127,23 @@ The checks on the cell of commit 4ed86d6 are listed below.
 | tests/test_pad_layout.py on the GDS of 4ed86d6 | 14 passed |
 
 pad_hbm comes from `signoff sim signoff/pad.toml pad_hbm --corner C -j 1` on the tree of 4ed86d6. The straps are wider and the risers carry more cuts, so the hand estimate of the series resistance in the earlier note is now high for the metal. It was not redone.
+
+## 8 Lane
+
+The lane's benches were run on the tree of commit 4ed86d6 (return_loss on that of a1c60bc, section 9) with `signoff sim signoff/lane.toml BENCH --corner C -j 1`. For comparison, each was also run on the same tree with the wiring at nominal, through a configuration outside the project that ran the old plain decks (return_loss, slots) or set SIGNOFF_CAP to typ for the command (link, rail). The figures are listed below.
+
+| Bench and corner | Corner wiring | Nominal wiring, same tree | Row |
+|---|---|---|---|
+| link, slow | 0 errors in 134 symbols, eye height 192.0 mV, eye width 0.531 UI, level mismatch 0.9735, model 4.1 % from the transistors | 0 errors, 191.8 mV, 0.531 UI, 0.9726, 3.0 % | every lane row met |
+| rail, fast | droop 44.97 mV, peak 26.06 mV | 44.97 mV, 26.06 mV | ≤ 50 mV |
+| rail, slow / typical | droop 32.46 / 37.08 mV, peak 19.80 / 22.78 mV | not run | ≤ 50 mV |
+| slots, slow, worst of 10 samples | 0.04959 UI | 0.04957 UI | ≤ 0.08 UI |
+| slots, fast / typical, worst of 10 samples | 0.02132 / 0.03048 UI | not run | ≤ 0.08 UI |
+| return_loss, fast | sdd22 -20.77 dB, 86.74 Ω at 1 GHz, edges 21.9 ps | -20.64 dB, 86.70 Ω, 22.2 ps | none |
+| return_loss, slow / typical | sdd22 -16.99 / -21.99 dB, edges 36.2 / 28.3 ps | not run | none |
+
+The link at slow took 7.4 CPU minutes for the transistor lane. The pad's wiring moves by 13 fF at slow and fast against nominal, which the lane's rows barely see. segment_skew was not converted and still holds the cell with nominal wiring.
+
+## 9 return_loss as a command bench
+
+The first run of return_loss through pad_bench.py read a swing of 1.94 V at fast against 2.04 V from the plain deck on the same tree. The deck set `.param vdd=1.8` after the corner's header, and the later definition won, so the DAC ran from 1.8 V at every corner. signoff drops such a line from a plain deck, which is why the old runs were right. The line is gone from the deck, and pad_bench.py now refuses a deck that sets any parameter of the corner's header. The rerun at fast reads 2.044 V, as the plain deck does.
