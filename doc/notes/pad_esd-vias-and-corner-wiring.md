@@ -146,4 +146,4 @@ The link at slow took 7.4 CPU minutes for the transistor lane. The pad's wiring 
 
 ## 9 return_loss as a command bench
 
-The first run of return_loss through pad_bench.py read a swing of 1.94 V at fast against 2.04 V from the plain deck on the same tree. The deck set `.param vdd=1.8` after the corner's header, and the later definition won, so the DAC ran from 1.8 V at every corner. signoff drops such a line from a plain deck, which is why the old runs were right. The line is gone from the deck, and pad_bench.py now refuses a deck that sets any parameter of the corner's header. The rerun at fast reads 2.044 V, as the plain deck does.
+The first run of return_loss through pad_bench.py read a swing of 1.94 V at fast against 2.04 V from the plain deck on the same tree. The deck set `.param vdd=1.8` after the corner's header, and the later definition won, so the DAC ran from 1.8 V at every corner. A plain deck gets vdd from signoff in place of its own, which is why the old runs were right. The line is gone from the deck, and pad_bench.py now refuses a deck that sets any parameter of the corner's header. The rerun at fast reads 2.044 V, as the plain deck does.
