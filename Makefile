@@ -41,7 +41,7 @@ $(BUILD)/fw/lane_stim: fw/lane_stim.c $(FW_LIB) $(FW_HDR)
 # ------------------------------------------------------------------------------
 
 include rtl/rtl.mk model/model.mk fw/fw.mk tb/tb.mk benches/crossed.mk layout/layout.mk \
-        flow/flow.mk benches/sweep.mk budget/budget.mk
+        flow/flow.mk benches/sweep.mk budget/budget.mk benches/retime.mk
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
