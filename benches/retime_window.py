@@ -141,6 +141,8 @@ def write_steps(path, shift, vdd):
              f".csparam tstop = {stop_time()!r}",
              f".csparam shift = {shift!r}",
              f".param tphase = {TPHASE!r}"]
+    lines += [f".param {name} = {PIN_STANDIN[pin] * 1e-15!r}" for name, pin in
+              (("pg_ck0", "ck0"), ("pg_ck180", "ck180"), ("div_ck0", "div0"), ("div_ck180", "div180"))]
     lines += domain_lines(0, shift, words, vdd)
     saved = ["v(vdd)", "v(p0)", "i(vpin_ck0)", "i(vpin_ck180)", "i(v.xd0.vpin_div0)",
              "i(v.xd0.vpin_div180)", "v(txp0)", "v(txn0)", "v(clk250_0)", "v(xd0.s0)"]

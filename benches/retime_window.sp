@@ -14,18 +14,14 @@ retime_window: one 250 MHz domain shifted against the slot pulses
 .include spice/segment.spice
 .include retime_cells.spice
 
-* Extracted pin loads of one mux2_latch (mux2_window on c2e3b36), the clock
-* inputs of pulse_gen that the domain's clkbufs also drive in the lane, and
-* div2's clock inputs on the pulse side. The last two are checked against
-* this run's own pins.
+* Extracted pin loads of one mux2_latch (mux2_window on c2e3b36). The
+* generated file gives the stand-ins for pulse_gen's clock inputs on the
+* domain's clkbufs (pg_ck0, pg_ck180) and for div2's on the pulse side
+* (div_ck0, div_ck180), which the run checks against the real pins.
 .param pin_ckc   = 13.1f
 .param pin_ckcb  = 14.0f
 .param pin_cks   = 9.1f
 .param pin_cksb  = 9.2f
-.param pg_ck0    = 67.6f
-.param pg_ck180  = 67.3f
-.param div_ck0   = 3f
-.param div_ck180 = 3f
 .param local_rt  = 30f
 
 * local net of one segment, route and pins

@@ -2,11 +2,11 @@
 
 ## 1 Failure
 
-The retiming window is off centre at every corner, and its late edge is the nearer one. In the runs of the bench on the tree of commit 81ad2f2 (one `signoff sim` a corner), the error-free range of shifts reads as below.
+The retiming window is off centre at every corner, and its late edge is the nearer one. In `signoff sim signoff/lane.toml retime_window --corner typical,slow,fast -j 2` on commit 1e2a4b2, the error-free range of shifts reads as below.
 
 | Corner | Early edge | Late edge | Window centre | Margin |
 |---|---|---|---|---|
-| typical | −882 ps | +474 ps | −204 ps | 474 ps |
+| typical | −879 ps | +482 ps | −199 ps | 482 ps |
 | slow | −990 ps | +246 ps | −372 ps | 246 ps |
 | fast | −759 ps | +616 ps | −72 ps | 616 ps |
 
@@ -20,4 +20,4 @@ The decision at the UI centre accepts an input that changes inside the slot that
 
 ## 3 Proposed fix
 
-Advance the 250 MHz domain by about 200 ps against the pulses, for example through div2's output stage, which the new tree loads with about 270 fF instead of 600 fF, or by delaying the pulses. With the edges of section 1, a 200 ps advance gives margins of 674, 446 and 559 ps, and table margins of about 339, 344 and 239 ps at typical, slow and fast. This has not been run. Judging the table margin (retime_table_margin_ps, printed by the bench) instead of, or beside, the centre decision would hold the serialiser timing table itself.
+Advance the 250 MHz domain by about 200 ps against the pulses, for example through div2's output stage, which the new tree loads with about 270 fF instead of 600 fF, or by delaying the pulses. With the edges of section 1, a 200 ps advance gives margins of 679, 446 and 559 ps, and table margins of about 339, 344 and 239 ps at typical, slow and fast. This has not been run. Judging the table margin (retime_table_margin_ps, printed by the bench) instead of, or beside, the centre decision would hold the serialiser timing table itself.

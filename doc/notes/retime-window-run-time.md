@@ -16,4 +16,4 @@ The edges are searched rather than scanned. The nominal step gives the change ti
 
 ## 4 Results
 
-One step of 42 ns (64 bits compared) took 25 to 32 CPU seconds. The runs on the tree of commit 81ad2f2 needed 16, 13 and 11 steps and 7.2, 5.9 and 5.4 CPU minutes at typical, slow and fast. The interior of the window is sampled only by the nominal step and the inner probes, so an error-free gap inside the window would not be seen; the ser4 inputs' change times move exactly with the shift, which leaves no mechanism for one.
+One step of 42 ns (64 bits compared) takes 25 to 35 CPU seconds. `signoff sim signoff/lane.toml retime_window --corner typical,slow,fast -j 2` on commit 1e2a4b2 needed 11, 13 and 11 steps and 5.4, 6.3 and 6.3 CPU minutes at typical, slow and fast, two corners at a time on a shared eight-core machine. The interior of the window is sampled only by the nominal step and the inner probes, so an error-free gap inside the window would not be seen. The ser4 inputs' change times move exactly with the shift, which leaves no mechanism for such a gap.
