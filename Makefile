@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 BUILD   ?= build
-CELLS   := clkbuf div2 ck250buf mux2_latch pulse_gen ser4 predrv sst_leg pad_esd decap
+CELLS   := clkbuf div2 ck250buf ck250load mux2_latch pulse_gen ser4 predrv sst_leg pad_esd decap
 CC      ?= gcc
 CFLAGS  ?= -O2 -std=c11 -Wall -Wextra -Werror
 PYTHON  ?= python3

@@ -5,6 +5,8 @@ clkbuf_edge: clkbuf edges and delays into its real load
 
 .include build/xschem/clkbuf.spice
 .include build/xschem/pulse_gen.spice
+.include build/xschem/div2.spice
+.include build/xschem/ser4.spice
 
 .param vdd    = 1.8
 .param tck    = 2n
@@ -52,11 +54,9 @@ cw270a buf270 0 30f
 rw270  buf270 ck270 30
 cw270b ck270  0 30f
 
-* div2 clock input budget on every phase
-cdiv0   ck0   0 10f
-cdiv90  ck90  0 10f
-cdiv180 ck180 0 10f
-cdiv270 ck270 0 10f
+* the lane's divider and its dummy, one clock input on every phase
+xdiv  vdd ck0  ck180 div_a  div_ab  div_b  div_bb  div_250  div_125  vdd 0 div2
+xdivd vdd ck90 ck270 dum_a  dum_ab  dum_b  dum_bb  dum_250  dum_125  vdd 0 div2
 
 * ------------------------------------------------------------------------------
 * Pulse generator and its line loads
@@ -64,21 +64,27 @@ cdiv270 ck270 0 10f
 
 xpg ck0 ck90 ck180 ck270 p0 p1 p2 p3 pb0 pb1 pb2 pb3 vdd 0 pulse_gen
 
-* route 25 fF + 25 ohm + 25 fF, then eight ser4 inputs at 6 fF
-.subckt pulse_line drive 
+* route 25 fF + 25 ohm + 25 fF, then the drawn ser4 of the eight segments
+.subckt pulse_line drive far
 cwa drive 0 25f
 rw  drive far 25
 cwb far   0 25f
-cin far   0 48f
 .ends
-xlp0  p0  pulse_line
-xlp1  p1  pulse_line
-xlp2  p2  pulse_line
-xlp3  p3  pulse_line
-xlpb0 pb0 pulse_line
-xlpb1 pb1 pulse_line
-xlpb2 pb2 pulse_line
-xlpb3 pb3 pulse_line
+xlp0  p0  p0_far  pulse_line
+xlp1  p1  p1_far  pulse_line
+xlp2  p2  p2_far  pulse_line
+xlp3  p3  p3_far  pulse_line
+xlpb0 pb0 pb0_far pulse_line
+xlpb1 pb1 pb1_far pulse_line
+xlpb2 pb2 pb2_far pulse_line
+xlpb3 pb3 pb3_far pulse_line
+
+xser vdd 0 vdd 0 p0_far p1_far p2_far p3_far pb0_far pb1_far pb2_far pb3_far q qb vdd 0 ser4 m=8
+cq  q  0 24f
+cqb qb 0 24f
+
+* the phases start low and select no slot, so each ser4 latch starts steered
+.nodeset v(xser.xq)=0 v(xser.xb)=1.8
 
 * ------------------------------------------------------------------------------
 * Run and measures

@@ -4,6 +4,7 @@ div2_start testbench
 * ------------------------------------------------------------------------------
 
 .include build/xschem/div2.spice
+.include spice/segment.spice
 
 .param vdd = 1.8
 
@@ -45,15 +46,19 @@ rrst   rst_src   rst_n 1k
 
 xdut rst_n ck0 ck180 ck250a ck250ab ck250b ck250bb clk250 clk125 vdd vss div2
 
-* 48 latch clock inputs of 3 fF on CK250A and CK250AB, 16 on CK250B and CK250BB
 xra  ck250a  ck250a_far  route_1mm
 xrab ck250ab ck250ab_far route_1mm
 xrb  ck250b  ck250b_far  route_1mm
 xrbb ck250bb ck250bb_far route_1mm
-cla  ck250a_far  vss 144f
-clab ck250ab_far vss 144f
-clb  ck250b_far  vss 48f
-clbb ck250bb_far vss 48f
+
+* The eight segments hang at the far end as one eight-fold chain of local
+* clocks and latch muxes, exact for identical segments. The muxes hold static
+* data and load the local nets with their drawn pins.
+xclk ck250a_far ck250ab_far ck250b_far ck250bb_far la lab lb lbb vdd vss segment_clocks copies=8
+xmux0 vdd vss la lab la lab y0 vdd vss mux2_latch m=8
+xmux1 vdd vss la lab la lab y1 vdd vss mux2_latch m=8
+xmux2 vdd vss la lab lb lbb y2 vdd vss mux2_latch m=8
+xmux3 vdd vss la lab lb lbb y3 vdd vss mux2_latch m=8
 
 * one logic clock input of 20 fF each
 xr250 clk250 clk250_far route_200um
@@ -113,6 +118,8 @@ let clk125_rise_s = unset
 let clk125_fall_s = unset
 let clk250_paired_s = unset
 let a_edge_s = unset
+let tap_edge_s = unset
+let pin_a_rise_s = unset
 let a_fall_edge_s = unset
 let b_edge_s = unset
 let clk250_edge_s = unset
@@ -142,10 +149,10 @@ while edge le 3
   let two_b_s = unset
   let one_125_s = unset
   let two_125_s = unset
-  meas tran one_a_s   when v(xone.ck250a)=half rise=$&edge td=$&release_s
-  meas tran two_a_s   when v(xtwo.ck250a)=half rise=$&edge td=$&release_s
-  meas tran one_b_s   when v(xone.ck250b)=half rise=$&edge td=$&release_s
-  meas tran two_b_s   when v(xtwo.ck250b)=half rise=$&edge td=$&release_s
+  meas tran one_a_s   when v(xone.la)=half rise=$&edge td=$&release_s
+  meas tran two_a_s   when v(xtwo.la)=half rise=$&edge td=$&release_s
+  meas tran one_b_s   when v(xone.lb)=half rise=$&edge td=$&release_s
+  meas tran two_b_s   when v(xtwo.lb)=half rise=$&edge td=$&release_s
   meas tran one_125_s when v(xone.clk125)=half rise=$&edge td=$&release_s
   meas tran two_125_s when v(xtwo.clk125)=half rise=$&edge td=$&release_s
   if one_a_s < 0 or two_a_s < 0 or one_b_s < 0 or two_b_s < 0 or one_125_s < 0 or two_125_s < 0
@@ -158,14 +165,14 @@ while edge le 3
 end
 let first_a_s = unset
 let first_ck180_s = unset
-meas tran first_a_s when v(xone.ck250a)=half rise=1 td=$&release_s
+meas tran first_a_s when v(xone.la)=half rise=1 td=$&release_s
 meas tran first_ck180_s when v(xone.ck180)=half rise=1 td=$&release_s
 
 * outputs held during reset, from 2 ns to the release
 let hold_to = release_s - 0.1n
 let hold_worst = 0
 let hold_failed = 0
-foreach node xone.ck250a xone.ck250b xone.clk250 xone.clk125 xtwo.ck250a xtwo.ck250b xtwo.clk250 xtwo.clk125
+foreach node xone.la xone.lb xone.clk250 xone.clk125 xtwo.la xtwo.lb xtwo.clk250 xtwo.clk125
   let hold_v = unset
   meas tran hold_v max v($node) from=2n to=$&hold_to
   if hold_v < 0
@@ -175,7 +182,7 @@ foreach node xone.ck250a xone.ck250b xone.clk250 xone.clk125 xtwo.ck250a xtwo.ck
     let hold_worst = hold_v
   end
 end
-foreach node xone.ck250ab xone.ck250bb xtwo.ck250ab xtwo.ck250bb
+foreach node xone.lab xone.lbb xtwo.lab xtwo.lbb
   let hold_v = unset
   meas tran hold_v min v($node) from=2n to=$&hold_to
   if hold_v < 0
@@ -186,26 +193,28 @@ foreach node xone.ck250ab xone.ck250bb xtwo.ck250ab xtwo.ck250bb
   end
 end
 
-* settled cycle, 10 ns after release
+* settled cycle at the far pins, 10 ns after release
 let settled = release_s + 10n
-meas tran a_rise_s when v(xone.ck250a)=half rise=1 td=$&settled
+meas tran a_rise_s when v(xone.la)=half rise=1 td=$&settled
 let ck180_from = a_rise_s - 2n
 meas tran ck180_edge_s when v(xone.ck180)=half rise=1 td=$&ck180_from
-meas tran ab_fall_s when v(xone.ck250ab)=half fall=1 td=$&ck180_edge_s
-meas tran a_fall_s when v(xone.ck250a)=half fall=1 td=$&a_rise_s
-meas tran ab_rise_s when v(xone.ck250ab)=half rise=1 td=$&a_rise_s
-meas tran b_rise_s when v(xone.ck250b)=half rise=1 td=$&a_rise_s
+meas tran pin_a_rise_s when v(xone.ck250a)=half rise=1 td=$&ck180_edge_s
+meas tran ab_fall_s when v(xone.lab)=half fall=1 td=$&ck180_edge_s
+meas tran a_fall_s when v(xone.la)=half fall=1 td=$&a_rise_s
+meas tran ab_rise_s when v(xone.lab)=half rise=1 td=$&a_rise_s
+meas tran b_rise_s when v(xone.lb)=half rise=1 td=$&a_rise_s
 meas tran clk250_rise_s when v(xone.clk250)=half rise=1 td=$&a_rise_s
-meas tran a_next_rise_s when v(xone.ck250a)=half rise=1 td=$&clk250_rise_s
+meas tran a_next_rise_s when v(xone.la)=half rise=1 td=$&clk250_rise_s
 meas tran clk125_rise_s when v(xone.clk125)=half rise=1 td=$&settled
 meas tran clk125_fall_s when v(xone.clk125)=half fall=1 td=$&clk125_rise_s
 let paired_from = clk125_rise_s - 1n
 meas tran clk250_paired_s when v(xone.clk250)=half rise=1 td=$&paired_from
 
-* 20-80 % edges at the cell pins
-meas tran a_edge_s trig v(xone.ck250a) val=$&low rise=1 td=$&ck180_edge_s targ v(xone.ck250a) val=$&high rise=1 td=$&ck180_edge_s
-meas tran a_fall_edge_s trig v(xone.ck250a) val=$&high fall=1 td=$&a_rise_s targ v(xone.ck250a) val=$&low fall=1 td=$&a_rise_s
-meas tran b_edge_s trig v(xone.ck250b) val=$&low rise=1 td=$&a_rise_s targ v(xone.ck250b) val=$&high rise=1 td=$&a_rise_s
+* 20-80 % edges at the far pins, and at the far end of the 1 mm line
+meas tran a_edge_s trig v(xone.la) val=$&low rise=1 td=$&ck180_edge_s targ v(xone.la) val=$&high rise=1 td=$&ck180_edge_s
+meas tran a_fall_edge_s trig v(xone.la) val=$&high fall=1 td=$&a_rise_s targ v(xone.la) val=$&low fall=1 td=$&a_rise_s
+meas tran b_edge_s trig v(xone.lb) val=$&low rise=1 td=$&a_rise_s targ v(xone.lb) val=$&high rise=1 td=$&a_rise_s
+meas tran tap_edge_s trig v(xone.ck250a_far) val=$&low rise=1 td=$&ck180_edge_s targ v(xone.ck250a_far) val=$&high rise=1 td=$&ck180_edge_s
 meas tran clk250_edge_s trig v(xone.clk250) val=$&low rise=1 td=$&a_rise_s targ v(xone.clk250) val=$&high rise=1 td=$&a_rise_s
 meas tran clk125_edge_s trig v(xone.clk125) val=$&low rise=1 td=$&settled targ v(xone.clk125) val=$&high rise=1 td=$&settled
 
@@ -221,7 +230,7 @@ meas tran ck180_charge_c integ ck180_current from=$&ck180_start to=$&ck180_to
 
 * report
 let missing = hold_failed
-foreach name supply_v release_s first_a_s first_ck180_s ck180_edge_s a_rise_s a_next_rise_s a_fall_s ab_fall_s ab_rise_s b_rise_s clk250_rise_s clk125_rise_s clk125_fall_s clk250_paired_s a_edge_s a_fall_edge_s b_edge_s clk250_edge_s clk125_edge_s ck0_charge_c ck180_charge_c
+foreach name supply_v release_s first_a_s first_ck180_s ck180_edge_s pin_a_rise_s tap_edge_s a_rise_s a_next_rise_s a_fall_s ab_fall_s ab_rise_s b_rise_s clk250_rise_s clk125_rise_s clk125_fall_s clk250_paired_s a_edge_s a_fall_edge_s b_edge_s clk250_edge_s clk125_edge_s ck0_charge_c ck180_charge_c
   if $name < 0
     echo "div2_start: measure $name failed"
     let missing = missing + 1
@@ -236,6 +245,7 @@ end
 let phase_match = 1 - match_err
 let hold_mv = hold_worst * 1e3
 let delay_ps = (a_rise_s - ck180_edge_s) * 1e12
+let pin_delay_ps = (pin_a_rise_s - ck180_edge_s) * 1e12
 let after_ck0_ns = (a_rise_s - ck180_edge_s + 1n) * 1e9
 let b_after_a_ps = (b_rise_s - a_rise_s) * 1e12
 let capture_ns = (a_next_rise_s - clk250_rise_s) * 1e9
@@ -243,13 +253,11 @@ let clk250_after_a_ns = (clk250_rise_s - a_rise_s) * 1e9
 let skew_ps = (clk125_rise_s - clk250_paired_s) * 1e12
 let clk125_high_ns = (clk125_fall_s - clk125_rise_s) * 1e9
 let a_high_ns = (a_fall_s - a_rise_s) * 1e9
-let ab_skew_ps = (ab_fall_s - a_rise_s) * 1e12
+let ab_skew_rise_ps = (ab_fall_s - a_rise_s) * 1e12
 let ab_skew_fall_ps = (ab_rise_s - a_fall_s) * 1e12
-if abs(ab_skew_fall_ps) > abs(ab_skew_ps)
-  let ab_skew_ps = ab_skew_fall_ps
-end
 let first_edge_ck180 = first_a_s - first_ck180_s
 let a_edge_ps = a_edge_s * 1e12
+let tap_edge_ps = tap_edge_s * 1e12
 let a_fall_edge_ps = a_fall_edge_s * 1e12
 let b_edge_ps = b_edge_s * 1e12
 let clk250_edge_ps = clk250_edge_s * 1e12
@@ -265,6 +273,7 @@ end
 echo "div2_phase_match = $&phase_match"
 echo "reset_hold_mv = $&hold_mv"
 echo "ck250a_delay_ps = $&delay_ps"
+echo "ck250a_pin_delay_ps = $&pin_delay_ps"
 echo "ck250a_after_ck0_ns = $&after_ck0_ns"
 echo "ck250b_after_a_ps = $&b_after_a_ps"
 echo "clk250_to_capture_ns = $&capture_ns"
@@ -272,10 +281,12 @@ echo "clk250_after_ck250a_ns = $&clk250_after_a_ns"
 echo "clk125_skew_ps = $&skew_ps"
 echo "clk125_high_ns = $&clk125_high_ns"
 echo "ck250a_high_ns = $&a_high_ns"
-echo "ck250ab_skew_ps = $&ab_skew_ps"
+echo "ck250ab_skew_rise_ps = $&ab_skew_rise_ps"
+echo "ck250ab_skew_fall_ps = $&ab_skew_fall_ps"
 echo "ck250a_edge_ps = $&a_edge_ps"
 echo "ck250a_fall_edge_ps = $&a_fall_edge_ps"
 echo "ck250b_edge_ps = $&b_edge_ps"
+echo "ck250a_tap_edge_ps = $&tap_edge_ps"
 echo "clk250_edge_ps = $&clk250_edge_ps"
 echo "clk125_edge_ps = $&clk125_edge_ps"
 echo "ck0_input_ff = $&ck0_input_ff"

@@ -52,11 +52,15 @@ cw270a buf270 0 30f
 rw270  buf270 ck270 30
 cw270b ck270  0 30f
 
-* div2 clock input budget on every phase
-cdiv0   ck0   0 10f
-cdiv90  ck90  0 10f
-cdiv180 ck180 0 10f
-cdiv270 ck270 0 10f
+* One div2 clock input on every phase, the divider on CK0 and CK180 and its
+* dummy on CK90 and CK270. div2 is not among this bench's cells, so its input
+* is lumped. div2_start prints the cell's own (ck0_input_ff, ck180_input_ff).
+.param div2_pins   = 1
+.param div2_pin_ff = 8
+cdiv0   ck0   0 {div2_pins*div2_pin_ff*1f}
+cdiv90  ck90  0 {div2_pins*div2_pin_ff*1f}
+cdiv180 ck180 0 {div2_pins*div2_pin_ff*1f}
+cdiv270 ck270 0 {div2_pins*div2_pin_ff*1f}
 
 * ------------------------------------------------------------------------------
 * Pulse generator and route to the segments

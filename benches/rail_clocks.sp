@@ -8,6 +8,7 @@ rail_clocks: supply current of the lane's clocks, dividers, latch muxes and seri
 
 .include header.spice
 .include cells.spice
+.include spice/segment.spice
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -160,13 +161,15 @@ cw_r6 r6 0 140f
 cw_r7 r7 0 140f
 
 * ------------------------------------------------------------------------------
-* Latch muxes and serialisers of the eight segments
+* Local clocks, latch muxes and serialisers of the eight segments
 * ------------------------------------------------------------------------------
 
-xmux0 s0 s1 ck250a ck250ab ck250a ck250ab y0 clk_vdd 0 mux2_latch
-xmux1 s2 s3 ck250a ck250ab ck250a ck250ab y1 clk_vdd 0 mux2_latch
-xmux2 s4 s5 ck250a ck250ab ck250b ck250bb y2 clk_vdd 0 mux2_latch
-xmux3 s6 s7 ck250a ck250ab ck250b ck250bb y3 clk_vdd 0 mux2_latch
+xclk ck250a ck250ab ck250b ck250bb la lab lb lbb clk_vdd 0 segment_clocks
+
+xmux0 s0 s1 la lab la lab y0 clk_vdd 0 mux2_latch
+xmux1 s2 s3 la lab la lab y1 clk_vdd 0 mux2_latch
+xmux2 s4 s5 la lab lb lbb y2 clk_vdd 0 mux2_latch
+xmux3 s6 s7 la lab lb lbb y3 clk_vdd 0 mux2_latch
 cw_y0 y0 0 6f
 cw_y1 y1 0 6f
 cw_y2 y2 0 6f
@@ -178,10 +181,12 @@ cw_qb qb 0 3f
 
 * The other seven segments share one chain of seven-fold cells, which is exact
 * for identical cells carrying identical bits.
-xrmux0 r0 r1 ck250a ck250ab ck250a ck250ab ry0 clk_vdd 0 mux2_latch m=7
-xrmux1 r2 r3 ck250a ck250ab ck250a ck250ab ry1 clk_vdd 0 mux2_latch m=7
-xrmux2 r4 r5 ck250a ck250ab ck250b ck250bb ry2 clk_vdd 0 mux2_latch m=7
-xrmux3 r6 r7 ck250a ck250ab ck250b ck250bb ry3 clk_vdd 0 mux2_latch m=7
+xrclk ck250a ck250ab ck250b ck250bb rla rlab rlb rlbb clk_vdd 0 segment_clocks copies=7
+
+xrmux0 r0 r1 rla rlab rla rlab ry0 clk_vdd 0 mux2_latch m=7
+xrmux1 r2 r3 rla rlab rla rlab ry1 clk_vdd 0 mux2_latch m=7
+xrmux2 r4 r5 rla rlab rlb rlbb ry2 clk_vdd 0 mux2_latch m=7
+xrmux3 r6 r7 rla rlab rlb rlbb ry3 clk_vdd 0 mux2_latch m=7
 cw_ry0 ry0 0 42f
 cw_ry1 ry1 0 42f
 cw_ry2 ry2 0 42f

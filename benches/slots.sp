@@ -185,10 +185,12 @@ xst0 s0 s1 s2 s3 s4 s5 s6 s7 ck250a ck250ab ck250b ck250bb
 * predriver output feeds the seven legs of their own weights. The chain draws
 * the mismatch of one cell, not the average of seven, so it overstates the
 * mismatch that reaches the pads.
-xrmux0 r0 r1 ck250a ck250ab ck250a ck250ab ry0 rail_vdd rail_vss mux2_latch m=7
-xrmux1 r2 r3 ck250a ck250ab ck250a ck250ab ry1 rail_vdd rail_vss mux2_latch m=7
-xrmux2 r4 r5 ck250a ck250ab ck250b ck250bb ry2 rail_vdd rail_vss mux2_latch m=7
-xrmux3 r6 r7 ck250a ck250ab ck250b ck250bb ry3 rail_vdd rail_vss mux2_latch m=7
+xrclk ck250a ck250ab ck250b ck250bb rla rlab rlb rlbb rail_vdd rail_vss segment_clocks copies=7
+
+xrmux0 r0 r1 rla rlab rla rlab ry0 rail_vdd rail_vss mux2_latch m=7
+xrmux1 r2 r3 rla rlab rla rlab ry1 rail_vdd rail_vss mux2_latch m=7
+xrmux2 r4 r5 rla rlab rlb rlbb ry2 rail_vdd rail_vss mux2_latch m=7
+xrmux3 r6 r7 rla rlab rlb rlbb ry3 rail_vdd rail_vss mux2_latch m=7
 cw_ry0 ry0 rail_vss 42f
 cw_ry1 ry1 rail_vss 42f
 cw_ry2 ry2 rail_vss 42f

@@ -69,7 +69,8 @@ cw_pb3a pb3_d VSS 25f
 rw_pb3  pb3_d pb3 25
 cw_pb3b pb3   VSS 25f
 
-* capture and select clock route, 1 mm each (wire estimate)
+* capture and select clock route, 1 mm each (wire estimate), with the eight
+* segments' ck250buf inputs at its far end
 cw_ckaa   ck250a_d  VSS 100f
 rw_cka    ck250a_d  ck250a  100
 cw_ckab   ck250a    VSS 100f

@@ -8,6 +8,7 @@ aster-lane block run: slot starts, leg delays and edges
 
 .include header.spice
 .include cells.spice
+.include spice/segment.spice
 
 .param ui     = 500p
 .param cpad   = 240f
@@ -104,12 +105,14 @@ cw_ckbba  ck250bb_d 0 100f
 rw_ckbb   ck250bb_d ck250bb 100
 cw_ckbbb  ck250bb   0 100f
 
-* The 32 latch muxes are left out, so their clock inputs (3 fF each) are
-* placed as capacitance: 48 on CK250A and CK250AB, 16 on CK250B and CK250BB.
-cl_cka  ck250a  0 144f
-cl_ckab ck250ab 0 144f
-cl_ckb  ck250b  0 48f
-cl_ckbb ck250bb 0 48f
+* The eight segments' local clocks and latch muxes hang at the far end as one
+* eight-fold chain, exact for identical segments. The muxes hold static data
+* and load the local nets with their drawn pins.
+xclk ck250a ck250ab ck250b ck250bb la lab lb lbb vdd 0 segment_clocks copies=8
+xmux0 dhi dlo la lab la lab y0_load vdd 0 mux2_latch m=8
+xmux1 dhi dlo la lab la lab y1_load vdd 0 mux2_latch m=8
+xmux2 dhi dlo la lab lb lbb y2_load vdd 0 mux2_latch m=8
+xmux3 dhi dlo la lab lb lbb y3_load vdd 0 mux2_latch m=8
 
 cw_c250a clk250_d 0 20f
 rw_c250  clk250_d clk250 20
@@ -185,16 +188,16 @@ let half = supply/2
 let failed = 0
 
 * Latency from a CLK250 rise at the tx_analog pin to the P0 rise that opens
-* slot 0 of the word it launched. That word is captured by the CK250A rise
-* about 3.5 ns later, which the search finds by starting 1.5 ns after the
-* CLK250 rise, clear of the CK250A rise 0.5 ns before it. Stream 0 then
-* selects the new word at once, so the next P0 rise opens its first slot.
+* slot 0 of the word it launched. That word is captured by the CK250A rise at
+* the latch pins about 3.5 ns later, which the search finds by starting 1.5 ns
+* after the CLK250 rise, clear of the capture edge 0.5 ns before it. Stream 0
+* then selects the new word at once, so the next P0 rise opens its first slot.
 let clk_rise = -1
 let capture = -1
 let opening = -1
 meas tran clk_rise when v(clk250)=$&half rise=1
 let search = clk_rise + 1.5n
-meas tran capture when v(ck250a)=$&half rise=1 td=$&search
+meas tran capture when v(la)=$&half rise=1 td=$&search
 meas tran opening when v(p0)=$&half rise=1 td=$&capture
 if (clk_rise < 0) | (capture < clk_rise) | (opening < capture)
   echo "error: no CLK250, capture and P0 sequence"
