@@ -56,7 +56,7 @@ cw270b ck270  0 30f
 * dummy on CK90 and CK270. div2 is not among this bench's cells, so its input
 * is lumped. div2_start prints the cell's own (ck0_input_ff, ck180_input_ff).
 .param div2_pins   = 1
-.param div2_pin_ff = 8
+.param div2_pin_ff = 7
 cdiv0   ck0   0 {div2_pins*div2_pin_ff*1f}
 cdiv90  ck90  0 {div2_pins*div2_pin_ff*1f}
 cdiv180 ck180 0 {div2_pins*div2_pin_ff*1f}

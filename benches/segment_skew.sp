@@ -15,7 +15,7 @@ segment_skew: eight segments of every weight into the pad pair
 .param ui     = 500p
 .param tedge  = 60p
 .param dedge  = 80p
-.param tcapture = {t0+1.3n}
+.param tcapture = {t0+1.2n}
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -26,9 +26,10 @@ Vss     vss   0      0
 * ------------------------------------------------------------------------------
 * Pulses and 250 MHz clocks
 * ------------------------------------------------------------------------------
-* P_k crosses mid-rail at t0 + k*ui. CK250A rises 1.3 ns into the quarter-rate
-* cycle so that the stream 0 and 1 mux outputs change near 1.5 ns, and CK250B
-* follows 1 ns later.
+* P_k crosses mid-rail at t0 + k*ui. CK250A rises 1.2 ns into the quarter-rate
+* cycle, about 0.1 ns ahead of the local pins behind the 1 mm line and the
+* segments' ck250buf, so that the stream 0 and 1 mux outputs change near 1.5 ns,
+* and CK250B follows 1 ns later.
 Vp0     pr0   0      pulse(0 {vdd} {t0-tedge/2}      {tedge} {tedge} {ui-tedge} {4*ui})
 Vp1     pr1   0      pulse(0 {vdd} {t0+ui-tedge/2}   {tedge} {tedge} {ui-tedge} {4*ui})
 Vp2     pr2   0      pulse(0 {vdd} {t0+2*ui-tedge/2} {tedge} {tedge} {ui-tedge} {4*ui})
@@ -50,10 +51,22 @@ Vcka    ckar  0      pulse(0 {vdd} {tcapture-tedge/2}    {tedge} {tedge} {4*ui-t
 Vckab   ckabr 0      pulse({vdd} 0 {tcapture-tedge/2}    {tedge} {tedge} {4*ui-tedge} {8*ui})
 Vckb    ckbr  0      pulse(0 {vdd} {tcapture+1n-tedge/2} {tedge} {tedge} {4*ui-tedge} {8*ui})
 Vckbb   ckbbr 0      pulse({vdd} 0 {tcapture+1n-tedge/2} {tedge} {tedge} {4*ui-tedge} {8*ui})
-Rcka    ckar  ck250a  100
-Rckab   ckabr ck250ab 100
-Rckb    ckbr  ck250b  100
-Rckbb   ckbbr ck250bb 100
+Rcka    ckar  ck250a_d  100
+Rckab   ckabr ck250ab_d 100
+Rckb    ckbr  ck250b_d  100
+Rckbb   ckbbr ck250bb_d 100
+
+* capture and select clock route, 1 mm each (wire estimate), eight segments
+* at its far end
+.subckt route_1mm near far
+cw_near near 0   100f
+rw      near far 100
+cw_far  far  0   100f
+.ends
+Xrcka   ck250a_d  ck250a  route_1mm
+Xrckab  ck250ab_d ck250ab route_1mm
+Xrckb   ck250b_d  ck250b  route_1mm
+Xrckbb  ck250bb_d ck250bb route_1mm
 
 * ------------------------------------------------------------------------------
 * Data

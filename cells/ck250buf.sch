@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 180 90 0 0 {name=lMNAg lab=CKB}
 C {devices/lab_pin.sym} 220 60 0 1 {name=lMNAd lab=OUT}
 C {devices/lab_pin.sym} 220 120 0 1 {name=lMNAs lab=VSS}
 C {devices/lab_pin.sym} 220 90 0 1 {name=lMNAb lab=VSS}
-T {fanout about 4 into the 100 fF local net} 260 80 0 0 0.2 0.2 {}
+T {20-80 % edge under 100 ps at slow into about 110 fF} 260 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 230 0 0 {name=MPB W=24 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -11,9 +11,10 @@ C {devices/ipin.sym} 0 -420 0 0 {name=p1 lab=CK}
 C {devices/ipin.sym} 0 -380 0 0 {name=p2 lab=CKB}
 C {devices/iopin.sym} 0 -340 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} 0 -300 0 0 {name=p4 lab=VSS}
-T {Long gates on both rails, so the load holds over the whole swing. The
-widths give the B and BB local nets the same delay as A and AB, which
-carry four capture pins more, at the typical corner.} 200 -420 0 0 0.2 0.2 {}
+T {An n and a p gate on each input, so the load holds over the whole swing.
+Each pair carries the charge of four capture pins at about 11.2 fF per um
+of W at L = 1 um, which leaves the select nets about 4 ps slower than the
+capture nets.} 200 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -50 0 0 {name=MNC W=4.7 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

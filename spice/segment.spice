@@ -9,6 +9,8 @@
 * A bench may stand in for several identical segments with one copy, copies=N,
 * which scales every device and wire of it.
 .subckt segment_clocks CK250A CK250AB CK250B CK250BB CKA CKAB CKB CKBB VDD VSS copies=1
+* ck250buf drives each local net from the other line of its pair, which adds
+* one gate to the path and keeps the polarity.
 xbufa CK250A CK250AB cka_d ckab_d VDD VSS ck250buf m={copies}
 xbufb CK250B CK250BB ckb_d ckbb_d VDD VSS ck250buf m={copies}
 
@@ -29,6 +31,10 @@ cw_ckbbb CKBB   VSS {15f*copies}
 * the four capture pins that the select nets lack
 xload CKB CKBB VDD VSS ck250load m={copies}
 .ends segment_clocks
+
+* ------------------------------------------------------------------------------
+* Segment
+* ------------------------------------------------------------------------------
 
 .subckt segment S0 S1 S2 S3 S4 S5 S6 S7 CK250A CK250AB CK250B CK250BB
 + P0 P1 P2 P3 PB0 PB1 PB2 PB3 TXP TXN VDD VSS weight=32

@@ -2,70 +2,93 @@
 
 ## 1 Design
 
-div2 drives four 250 MHz lines across the segment row: CK250A and CK250AB (capture of all 32 latch muxes, select of streams 0 and 1) and CK250B and CK250BB (select of streams 2 and 3). Each line is about 1 mm long. Until now the drawn mux2_latch clock pins hung directly on these lines, so div2 drove about 565, 595, 146 and 147 fF at the far ends, and A and B were loaded 420 fF apart.
-
-Each line now feeds one local buffer, ck250buf, in each of the eight segments, so the 1 mm route carries eight equal buffer inputs on every line. Each ck250buf drives only the pins of its own segment over a short local route. The B and BB buffers also drive a dummy gate load equal to the four capture pins that they lack, so every local net, true and complement, A and B, carries the same load behind the same two stages.
+div2 drives four 250 MHz lines across the segment row: CK250A and CK250AB (capture of all 32 latch muxes, select of streams 0 and 1) and CK250B and CK250BB (select of streams 2 and 3). Each line is about 1 mm long and carries one tap in each of the eight segments. In each segment a ck250buf pair takes both lines of a pair and drives the segment's own pins over about 150 µm of local route. The B pair also drives ck250load, a dummy of four capture pins, so every local net carries the same load behind the same stage.
 
 ```
-div2 ─► CK250A  ══ 1 mm ══╦═ seg 0 ─► ck250buf ─► 4 CKC + 2 CKS
-                          ╠═ seg 1 ─► ck250buf ─► 4 CKC + 2 CKS
-                          ╚═ ...  (eight taps)
-div2 ─► CK250B  ══ 1 mm ══╦═ seg 0 ─► ck250buf ─► 2 CKS + dummy of 4 CKC
-                          ╚═ ...
-(CK250AB and CK250BB likewise, with the CKCB and CKSB pins)
+div2 ─► CK250A, CK250AB ══ 1 mm ══╦═ seg 0 ─► ck250buf ─► 4 CKC + 2 CKS, 4 CKCB + 2 CKSB
+                                  ╚═ ...  (eight taps)
+div2 ─► CK250B, CK250BB ══ 1 mm ══╦═ seg 0 ─► ck250buf ─► 2 CKS + 2 CKSB, ck250load
+                                  ╚═ ...
 ```
+
+The tree keeps the number of gates from the divider's flip-flops to the pins that the lane had before it. Every extra stage moves the select edges later against the serialiser pulses, and the mux outputs already changed late in their windows. Three changes hold the stage count.
+
+- ck250buf is a single inverting stage fed from the crossed line. OUT is driven from CKB and OUTB from CK, so OUT follows CK. A weak cross-coupled pair between OUT and OUTB pulls the two crossings together.
+- div2's last driver stage is gone. Its former stage-2 inverters drive the lines, CK250A from the complement tap and CK250AB from the true tap, so the polarity at the pins is unchanged.
+- div2's clock inputs lost two inverters. cp comes from the input inverter and cn straight from the pin, which takes about 80 ps out of every CK250 edge at typical.
+
+The divider's CK250B and CK250BB dummies (96 fF) are removed, because every line now carries the same eight taps. CLK250 and CLK125 leave through the same flip-flops, so they move with the CK250 edges. Their long-channel delay chains were lengthened (L from 0.40 to 0.47 µm) to centre CLK250 to capture.
 
 ## 2 Stages and sizes
 
-ck250buf is two inverters, so each local line keeps the polarity of its global line.
+The sizes below are those of the schematics. Widths are in µm at L = 0.15 µm unless stated.
 
-| Device | W / L (µm) | Reason |
+| Device | W (n / p) | Reason |
 |---|---|---|
-| MP1 / MN1 | 3.4 / 0.15, 1.5 / 0.15 | about 9 fF of input, so eight taps add about 70 fF to the line; P/N 2.3 |
-| MP2 / MN2 | 18 / 0.15, 8 / 0.15 (two fingers) | 20-80 % edge near 60 ps at slow into about 90 fF; fanout about 5 from MID |
-
-div2's output inverters (24 / 66 µm) were sized for about 600 fF. With about 270 fF on every line (200 fF of route and eight taps) they can be reduced, and the 96 fF CK250B and CK250BB dummies inside div2 are no longer needed, since every line now carries the same taps. The dummy load at the B buffers is a leaf cell of kit MOS gate capacitance sized from the drawn cell's extracted pins.
+| ck250buf MNA, MPA and MNB, MPB | 8 / 24, two fingers | 20-80 % edge under 100 ps at slow into about 110 fF, P/N 3 balances the rising and falling crossings |
+| ck250buf MNKA, MPKA and MNKB, MPKB | 2 / 4.5 | a quarter of the driver, holds OUT and OUTB complementary without slowing the edge |
+| ck250load MNC, MPC (CK) | 4.70, L = 1 | charge of four CKC pins (52.4 fF) |
+| ck250load MNCB, MPCB (CKB) | 5.02, L = 1 | charge of four CKCB pins (56.0 fF) |
+| div2 fa_dt, fa_dc and fb_dt, fb_dc | 16 / 38, four fingers | 1 mm line and eight ck250buf inputs, about 600 fF |
+| div2 fa_tt, fb_tt | 1.925 / 4.2 | true tap, one stage ahead of the complement |
+| div2 fa_tc, fb_tc | 3 / 6.6 | complement tap, sized with the true tap so the lines cross together |
+| div2 fd_d0 to fd_d3 and fc_d0 to fc_d3 | 0.42 / 0.84, L = 0.47 | CLK250 to capture near 3.5 ns |
 
 ## 3 Loads
 
-The loads follow from the pin count of one segment and the drawn mux2_latch's extracted pins (13.1 fF CKC, 14.0 fF CKCB, 9.1 fF CKS, 9.2 fF CKSB, measured by mux2_window on c2e3b36). Every bench that holds a clock line takes its load from these counts and pins.
+The loads follow from the pin count of one segment and the drawn mux2_latch's extracted pins (13.1 fF CKC, 14.0 fF CKCB, 9.1 fF CKS, 9.2 fF CKSB). The table lists them for one segment.
 
-| Net | Pins in one segment | Pin load | Local route (150 µm, estimate) | Dummy | Total |
-|---|---|---|---|---|---|
-| local A | 4 CKC + 2 CKS | 70.6 fF | 30 fF | none | 100.6 fF |
-| local AB | 4 CKCB + 2 CKSB | 74.4 fF | 30 fF | none | 104.4 fF |
-| local B | 2 CKS | 18.2 fF | 30 fF | 52.4 fF (4 CKC) | 100.6 fF |
-| local BB | 2 CKSB | 18.4 fF | 30 fF | 56.0 fF (4 CKCB) | 104.4 fF |
-| global, each line | 8 ck250buf inputs | about 70 fF | 200 fF (1 mm, 100 Ω) | none | about 270 fF |
-
-The farthest pin is taken with all eight taps lumped at the far end of the 1 mm line, which is the slowest arrangement.
-
-## 4 Expected timing and energy
-
-A first-cut run of these sizes behind div2 (schematic of 1f8451b), with the CK0 and CK180 phases through 100 Ω with 80 ps ramps, eight buffers at the far end of each 1 mm line and 91 fF on each local net, gave the figures below. It was a scratch deck, not kept in the project; the cell's own bench replaces it.
-
-| Figure | Typical | Slow | Fast | Today's lane load at the far end |
+| Net | Pins | Pin load | Local route (150 µm, estimate) | Dummy |
 |---|---|---|---|---|
-| CK180 to the farthest local pin | 628 ps | 789 ps | 516 ps | 560 / 693 / 467 ps |
-| of which the local buffer | 135 ps | 171 ps | 110 ps | none |
-| 20-80 % rise at the farthest pin | 52 ps | 63 ps | 44 ps | 163 / 178 / 151 ps |
-| CK250B after CK250A at the pins | 1010 ps | 1013 ps | 1008 ps | 954 / 951 / 958 ps |
-| CK250AB against CK250A at the pins | 11 ps | 10 ps | 7 ps | -1 / 5 / -3 ps |
+| local A | 4 CKC + 2 CKS | 70.6 fF | 30 fF, 15 Ω | none |
+| local AB | 4 CKCB + 2 CKSB | 74.4 fF | 30 fF, 15 Ω | none |
+| local B | 2 CKS | 18.2 fF | 30 fF, 15 Ω | ck250load CK (52.4 fF) |
+| local BB | 2 CKSB | 18.4 fF | 30 fF, 15 Ω | ck250load CKB (56.0 fF) |
+| each global line | 8 ck250buf inputs | about 55 fF each | 200 fF, 100 Ω (1 mm) | none |
 
-The capture edge moves 70 to 100 ps later against CLK250, so clk250_to_capture_ns is expected near 3.62, 3.50 and 3.71 ns, inside 3.5 ± 0.3 ns. CLK250's own delay chain is left as it is unless the run says otherwise.
+spice/segment.spice holds the local clocks as segment_clocks, with a parameter copies that lets one instance stand in for several identical segments. Every bench that holds a 250 MHz line takes its loads from segment_clocks and from the drawn mux2_latch cells, never from a lumped capacitor. All eight taps hang at the far end of each 1 mm line, which is the slowest arrangement.
 
-The scratch deck drew 3.34 mA at typical against 1.81 mA with today's load at the far end, so the tree adds about 2.8 mW, or 0.7 pJ per bit at 4 Gb/s. Removing div2's B dummies and shrinking its output stage takes back part of that. The lane's energy per bit (11.6 pJ at typical) is expected near 12.3 pJ, against 80 pJ.
+## 4 Results
+
+The figures below come from `signoff sim signoff/lane.toml ck250_tree --corner typical|slow|fast` on commit d968fdc. The ck250_tree bench drives the four phases through 50 Ω with 50 ps edges into the clock buffers, and holds the pulse generator, div2 with its dummy, the 1 mm lines, one whole segment (local clocks, four drawn mux2_latch cells and the drawn ser4) and the other seven as one seven-fold chain. Y is read at the mux outputs of that segment and P0 at the ser4 input after its 250 µm route. The latch data make every Y rise and fall once on each select edge over four cycles.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| CK180 to the farthest CKC pin (ck250_delay_ps) | 545 ps | 681 ps | 441 ps |
+| 20-80 % rise / fall, local A | 69.5 / 64.3 ps | 80.5 / 76.9 ps | 62.0 / 55.5 ps |
+| 20-80 % rise / fall, local B | 71.2 / 67.6 ps | 82.5 / 81.1 ps | 63.3 / 58.7 ps |
+| CK250B after CK250A at the pins | 1001.9 ps | 1002.6 ps | 1001.7 ps |
+| AB against A, at A rising / falling | 6.3 / -2.0 ps | 11.3 / -4.4 ps | 6.1 / -2.1 ps |
+| BB against B, at B rising / falling | 3.7 / 1.3 ps | 8.2 / -1.0 ps | 4.0 / 1.1 ps |
+| local stage, tap to pin, A / B | 81.8 / 85.8 ps | 102.0 / 106.9 ps | 59.0 / 62.6 ps |
+| Y of streams 0, 1 after P0 (window 1.0 to 2.0 ns) | 1.470 to 1.550 ns | 1.594 to 1.704 ns | 1.374 to 1.435 ns |
+| Y of streams 2, 3 after P0 (window 0 to 1.0 ns) | 0.460 to 0.555 ns | 0.582 to 0.712 ns | 0.365 to 0.440 ns |
+| spare to the window, streams 0, 1 / 2, 3 | 450 / 445 ps | 296 / 288 ps | 374 / 365 ps |
+| supply current of the eight segments' local clocks | 2.17 mA | 2.04 mA | 2.37 mA |
+| energy of the local clocks per 250 MHz cycle | 15.6 pJ | 14.0 pJ | 17.9 pJ |
+| supply current of div2 | 1.48 mA | 1.40 mA | 1.58 mA |
+| worst local pin level during reset | 6 mV | 9 mV | 5 mV |
+
+A positive skew means the complement crosses after the true net. At capture CKCB therefore falls at most 11 ps after CKC rises, at slow. The charge-equal dummy leaves the B stage about 4 ps slower than the A stage at every corner, which CK250B after CK250A includes.
+
+The mux outputs change 10 and 8 ps after the window centres at typical, 149 and 147 ps after them at slow and 96 and 98 ps before them at fast. The whole select path scales with the corner more than the pulse path does, so no fixed phase centres all three corners. The spare to the nearer window edge is at least 288 ps at every corner, against the 150 ps that the architecture requires.
+
+The local clocks of the eight segments draw 15.6 pJ per 250 MHz cycle at typical, 0.98 pJ per bit at 4 Gb/s. div2 draws 1.48 mA at typical with the tree, against 1.81 mA with the latch pins hung directly on the lines.
 
 ## 5 Start-up
 
-While RST_N is low, div2 holds CK250A and CK250B low and their complements high. The buffers are non-inverting, so every capture pin is low and every CKCB pin high through reset, as before. The first CK250A edge after release passes one buffer delay later than it did, and the lane bench launches SEG from the simulated CLK250, so no stimulus moves with it.
+While RST_N is low, div2 holds CK250A and CK250B low and their complements high. ck250buf keeps the polarity of each pair, so every capture pin is low and every CKCB pin high through reset. ck250_tree reads every local net within 9 mV of its rail from 0.05 ns to the release, and div2_start shows that both initial states of every flip-flop give the same phase. Reset release at other phases has not been simulated.
 
 ## 6 Benches
 
-| Bench | Clock load |
+The benches below hold a 250 MHz line. Each takes the lines' loads from segment_clocks and the drawn mux2_latch cells.
+
+| Bench | Load on the lines |
 |---|---|
-| ck250_tree (the cell's own) | div2, the 1 mm lines, eight ck250buf on each, one segment's extracted pins at one tap and the rest from the pin count |
-| div2_start | the same tree |
-| mux2_window | one ck250buf per line, driven through the 1 mm line with the other seven taps, with the segment's pins from the pin count |
-| slots | the same tree as tx_analog |
-| retiming window | one segment with its four mux2_latch cells and four ck250buf, clocks shifted against the pulses |
+| ck250_tree | one whole segment and a seven-fold chain of the rest, with ser4 |
+| div2_start | an eight-fold chain of segment_clocks and mux2_latch at the far end of each line, two dividers |
+| slots, rail_clocks | the measured segment and a seven-fold chain of the rest, as in tx_analog |
+| blocks/timing | an eight-fold chain of segment_clocks and mux2_latch, capture read at the local pin |
+| segment_skew | eight segments from spice/segment.spice behind 100 Ω and the 1 mm line |
+
+Not run on this design: segment_skew, rail_clocks (through the rail bench), mismatch of the tree, the fast_hot corner and a drawn ck250buf.
