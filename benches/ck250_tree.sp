@@ -238,6 +238,12 @@ let ck180_from = a_rise_s - 2n
 meas tran ck180_edge_s when v(ck180)=half rise=1 td=$&ck180_from
 let tap_from = a_rise_s - 1n
 meas tran tap_a_s when v(ck250a)=half rise=1 td=$&tap_from
+
+* P0 after CK250A at div2's pin, where mux2_window places the ser4 reads
+let div_a_s = unset
+let p0_open_s = unset
+meas tran div_a_s when v(ck250a_d)=half rise=1 td=$&tap_from
+meas tran p0_open_s when v(p0)=half rise=1 td=$&div_a_s
 meas tran ab_fall_s when v(lab)=half fall=1 td=$&tap_from
 meas tran a_fall_s when v(la)=half fall=1 td=$&a_rise_s
 meas tran ab_rise_s when v(lab)=half rise=1 td=$&a_rise_s
@@ -309,7 +315,7 @@ end
 
 * report
 let missing = hold_failed + y_failed
-foreach name supply_v release_s a_rise_s ck180_edge_s a_fall_s ab_fall_s ab_rise_s b_rise_s b_fall_s bb_fall_s bb_rise_s tap_a_s tap_b_s a_edge_s a_fall_edge_s b_edge_s b_fall_edge_s
+foreach name supply_v release_s a_rise_s ck180_edge_s a_fall_s ab_fall_s ab_rise_s b_rise_s b_fall_s bb_fall_s bb_rise_s tap_a_s tap_b_s div_a_s p0_open_s a_edge_s a_fall_edge_s b_edge_s b_fall_edge_s
   if $name < 0
     echo "ck250_tree: measure $name failed"
     let missing = missing + 1
@@ -329,6 +335,7 @@ if missing > 0
 end
 
 let delay_ps = (a_rise_s - ck180_edge_s) * 1e12
+let p0_after_div2_ps = (p0_open_s - div_a_s) * 1e12
 let a_edge_ps = a_edge_s * 1e12
 let a_fall_edge_ps = a_fall_edge_s * 1e12
 let b_edge_ps = b_edge_s * 1e12
@@ -352,6 +359,7 @@ let y01_spare_ps = min(y01_early - 1.0, 2.0 - y01_late) * 1e3
 let y23_spare_ps = min(y23_early - 0.0, 1.0 - y23_late) * 1e3
 
 echo "ck250_delay_ps = $&delay_ps"
+echo "p0_after_div2_ps = $&p0_after_div2_ps"
 echo "ck250a_edge_ps = $&a_edge_ps"
 echo "ck250a_fall_edge_ps = $&a_fall_edge_ps"
 echo "ck250b_edge_ps = $&b_edge_ps"

@@ -6,6 +6,8 @@ mux2_window: mux2_latch capture window, read windows and clock to Y
 .include build/xschem/mux2_latch.spice
 .include build/xschem/ser4.spice
 .include build/xschem/ck250buf.spice
+.include build/xschem/ck250load.spice
+.include spice/segment.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd    = 1.8
@@ -24,21 +26,17 @@ mux2_window: mux2_latch capture window, read windows and clock to Y
 .param pin_cks  = 9.1f
 .param pin_cksb = 9.2f
 
-* div2 output stage, 1 mm line and 150 um local route (wire estimates)
-.param rdiv2      = 100
-.param line_end   = 100f
-.param rline      = 100
-.param local_end  = 15f
-.param rlocal     = 15
+* div2 output stage and 1 mm line (wire estimate)
+.param rdiv2    = 100
+.param line_end = 100f
+.param rline    = 100
 
-* One segment: 4 CKC and 2 CKS pins on local A, 2 CKS pins and the dummy of
-* 4 CKC pins on local B, complements alike
-.param dummy_b  = {4*pin_ckc}
-.param dummy_bb = {4*pin_ckcb}
-.param seg_a    = {4*pin_ckc  + 2*pin_cks  + 2*local_end}
-.param seg_ab   = {4*pin_ckcb + 2*pin_cksb + 2*local_end}
-.param seg_b    = {2*pin_cks  + dummy_b    + 2*local_end}
-.param seg_bb   = {2*pin_cksb + dummy_bb   + 2*local_end}
+* pins of one segment's cells: 4 CKC and 2 CKS on local A, 2 CKS on local B,
+* complements alike
+.param seg_a  = {4*pin_ckc  + 2*pin_cks}
+.param seg_ab = {4*pin_ckcb + 2*pin_cksb}
+.param seg_b  = {2*pin_cks}
+.param seg_bb = {2*pin_cksb}
 
 .csparam pinckc  = {pin_ckc*1e15}
 .csparam pinckcb = {pin_ckcb*1e15}
@@ -48,12 +46,6 @@ mux2_window: mux2_latch capture window, read windows and clock to Y
 .csparam segab   = {seg_ab*1e15}
 .csparam segb    = {seg_b*1e15}
 .csparam segbb   = {seg_bb*1e15}
-
-* local buffer of another segment with its local load
-.subckt ck250tap IN VDD VSS load=100f
-xbuf  IN  out VDD VSS ck250buf
-cload out VSS {load}
-.ends
 
 * ------------------------------------------------------------------------------
 * Supply and clocks
@@ -85,59 +77,17 @@ cckcbl  ckcbline 0 {line_end}
 ccksl   cksline  0 {line_end}
 ccksbl  cksbline 0 {line_end}
 
-* The seven other segments' buffers sit with this one at the far end of each
-* line, which is the slowest arrangement.
-xtapa1  ckcline  vdd 0 ck250tap load={seg_a}
-xtapa2  ckcline  vdd 0 ck250tap load={seg_a}
-xtapa3  ckcline  vdd 0 ck250tap load={seg_a}
-xtapa4  ckcline  vdd 0 ck250tap load={seg_a}
-xtapa5  ckcline  vdd 0 ck250tap load={seg_a}
-xtapa6  ckcline  vdd 0 ck250tap load={seg_a}
-xtapa7  ckcline  vdd 0 ck250tap load={seg_a}
-xtapab1 ckcbline vdd 0 ck250tap load={seg_ab}
-xtapab2 ckcbline vdd 0 ck250tap load={seg_ab}
-xtapab3 ckcbline vdd 0 ck250tap load={seg_ab}
-xtapab4 ckcbline vdd 0 ck250tap load={seg_ab}
-xtapab5 ckcbline vdd 0 ck250tap load={seg_ab}
-xtapab6 ckcbline vdd 0 ck250tap load={seg_ab}
-xtapab7 ckcbline vdd 0 ck250tap load={seg_ab}
-xtapb1  cksline  vdd 0 ck250tap load={seg_b}
-xtapb2  cksline  vdd 0 ck250tap load={seg_b}
-xtapb3  cksline  vdd 0 ck250tap load={seg_b}
-xtapb4  cksline  vdd 0 ck250tap load={seg_b}
-xtapb5  cksline  vdd 0 ck250tap load={seg_b}
-xtapb6  cksline  vdd 0 ck250tap load={seg_b}
-xtapb7  cksline  vdd 0 ck250tap load={seg_b}
-xtapbb1 cksbline vdd 0 ck250tap load={seg_bb}
-xtapbb2 cksbline vdd 0 ck250tap load={seg_bb}
-xtapbb3 cksbline vdd 0 ck250tap load={seg_bb}
-xtapbb4 cksbline vdd 0 ck250tap load={seg_bb}
-xtapbb5 cksbline vdd 0 ck250tap load={seg_bb}
-xtapbb6 cksbline vdd 0 ck250tap load={seg_bb}
-xtapbb7 cksbline vdd 0 ck250tap load={seg_bb}
+* The seven other segments' local clocks sit with this one at the far end of
+* each line, which is the slowest arrangement. Their pins are lumped from the
+* pin count.
+xother ckcline ckcbline cksline cksbline oa oab ob obb vdd 0 segment_clocks copies=7
+coa  oa  0 {7*seg_a}
+coab oab 0 {7*seg_ab}
+cob  ob  0 {7*seg_b}
+cobb obb 0 {7*seg_bb}
 
-* this segment's buffers and local route
-xbufa   ckcline  ckclocal  vdd 0 ck250buf
-xbufab  ckcbline ckcblocal vdd 0 ck250buf
-xbufb   cksline  ckslocal  vdd 0 ck250buf
-xbufbb  cksbline cksblocal vdd 0 ck250buf
-cckcn   ckclocal  0 {local_end}
-cckcbn  ckcblocal 0 {local_end}
-ccksn   ckslocal  0 {local_end}
-ccksbn  cksblocal 0 {local_end}
-rckcw   ckclocal  ckc  {rlocal}
-rckcbw  ckcblocal ckcb {rlocal}
-rcksw   ckslocal  cks  {rlocal}
-rcksbw  cksblocal cksb {rlocal}
-cckcf   ckc  0 {local_end}
-cckcbf  ckcb 0 {local_end}
-ccksf   cks  0 {local_end}
-ccksbf  cksb 0 {local_end}
-
-* Stand-in for the B lines' dummy gate load, which is not drawn yet. It is to
-* be replaced by the dummy cell.
-ccksdum  cks  0 {dummy_b}
-ccksbdum cksb 0 {dummy_bb}
+* this segment's local clocks, route and dummy, as in the lane
+xlocal ckcline ckcbline cksline cksbline ckc ckcb cks cksb vdd 0 segment_clocks
 
 * pin current sensors on one delayed cell
 vickc  ckc  ckc_pin  0
@@ -155,8 +105,8 @@ vicksb cksb cksb_pin 0
 * Two cycles of each offset give both polarities. The setup cycles come
 * first, from 500 ps down to 90 ps in steps of 15 ps below 300 ps, and must
 * capture the new value. The hold cycles follow, from 500 ps after the edge
-* to 75 ps before it, and must capture the old one.
-.param lag  = 20p
+* to 240 ps before it, and must capture the old one.
+.param lag  = -35p
 .param ramp = 40p
 .func edge(k, offset) {12n + k*4n + offset + lag}
 vadata araw 0 pwl(0 0
@@ -219,7 +169,29 @@ vadata araw 0 pwl(0 0
 + {edge(56,-60p)-ramp} 0      {edge(56,-60p)+ramp} {vdd}
 + {edge(57,-60p)-ramp} {vdd}  {edge(57,-60p)+ramp} 0
 + {edge(58,-75p)-ramp} 0      {edge(58,-75p)+ramp} {vdd}
-+ {edge(59,-75p)-ramp} {vdd}  {edge(59,-75p)+ramp} 0)
++ {edge(59,-75p)-ramp} {vdd}  {edge(59,-75p)+ramp} 0
++ {edge(60,-90p)-ramp} 0      {edge(60,-90p)+ramp} {vdd}
++ {edge(61,-90p)-ramp} {vdd}  {edge(61,-90p)+ramp} 0
++ {edge(62,-105p)-ramp} 0      {edge(62,-105p)+ramp} {vdd}
++ {edge(63,-105p)-ramp} {vdd}  {edge(63,-105p)+ramp} 0
++ {edge(64,-120p)-ramp} 0      {edge(64,-120p)+ramp} {vdd}
++ {edge(65,-120p)-ramp} {vdd}  {edge(65,-120p)+ramp} 0
++ {edge(66,-135p)-ramp} 0      {edge(66,-135p)+ramp} {vdd}
++ {edge(67,-135p)-ramp} {vdd}  {edge(67,-135p)+ramp} 0
++ {edge(68,-150p)-ramp} 0      {edge(68,-150p)+ramp} {vdd}
++ {edge(69,-150p)-ramp} {vdd}  {edge(69,-150p)+ramp} 0
++ {edge(70,-165p)-ramp} 0      {edge(70,-165p)+ramp} {vdd}
++ {edge(71,-165p)-ramp} {vdd}  {edge(71,-165p)+ramp} 0
++ {edge(72,-180p)-ramp} 0      {edge(72,-180p)+ramp} {vdd}
++ {edge(73,-180p)-ramp} {vdd}  {edge(73,-180p)+ramp} 0
++ {edge(74,-195p)-ramp} 0      {edge(74,-195p)+ramp} {vdd}
++ {edge(75,-195p)-ramp} {vdd}  {edge(75,-195p)+ramp} 0
++ {edge(76,-210p)-ramp} 0      {edge(76,-210p)+ramp} {vdd}
++ {edge(77,-210p)-ramp} {vdd}  {edge(77,-210p)+ramp} 0
++ {edge(78,-225p)-ramp} 0      {edge(78,-225p)+ramp} {vdd}
++ {edge(79,-225p)-ramp} {vdd}  {edge(79,-225p)+ramp} 0
++ {edge(80,-240p)-ramp} 0      {edge(80,-240p)+ramp} {vdd}
++ {edge(81,-240p)-ramp} {vdd}  {edge(81,-240p)+ramp} 0)
 vbdata braw 0 pwl(0 {vdd}
 + {edge(0,-500p)-ramp} {vdd}  {edge(0,-500p)+ramp} 0
 + {edge(1,-500p)-ramp} 0      {edge(1,-500p)+ramp} {vdd}
@@ -280,7 +252,29 @@ vbdata braw 0 pwl(0 {vdd}
 + {edge(56,-60p)-ramp} {vdd}  {edge(56,-60p)+ramp} 0
 + {edge(57,-60p)-ramp} 0      {edge(57,-60p)+ramp} {vdd}
 + {edge(58,-75p)-ramp} {vdd}  {edge(58,-75p)+ramp} 0
-+ {edge(59,-75p)-ramp} 0      {edge(59,-75p)+ramp} {vdd})
++ {edge(59,-75p)-ramp} 0      {edge(59,-75p)+ramp} {vdd}
++ {edge(60,-90p)-ramp} {vdd}  {edge(60,-90p)+ramp} 0
++ {edge(61,-90p)-ramp} 0      {edge(61,-90p)+ramp} {vdd}
++ {edge(62,-105p)-ramp} {vdd}  {edge(62,-105p)+ramp} 0
++ {edge(63,-105p)-ramp} 0      {edge(63,-105p)+ramp} {vdd}
++ {edge(64,-120p)-ramp} {vdd}  {edge(64,-120p)+ramp} 0
++ {edge(65,-120p)-ramp} 0      {edge(65,-120p)+ramp} {vdd}
++ {edge(66,-135p)-ramp} {vdd}  {edge(66,-135p)+ramp} 0
++ {edge(67,-135p)-ramp} 0      {edge(67,-135p)+ramp} {vdd}
++ {edge(68,-150p)-ramp} {vdd}  {edge(68,-150p)+ramp} 0
++ {edge(69,-150p)-ramp} 0      {edge(69,-150p)+ramp} {vdd}
++ {edge(70,-165p)-ramp} {vdd}  {edge(70,-165p)+ramp} 0
++ {edge(71,-165p)-ramp} 0      {edge(71,-165p)+ramp} {vdd}
++ {edge(72,-180p)-ramp} {vdd}  {edge(72,-180p)+ramp} 0
++ {edge(73,-180p)-ramp} 0      {edge(73,-180p)+ramp} {vdd}
++ {edge(74,-195p)-ramp} {vdd}  {edge(74,-195p)+ramp} 0
++ {edge(75,-195p)-ramp} 0      {edge(75,-195p)+ramp} {vdd}
++ {edge(76,-210p)-ramp} {vdd}  {edge(76,-210p)+ramp} 0
++ {edge(77,-210p)-ramp} 0      {edge(77,-210p)+ramp} {vdd}
++ {edge(78,-225p)-ramp} {vdd}  {edge(78,-225p)+ramp} 0
++ {edge(79,-225p)-ramp} 0      {edge(79,-225p)+ramp} {vdd}
++ {edge(80,-240p)-ramp} {vdd}  {edge(80,-240p)+ramp} 0
++ {edge(81,-240p)-ramp} 0      {edge(81,-240p)+ramp} {vdd})
 
 * The follow cells take A on both inputs, so Y moves at every capture edge
 * and the full path from CKC through the A flip-flop is timed.
@@ -326,13 +320,15 @@ cqb4 qb4 0 35f
 
 .control
 set num_threads=1
-tran 2p 254n 0 10p
+tran 2p 342n 0 10p
 
 let vtop = v(vdd)[0]
 let vmid = vtop/2
 let vlow = 0.2*vtop
 let vhigh = 0.8*vtop
-let ncycles = 60
+let ncycles = 82
+let readstart = 630p
+let readlength = 1.3n
 let nsetup = 36
 let pass = vector(ncycles)
 let passlate = vector(ncycles)
@@ -389,8 +385,10 @@ while i < ncycles
   let pinoffset[i] = ta - tcr
   let treedelay = max(treedelay, tcr - t)
 
-  * Y in the ser4 read windows, A phase then B phase, which stay where ser4
-  * reads in the lane, timed from the clock at div2. A cell captured when Y
+  * Y in the ser4 read windows, A phase then B phase, timed from the clock at
+  * div2. In the lane P0 opens 780 to 861 ps after CK250A at div2's pin and
+  * streams 0 and 1 are read until P1 closes 1 ns later (ck250_tree), so each
+  * window runs from 150 ps before the earliest P0 to 150 ps after that P1. A cell captured when Y
   * holds the expected value at the centre of both windows, and is in its
   * windows when Y holds it throughout. Glitches count only where the data
   * edge is at least 180 ps from the capture edge, because a dynamic master
@@ -415,9 +413,9 @@ while i < ncycles
       if phase = 1
         let expected = expb
       end
-      let from = t + 0.5n + delayedcell[k]*1n + phase*2n
-      let to = from + 1n
-      let centre = from + 0.5n
+      let from = t + readstart + delayedcell[k]*1n + phase*2n
+      let to = from + readlength
+      let centre = from + readlength/2
       let ymin = -1
       let ymax = -1
       let ymid = -1

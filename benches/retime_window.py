@@ -13,6 +13,7 @@ import numpy as np
 
 from lane import (LaneError, child_cpu_s, env, finish_ngspice, prepare_run_dir, stage,
                   start_ngspice)
+from pad_wiring import WiringError, corner_netlist
 from rail import read_columns
 from slots_post import crossings as interpolated_crossings
 
@@ -49,7 +50,7 @@ POLARITY      = 1
 
 PIN_TOLERANCE = 0.15
 PIN_NAMES     = ("ck0", "ck180", "div0", "div180")
-PIN_STANDIN   = {"ck0": 67.6, "ck180": 67.3, "div0": 3.0, "div180": 3.0}
+PIN_STANDIN   = {"ck0": 67.6, "ck180": 67.3, "div0": 6.8, "div180": 6.8}
 
 WAVE_NAMES = ["time", "p0", "txp0", "txn0", "clk250_0", "xd0.s0"] + [f"xd0.xseg.y{k}" for k in range(4)]
 
@@ -430,7 +431,8 @@ def main():
     try:
         run_dir = Path(env("SIGNOFF_DIR"))
         vdd = float(env("SIGNOFF_VDD"))
-        prepare_run_dir(root, run_dir, env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"))
+        netlist, _, _ = corner_netlist(root, run_dir, env("SIGNOFF_NETLIST"), env("SIGNOFF_CAP"))
+        prepare_run_dir(root, run_dir, env("SIGNOFF_HEADER"), netlist)
         kit = Path(env("PDK_ROOT")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
         (run_dir / "retime_cells.spice").write_text(f".include {kit / 'sky130_fd_sc_hd.spice'}\n")
         start = child_cpu_s()
@@ -490,7 +492,7 @@ def main():
         for name in PIN_NAMES:
             print(f"retime_pin_{name}_ff = {pins[name]:.2f}")
         print(f"retime_cpu_minutes = {(child_cpu_s() - start) / 60:.2f}")
-    except (LaneError, OSError, ValueError) as error:
+    except (LaneError, WiringError, OSError, ValueError) as error:
         print(f"retime_window: {error}", file=sys.stderr)
         sys.exit(1)
 

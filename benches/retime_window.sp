@@ -3,34 +3,18 @@ retime_window: one 250 MHz domain shifted against the slot pulses
 * retime_window.sp            retiming window, one shifted 250 MHz domain
 * ------------------------------------------------------------------------------
 * Run by benches/retime_window.py in its run folder, which holds the corner's
-* header.spice, the leaf cells in cells.spice, the kit's buffer in
-* retime_cells.spice and the generated retime_steps.spice (the domain and
-* its shift). ck250buf is read from its schematic netlist, since it is not yet a
-* library cell of signoff/lane.toml.
+* header.spice, the leaf cells with pad_esd's wiring at the corner in
+* cells.spice, the kit's buffer in retime_cells.spice and the generated
+* retime_steps.spice (the domain and its shift).
 
 .include header.spice
 .include cells.spice
-.include build/xschem/ck250buf.spice
 .include spice/segment.spice
 .include retime_cells.spice
 
-* Extracted pin loads of one mux2_latch (mux2_window on c2e3b36). The
-* generated file gives the stand-ins for pulse_gen's clock inputs on the
+* The generated file gives the stand-ins for pulse_gen's clock inputs on the
 * domain's clkbufs (pg_ck0, pg_ck180) and for div2's on the pulse side
 * (div_ck0, div_ck180), which the run checks against the real pins.
-.param pin_ckc   = 13.1f
-.param pin_ckcb  = 14.0f
-.param pin_cks   = 9.1f
-.param pin_cksb  = 9.2f
-.param local_rt  = 30f
-
-* local net of one segment, route and pins
-.param load_a    = {4*pin_ckc + 2*pin_cks + local_rt}
-.param load_ab   = {4*pin_ckcb + 2*pin_cksb + local_rt}
-.param dummy_b   = {4*pin_ckc}
-.param dummy_bb  = {4*pin_ckcb}
-.param load_b    = {2*pin_cks + dummy_b + local_rt}
-.param load_bb   = {2*pin_cksb + dummy_bb + local_rt}
 
 * ------------------------------------------------------------------------------
 * Routes
@@ -48,13 +32,6 @@ c3 n3   0  50f
 r4 n3   far 25
 c4 far  0  25f
 .ends route_1mm
-
-* 150 um of local clock route
-.subckt route_local near far
-c0 near 0 15f
-r1 near far 15
-c1 far  0 15f
-.ends route_local
 
 * ------------------------------------------------------------------------------
 * One 250 MHz domain: clocks, divider, tree, SEG drivers, segment and pads
@@ -95,32 +72,17 @@ xrgab gab_d gab route_1mm
 xrgb  gb_d  gb  route_1mm
 xrgbb gbb_d gbb route_1mm
 
-* this segment's buffers
-xba  ga  la_d  vdd 0 ck250buf
-xbab gab lab_d vdd 0 ck250buf
-xbb  gb  lb_d  vdd 0 ck250buf
-xbbb gbb lbb_d vdd 0 ck250buf
-
-* the other seven segments' buffers and their local nets
-xoa  ga  oa  vdd 0 ck250buf m=7
-xoab gab oab vdd 0 ck250buf m=7
-xob  gb  ob  vdd 0 ck250buf m=7
-xobb gbb obb vdd 0 ck250buf m=7
-coa  oa  0 {7*load_a}
-coab oab 0 {7*load_ab}
-cob  ob  0 {7*load_b}
-cobb obb 0 {7*load_bb}
-
-* local nets to this segment's pins
-xrla  la_d  la  route_local
-xrlab lab_d lab route_local
-xrlb  lb_d  lb  route_local
-xrlbb lbb_d lbb route_local
-
-* Stand-in for the dummy gate load of four capture pins on the B and BB local
-* nets, until the dummy cell exists; swap it for the cell at merge.
-cdummy_b  lb  0 {dummy_b}
-cdummy_bb lbb 0 {dummy_bb}
+* The other seven segments' local clocks and latch mux pins. This segment's
+* own local clocks are inside its segment instance.
+xoclk ga gab gb gbb oa oab ob obb vdd 0 segment_clocks copies=7
+xomux0 0 0 oa oab oa oab oy0 vdd 0 mux2_latch m=7
+xomux1 0 0 oa oab oa oab oy1 vdd 0 mux2_latch m=7
+xomux2 0 0 oa oab ob obb oy2 vdd 0 mux2_latch m=7
+xomux3 0 0 oa oab ob obb oy3 vdd 0 mux2_latch m=7
+cw_oy0 oy0 0 42f
+cw_oy1 oy1 0 42f
+cw_oy2 oy2 0 42f
+cw_oy3 oy3 0 42f
 
 * logic clocks to the pins, 200 um each (wire estimate), and their logic inputs
 cw_c250a clk250_d 0 20f
@@ -150,7 +112,7 @@ cw_s5 s5 0 20f
 cw_s6 s6 0 20f
 cw_s7 s7 0 20f
 
-xseg s0 s1 s2 s3 s4 s5 s6 s7 la lab lb lbb
+xseg s0 s1 s2 s3 s4 s5 s6 s7 ga gab gb gbb
 + p0 p1 p2 p3 pb0 pb1 pb2 pb3 txp_t0 txn_t0 vdd 0 segment weight=32
 
 * Legs of the other seven segments, held at code 48 on both pads so that the

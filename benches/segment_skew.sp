@@ -2,15 +2,9 @@ segment_skew: eight segments of every weight into the pad pair
 * ------------------------------------------------------------------------------
 * segment_skew.sp     leg timing across segment weights and sides
 * ------------------------------------------------------------------------------
-.include build/xschem/mux2_latch.spice
-.include build/xschem/ser4.spice
-.include build/xschem/predrv.spice
-.include build/xschem/sst_leg.spice
-.include build/xschem/pad_esd.spice
 .include spice/segment.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param vdd    = 1.8
 .param t0     = 2n
 .param ui     = 500p
 .param tedge  = 60p
