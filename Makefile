@@ -108,7 +108,7 @@ trace: all layout
 
 # every block bench at the three corners, and the datasheet's block and output
 # tables from that run
-BLOCK_BENCHES := clkbuf_edge div2_start pulse_width clocks_stopped mux2_window ser4_slots \
+BLOCK_BENCHES := clkbuf_edge ck250_tree div2_start pulse_width clocks_stopped mux2_window ser4_slots \
                  leg_drive pad_cap return_loss segment_skew decap_rail
 JOBS ?= $(shell nproc)
 

@@ -103,7 +103,7 @@ vicksb cksb cksb_pin 0
 * nominal offset from the CKC edge at the pins, shifted by the clock tree's
 * delay less the data buffer's at typical, and the measured offsets are used.
 * Two cycles of each offset give both polarities. The setup cycles come
-* first, from 500 ps down to 90 ps in steps of 15 ps below 300 ps, and must
+* first, from 500 ps down to 30 ps in steps of 15 ps below 300 ps, and must
 * capture the new value. The hold cycles follow, from 500 ps after the edge
 * to 240 ps before it, and must capture the old one.
 .param lag  = -35p
@@ -146,52 +146,60 @@ vadata araw 0 pwl(0 0
 + {edge(33,-105p)-ramp} {vdd}  {edge(33,-105p)+ramp} 0
 + {edge(34,-90p)-ramp} 0      {edge(34,-90p)+ramp} {vdd}
 + {edge(35,-90p)-ramp} {vdd}  {edge(35,-90p)+ramp} 0
-+ {edge(36,500p)-ramp} 0      {edge(36,500p)+ramp} {vdd}
-+ {edge(37,500p)-ramp} {vdd}  {edge(37,500p)+ramp} 0
-+ {edge(38,300p)-ramp} 0      {edge(38,300p)+ramp} {vdd}
-+ {edge(39,300p)-ramp} {vdd}  {edge(39,300p)+ramp} 0
-+ {edge(40,150p)-ramp} 0      {edge(40,150p)+ramp} {vdd}
-+ {edge(41,150p)-ramp} {vdd}  {edge(41,150p)+ramp} 0
-+ {edge(42,75p)-ramp} 0      {edge(42,75p)+ramp} {vdd}
-+ {edge(43,75p)-ramp} {vdd}  {edge(43,75p)+ramp} 0
-+ {edge(44,30p)-ramp} 0      {edge(44,30p)+ramp} {vdd}
-+ {edge(45,30p)-ramp} {vdd}  {edge(45,30p)+ramp} 0
-+ {edge(46,15p)-ramp} 0      {edge(46,15p)+ramp} {vdd}
-+ {edge(47,15p)-ramp} {vdd}  {edge(47,15p)+ramp} 0
-+ {edge(48,0p)-ramp} 0      {edge(48,0p)+ramp} {vdd}
-+ {edge(49,0p)-ramp} {vdd}  {edge(49,0p)+ramp} 0
-+ {edge(50,-15p)-ramp} 0      {edge(50,-15p)+ramp} {vdd}
-+ {edge(51,-15p)-ramp} {vdd}  {edge(51,-15p)+ramp} 0
-+ {edge(52,-30p)-ramp} 0      {edge(52,-30p)+ramp} {vdd}
-+ {edge(53,-30p)-ramp} {vdd}  {edge(53,-30p)+ramp} 0
-+ {edge(54,-45p)-ramp} 0      {edge(54,-45p)+ramp} {vdd}
-+ {edge(55,-45p)-ramp} {vdd}  {edge(55,-45p)+ramp} 0
-+ {edge(56,-60p)-ramp} 0      {edge(56,-60p)+ramp} {vdd}
-+ {edge(57,-60p)-ramp} {vdd}  {edge(57,-60p)+ramp} 0
-+ {edge(58,-75p)-ramp} 0      {edge(58,-75p)+ramp} {vdd}
-+ {edge(59,-75p)-ramp} {vdd}  {edge(59,-75p)+ramp} 0
-+ {edge(60,-90p)-ramp} 0      {edge(60,-90p)+ramp} {vdd}
-+ {edge(61,-90p)-ramp} {vdd}  {edge(61,-90p)+ramp} 0
-+ {edge(62,-105p)-ramp} 0      {edge(62,-105p)+ramp} {vdd}
-+ {edge(63,-105p)-ramp} {vdd}  {edge(63,-105p)+ramp} 0
-+ {edge(64,-120p)-ramp} 0      {edge(64,-120p)+ramp} {vdd}
-+ {edge(65,-120p)-ramp} {vdd}  {edge(65,-120p)+ramp} 0
-+ {edge(66,-135p)-ramp} 0      {edge(66,-135p)+ramp} {vdd}
-+ {edge(67,-135p)-ramp} {vdd}  {edge(67,-135p)+ramp} 0
-+ {edge(68,-150p)-ramp} 0      {edge(68,-150p)+ramp} {vdd}
-+ {edge(69,-150p)-ramp} {vdd}  {edge(69,-150p)+ramp} 0
-+ {edge(70,-165p)-ramp} 0      {edge(70,-165p)+ramp} {vdd}
-+ {edge(71,-165p)-ramp} {vdd}  {edge(71,-165p)+ramp} 0
-+ {edge(72,-180p)-ramp} 0      {edge(72,-180p)+ramp} {vdd}
-+ {edge(73,-180p)-ramp} {vdd}  {edge(73,-180p)+ramp} 0
-+ {edge(74,-195p)-ramp} 0      {edge(74,-195p)+ramp} {vdd}
-+ {edge(75,-195p)-ramp} {vdd}  {edge(75,-195p)+ramp} 0
-+ {edge(76,-210p)-ramp} 0      {edge(76,-210p)+ramp} {vdd}
-+ {edge(77,-210p)-ramp} {vdd}  {edge(77,-210p)+ramp} 0
-+ {edge(78,-225p)-ramp} 0      {edge(78,-225p)+ramp} {vdd}
-+ {edge(79,-225p)-ramp} {vdd}  {edge(79,-225p)+ramp} 0
-+ {edge(80,-240p)-ramp} 0      {edge(80,-240p)+ramp} {vdd}
-+ {edge(81,-240p)-ramp} {vdd}  {edge(81,-240p)+ramp} 0)
++ {edge(36,-75p)-ramp} 0      {edge(36,-75p)+ramp} {vdd}
++ {edge(37,-75p)-ramp} {vdd}  {edge(37,-75p)+ramp} 0
++ {edge(38,-60p)-ramp} 0      {edge(38,-60p)+ramp} {vdd}
++ {edge(39,-60p)-ramp} {vdd}  {edge(39,-60p)+ramp} 0
++ {edge(40,-45p)-ramp} 0      {edge(40,-45p)+ramp} {vdd}
++ {edge(41,-45p)-ramp} {vdd}  {edge(41,-45p)+ramp} 0
++ {edge(42,-30p)-ramp} 0      {edge(42,-30p)+ramp} {vdd}
++ {edge(43,-30p)-ramp} {vdd}  {edge(43,-30p)+ramp} 0
++ {edge(44,500p)-ramp} 0      {edge(44,500p)+ramp} {vdd}
++ {edge(45,500p)-ramp} {vdd}  {edge(45,500p)+ramp} 0
++ {edge(46,300p)-ramp} 0      {edge(46,300p)+ramp} {vdd}
++ {edge(47,300p)-ramp} {vdd}  {edge(47,300p)+ramp} 0
++ {edge(48,150p)-ramp} 0      {edge(48,150p)+ramp} {vdd}
++ {edge(49,150p)-ramp} {vdd}  {edge(49,150p)+ramp} 0
++ {edge(50,75p)-ramp} 0      {edge(50,75p)+ramp} {vdd}
++ {edge(51,75p)-ramp} {vdd}  {edge(51,75p)+ramp} 0
++ {edge(52,30p)-ramp} 0      {edge(52,30p)+ramp} {vdd}
++ {edge(53,30p)-ramp} {vdd}  {edge(53,30p)+ramp} 0
++ {edge(54,15p)-ramp} 0      {edge(54,15p)+ramp} {vdd}
++ {edge(55,15p)-ramp} {vdd}  {edge(55,15p)+ramp} 0
++ {edge(56,0p)-ramp} 0      {edge(56,0p)+ramp} {vdd}
++ {edge(57,0p)-ramp} {vdd}  {edge(57,0p)+ramp} 0
++ {edge(58,-15p)-ramp} 0      {edge(58,-15p)+ramp} {vdd}
++ {edge(59,-15p)-ramp} {vdd}  {edge(59,-15p)+ramp} 0
++ {edge(60,-30p)-ramp} 0      {edge(60,-30p)+ramp} {vdd}
++ {edge(61,-30p)-ramp} {vdd}  {edge(61,-30p)+ramp} 0
++ {edge(62,-45p)-ramp} 0      {edge(62,-45p)+ramp} {vdd}
++ {edge(63,-45p)-ramp} {vdd}  {edge(63,-45p)+ramp} 0
++ {edge(64,-60p)-ramp} 0      {edge(64,-60p)+ramp} {vdd}
++ {edge(65,-60p)-ramp} {vdd}  {edge(65,-60p)+ramp} 0
++ {edge(66,-75p)-ramp} 0      {edge(66,-75p)+ramp} {vdd}
++ {edge(67,-75p)-ramp} {vdd}  {edge(67,-75p)+ramp} 0
++ {edge(68,-90p)-ramp} 0      {edge(68,-90p)+ramp} {vdd}
++ {edge(69,-90p)-ramp} {vdd}  {edge(69,-90p)+ramp} 0
++ {edge(70,-105p)-ramp} 0      {edge(70,-105p)+ramp} {vdd}
++ {edge(71,-105p)-ramp} {vdd}  {edge(71,-105p)+ramp} 0
++ {edge(72,-120p)-ramp} 0      {edge(72,-120p)+ramp} {vdd}
++ {edge(73,-120p)-ramp} {vdd}  {edge(73,-120p)+ramp} 0
++ {edge(74,-135p)-ramp} 0      {edge(74,-135p)+ramp} {vdd}
++ {edge(75,-135p)-ramp} {vdd}  {edge(75,-135p)+ramp} 0
++ {edge(76,-150p)-ramp} 0      {edge(76,-150p)+ramp} {vdd}
++ {edge(77,-150p)-ramp} {vdd}  {edge(77,-150p)+ramp} 0
++ {edge(78,-165p)-ramp} 0      {edge(78,-165p)+ramp} {vdd}
++ {edge(79,-165p)-ramp} {vdd}  {edge(79,-165p)+ramp} 0
++ {edge(80,-180p)-ramp} 0      {edge(80,-180p)+ramp} {vdd}
++ {edge(81,-180p)-ramp} {vdd}  {edge(81,-180p)+ramp} 0
++ {edge(82,-195p)-ramp} 0      {edge(82,-195p)+ramp} {vdd}
++ {edge(83,-195p)-ramp} {vdd}  {edge(83,-195p)+ramp} 0
++ {edge(84,-210p)-ramp} 0      {edge(84,-210p)+ramp} {vdd}
++ {edge(85,-210p)-ramp} {vdd}  {edge(85,-210p)+ramp} 0
++ {edge(86,-225p)-ramp} 0      {edge(86,-225p)+ramp} {vdd}
++ {edge(87,-225p)-ramp} {vdd}  {edge(87,-225p)+ramp} 0
++ {edge(88,-240p)-ramp} 0      {edge(88,-240p)+ramp} {vdd}
++ {edge(89,-240p)-ramp} {vdd}  {edge(89,-240p)+ramp} 0)
 vbdata braw 0 pwl(0 {vdd}
 + {edge(0,-500p)-ramp} {vdd}  {edge(0,-500p)+ramp} 0
 + {edge(1,-500p)-ramp} 0      {edge(1,-500p)+ramp} {vdd}
@@ -229,52 +237,60 @@ vbdata braw 0 pwl(0 {vdd}
 + {edge(33,-105p)-ramp} 0      {edge(33,-105p)+ramp} {vdd}
 + {edge(34,-90p)-ramp} {vdd}  {edge(34,-90p)+ramp} 0
 + {edge(35,-90p)-ramp} 0      {edge(35,-90p)+ramp} {vdd}
-+ {edge(36,500p)-ramp} {vdd}  {edge(36,500p)+ramp} 0
-+ {edge(37,500p)-ramp} 0      {edge(37,500p)+ramp} {vdd}
-+ {edge(38,300p)-ramp} {vdd}  {edge(38,300p)+ramp} 0
-+ {edge(39,300p)-ramp} 0      {edge(39,300p)+ramp} {vdd}
-+ {edge(40,150p)-ramp} {vdd}  {edge(40,150p)+ramp} 0
-+ {edge(41,150p)-ramp} 0      {edge(41,150p)+ramp} {vdd}
-+ {edge(42,75p)-ramp} {vdd}  {edge(42,75p)+ramp} 0
-+ {edge(43,75p)-ramp} 0      {edge(43,75p)+ramp} {vdd}
-+ {edge(44,30p)-ramp} {vdd}  {edge(44,30p)+ramp} 0
-+ {edge(45,30p)-ramp} 0      {edge(45,30p)+ramp} {vdd}
-+ {edge(46,15p)-ramp} {vdd}  {edge(46,15p)+ramp} 0
-+ {edge(47,15p)-ramp} 0      {edge(47,15p)+ramp} {vdd}
-+ {edge(48,0p)-ramp} {vdd}  {edge(48,0p)+ramp} 0
-+ {edge(49,0p)-ramp} 0      {edge(49,0p)+ramp} {vdd}
-+ {edge(50,-15p)-ramp} {vdd}  {edge(50,-15p)+ramp} 0
-+ {edge(51,-15p)-ramp} 0      {edge(51,-15p)+ramp} {vdd}
-+ {edge(52,-30p)-ramp} {vdd}  {edge(52,-30p)+ramp} 0
-+ {edge(53,-30p)-ramp} 0      {edge(53,-30p)+ramp} {vdd}
-+ {edge(54,-45p)-ramp} {vdd}  {edge(54,-45p)+ramp} 0
-+ {edge(55,-45p)-ramp} 0      {edge(55,-45p)+ramp} {vdd}
-+ {edge(56,-60p)-ramp} {vdd}  {edge(56,-60p)+ramp} 0
-+ {edge(57,-60p)-ramp} 0      {edge(57,-60p)+ramp} {vdd}
-+ {edge(58,-75p)-ramp} {vdd}  {edge(58,-75p)+ramp} 0
-+ {edge(59,-75p)-ramp} 0      {edge(59,-75p)+ramp} {vdd}
-+ {edge(60,-90p)-ramp} {vdd}  {edge(60,-90p)+ramp} 0
-+ {edge(61,-90p)-ramp} 0      {edge(61,-90p)+ramp} {vdd}
-+ {edge(62,-105p)-ramp} {vdd}  {edge(62,-105p)+ramp} 0
-+ {edge(63,-105p)-ramp} 0      {edge(63,-105p)+ramp} {vdd}
-+ {edge(64,-120p)-ramp} {vdd}  {edge(64,-120p)+ramp} 0
-+ {edge(65,-120p)-ramp} 0      {edge(65,-120p)+ramp} {vdd}
-+ {edge(66,-135p)-ramp} {vdd}  {edge(66,-135p)+ramp} 0
-+ {edge(67,-135p)-ramp} 0      {edge(67,-135p)+ramp} {vdd}
-+ {edge(68,-150p)-ramp} {vdd}  {edge(68,-150p)+ramp} 0
-+ {edge(69,-150p)-ramp} 0      {edge(69,-150p)+ramp} {vdd}
-+ {edge(70,-165p)-ramp} {vdd}  {edge(70,-165p)+ramp} 0
-+ {edge(71,-165p)-ramp} 0      {edge(71,-165p)+ramp} {vdd}
-+ {edge(72,-180p)-ramp} {vdd}  {edge(72,-180p)+ramp} 0
-+ {edge(73,-180p)-ramp} 0      {edge(73,-180p)+ramp} {vdd}
-+ {edge(74,-195p)-ramp} {vdd}  {edge(74,-195p)+ramp} 0
-+ {edge(75,-195p)-ramp} 0      {edge(75,-195p)+ramp} {vdd}
-+ {edge(76,-210p)-ramp} {vdd}  {edge(76,-210p)+ramp} 0
-+ {edge(77,-210p)-ramp} 0      {edge(77,-210p)+ramp} {vdd}
-+ {edge(78,-225p)-ramp} {vdd}  {edge(78,-225p)+ramp} 0
-+ {edge(79,-225p)-ramp} 0      {edge(79,-225p)+ramp} {vdd}
-+ {edge(80,-240p)-ramp} {vdd}  {edge(80,-240p)+ramp} 0
-+ {edge(81,-240p)-ramp} 0      {edge(81,-240p)+ramp} {vdd})
++ {edge(36,-75p)-ramp} {vdd}  {edge(36,-75p)+ramp} 0
++ {edge(37,-75p)-ramp} 0      {edge(37,-75p)+ramp} {vdd}
++ {edge(38,-60p)-ramp} {vdd}  {edge(38,-60p)+ramp} 0
++ {edge(39,-60p)-ramp} 0      {edge(39,-60p)+ramp} {vdd}
++ {edge(40,-45p)-ramp} {vdd}  {edge(40,-45p)+ramp} 0
++ {edge(41,-45p)-ramp} 0      {edge(41,-45p)+ramp} {vdd}
++ {edge(42,-30p)-ramp} {vdd}  {edge(42,-30p)+ramp} 0
++ {edge(43,-30p)-ramp} 0      {edge(43,-30p)+ramp} {vdd}
++ {edge(44,500p)-ramp} {vdd}  {edge(44,500p)+ramp} 0
++ {edge(45,500p)-ramp} 0      {edge(45,500p)+ramp} {vdd}
++ {edge(46,300p)-ramp} {vdd}  {edge(46,300p)+ramp} 0
++ {edge(47,300p)-ramp} 0      {edge(47,300p)+ramp} {vdd}
++ {edge(48,150p)-ramp} {vdd}  {edge(48,150p)+ramp} 0
++ {edge(49,150p)-ramp} 0      {edge(49,150p)+ramp} {vdd}
++ {edge(50,75p)-ramp} {vdd}  {edge(50,75p)+ramp} 0
++ {edge(51,75p)-ramp} 0      {edge(51,75p)+ramp} {vdd}
++ {edge(52,30p)-ramp} {vdd}  {edge(52,30p)+ramp} 0
++ {edge(53,30p)-ramp} 0      {edge(53,30p)+ramp} {vdd}
++ {edge(54,15p)-ramp} {vdd}  {edge(54,15p)+ramp} 0
++ {edge(55,15p)-ramp} 0      {edge(55,15p)+ramp} {vdd}
++ {edge(56,0p)-ramp} {vdd}  {edge(56,0p)+ramp} 0
++ {edge(57,0p)-ramp} 0      {edge(57,0p)+ramp} {vdd}
++ {edge(58,-15p)-ramp} {vdd}  {edge(58,-15p)+ramp} 0
++ {edge(59,-15p)-ramp} 0      {edge(59,-15p)+ramp} {vdd}
++ {edge(60,-30p)-ramp} {vdd}  {edge(60,-30p)+ramp} 0
++ {edge(61,-30p)-ramp} 0      {edge(61,-30p)+ramp} {vdd}
++ {edge(62,-45p)-ramp} {vdd}  {edge(62,-45p)+ramp} 0
++ {edge(63,-45p)-ramp} 0      {edge(63,-45p)+ramp} {vdd}
++ {edge(64,-60p)-ramp} {vdd}  {edge(64,-60p)+ramp} 0
++ {edge(65,-60p)-ramp} 0      {edge(65,-60p)+ramp} {vdd}
++ {edge(66,-75p)-ramp} {vdd}  {edge(66,-75p)+ramp} 0
++ {edge(67,-75p)-ramp} 0      {edge(67,-75p)+ramp} {vdd}
++ {edge(68,-90p)-ramp} {vdd}  {edge(68,-90p)+ramp} 0
++ {edge(69,-90p)-ramp} 0      {edge(69,-90p)+ramp} {vdd}
++ {edge(70,-105p)-ramp} {vdd}  {edge(70,-105p)+ramp} 0
++ {edge(71,-105p)-ramp} 0      {edge(71,-105p)+ramp} {vdd}
++ {edge(72,-120p)-ramp} {vdd}  {edge(72,-120p)+ramp} 0
++ {edge(73,-120p)-ramp} 0      {edge(73,-120p)+ramp} {vdd}
++ {edge(74,-135p)-ramp} {vdd}  {edge(74,-135p)+ramp} 0
++ {edge(75,-135p)-ramp} 0      {edge(75,-135p)+ramp} {vdd}
++ {edge(76,-150p)-ramp} {vdd}  {edge(76,-150p)+ramp} 0
++ {edge(77,-150p)-ramp} 0      {edge(77,-150p)+ramp} {vdd}
++ {edge(78,-165p)-ramp} {vdd}  {edge(78,-165p)+ramp} 0
++ {edge(79,-165p)-ramp} 0      {edge(79,-165p)+ramp} {vdd}
++ {edge(80,-180p)-ramp} {vdd}  {edge(80,-180p)+ramp} 0
++ {edge(81,-180p)-ramp} 0      {edge(81,-180p)+ramp} {vdd}
++ {edge(82,-195p)-ramp} {vdd}  {edge(82,-195p)+ramp} 0
++ {edge(83,-195p)-ramp} 0      {edge(83,-195p)+ramp} {vdd}
++ {edge(84,-210p)-ramp} {vdd}  {edge(84,-210p)+ramp} 0
++ {edge(85,-210p)-ramp} 0      {edge(85,-210p)+ramp} {vdd}
++ {edge(86,-225p)-ramp} {vdd}  {edge(86,-225p)+ramp} 0
++ {edge(87,-225p)-ramp} 0      {edge(87,-225p)+ramp} {vdd}
++ {edge(88,-240p)-ramp} {vdd}  {edge(88,-240p)+ramp} 0
++ {edge(89,-240p)-ramp} 0      {edge(89,-240p)+ramp} {vdd})
 
 * The follow cells take A on both inputs, so Y moves at every capture edge
 * and the full path from CKC through the A flip-flop is timed.
@@ -320,16 +336,16 @@ cqb4 qb4 0 35f
 
 .control
 set num_threads=1
-tran 2p 342n 0 10p
+tran 2p 374n 0 10p
 
 let vtop = v(vdd)[0]
 let vmid = vtop/2
 let vlow = 0.2*vtop
 let vhigh = 0.8*vtop
-let ncycles = 82
+let ncycles = 90
 let readstart = 630p
 let readlength = 1.3n
-let nsetup = 36
+let nsetup = 44
 let pass = vector(ncycles)
 let passlate = vector(ncycles)
 let inwindow = vector(ncycles)
