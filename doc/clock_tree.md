@@ -73,13 +73,29 @@ A positive skew means the complement crosses after the true net. At capture CKCB
 
 The mux outputs change 10 and 8 ps after the window centres at typical, 149 and 147 ps after them at slow and 96 and 98 ps before them at fast. The whole select path scales with the corner more than the pulse path does, so no fixed phase centres all three corners. The spare to the nearer window edge is at least 288 ps at every corner, against the 150 ps that the architecture requires.
 
-The local clocks of the eight segments draw 15.6 pJ per 250 MHz cycle at typical, 0.98 pJ per bit at 4 Gb/s. div2 draws 1.48 mA at typical with the tree, against 1.81 mA with the latch pins hung directly on the lines.
+The local clocks of the eight segments draw 15.6 pJ per 250 MHz cycle at typical, 0.98 pJ per bit at 4 Gb/s. div2 draws 1.48 mA at typical with the tree. A scratch deck of the same circuit with the divider of 09203f4 and the drawn pins hung directly on the lines, not kept in the project, drew 1.81 mA.
 
-## 5 Start-up
+## 5 The lane with the tree
+
+The whole transistor lane was run with the tree at typical with `signoff sim signoff/lane.toml link --corner typical -j 1` on commit d968fdc. The table compares it with the datasheet's figures of the lane before the tree (CI run of f7e8a45).
+
+| Figure | Before the tree | With the tree |
+|---|---|---|
+| symbol errors (symbols compared) | 0 (134) | 0 (134) |
+| eye height | 228.9 mV | 228.7 mV |
+| eye width | 0.547 UI | 0.547 UI |
+| level mismatch ratio | 0.9923 | 0.9938 |
+| energy per bit | 11.60 pJ | 12.35 pJ |
+| model error | 1.1 % | 3.0 % |
+| latency, sampling phase | 11 UI, 0.922 UI | 11 UI, 0.828 UI |
+
+The tree adds 0.75 pJ per bit, close to the 0.98 pJ of the local clocks less the 0.15 pJ that div2 saves. The model bench at typical (`signoff sim signoff/lane.toml model --corner typical`, commit d968fdc) reads CLK250 to capture at the local pin 3.547 ns in its timing block run, a slot latency of 4.25 ns and a model latency of 11 UI with 0 errors in 145 symbols. The slots bench at slow with its ten mismatch samples (`signoff sim signoff/lane.toml slots --corner slow -j 2`, commit d968fdc) reads slot_spread from 0.0085 to 0.0507 UI, against 0.0497 UI in the datasheet and 0.08 UI allowed.
+
+## 6 Start-up
 
 While RST_N is low, div2 holds CK250A and CK250B low and their complements high. ck250buf keeps the polarity of each pair, so every capture pin is low and every CKCB pin high through reset. ck250_tree reads every local net within 9 mV of its rail from 0.05 ns to the release, and div2_start shows that both initial states of every flip-flop give the same phase. Reset release at other phases has not been simulated.
 
-## 6 Benches
+## 7 Benches
 
 The benches below hold a 250 MHz line. Each takes the lines' loads from segment_clocks and the drawn mux2_latch cells.
 
@@ -91,4 +107,15 @@ The benches below hold a 250 MHz line. Each takes the lines' loads from segment_
 | blocks/timing | an eight-fold chain of segment_clocks and mux2_latch, capture read at the local pin |
 | segment_skew | eight segments from spice/segment.spice behind 100 Ω and the 1 mm line |
 
-Not run on this design: segment_skew, rail_clocks (through the rail bench), mismatch of the tree, the fast_hot corner and a drawn ck250buf.
+The rail bench, which replays the current of rail_clocks, and segment_skew were run with the tree on commit ab741ed. The table compares them with the datasheet's figures before the tree.
+
+| Figure | Run | Before the tree | With the tree |
+|---|---|---|---|
+| rail_droop, typical | `signoff sim signoff/lane.toml rail --corner typical` | 37.1 mV | 41.4 mV |
+| rail_droop, fast | `signoff sim signoff/lane.toml rail --corner fast` | 45.0 mV | 49.86 mV |
+| rail_peak, typical / fast | the same runs | 22.8 / 26.1 mV | 24.0 / 28.0 mV |
+| clock and serialiser current, typical / fast | the same runs | 6.74 / 7.18 mA | 8.40 / 9.01 mA |
+| skew across the eight weights, typical | `signoff sim signoff/lane.toml segment_skew --corner typical` | 0.20 ps | 0.20 ps |
+| TXP against TXN, typical | the same run | 6.59 ps | 6.11 ps |
+
+The tree's current leaves rail_droop at fast 0.14 mV inside its 50 mV limit. Not run on this design: rail and segment_skew at slow, mismatch of the tree, the fast_hot corner and a drawn ck250buf.
