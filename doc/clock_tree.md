@@ -77,19 +77,21 @@ The local clocks of the eight segments draw 15.6 pJ per 250 MHz cycle at typical
 
 ## 5 The lane with the tree
 
-The whole transistor lane was run with the tree at typical with `signoff sim signoff/lane.toml link --corner typical -j 1` on commit d968fdc. The table compares it with the datasheet's figures of the lane before the tree (CI run of f7e8a45).
+The whole transistor lane was run with the tree with `signoff sim signoff/lane.toml link --corner C -j 1`, at typical on commit d968fdc and at slow and fast on commit ab741ed, whose lane is the same. The table compares each corner with the datasheet's figures of the lane before the tree (CI run of f7e8a45), before / with.
 
-| Figure | Before the tree | With the tree |
-|---|---|---|
-| symbol errors (symbols compared) | 0 (134) | 0 (134) |
-| eye height | 228.9 mV | 228.7 mV |
-| eye width | 0.547 UI | 0.547 UI |
-| level mismatch ratio | 0.9923 | 0.9938 |
-| energy per bit | 11.60 pJ | 12.35 pJ |
-| model error | 1.1 % | 3.0 % |
-| latency, sampling phase | 11 UI, 0.922 UI | 11 UI, 0.828 UI |
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| symbol errors in 134 compared | 0 / 0 | 0 / 0 | 0 / 0 |
+| eye height | 228.9 / 228.7 mV | 199.6 / 197.3 mV | 256.9 / 257.3 mV |
+| eye width | 0.547 / 0.547 UI | 0.547 / 0.547 UI | 0.547 / 0.531 UI |
+| level mismatch ratio | 0.9923 / 0.9938 | 0.9845 / 0.9807 | 0.9818 / 0.9834 |
+| energy per bit | 11.60 / 12.35 pJ | 9.67 / 10.30 pJ | 14.02 / 14.89 pJ |
+| model error | 1.1 / 3.0 % | 0.3 / 4.3 % | 3.1 / 3.4 % |
+| latency, sampling phase | 11 UI, 0.922 / 11 UI, 0.828 UI | 11 UI, 0.703 / 11 UI, 0.563 UI | 12 UI, 0.062 / 11 UI, 0.984 UI |
 
-The tree adds 0.75 pJ per bit, close to the 0.98 pJ of the local clocks less the 0.15 pJ that div2 saves. The model bench at typical (`signoff sim signoff/lane.toml model --corner typical`, commit d968fdc) reads CLK250 to capture at the local pin 3.547 ns in its timing block run, a slot latency of 4.25 ns and a model latency of 11 UI with 0 errors in 145 symbols. The slots bench at slow with its ten mismatch samples (`signoff sim signoff/lane.toml slots --corner slow -j 2`, commit d968fdc) reads slot_spread from 0.0085 to 0.0507 UI, against 0.0497 UI in the datasheet and 0.08 UI allowed.
+The lane itself took 7.8, 8.0 and 11.2 CPU minutes at typical, slow and fast on this machine, which other runs shared.
+
+At typical the tree adds 0.75 pJ per bit, close to the 0.98 pJ of the local clocks less the 0.15 pJ that div2 saves. The model bench at typical (`signoff sim signoff/lane.toml model --corner typical`, commit d968fdc) reads CLK250 to capture at the local pin 3.547 ns in its timing block run, a slot latency of 4.25 ns and a model latency of 11 UI with 0 errors in 145 symbols. The slots bench at slow with its ten mismatch samples (`signoff sim signoff/lane.toml slots --corner slow -j 2`, commit d968fdc) reads slot_spread from 0.0085 to 0.0507 UI, against 0.0497 UI in the datasheet and 0.08 UI allowed.
 
 ## 6 Start-up
 
@@ -118,4 +120,4 @@ The rail bench, which replays the current of rail_clocks, and segment_skew were 
 | skew across the eight weights, typical | `signoff sim signoff/lane.toml segment_skew --corner typical` | 0.20 ps | 0.20 ps |
 | TXP against TXN, typical | the same run | 6.59 ps | 6.11 ps |
 
-The tree's current leaves rail_droop at fast 0.14 mV inside its 50 mV limit. Not run on this design: rail and segment_skew at slow, mismatch of the tree, the fast_hot corner and a drawn ck250buf.
+The tree's current leaves rail_droop at fast 0.14 mV inside its 50 mV limit. The cross-coupled pair in ck250buf is the part of the tree that can give current back. Scratch decks of the ck250_tree circuit at fast, not kept in the project, drew 2.45 mA in the local clocks with the pair at 2 / 4.5 µm, 2.17 mA with it at 1 / 2.25 µm (and the drivers' p at 26 µm) and 1.88 mA without it. AB against A at A's rise read 7.9, 10.6 and 10.9 ps at fast, and 15.8 ps at slow with the smaller pair, so the pair was kept at full size. Not run on this design: rail and segment_skew at slow, mismatch of the tree, the fast_hot corner and a drawn ck250buf.
