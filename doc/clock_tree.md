@@ -109,14 +109,15 @@ The benches below hold a 250 MHz line. Each takes the lines' loads from segment_
 | blocks/timing | an eight-fold chain of segment_clocks and mux2_latch, capture read at the local pin |
 | segment_skew | eight segments from spice/segment.spice behind 100 Ω and the 1 mm line |
 
-The rail bench, which replays the current of rail_clocks, and segment_skew were run with the tree on commit ab741ed. The table compares them with the datasheet's figures before the tree.
+The rail bench, which replays the current of rail_clocks, and segment_skew were run with the tree on commit ab741ed, rail at slow on e6832e1 with the same benches. The table compares them with the datasheet's figures before the tree.
 
 | Figure | Run | Before the tree | With the tree |
 |---|---|---|---|
 | rail_droop, typical | `signoff sim signoff/lane.toml rail --corner typical` | 37.1 mV | 41.4 mV |
+| rail_droop, slow | `signoff sim signoff/lane.toml rail --corner slow` | 32.5 mV | 36.4 mV |
 | rail_droop, fast | `signoff sim signoff/lane.toml rail --corner fast` | 45.0 mV | 49.86 mV |
-| rail_peak, typical / fast | the same runs | 22.8 / 26.1 mV | 24.0 / 28.0 mV |
-| clock and serialiser current, typical / fast | the same runs | 6.74 / 7.18 mA | 8.40 / 9.01 mA |
+| rail_peak, typical / slow / fast | the same runs | 22.8 / 19.8 / 26.1 mV | 24.0 / 21.3 / 28.0 mV |
+| clock and serialiser current, typical / slow / fast | the same runs | 6.74 / 6.41 / 7.18 mA | 8.40 / 7.96 / 9.01 mA |
 | skew across the eight weights, typical | `signoff sim signoff/lane.toml segment_skew --corner typical` | 0.20 ps | 0.20 ps |
 | TXP against TXN, typical | the same run | 6.59 ps | 6.11 ps |
 

@@ -11,3 +11,7 @@ The true tap is driven from the slave node and the complement tap from the slave
 ## 3 Fix
 
 The true tap was made weaker (1.1 um n) and the complement tap stronger (2.0 um n), which puts both taps on the same instant. The worse of the two edges of the pair is now 7 ps at typical.
+
+## 4 Superseded
+
+With the last driver stage removed, CK250A comes from the complement tap and CK250AB from the true tap, and the taps are now 1.925 µm n (true) and 3 µm n (complement). The skew at the latch pins is given in the clock tree document, section 4.
