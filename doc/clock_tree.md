@@ -109,7 +109,7 @@ The benches below hold a 250 MHz line. Each takes the lines' loads from segment_
 | blocks/timing | an eight-fold chain of segment_clocks and mux2_latch, capture read at the local pin |
 | segment_skew | eight segments from spice/segment.spice behind 100 Ω and the 1 mm line |
 
-The rail bench, which replays the current of rail_clocks, and segment_skew were run with the tree on commit ab741ed, rail at slow on e6832e1 with the same benches. The table compares them with the datasheet's figures before the tree.
+The rail bench, which replays the current of rail_clocks, and segment_skew were run with the tree on commit ab741ed, rail at slow and segment_skew at slow and fast on e6832e1 with the same benches. The table compares them with the datasheet's figures before the tree.
 
 | Figure | Run | Before the tree | With the tree |
 |---|---|---|---|
@@ -118,7 +118,7 @@ The rail bench, which replays the current of rail_clocks, and segment_skew were 
 | rail_droop, fast | `signoff sim signoff/lane.toml rail --corner fast` | 45.0 mV | 49.86 mV |
 | rail_peak, typical / slow / fast | the same runs | 22.8 / 19.8 / 26.1 mV | 24.0 / 21.3 / 28.0 mV |
 | clock and serialiser current, typical / slow / fast | the same runs | 6.74 / 6.41 / 7.18 mA | 8.40 / 7.96 / 9.01 mA |
-| skew across the eight weights, typical | `signoff sim signoff/lane.toml segment_skew --corner typical` | 0.20 ps | 0.20 ps |
-| TXP against TXN, typical | the same run | 6.59 ps | 6.11 ps |
+| skew across the eight weights, typical / slow / fast | `signoff sim signoff/lane.toml segment_skew --corner C` | 0.20 / 0.55 / 0.71 ps | 0.20 / 0.54 / 0.71 ps |
+| TXP against TXN, typical / slow / fast | the same runs | 6.59 / 11.36 / 10.05 ps | 6.11 / 11.49 / 10.07 ps |
 
-The tree's current leaves rail_droop at fast 0.14 mV inside its 50 mV limit. The cross-coupled pair in ck250buf is the part of the tree that can give current back. Scratch decks of the ck250_tree circuit at fast, not kept in the project, drew 2.45 mA in the local clocks with the pair at 2 / 4.5 µm, 2.17 mA with it at 1 / 2.25 µm (and the drivers' p at 26 µm) and 1.88 mA without it. AB against A at A's rise read 7.9, 10.6 and 10.9 ps at fast, and 15.8 ps at slow with the smaller pair, so the pair was kept at full size. Not run on this design: rail and segment_skew at slow, mismatch of the tree, the fast_hot corner and a drawn ck250buf.
+The tree's current leaves rail_droop at fast 0.14 mV inside its 50 mV limit. The cross-coupled pair in ck250buf is the part of the tree that can give current back. Scratch decks of the ck250_tree circuit at fast, not kept in the project, drew 2.45 mA in the local clocks with the pair at 2 / 4.5 µm, 2.17 mA with it at 1 / 2.25 µm (and the drivers' p at 26 µm) and 1.88 mA without it. AB against A at A's rise read 7.9, 10.6 and 10.9 ps at fast, and 15.8 ps at slow with the smaller pair, so the pair was kept at full size. Not run on this design: mismatch of the tree, the crossed and fast_hot corners, reset release at other phases and a drawn ck250buf.
