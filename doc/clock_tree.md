@@ -26,7 +26,7 @@ The sizes below are those of the schematics. Widths are in µm at L = 0.15 µm u
 | Device | W (n / p) | Reason |
 |---|---|---|
 | ck250buf MNA, MPA and MNB, MPB | 8 / 24, two fingers | 20-80 % edge under 100 ps at slow into about 110 fF, P/N 3 balances the rising and falling crossings |
-| ck250buf MNKA, MPKA and MNKB, MPKB | 2 / 4.5 | a quarter of the driver, holds OUT and OUTB complementary without slowing the edge |
+| ck250buf MNKA, MPKA and MNKB, MPKB | 2 / 4.5 | a quarter of the driver, pulls the two crossings together at some cost in delay and current (section 7) |
 | ck250load MNC, MPC (CK) | 4.70, L = 1 | charge of four CKC pins (52.4 fF) |
 | ck250load MNCB, MPCB (CKB) | 5.02, L = 1 | charge of four CKCB pins (56.0 fF) |
 | div2 fa_dt, fa_dc and fb_dt, fb_dc | 16 / 38, four fingers | 1 mm line and eight ck250buf inputs, about 600 fF |
