@@ -26,7 +26,7 @@ The sizes below are those of the schematics. Widths are in µm at L = 0.15 µm u
 | Device | W (n / p) | Reason |
 |---|---|---|
 | ck250buf MNA, MPA and MNB, MPB | 8 / 24, two fingers | 20-80 % edge under 100 ps at slow into about 110 fF, P/N 3 balances the rising and falling crossings |
-| ck250buf MNKA, MPKA and MNKB, MPKB | 2 / 4.5 | a quarter of the driver, holds OUT and OUTB complementary without slowing the edge |
+| ck250buf MNKA, MPKA and MNKB, MPKB | 2 / 4.5 | a quarter of the driver, pulls the two crossings together at some cost in delay and current (section 7) |
 | ck250load MNC, MPC (CK) | 4.70, L = 1 | charge of four CKC pins (52.4 fF) |
 | ck250load MNCB, MPCB (CKB) | 5.02, L = 1 | charge of four CKCB pins (56.0 fF) |
 | div2 fa_dt, fa_dc and fb_dt, fb_dc | 16 / 38, four fingers | 1 mm line and eight ck250buf inputs, about 600 fF |
@@ -73,13 +73,31 @@ A positive skew means the complement crosses after the true net. At capture CKCB
 
 The mux outputs change 10 and 8 ps after the window centres at typical, 149 and 147 ps after them at slow and 96 and 98 ps before them at fast. The whole select path scales with the corner more than the pulse path does, so no fixed phase centres all three corners. The spare to the nearer window edge is at least 288 ps at every corner, against the 150 ps that the architecture requires.
 
-The local clocks of the eight segments draw 15.6 pJ per 250 MHz cycle at typical, 0.98 pJ per bit at 4 Gb/s. div2 draws 1.48 mA at typical with the tree, against 1.81 mA with the latch pins hung directly on the lines.
+The local clocks of the eight segments draw 15.6 pJ per 250 MHz cycle at typical, 0.98 pJ per bit at 4 Gb/s. div2 draws 1.48 mA at typical with the tree. A scratch deck of the same circuit with the divider of 09203f4 and the drawn pins hung directly on the lines, not kept in the project, drew 1.81 mA.
 
-## 5 Start-up
+## 5 The lane with the tree
+
+The whole transistor lane was run with the tree with `signoff sim signoff/lane.toml link --corner C -j 1`, at typical on commit d968fdc and at slow and fast on commit ab741ed, whose lane is the same. The table compares each corner with the datasheet's figures of the lane before the tree (CI run of f7e8a45), before / with.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| symbol errors in 134 compared | 0 / 0 | 0 / 0 | 0 / 0 |
+| eye height | 228.9 / 228.7 mV | 199.6 / 197.3 mV | 256.9 / 257.3 mV |
+| eye width | 0.547 / 0.547 UI | 0.547 / 0.547 UI | 0.547 / 0.531 UI |
+| level mismatch ratio | 0.9923 / 0.9938 | 0.9845 / 0.9807 | 0.9818 / 0.9834 |
+| energy per bit | 11.60 / 12.35 pJ | 9.67 / 10.30 pJ | 14.02 / 14.89 pJ |
+| model error | 1.1 / 3.0 % | 0.3 / 4.3 % | 3.1 / 3.4 % |
+| latency, sampling phase | 11 UI, 0.922 / 11 UI, 0.828 UI | 11 UI, 0.703 / 11 UI, 0.563 UI | 12 UI, 0.062 / 11 UI, 0.984 UI |
+
+The lane itself took 7.8, 8.0 and 11.2 CPU minutes at typical, slow and fast on this machine, which other runs shared.
+
+At typical the tree adds 0.75 pJ per bit, close to the 0.98 pJ of the local clocks less the 0.15 pJ that div2 saves. The model bench at typical (`signoff sim signoff/lane.toml model --corner typical`, commit d968fdc) reads CLK250 to capture at the local pin 3.547 ns in its timing block run, a slot latency of 4.25 ns and a model latency of 11 UI with 0 errors in 145 symbols. The slots bench at slow with its ten mismatch samples (`signoff sim signoff/lane.toml slots --corner slow -j 2`, commit d968fdc) reads slot_spread from 0.0085 to 0.0507 UI, against 0.0497 UI in the datasheet and 0.08 UI allowed.
+
+## 6 Start-up
 
 While RST_N is low, div2 holds CK250A and CK250B low and their complements high. ck250buf keeps the polarity of each pair, so every capture pin is low and every CKCB pin high through reset. ck250_tree reads every local net within 9 mV of its rail from 0.05 ns to the release, and div2_start shows that both initial states of every flip-flop give the same phase. Reset release at other phases has not been simulated.
 
-## 6 Benches
+## 7 Benches
 
 The benches below hold a 250 MHz line. Each takes the lines' loads from segment_clocks and the drawn mux2_latch cells.
 
@@ -91,4 +109,16 @@ The benches below hold a 250 MHz line. Each takes the lines' loads from segment_
 | blocks/timing | an eight-fold chain of segment_clocks and mux2_latch, capture read at the local pin |
 | segment_skew | eight segments from spice/segment.spice behind 100 Ω and the 1 mm line |
 
-Not run on this design: segment_skew, rail_clocks (through the rail bench), mismatch of the tree, the fast_hot corner and a drawn ck250buf.
+The rail bench, which replays the current of rail_clocks, and segment_skew were run with the tree on commit ab741ed, rail at slow and segment_skew at slow and fast on e6832e1 with the same benches. The table compares them with the datasheet's figures before the tree.
+
+| Figure | Run | Before the tree | With the tree |
+|---|---|---|---|
+| rail_droop, typical | `signoff sim signoff/lane.toml rail --corner typical` | 37.1 mV | 41.4 mV |
+| rail_droop, slow | `signoff sim signoff/lane.toml rail --corner slow` | 32.5 mV | 36.4 mV |
+| rail_droop, fast | `signoff sim signoff/lane.toml rail --corner fast` | 45.0 mV | 49.86 mV |
+| rail_peak, typical / slow / fast | the same runs | 22.8 / 19.8 / 26.1 mV | 24.0 / 21.3 / 28.0 mV |
+| clock and serialiser current, typical / slow / fast | the same runs | 6.74 / 6.41 / 7.18 mA | 8.40 / 7.96 / 9.01 mA |
+| skew across the eight weights, typical / slow / fast | `signoff sim signoff/lane.toml segment_skew --corner C` | 0.20 / 0.55 / 0.71 ps | 0.20 / 0.54 / 0.71 ps |
+| TXP against TXN, typical / slow / fast | the same runs | 6.59 / 11.36 / 10.05 ps | 6.11 / 11.49 / 10.07 ps |
+
+The tree's current leaves rail_droop at fast 0.14 mV inside its 50 mV limit. The cross-coupled pair in ck250buf is the part of the tree that can give current back. Scratch decks of the ck250_tree circuit at fast, not kept in the project, drew 2.45 mA in the local clocks with the pair at 2 / 4.5 µm, 2.17 mA with it at 1 / 2.25 µm (and the drivers' p at 26 µm) and 1.88 mA without it. AB against A at A's rise read 7.9, 10.6 and 10.9 ps at fast, and 15.8 ps at slow with the smaller pair, so the pair was kept at full size. Not run on this design: mismatch of the tree, the crossed and fast_hot corners, reset release at other phases and a drawn ck250buf.
