@@ -214,12 +214,14 @@ def test_search_stops_at_the_scan_limit():
 # ------------------------------------------------------------------------------
 
 def test_pin_line_read_and_checked():
-    text = "noise\nretime pins 67.0 67.5 3.1 2.9\n"
+    text = "noise\nretime pins 67.0 67.5 6.9 6.7\n"
     pins = rw.read_pins(text)
-    assert pins == {"ck0": 67.0, "ck180": 67.5, "div0": 3.1, "div180": 2.9}
+    assert pins == {"ck0": 67.0, "ck180": 67.5, "div0": 6.9, "div180": 6.7}
     rw.check_pins(pins)
     with pytest.raises(LaneError):
         rw.check_pins(dict(pins, ck0=30.0))
+    with pytest.raises(LaneError):
+        rw.check_pins(dict(pins, div0=3.0))
     with pytest.raises(LaneError):
         rw.read_pins("retime pins 67.0 nan-ish 3 3\n")
     with pytest.raises(LaneError):
