@@ -21,3 +21,15 @@ The decision at the UI centre accepts an input that changes inside the slot that
 ## 3 Proposed fix
 
 Advance the 250 MHz domain by about 200 ps against the pulses, for example through div2's output stage, which the new tree loads with about 270 fF instead of 600 fF, or by delaying the pulses. With the edges of section 1, a 200 ps advance gives margins of 679, 446 and 559 ps, and table margins of about 339, 344 and 239 ps at typical, slow and fast. This has not been run. Judging the table margin (retime_table_margin_ps, printed by the bench) instead of, or beside, the centre decision would hold the serialiser timing table itself.
+
+## 4 Result with the clock tree as built
+
+The clock tree took the insertion delay of its first cut back out: one inverting local stage fed from the crossed line, div2's last driver stage and two of its clock-input inverters removed (doc/clock_tree.md). The bench was then run again with the segment's own local clocks from spice/segment.spice and the other seven as segment_clocks with copies=7 (`signoff sim signoff/lane.toml retime_window --corner C -j 1` on the tree of commit 031ed92).
+
+| Corner | Early edge | Late edge | Margin | Table margin | CPU |
+|---|---|---|---|---|---|
+| typical | −781 ps | +574 ps | 574 ps | 434 ps | 8.95 min |
+| slow | −872 ps | +356 ps | 356 ps | 269 ps | 10.37 min |
+| fast | −683 ps | +713 ps | 683 ps | 353 ps | 8.86 min |
+
+The late edge is still the nearer one at typical and slow, and the slow margin rose from 246 to 356 ps. The three runs shared the machine with other simulations, so their CPU times are above the 5.4 to 6.3 minutes that the bench took alone on commit 1e2a4b2. No further advance of the 250 MHz domain was made, because the select path scales with the corner more than the pulse path does and an advance would move fast toward its early edge.
