@@ -289,7 +289,82 @@ The lane at commit bfa3f45 was reviewed as built. Its layout scripts, firmware a
      - Every diode and tap stripe is strapped in met1 and met2, 0.46 µm each, with a via1 row along it. The HBM budget gains a metal row against a short-pulse limit of 6e7 A/cm².
      - Now: layout/strap_current.py and its test in tests/test_pad_layout.py, which read 5.0e7 A/cm² in every strap from the GDS, and the pad_cap row rerun.
 
-7 Runs
+7 Findings of the review of the lane at ff0ab81
+===============================================
+
+The lane at commit ff0ab81 was reviewed as built, with ``.ci/run`` rerun on a clean clone. Its clock loads, drawn pad and the pad's corner wiring were read against the pins as drawn, and mux2_window was rerun under the lane's clock load. The findings are listed below with their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T22
+     - div2 and its CK250B dummies were sized for 3 fF clock pins, while the drawn mux2_latch pins read 13.1 fF (CKC), 14.0 fF (CKCB) and 9.1 fF (CKS). The lane put about 565, 595, 146 and 147 fF at the far ends of the four 1 mm lines, 420 fF apart between A and B, and no run gave the timing margin between the latch muxes and ser4.
+     - high
+     - A local ck250buf pair in each segment, one inverting stage fed from the crossed line with a weak cross-coupled pair, drives only that segment's pins, and ck250load adds four capture pins' worth of gate to the select nets, so every line carries eight equal taps and every local net the same load. div2 lost its last line driver, two clock-input inverters and its CK250B dummies, and its CLK250 chain was lengthened to L 0.47 µm (doc/clock_tree.md). Every bench that holds a line loads it through segment_clocks and the drawn mux2_latch.
+     - Now: ck250_tree at every corner (CK180 to the farthest pin 545, 681 and 441 ps, edges 64 to 81 ps, spare of Y to the ser4 windows at least 288 ps against 150 ps) and div2_start at the farthest pin (capture 3.55, 3.38 and 3.66 ns, CK250B 1005 ps after CK250A), signoff sim on d968fdc; the row retime_margin (574, 356 and 683 ps on the tree of 031ed92).
+   * - T23
+     - mux2_droop was judged with each clock line lumped as 120 fF behind 200 Ω. At the lane's load the run read 63.1 mV at slow against 50 mV.
+     - high
+     - mux2_window drives its four cells through the 1 mm lines, eight taps of segment_clocks and the segment's own local clocks, with the other seven segments' pins taken from the pin count and the run's measured pins. The old 120 fF lumps and the lane_clock mode are gone. The read windows sit where ser4 reads in the lane: P0 opens 780 to 861 ps after CK250A at div2's pin (ck250_tree), and each window runs from 150 ps before the earliest P0 to 150 ps after that P1.
+     - Now: mux2_droop in signoff/mux2.toml at four corners, 34.7, 45.3, 38.9 and 44.6 mV at typical, slow, fast and fast_hot with Y in the read windows at every corner (``signoff run signoff/mux2.toml`` on the tree of ff2fe31, SIGNOFF PASS, the fault mux2_keeper_clock_swap caught at 61.1 mV).
+   * - T24
+     - mux2_window judged droop in cycles whose capture had failed (data 200 ps before CKC against a setup need of 269.5 ps at slow), and its 100 ps setup steps could not resolve the keeper change.
+     - medium
+     - Droop is judged only in cycles whose capture passed at least 50 ps beyond the measured setup or hold need, and the worst droop prints its node, cycle and offset. The setup walk steps 15 ps from 300 ps down to 30 ps and the hold walk down to 240 ps before the edge, both polarities each. scripts/crossed.py prints the setup and hold needs. MNAMKW at 1.0 and 0.3 µm was compared at slow, fast_hot, hot_sf and hot_fs under the tree's first cut, and 0.3 µm was kept (doc/notes/mux2_latch-lane-clock-tree.md).
+     - Now: the same run, setup need 172.4, 227.5, 126.3 and 117.9 ps, worst droop on xdelayed.yb or xdelayed.bl in a judged cycle at every corner.
+   * - T25
+     - The via3 field under each ESD riser holds at most 2 × 3 cuts, about 6.9e7 A/cm² at 2 kV HBM, and the 6e7 A/cm² short-pulse limit was not derived from the kit.
+     - high
+     - The risers carry 27 via1, 14 via2 and 14 via3 cuts over their full height and the straps are 0.71 µm. layout/strap_current.py counts every cut layer from the GDS and holds each metal and via group to a limit from adiabatic heating with the kit's sheet resistance and temperature coefficient over 150 ns (3.43e7 A/cm² for metal1 and metal2), each via held to the lower limit of its two metals.
+     - Now: tests/test_pad_layout.py, which fails on the GDS of 09203f4 (via3 at 1.92 of the limit) and passes on 4ed86d6 (worst 0.95, the metal1 and metal2 straps).
+   * - T26
+     - pad_cap passed at fast only because Magic's low style read PAD-VDD 8 % above nominal (51.10 against 47.16 fF), and slow sat 0.32 fF under 220 fF.
+     - medium to high
+     - Each net pair's nominal wiring is scaled by the corner style over the midpoint of the high and low styles, so a low corner cannot raise a pair, and the cell was re-centred with a PAD to VDD comb. The 5 fF margin was not reached after six recorded attempts, because the bond pad, both junctions and the wiring move together by about 39 fF between the corners (pending pad-cap-margin).
+     - Now: pad_cap 200.00, 219.67 and 180.38 fF in ``signoff run signoff/pad.toml`` on 4ed86d6, SIGNOFF PASS, the fault pad_d2_stripe_count caught at 247.6 to 297.6 fF. Open: the margin, pending pad-cap-margin.
+   * - T27
+     - The lane's link, rail, slots and return_loss benches simulated pad_esd with its nominal wiring at every corner, while the wiring is about two thirds of the pad's capacitance.
+     - high
+     - The same method in link, model, rail, slots, return_loss, segment_skew and retime_window, each of which fails without the wiring table.
+     - Now: the lane's rows at every corner in the CI run named in section 9, and the link at slow with and without corner wiring on 4ed86d6 (192.0 against 191.8 mV, 0 errors).
+
+8 Findings of the clock tree plan review
+========================================
+
+The plan of the 250 MHz latch clock tree (doc/clock_tree.md, first cut at commit 09203f4) was reviewed before design work. The review worked the farthest pin at slow, A/B and true/complement matching, CK250B after CK250A, the start-up from reset and the energy through scratch decks of the plan's own circuit with the extracted mux2_latch, ser4 and pulse_gen. The plan was fixed for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - C1
+     - A two-inverter local buffer adds 130 to 190 ps to every CK250A and CK250B edge against P0. At slow the mux outputs of streams 2 and 3 then change 143 ps before the end of their ser4 window, against the 150 ps that the timing plan requires, and no bench of the plan checked the ser4 windows.
+     - high
+     - One inverting local stage fed from the crossed line instead of two, div2's last driver stage and two clock-input inverters removed, and a check of Y against P0 for both stream pairs added to the tree's own bench.
+     - Now: ck250_tree, spare 450 / 445, 296 / 288 and 374 / 365 ps (streams 0 and 1 / 2 and 3) at typical, slow and fast, and the row retime_margin.
+   * - C2
+     - The plan put the capture edge near 3.71 ns after CLK250 at fast. Measured at the farthest local pin it was 3.774 ns, 26 ps inside the 3.8 ns limit, and div2_start read at div2's own pin would have hidden about 130 ps.
+     - medium
+     - div2_start and ck250_tree read the capture edge at the farthest local pin, and the CLK250 and CLK125 chains were lengthened from L 0.40 to 0.47 µm.
+     - Now: div2_start, 3.55, 3.38 and 3.66 ns at the farthest pin (signoff sim on d968fdc).
+   * - C3
+     - The plan gave true against complement for one edge only. At the farthest pins CK250AB trailed CK250A by 17.0 ps at A's rise and led it by 26.3 ps at A's fall at slow, so the master's n pass gate stayed open 17 ps past capture.
+     - low
+     - Both edges are reported. div2's true and complement taps were resized, ck250buf's P/N set to 3, and the cross-coupled pair kept at a quarter of the driver.
+     - Now: ck250_tree, AB against A +6.3 / −2.0, +11.3 / −4.4 and +6.1 / −2.1 ps at A's rise / fall at typical, slow and fast.
+
+9 Runs
 ======
 
 The runs below cover the findings marked "Now" above. Runs before commit 748a832 were made on the schematic netlists, and later ones on the extracted pulse_gen and ser4.

@@ -11,12 +11,12 @@ word[31:0] ─► lane_logic: PRBS7Q or word ─► 16 lookups ─► segments �
   125 MHz      APB registers, shadow and live tables, training sequencer, PRBS checker     ║
                                                                                            ▼
 CK0/90/180/270 ─► 4 clkbuf ─► pulse_gen ─► 8 ser4 ◄── 32 mux2_latch ◄──────────────────────╝
-     500 MHz          └─► div2 (reset) ─► CK250A/B to the latch muxes, CLK250 and CLK125 to the logic
+     500 MHz          └─► div2 (reset) ─► CK250A/B lines ─► 16 ck250buf ─► latch muxes; CLK250, CLK125 to the logic
 8 ser4 ─► 16 predrv ─► 16 sst_leg ─► TXP/TXN (pad_esd) ─► channel (8 dB at 1 GHz) ─► far end (compression)
 decap across the IP rail, fed through the package's 1 nH and 0.1 Ω in each of VDD and VSS
 ```
 
-The datasheet, `doc/datasheet.md`, gives the pins, registers, training sequence, every row of the specification at each corner with its source, the output at the pad, the budgets and the drawn cells. pulse_gen, ser4, mux2_latch and pad_esd are drawn in Magic by the scripts in `layout/`, and their extracted netlists (capacitance only) stand in every bench and every segment of the lane. The other leaf cells are xschem schematics in `cells/`, and the levels above them (`spice/segment.spice`, `spice/tx_analog.spice`) are hand-written SPICE with estimated wire loads for the routes between blocks. The logic is in `rtl/`, the real-number model around it in `model/`, the C table builder and training firmware in `fw/`, the logic's testbenches in `tb/`, the bench channel and far end in `board/`, the stock OpenROAD flow in `flow/` and the jitter budget in `budget/`.
+The datasheet, `doc/datasheet.md`, gives the pins, registers, training sequence, every row of the specification at each corner with its source, the output at the pad, the budgets and the drawn cells. pulse_gen, ser4, mux2_latch and pad_esd are drawn in Magic by the scripts in `layout/`, and their extracted netlists (capacitance only) stand in every bench and every segment of the lane. The other leaf cells are xschem schematics in `cells/`, and the levels above them (`spice/segment.spice`, `spice/tx_analog.spice`) are hand-written SPICE with estimated wire loads for the routes between blocks. The logic is in `rtl/`, the real-number model around it in `model/`, the 250 MHz latch clock tree's design in `doc/clock_tree.md`, the C table builder and training firmware in `fw/`, the logic's testbenches in `tb/`, the bench channel and far end in `board/`, the stock OpenROAD flow in `flow/` and the jitter budget in `budget/`.
 
 ## 2 Results
 
@@ -64,6 +64,7 @@ The other targets are listed below.
 | `make sweep` | training on the model over 6, 8 and 10 dB and 10, 20 and 30 % compression into `doc/sweep.md` |
 | `make jitter LINK=… SLOTS=… SKEW=…` | the jitter budget from slow-corner runs into `doc/jitter_budget.md`, and the margin scan into `doc/img/bathtub_slow.png` |
 | `make crossed` | the block benches at the four crossed corners into `build/crossed/` |
+| `make retime RUN=…` | the retiming window at the three corners, and its plot into `doc/img/retime_window.png` |
 | `make blocks RUN='…'` | every block bench at the three corners, and the datasheet's block and output tables from that run |
 | `make datasheet RUN='CI run of COMMIT'` | the datasheet's and this page's generated tables from the last `make check` in this folder |
 
@@ -77,14 +78,15 @@ The project needs `signoff`, the sign-off tool installed on the machine; it is n
 | lane | model | block runs and training from reset on the model | training_time, training_done, margin_stretch |
 | lane | slots | clock buffers, dividers, pulse generator, serialiser, predrivers and legs into 100 Ω with the package, 10 mismatch samples a corner | slot_spread |
 | lane | rail | sixteen predrivers and legs, pads, package, grid and decap under a pattern repeating at 100 to 300 MHz | rail_droop, rail_peak (the project's own) |
+| lane | retime_window | one segment's whole 250 MHz domain shifted against the slot pulses, PRBS7 bit errors at its leg | retime_margin (the project's own) |
 | lane | logic | fourteen cases of lane_logic closed around the nominal model, and the Icarus reset test | logic_failures, logic_cases, reset_unknowns |
 | lane | flow | the kit's stock OpenROAD flow on lane_logic, timed at the slow and fast corners with a 5 % derate | route_violations, setup_slack, hold_slack |
 | serialiser | pulse_width, ser4_slots, clocks_stopped | the extracted pulse_gen and ser4 with their loads | pulse_spread, ser4_slot_spread, ser4_stopped_current (the project's own) |
 | pad | pad_cap, pad_hbm | the extracted pad_esd at mid-rail with its wiring at the corner's extraction style, and its diodes at the 2 kV HBM peak | pad_cap |
-| mux2 | mux2_window | the extracted mux2_latch capturing and holding, loaded by ser4, at the three corners and fast_hot (ff, 1.89 V, 85 °C) | mux2_droop |
+| mux2 | mux2_window | the extracted mux2_latch capturing and holding behind the lane's clock tree, read where ser4 reads, at the three corners and fast_hot (ff, 1.89 V, 85 °C) | mux2_droop |
 
 Each configuration plants faults in a copy of the project, each a patch in `tests/faults/` that must turn its item from passed to failed. Rows that are not met yet, and parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## 5 Open items
 
-The routes between blocks, the leaf cells other than the four drawn ones, and the lane's top level are not drawn, and keep their estimated wire loads. The logic is placed and routed by the stock flow for its slack and routing rows only, and its layout is not joined to the analog macro. The source impedance of the SST legs is not trimmed. `signoff/pending` lists what is still open.
+The routes between blocks, the leaf cells other than the four drawn ones, and the lane's top level are not drawn, and keep their estimated wire loads. The logic is placed and routed by the stock flow for its slack and routing rows only, and its layout is not joined to the analog macro. The source impedance of the SST legs is not trimmed. With the latch clock tree, rail_droop at fast sits within 1 mV of its 50 mV limit, and pad_cap holds 180 to 220 fF by less than 1 fF at slow and fast against the project's 5 fF margin. `signoff/pending` lists what is still open.
