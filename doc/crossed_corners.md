@@ -93,4 +93,16 @@ Runs F to H0 drove the clock pins through 120 fF behind 200 Ω. Run I drives the
 
 At hot_fs Y reaches the B value late for the read windows, which now count the tree's delay, so every glitch there is in the B phase.
 
+Run J is the same bench on the clock tree as built (one inverting local stage through segment_clocks), with the read windows where ser4 reads in the lane (section 9.1 of the datasheet) and the walks of 15 ps steps down to 30 ps of setup and 240 ps of hold, `scripts/crossed.py --bench mux2_window --corner hot_sf --corner hot_fs --corner hot_ff --corner cold_slow --jobs 2` on commit 7f53c32. Every cell holds its Y in the read windows and the glitch at hot_fs is gone.
+
+| Figure | hot_sf | hot_fs | hot_ff | cold_slow | Target | Result |
+|---|---|---|---|---|---|---|
+| Y in the read windows, both cell kinds | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | pass |
+| CKC to Y | 208.6 ps | 226.8 ps | 187.6 ps | 235.1 ps | none | report |
+| select to B | 266.1 ps | 260.6 ps | 222.2 ps | 298.5 ps | none | report |
+| setup need | 158.7 ps | 146.1 ps | 121.6 ps | 199.3 ps | none | report |
+| hold need | -55.9 ps | -47.7 ps | -44.8 ps | -75.4 ps | none | report |
+| stored-level droop | 43.3 mV (xdelayed.bl, cycle 31) | 39.7 mV (xdelayed.yb, cycle 49) | 44.7 mV (xdelayed.yb, cycle 47) | 41.9 mV (xdelayed.bl, cycle 25) | ≤ 50 mV | pass |
+| glitches in the read windows | 0 | 0 | 0 | 0 | 0 | pass |
+
 With the keepers the schematic's droop read at most 17.6 mV at the locked and crossed corners. The drawn cell reads more, at most 45.7 mV (slow_rc_low) across the seven crossed corners of run H, after its am pull-down was shortened. The TXP against TXN skew stays inside 10 ps at every crossed corner on the extracted ser4, at most 5.94 ps at hot_fast_low. Run D was made on the clkbuf before its widening, and every bench that holds clkbuf was repeated in run E.
