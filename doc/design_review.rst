@@ -437,3 +437,18 @@ The runs below cover the findings marked "Now" above. Runs before commit 748a832
    * - T14
      - flow bench, CI run of commit ff41ee2
      - the datasheet's flow table: route_violations, setup_slack and hold_slack met, with the figures of the routed block
+   * - T22, C1, C2, C3
+     - ``signoff sim signoff/lane.toml ck250_tree,div2_start --corner C`` on d968fdc, and ck250_tree again on the tree of 031ed92
+     - CK180 to the farthest CKC pin 545, 681 and 441 ps; 20-80 % rise 69.5, 80.5 and 62.0 ps; spare of Y to the ser4 windows 450 / 445, 296 / 288 and 374 / 365 ps; capture 3.55, 3.38 and 3.66 ns after CLK250 at the farthest pin; AB against A +6.3 / −2.0, +11.3 / −4.4 and +6.1 / −2.1 ps (typical, slow, fast)
+   * - T22
+     - ``signoff sim signoff/lane.toml retime_window --corner C -j 1`` on the tree of 031ed92
+     - error-free shifts −781 to +574, −872 to +356 and −683 to +713 ps; retime_margin 574, 356 and 683 ps against 200 ps
+   * - T23, T24
+     - ``signoff run signoff/mux2.toml`` on the tree of ff2fe31, and scripts/crossed.py run J on 7f53c32
+     - SIGNOFF PASS; mux2_droop 34.7, 45.3, 38.9 and 44.6 mV at typical, slow, fast and fast_hot with Y in the read windows at every corner, fault caught at 61.1 mV; crossed corners hot_sf, hot_fs, hot_ff and cold_slow hold every read window at 39.7 to 44.7 mV. The same deck under signoff/lane.toml (make blocks on 43bf8d6) judges one more hold cycle at slow and reads 53.3 mV (pending mux2-droop-hold-edge)
+   * - T25
+     - ``python3 layout/strap_current.py`` and tests/test_pad_layout.py on the GDS of 09203f4 and 4ed86d6
+     - via3 6.93e7 A/cm² (1.92 of the limit) before, every layer at most 0.95 of its limit after
+   * - T26
+     - ``signoff run signoff/pad.toml`` on 4ed86d6
+     - SIGNOFF PASS, pad_cap 200.00, 219.67 and 180.38 fF, fault caught at 247.6 to 297.6 fF; 5 fF margin not reached (pending pad-cap-margin)

@@ -108,6 +108,8 @@ The benches below hold a 250 MHz line. Each takes the lines' loads from segment_
 | slots, rail_clocks | the measured segment and a seven-fold chain of the rest, as in tx_analog |
 | blocks/timing | an eight-fold chain of segment_clocks and mux2_latch, capture read at the local pin |
 | segment_skew | eight segments from spice/segment.spice behind 100 Ω and the 1 mm line |
+| mux2_window | its own segment's segment_clocks with the four cells, and the other seven as one seven-fold segment_clocks with their pins from the pin count |
+| retime_window | the shifted domain's own segment and a seven-fold segment_clocks with seven-fold mux2_latch cells |
 
 The rail bench, which replays the current of rail_clocks, and segment_skew were run with the tree on commit ab741ed, rail at slow and segment_skew at slow and fast on e6832e1 with the same benches. The table compares them with the datasheet's figures before the tree.
 
