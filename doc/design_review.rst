@@ -452,3 +452,6 @@ The runs below cover the findings marked "Now" above. Runs before commit 748a832
    * - T26
      - ``signoff run signoff/pad.toml`` on 4ed86d6
      - SIGNOFF PASS, pad_cap 200.00, 219.67 and 180.38 fF, fault caught at 247.6 to 297.6 fF; 5 fF margin not reached (pending pad-cap-margin)
+   * - T27, T22
+     - ``.ci/run`` on a clean clone of e005d1f, alone on eight cores
+     - lane, serialiser, pad and mux2 SIGNOFF PASS with corner wiring in every lane bench and the clock tree in every segment: 0 errors in 134 symbols at each corner, eye height 229.0, 190.1 and 257.5 mV, width 0.531, 0.531 and 0.547 UI, energy 12.35, 10.30 and 14.89 pJ per bit, rail_droop 41.4, 36.4 and 49.9 mV, retime_margin 574, 356 and 683 ps

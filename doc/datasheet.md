@@ -107,30 +107,30 @@ Every row of the specification is held by `signoff run` on `signoff/lane.toml` (
 | prbs_errors_typical | Symbol errors at the compression output, transistors, typical corner | ≤ 0 symbols | 0 | – | – | transistors, drawn cells extracted |
 | prbs_errors | Symbol errors at the compression output, trained codes, transistors | ≤ 0 symbols | 0 | 0 | 0 | transistors, drawn cells extracted |
 | prbs_symbols | PRBS7Q symbols compared with those sent, transistors | ≥ 127 symbols | 134 | 134 | 134 | transistors, drawn cells extracted |
-| eye_height | Worst of three eye heights, differential, at the compression output, transistors | ≥ 60 mV | 228.9 | 199.6 | 256.9 | transistors, drawn cells extracted |
-| eye_width | Worst of three eye widths at the compression output, transistors | ≥ 0.3 UI | 0.5469 | 0.5469 | 0.5469 | transistors, drawn cells extracted |
-| level_mismatch | Smallest eye height over the mean of three, after training, transistors | ≥ 0.93 | 0.9923 | 0.9845 | 0.9818 | transistors, drawn cells extracted |
-| level_mismatch_stretch | Level mismatch ratio, stretch goal, transistors | ≥ 0.97 (stretch) | 0.9923 | 0.9845 | 0.9818 | transistors, drawn cells extracted |
-| energy | Energy from the 250 MHz inputs to the pads, clock buffers included, transistors | ≤ 80 pJ/bit | 11.6 | – | – | transistors, drawn cells extracted |
-| model_agreement | Largest error of the model's three eye heights against the transistors | ≤ 20 % | 1.086 | 0.317 | 3.067 | model against transistors |
-| slot_spread | Spread of the four slot widths at the pad into 100 ohm, before trim, serialiser and leg with mismatch | ≤ 0.08 UI | 0.03053 | 0.04971 | 0.02096 | transistors, drawn cells extracted, 10 mismatch samples |
+| eye_height | Worst of three eye heights, differential, at the compression output, transistors | ≥ 60 mV | 229 | 190.1 | 257.5 | transistors, drawn cells extracted |
+| eye_width | Worst of three eye widths at the compression output, transistors | ≥ 0.3 UI | 0.5312 | 0.5312 | 0.5469 | transistors, drawn cells extracted |
+| level_mismatch | Smallest eye height over the mean of three, after training, transistors | ≥ 0.93 | 0.9919 | 0.9708 | 0.9872 | transistors, drawn cells extracted |
+| level_mismatch_stretch | Level mismatch ratio, stretch goal, transistors | ≥ 0.97 (stretch) | 0.9919 | 0.9708 | 0.9872 | transistors, drawn cells extracted |
+| energy | Energy from the 250 MHz inputs to the pads, clock buffers included, transistors | ≤ 80 pJ/bit | 12.35 | – | – | transistors, drawn cells extracted |
+| model_agreement | Largest error of the model's three eye heights against the transistors | ≤ 20 % | 2.401 | 2.678 | 2.356 | model against transistors |
+| slot_spread | Spread of the four slot widths at the pad into 100 ohm, before trim, serialiser and leg with mismatch | ≤ 0.08 UI | 0.04009 | 0.05051 | 0.02873 | transistors, drawn cells extracted, 10 mismatch samples |
 | training_time | Word clocks from reset to a trained table, model | ≤ 125000 word clocks | 1392 | 1392 | 1392 | model |
 | training_done | Training ended with the trained flag and no time-out, model | ≥ 1 | 1 | 1 | 1 | model |
-| margin_stretch | Smallest margin per eye at 1e-12 symbol error rate, 1 mV rms noise and 4 ps rms random jitter, model estimate | ≥ 25 mV (stretch) | 89.82 | 74.97 | 97.02 | model |
+| margin_stretch | Smallest margin per eye at 1e-12 symbol error rate, 1 mV rms noise and 4 ps rms random jitter, model estimate | ≥ 25 mV (stretch) | 85.78 | 72.24 | 98.65 | model |
 | logic_failures | Failed checks in the logic bench closed around the model | ≤ 0 | 0 | – | – | RTL (Verilator, Icarus) |
-| logic_cases | Cases run by the logic bench, a calibration that cannot succeed among them | ≥ 6 | 14 | – | – | RTL (Verilator, Icarus) |
+| logic_cases | Cases run by the logic bench (fourteen at ff0ab81), a calibration that cannot succeed among them | ≥ 14 | 14 | – | – | RTL (Verilator, Icarus) |
 | reset_unknowns | Output bits unknown after reset in the Icarus reset test | ≤ 0 | 0 | – | – | RTL (Verilator, Icarus) |
 | route_violations | Routing violations after the kit's stock OpenROAD flow | ≤ 0 | 0 | – | – | routed netlist (OpenROAD) |
 | setup_slack | Worst setup slack at the slow and fast corners with a 5 % derate | ≥ 0 ns | 0.179 | – | – | routed netlist (OpenROAD) |
 | hold_slack | Worst hold slack at the slow and fast corners with a 5 % derate | ≥ 0 ns | 0.1878 | – | – | routed netlist (OpenROAD) |
-| pulse_spread | Spread of the four 1-UI pulse widths at the ser4 inputs, extracted pulse_gen, 0.08 UI | ≤ 40 ps | 0.069 | 0.084 | 0.055 | extracted layout |
+| pulse_spread | Spread of the four 1-UI pulse widths at the ser4 inputs, extracted pulse_gen, 0.08 UI | ≤ 40 ps | 0.07 | 0.084 | 0.055 | extracted layout |
 | ser4_slot_spread | Spread of the four slot widths at Q, extracted ser4, 0.08 UI | ≤ 40 ps | 0.0825 | 0.2063 | 0.0496 | extracted layout |
-| pad_cap | Pad and ESD capacitance at mid-rail, extracted pad_esd with its bond pad, 200 fF +-10 % | ≥ 180 fF, ≤ 220 fF | 184.1 | 219.7 | 180.9 | extracted layout |
-| mux2_droop | Droop of a stored level over its hold time, extracted mux2_latch | ≤ 50 mV | 34.26 | 43.07 | 33.53 | extracted layout |
+| pad_cap | Pad and ESD capacitance at mid-rail, extracted pad_esd with its bond pad, 200 fF +-10 % | ≥ 180 fF, ≤ 220 fF | 200 | 219.7 | 180.4 | extracted layout |
+| mux2_droop | Droop of a stored level over its hold time, extracted mux2_latch | ≤ 50 mV | 34.66 | 45.25 | 38.93 | extracted layout |
 
 slot_spread gives the worst of its samples.
 
-Generated by scripts/datasheet_tables.py from the CI run of f7e8a45.
+Generated by scripts/datasheet_tables.py from the CI run of e005d1f.
 <!-- spec-table end -->
 
 mux2_droop is also judged at fast_hot (ff, 1.89 V, 85 °C, resistance and capacitance low), where the same CI run reads 41.18 mV. pad_esd's wiring is scaled to the corner in every bench that holds the cell. Each net pair's nominal extraction is multiplied by the corner style's value over the midpoint of Magic's high and low styles, so the slow corner never reads a pair below nominal and the fast corner never above it. A pair whose high style reads below its low style stays at nominal.
@@ -144,17 +144,17 @@ The link bench carries 168 Gray-coded PRBS7 symbols through the whole transistor
 <!-- link-table begin -->
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Eye heights, bottom / middle / top | 228.9 / 231.3 / 231.7 mV | 199.6 / 203.1 / 205.5 mV | 256.9 / 269.5 / 258.6 mV |
-| Eye widths, bottom / middle / top | 0.547 / 0.547 / 0.594 UI | 0.547 / 0.547 / 0.578 UI | 0.547 / 0.547 / 0.594 UI |
-| Model eye heights, same symbols | 232.8 / 237.2 / 233.2 mV | 208.0 / 210.0 / 209.0 mV | 262.4 / 273.3 / 260.8 mV |
-| Model eye error against transistors | 1.1 % | 0.3 % | 3.1 % |
-| Energy per bit | 11.60 pJ | 9.67 pJ | 14.02 pJ |
-| IP rail, lowest and highest | 1.780 to 1.807 V | 1.692 to 1.718 V | 1.867 to 1.896 V |
-| Latency, sampling phase | 11 UI, 0.922 UI | 11 UI, 0.703 UI | 12 UI, 0.062 UI |
+| Eye heights, bottom / middle / top | 229.0 / 231.0 / 232.6 mV | 190.1 / 195.4 / 201.9 mV | 257.5 / 265.6 / 259.4 mV |
+| Eye widths, bottom / middle / top | 0.531 / 0.547 / 0.594 UI | 0.531 / 0.547 / 0.578 UI | 0.547 / 0.547 / 0.594 UI |
+| Model eye heights, same symbols | 236.0 / 239.3 / 232.3 mV | 200.5 / 205.5 / 208.3 mV | 263.1 / 274.5 / 262.4 mV |
+| Model eye error against transistors | 2.4 % | 2.7 % | 2.4 % |
+| Energy per bit | 12.35 pJ | 10.30 pJ | 14.89 pJ |
+| IP rail, lowest and highest | 1.776 to 1.808 V | 1.690 to 1.716 V | 1.863 to 1.897 V |
+| Latency, sampling phase | 11 UI, 0.828 UI | 11 UI, 0.547 UI | 11 UI, 0.984 UI |
 | Symbols sent, compared | 168, 134 | 168, 134 | 168, 134 |
-| CPU time of the transistor lane | 13.7 min | 13.3 min | 15.1 min |
+| CPU time of the transistor lane | 11.1 min | 10.4 min | 12.0 min |
 
-Generated by scripts/datasheet_tables.py from the CI run of f7e8a45.
+Generated by scripts/datasheet_tables.py from the CI run of e005d1f.
 <!-- link-table end -->
 
 The model's eyes are read at the transistor lane's latency and sampling phase, and the model takes an ideal supply while the rail at the IP sags under the package, so it reads each eye a few percent away from the transistors. The CI run shared the machine's cores with the flow's threads and other runs, so its CPU times are higher than those of a run alone. The eyes below were drawn by the link runs of the same CI run.
@@ -174,13 +174,13 @@ The model bench trains from reset on the model at each corner and measures the m
 |---|---|---|---|
 | Word clocks from reset release to trained | 1392 | 1392 | 1392 |
 | Trained flag, iterations | 1, 3 | 1, 3 | 1, 3 |
-| Eye heights, bottom / middle / top | 232.8 / 237.2 / 233.2 mV | 208.0 / 209.0 / 209.0 mV | 262.4 / 273.3 / 260.8 mV |
-| Eye width | 0.531 UI | 0.547 UI | 0.547 UI |
-| Level mismatch ratio | 0.993 | 0.997 | 0.982 |
-| Margin at 1e-12, bottom / middle / top | 89.8 / 97.0 / 95.0 mV | 75.0 / 84.1 / 82.4 mV | 97.0 / 109.5 / 102.6 mV |
-| CPU time, block runs and model | 0.43 + 0.01 min | 0.40 + 0.01 min | 0.40 + 0.01 min |
+| Eye heights, bottom / middle / top | 236.0 / 239.3 / 232.3 mV | 200.5 / 205.5 / 208.3 mV | 263.1 / 274.5 / 262.4 mV |
+| Eye width | 0.547 UI | 0.547 UI | 0.547 UI |
+| Level mismatch ratio | 0.985 | 0.979 | 0.984 |
+| Margin at 1e-12, bottom / middle / top | 85.8 / 96.9 / 90.9 mV | 72.2 / 82.0 / 81.3 mV | 98.7 / 111.1 / 103.4 mV |
+| CPU time, block runs and model | 0.29 + 0.01 min | 0.29 + 0.01 min | 0.40 + 0.01 min |
 
-Generated by scripts/datasheet_tables.py from the CI run of f7e8a45.
+Generated by scripts/datasheet_tables.py from the CI run of e005d1f.
 <!-- model-table end -->
 
 The training trace below is a training from reset at typical on the model, drawn by `make trace` on commit fed26cc. Each iteration is one report window, one fit and one commit.
@@ -195,13 +195,13 @@ The slots bench runs the clock buffers with their real loads, div2, pulse_gen lo
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Mismatch samples | 10 | 10 | 10 |
-| Slot width spread, worst sample | 0.0305 UI | 0.0497 UI | 0.0210 UI |
-| IP rail, lowest and highest of all samples | 1.784 to 1.805 V | 1.697 to 1.713 V | 1.872 to 1.896 V |
+| Slot width spread, worst sample | 0.0401 UI | 0.0505 UI | 0.0287 UI |
+| IP rail, lowest and highest of all samples | 1.780 to 1.806 V | 1.693 to 1.714 V | 1.868 to 1.897 V |
 
-Generated by scripts/datasheet_tables.py from the CI run of f7e8a45.
+Generated by scripts/datasheet_tables.py from the CI run of e005d1f.
 <!-- slots-table end -->
 
-The slow corner's worst sample is over the plan's design target of 0.04 UI, though well inside the row's 0.08 UI, and stands in `signoff/pending`. The drawn pulse_gen and ser4 alone hold the rows pulse_spread, ser4_slot_spread and ser4_stopped_current in `signoff/serialiser.toml` (section 6), and their bench figures are in section 11.
+The worst samples at typical and slow are over the plan's design target of 0.04 UI, though well inside the row's 0.08 UI, and stand in `signoff/pending`. Before the latch clock tree the same bench read 0.0305 and 0.0497 UI at typical and slow (CI run of f7e8a45); the tree's current on the shared rail is the likely cause of the rise at typical, which no run has isolated. The drawn pulse_gen and ser4 alone hold the rows pulse_spread, ser4_slot_spread and ser4_stopped_current in `signoff/serialiser.toml` (section 6), and their bench figures are in section 11.
 
 ### 9.1 Latch clock tree
 
@@ -244,10 +244,10 @@ Four leaf cells are drawn in Magic by short scripts in `layout/` (`make layout`)
 |---|---|---|---|---|---|
 | pulse_gen | 112.40 × 19.61 µm | 2203.6 µm² | 480.4 fF | 184 | signoff/serialiser.toml |
 | ser4 | 29.98 × 30.00 µm | 899.2 µm² | 169.4 fF | 68 | signoff/serialiser.toml |
-| pad_esd | 64.00 × 85.73 µm | 5486.7 µm² | 154.4 fF | 16 | signoff/pad.toml |
+| pad_esd | 64.00 × 86.83 µm | 5557.1 µm² | 176.4 fF | 16 | signoff/pad.toml |
 | mux2_latch | 33.10 × 12.60 µm | 417.1 µm² | 67.7 fF | 35 | signoff/mux2.toml |
 
-Generated by scripts/datasheet_tables.py from the CI run of f7e8a45.
+Generated by scripts/datasheet_tables.py from the CI run of e005d1f.
 <!-- cells-table end -->
 
 Every drawn cell's layout, floorplan, wiring and attempts are described in its note (`doc/notes/layout-pulse_gen.md`, `layout-ser4.md`, `pad_esd-drawn.md` with `pad_esd-opening-and-straps.md`, and `layout-mux2_latch.md`). The plots below come from `make layout-png`.
@@ -297,7 +297,7 @@ Each block has a plain ngspice testbench in `benches/`, run with `signoff sim si
 Generated by scripts/datasheet_tables.py --blocks from signoff sim on 43bf8d6.
 <!-- blocks-table end -->
 
-Two figures miss their plan targets, and stand in `signoff/pending`; no row of the specification judges them. TXP against TXN is over 10 ps at slow and fast, since ser4's stopped-clock keepers slow Q and QB unequally (`doc/notes/ser4-stopped-clocks.md`), and the jitter budget of section 13 counts it. The slot spread at slow is over the plan's design target of 0.04 UI (section 9). clkbuf's rise at slow, 60.6 ps before the clock tree, now reads 59.4 ps. div2's clock inputs and the bench's loads (the real dividers and eight ser4) changed together, and no run has isolated which moved it. mux2_window drives its cells through the lane's clock tree and judges Y where ser4 reads in the lane (section 9.1), so its clock to Y is printed beside the read-window result and judged by it. Its droop at slow under this configuration, 53.3 mV, comes from a hold cycle whose data edge lies 34 ps before CKC, just over 50 ps beyond the hold need. The same deck under `signoff/mux2.toml` measures a hold need 4 ps shorter, leaves that cycle out and reads 45.3 mV, which is the judged row. The master therefore holds within 50 mV at slow only for data edges more than about 50 ps from the aperture, which the lane's SEG window (0.5 ns either side of capture) keeps, and the case stands in `signoff/pending`. The pulses are 16 to 25 ps shorter than one UI, against 7 to 10 ps at commit 0dafecc, before the stopped-clock repair; the slot widths at the pad, which the slots bench measures, stay within the slot_spread row.
+Two figures miss their plan targets, and stand in `signoff/pending`; no row of the specification judges them. TXP against TXN is over 10 ps at slow and fast, since ser4's stopped-clock keepers slow Q and QB unequally (`doc/notes/ser4-stopped-clocks.md`), and the jitter budget of section 13 counts it. The slot spread at typical and slow is over the plan's design target of 0.04 UI (section 9). clkbuf's rise at slow, 60.6 ps before the clock tree, now reads 59.4 ps. div2's clock inputs and the bench's loads (the real dividers and eight ser4) changed together, and no run has isolated which moved it. mux2_window drives its cells through the lane's clock tree and judges Y where ser4 reads in the lane (section 9.1), so its clock to Y is printed beside the read-window result and judged by it. Its droop at slow under this configuration, 53.3 mV, comes from a hold cycle whose data edge lies 34 ps before CKC, just over 50 ps beyond the hold need. The same deck under `signoff/mux2.toml` measures a hold need 4 ps shorter, leaves that cycle out and reads 45.3 mV, which is the judged row. The master therefore holds within 50 mV at slow only for data edges more than about 50 ps from the aperture, which the lane's SEG window (0.5 ns either side of capture) keeps, and the case stands in `signoff/pending`. The pulses are 16 to 25 ps shorter than one UI, against 7 to 10 ps at commit 0dafecc, before the stopped-clock repair; the slot widths at the pad, which the slots bench measures, stay within the slot_spread row.
 
 ### 11.1 Output at the pad
 
@@ -346,12 +346,12 @@ The IP rail is decoupled by twelve decap slices (section 2). The package (1 nH a
 <!-- rail-table begin -->
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Largest dip below the supply, at the repeat rate | 37.1 mV at 125 MHz | 32.5 mV at 154 MHz | 45.0 mV at 125 MHz |
-| Largest rise above the supply, at the repeat rate | 22.8 mV at 125 MHz | 19.8 mV at 143 MHz | 26.1 mV at 125 MHz |
-| Clock and serialiser current, replayed | 6.74 mA | 6.41 mA | 7.18 mA |
-| CPU time | 3.5 min | 3.8 min | 3.9 min |
+| Largest dip below the supply, at the repeat rate | 41.4 mV at 125 MHz | 36.4 mV at 143 MHz | 49.9 mV at 125 MHz |
+| Largest rise above the supply, at the repeat rate | 24.0 mV at 125 MHz | 21.3 mV at 143 MHz | 28.0 mV at 125 MHz |
+| Clock and serialiser current, replayed | 8.40 mA | 7.96 mA | 9.01 mA |
+| CPU time | 2.4 min | 2.4 min | 2.4 min |
 
-Generated by scripts/datasheet_tables.py from the CI run of f7e8a45.
+Generated by scripts/datasheet_tables.py from the CI run of e005d1f.
 <!-- rail-table end -->
 
 The link and slots benches also feed the IP through the package, with the bench's own sources on their own supply, and print the rail's lowest and highest voltage at the IP.
@@ -372,14 +372,14 @@ The energy per bit is the IP rail's supply energy over the compared symbols of t
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Supply | 1.80 V | 1.71 V | 1.89 V |
-| Measured supply power | 46.4 mW | 38.7 mW | 56.1 mW |
+| Measured supply power | 49.4 mW | 41.2 mW | 59.5 mW |
 | SST DAC, settled, from the codes sent | 25.9 mW | 20.1 mW | 33.1 mW |
-| Switching, the difference | 20.5 mW | 18.5 mW | 23.0 mW |
-| Measured energy per bit | 11.60 pJ | 9.67 pJ | 14.02 pJ |
+| Switching, the difference | 23.5 mW | 21.1 mW | 26.5 mW |
+| Measured energy per bit | 12.35 pJ | 10.30 pJ | 14.89 pJ |
 | SST DAC share | 6.48 pJ | 5.04 pJ | 8.27 pJ |
-| Switching share | 5.13 pJ | 4.63 pJ | 5.76 pJ |
+| Switching share | 5.87 pJ | 5.27 pJ | 6.62 pJ |
 
-Generated by scripts/datasheet_tables.py from the CI run of f7e8a45.
+Generated by scripts/datasheet_tables.py from the CI run of e005d1f.
 <!-- energy-table end -->
 
 ## 13 Jitter budget
@@ -457,9 +457,9 @@ The stock OpenROAD flow for lane_logic is in `flow/` (`make flow`), and it is th
 | Utilisation | 48.8 % |
 | Detailed routing violations | 0 |
 | Detailed routing passes, routing calls | 13, 3 |
-| Threads, wall time, CPU time | 8, 13.7 min, 52.0 min |
+| Threads, wall time, CPU time | 8, 13.2 min, 42.9 min |
 
-Generated by scripts/datasheet_tables.py from the CI run of f7e8a45.
+Generated by scripts/datasheet_tables.py from the CI run of e005d1f.
 <!-- flow-table end -->
 
 In the two-core CI run of 974f3ba, alone on the machine, the flow on two threads took 26.1 minutes of wall time and 41.9 CPU minutes, with 0 route violations, setup slack +0.179 / +0.665 ns and hold slack +0.416 / +0.188 ns at slow / fast (`doc/notes/ci-two-cores.md`).
