@@ -197,6 +197,15 @@ def prepare_run_dir(root, run_dir, header, netlist):
         f"setcs sourcepath = ( $sourcepath '{root}' )\n")
 
 
+def prepare_corner_run(root):
+    # run folder with the corner's header and the cells, pad_esd's wiring
+    # scaled to the corner's capacitance
+    run_dir = Path(env("SIGNOFF_DIR"))
+    netlist, scaled, pad_ff = corner_netlist(root, run_dir, env("SIGNOFF_NETLIST"), env("SIGNOFF_CAP"))
+    prepare_run_dir(root, run_dir, env("SIGNOFF_HEADER"), netlist)
+    return run_dir, scaled, pad_ff
+
+
 def start_ngspice(deck, run_dir):
     log = open(run_dir / f"{deck.stem}.log", "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log,
@@ -468,10 +477,8 @@ def main(argv):
     bench = argv[0]
     root = Path.cwd()
     try:
-        run_dir = Path(env("SIGNOFF_DIR"))
+        run_dir, _, pad_ff = prepare_corner_run(root)
         vdd = float(env("SIGNOFF_VDD"))
-        netlist, _, pad_ff = corner_netlist(root, run_dir, env("SIGNOFF_NETLIST"), env("SIGNOFF_CAP"))
-        prepare_run_dir(root, run_dir, env("SIGNOFF_HEADER"), netlist)
 
         # The link deck holds the nominal channel and far end, so a swept
         # point runs on the model alone.

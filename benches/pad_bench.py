@@ -5,13 +5,12 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from lane import LaneError, env, finish_ngspice, prepare_run_dir, start_ngspice
-from pad_wiring import WiringError, corner_netlist
+from lane import LaneError, env, finish_ngspice, prepare_corner_run, start_ngspice
+from pad_wiring import WiringError
 
 BENCHES     = Path("benches")
 FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$",
@@ -99,10 +98,7 @@ def main(argv):
     settings = DECKS[bench]
     root = Path.cwd()
     try:
-        run_dir = Path(env("SIGNOFF_DIR"))
-        netlist, scaled, pad_ff = corner_netlist(root, run_dir, env("SIGNOFF_NETLIST"),
-                                                 env("SIGNOFF_CAP"))
-        prepare_run_dir(root, run_dir, env("SIGNOFF_HEADER"), netlist)
+        run_dir, scaled, pad_ff = prepare_corner_run(root)
         deck = run_dir / f"{bench}.sp"
         deck.write_text(run_deck((root / BENCHES / deck.name).read_text(),
                                  Path(env("SIGNOFF_HEADER")).read_text()))

@@ -12,9 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import (LaneError, child_cpu_s, env, finish_ngspice, prepare_run_dir, stage,
+from lane import (LaneError, child_cpu_s, env, finish_ngspice, prepare_corner_run, stage,
                   start_ngspice)
-from pad_wiring import WiringError, corner_netlist
+from pad_wiring import WiringError
 
 UI             = 500e-12
 EDGE           = 80e-12
@@ -241,11 +241,9 @@ def run_deck(root, run_dir, name):
 def main():
     root = Path.cwd()
     try:
-        run_dir = Path(env("SIGNOFF_DIR"))
+        run_dir, _, pad_ff = prepare_corner_run(root)
         vdd = float(env("SIGNOFF_VDD"))
         corner = env("SIGNOFF_CORNER")
-        netlist, _, pad_ff = corner_netlist(root, run_dir, env("SIGNOFF_NETLIST"), env("SIGNOFF_CAP"))
-        prepare_run_dir(root, run_dir, env("SIGNOFF_HEADER"), netlist)
         start = child_cpu_s()
 
         stage(f"rail at {corner}: clock and serialiser current, 24 ns")

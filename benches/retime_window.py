@@ -11,9 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from lane import (LaneError, child_cpu_s, env, finish_ngspice, prepare_run_dir, stage,
+from lane import (LaneError, child_cpu_s, env, finish_ngspice, prepare_corner_run, stage,
                   start_ngspice)
-from pad_wiring import WiringError, corner_netlist
+from pad_wiring import WiringError
 from rail import read_columns
 from slots_post import crossings as interpolated_crossings
 
@@ -429,10 +429,8 @@ def write_table(path, steps):
 def main():
     root = Path.cwd()
     try:
-        run_dir = Path(env("SIGNOFF_DIR"))
+        run_dir, _, _ = prepare_corner_run(root)
         vdd = float(env("SIGNOFF_VDD"))
-        netlist, _, _ = corner_netlist(root, run_dir, env("SIGNOFF_NETLIST"), env("SIGNOFF_CAP"))
-        prepare_run_dir(root, run_dir, env("SIGNOFF_HEADER"), netlist)
         kit = Path(env("PDK_ROOT")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
         (run_dir / "retime_cells.spice").write_text(f".include {kit / 'sky130_fd_sc_hd.spice'}\n")
         start = child_cpu_s()
