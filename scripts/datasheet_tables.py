@@ -144,7 +144,9 @@ def spec_table(signoff_dir):
             lines.append(f"| {row['name']} | {about} | {limit_text(row)} | "
                          + " | ".join(cells) + f" | {source} |")
     lines.append("")
-    lines.append("slot_spread gives the worst of its samples.")
+    lines.append("slot_spread gives the worst of its samples. An eye's width is the span of sampling "
+                 "phases over which it has any vertical opening, which is wider than its opening at a "
+                 "fixed decision threshold.")
     if missing:
         lines.append("Not run: " + ", ".join(missing) + ".")
     return lines
