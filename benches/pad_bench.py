@@ -23,6 +23,7 @@ DECKS = {
     "return_loss": {"figures": ["sdd22_db_1ghz", "zdiff_1mhz_ohm", "zdiff_1ghz_ohm", "side_ohm",
                                 "swing_vppd", "common_mode_v", "edge_rise_ps", "edge_fall_ps"]},
     "slots":       {"figures": [], "post": BENCHES / "slots_post.py"},
+    "clock_start": {"figures": ["clk250_edges", "pulses_min", "ck_pin_swing_v"]},
     "segment_skew": {"figures": ["seg_skew_ps", "txp_txn_skew_ps", "ser4_q_qb_skew_ps"]},
 }
 

@@ -19,29 +19,30 @@ xcb2 CK180 ck180_b VDD VSS clkbuf
 xcb3 CK270 ck270_b VDD VSS clkbuf
 
 * clock route, 300 um each (wire estimate)
-cw_ck0a   ck0_b   VSS 30f
-rw_ck0    ck0_b   ck0   30
-cw_ck0b   ck0     VSS 30f
-cw_ck90a  ck90_b  VSS 30f
-rw_ck90   ck90_b  ck90  30
-cw_ck90b  ck90    VSS 30f
-cw_ck180a ck180_b VSS 30f
-rw_ck180  ck180_b ck180 30
-cw_ck180b ck180   VSS 30f
-cw_ck270a ck270_b VSS 30f
-rw_ck270  ck270_b ck270 30
-cw_ck270b ck270   VSS 30f
+* SPICE nets ignore case, so no route may share a name with a pin.
+cw_ck0a   ck0_b       VSS         30f
+rw_ck0    ck0_b       ck0_route   30
+cw_ck0b   ck0_route   VSS         30f
+cw_ck90a  ck90_b      VSS         30f
+rw_ck90   ck90_b      ck90_route  30
+cw_ck90b  ck90_route  VSS         30f
+cw_ck180a ck180_b     VSS         30f
+rw_ck180  ck180_b     ck180_route 30
+cw_ck180b ck180_route VSS         30f
+cw_ck270a ck270_b     VSS         30f
+rw_ck270  ck270_b     ck270_route 30
+cw_ck270b ck270_route VSS         30f
 
 * ------------------------------------------------------------------------------
 * Pulse generator and divider
 * ------------------------------------------------------------------------------
 
-xpg ck0 ck90 ck180 ck270 p0_d p1_d p2_d p3_d pb0_d pb1_d pb2_d pb3_d VDD VSS pulse_gen
+xpg ck0_route ck90_route ck180_route ck270_route p0_d p1_d p2_d p3_d pb0_d pb1_d pb2_d pb3_d VDD VSS pulse_gen
 
 * The dummy divider loads CK90 and CK270 exactly as div2 loads CK0 and CK180,
 * so the four clkbufs and their pulse edges stay matched. Its outputs are open.
-xdiv  RST_N ck0  ck180 ck250a_d ck250ab_d ck250b_d ck250bb_d clk250_d clk125_d VDD VSS div2
-xdivd RST_N ck90 ck270 dum_a    dum_ab    dum_b    dum_bb    dum_250  dum_125  VDD VSS div2
+xdiv  RST_N ck0_route  ck180_route ck250a_d ck250ab_d ck250b_d ck250bb_d clk250_d clk125_d VDD VSS div2
+xdivd RST_N ck90_route ck270_route dum_a    dum_ab    dum_b    dum_bb    dum_250  dum_125  VDD VSS div2
 
 * pulse route to eight segments, 250 um each (wire estimate)
 cw_p0a  p0_d  VSS 25f

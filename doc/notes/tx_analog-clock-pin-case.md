@@ -1,0 +1,25 @@
+# tx_analog: clock routes named as their pins
+
+## 1 Failure
+
+With each phase pin of tx_analog driven by a kit clock buffer (sky130_fd_sc_hd__clkbuf_4 on its own rail behind the package), the divider made no CLK250 edge and pulse_gen no pulse after reset at any corner. The pins sat near mid-rail or near VDD and moved by 0.06 to 0.19 V.
+
+## 2 Cause
+
+The routes from the four clkbufs to pulse_gen and the dividers were named ck0, ck90, ck180 and ck270, and the pins CK0 to CK270. SPICE nets ignore case, so each route was its own pin. Every clkbuf then drove its own input through the 30 Ω route, and pulse_gen and both dividers hung on the raw pin. The link bench drove the pins from 50 Ω pulse sources, which out-pulled the clkbufs through the route, so the lane ran while the clkbufs fought the sources on every edge. The block benches that hold the clock section (clkbuf_edge, ck250_tree, slots, rail_clocks) wire it with their own input names and never instantiate tx_analog.
+
+## 3 Fix
+
+The routes are now ck0_route to ck270_route. The clkbuf, pulse_gen, div2 and dummy divider structure is unchanged. The clock_start bench drives the pins from kit clock buffers and holds the rows clock_start_clk250 (at least 2 full-swing CLK250 rises in the 11.3 ns after reset) and clock_start_pulses (at least 5 full-swing pulses on each of P0 to P3 and PB0 to PB3). tests/test_net_names.py fails where two nets of a subcircuit in spice/ or the cell netlists differ only in case.
+
+## 4 Runs
+
+`signoff sim signoff/lane.toml clock_start --corner typical,slow,fast -j 3` on the tree of this fix, and on the same tree with tx_analog as it was before it, gave the figures below.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| CLK250 rises after reset, before / after | 0 / 3 | 0 / 3 | 0 / 3 |
+| Fewest slot pulses after reset, before / after | 0 / 5 | 0 / 5 | 0 / 5 |
+| Smallest swing of a phase pin, before / after | 0.069 / 1.877 V | 0.063 / 1.792 V | 0.187 / 1.955 V |
+
+The three corners of the bench after the fix took 4.9 CPU minutes in all, run beside the three corners before it.
