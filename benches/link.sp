@@ -335,12 +335,12 @@ xfe  rxp rxn fe_x fe_y far_end c=0.2
 * Run
 * ------------------------------------------------------------------------------
 
-* KLU and a relative tolerance of 4e-3 cut the run to about half of the
-* default's time; doc/notes/link-run-time.md has the figures. At that tolerance
-* the fast corner stopped on a time step, at 30 ns until gmin was raised to
-* 1e-11 S, and at 78 ns once the package model was in, until it was raised to
-* 1e-10 S (100 pA at 1 V, far below any leakage that matters here).
-.options method=trap klu reltol=4e-3 trtol=15 gmin=1e-10
+* KLU and a relative tolerance of 2e-3 keep the run well under the default's
+* time (doc/notes/link-run-time.md). The extracted pad diodes' internal nodes
+* stop looser runs on a time step: at 4e-3 the fast corner needed gmin raised
+* to 1e-10 S (100 pA at 1 V, far below any leakage that matters here), and
+* typical still stopped at 64.4 ns.
+.options method=trap klu reltol=2e-3 trtol=15 gmin=1e-10
 
 .control
 set num_threads=1

@@ -333,6 +333,11 @@ The lane at commit ff0ab81 was reviewed as built, with ``.ci/run`` rerun on a cl
      - high
      - The same method in link, model, rail, slots, return_loss, segment_skew and retime_window, each of which fails without the wiring table.
      - Now: the lane's rows at every corner in the CI run named in section 9, and the link at slow with and without corner wiring on 4ed86d6 (192.0 against 191.8 mV, 0 errors).
+   * - T28
+     - On 33edbd6 tx_analog's routes ck0 to ck270 were its pins to SPICE, so each clkbuf drove its own input and the lane never started from kit clock buffers.
+     - high
+     - Routes renamed ck0_route to ck270_route.
+     - Now: rows clock_start_clk250 and clock_start_pulses; tests/test_net_names.py.
 
 8 Findings of the clock tree plan review
 ========================================

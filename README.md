@@ -78,6 +78,7 @@ The project needs `signoff`, the sign-off tool installed on the machine; it is n
 | lane | model | block runs and training from reset on the model | training_time, training_done, margin_stretch |
 | lane | slots | clock buffers, dividers, pulse generator, serialiser, predrivers and legs into 100 Ω with the package, 10 mismatch samples a corner | slot_spread |
 | lane | rail | sixteen predrivers and legs, pads, package, grid and decap under a pattern repeating at 100 to 300 MHz | rail_droop, rail_peak (the project's own) |
+| lane | clock_start | tx_analog's four phase pins driven by kit clock buffers on their own rail, reset released, SEG held | clock_start_clk250, clock_start_pulses (the project's own) |
 | lane | retime_window | one segment's whole 250 MHz domain shifted against the slot pulses, PRBS7 bit errors at its leg | retime_margin (the project's own) |
 | lane | logic | fourteen cases of lane_logic closed around the nominal model, and the Icarus reset test | logic_failures, logic_cases, reset_unknowns |
 | lane | flow | the kit's stock OpenROAD flow on lane_logic, timed at the slow and fast corners with a 5 % derate | route_violations, setup_slack, hold_slack |

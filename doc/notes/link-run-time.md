@@ -22,3 +22,5 @@ The relaxed tolerance reads the worst eye 5 mV lower, its width 0.016 UI wider a
 The first CI run at 4e-3 stopped at 30.1 ns at the fast corner with "timestep too small", blamed on a pad ESD diode. The same 33 ns at fast passed with gmin raised from 1e-12 to 1e-11 S, with rshunt of 1e12 ohm, with the tolerance at 3e-3, or with the gear method, and failed again unchanged. gmin of 1e-11 S was kept, because it was the cheapest of the four; it adds 10 pA at 1 V across each junction, far below the leakage of the dynamic nodes.
 
 With the package model in place the fast run stopped again at 78 ns, and gmin is now 1e-10 S (doc/notes/link-fast-time-step.md).
+
+Once tx_analog's clock routes were separated from its pins, the typical run stopped at 64.4 ns at 4e-3 with "timestep too small" in an extracted pad diode, with trtol 15 and with trtol 7, while the pads sat 0.8 V inside the rails. The tolerance is now 2e-3 (doc/notes/tx_analog-clock-pin-case.md).

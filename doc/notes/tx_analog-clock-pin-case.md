@@ -14,7 +14,7 @@ The routes are now ck0_route to ck270_route. The clkbuf, pulse_gen, div2 and dum
 
 ## 4 Runs
 
-`signoff sim signoff/lane.toml clock_start --corner typical,slow,fast -j 3` on the tree of this fix, and on the same tree with tx_analog as it was before it, gave the figures below.
+`signoff sim signoff/lane.toml clock_start --corner typical,slow,fast -j 3` on 047936b, and on the same tree with tx_analog as it was before it, gave the figures below.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -23,3 +23,27 @@ The routes are now ck0_route to ck270_route. The clkbuf, pulse_gen, div2 and dum
 | Smallest swing of a phase pin, before / after | 0.069 / 1.877 V | 0.063 / 1.792 V | 0.187 / 1.955 V |
 
 The three corners of the bench after the fix took 4.9 CPU minutes in all, run beside the three corners before it.
+
+## 5 Link bench
+
+With the routes separated, the link bench at typical stopped at 64.4 ns with "timestep too small" in the extracted pad diode xtx.xpadp.x0, at the same time on a rerun and with trtol 7. The pads were at least 0.53 V inside the rails there, so no diode conducted, and the stop is the diodes' picoohm internal nodes (doc/notes/slots-pad-diode.md). Copies of the typical deck were run side by side with one setting changed each. The results are listed below.
+
+| Setting | Result |
+|---|---|
+| reltol 4e-3, trtol 15 (as before) | stops at 64.4 ns |
+| reltol 4e-3, trtol 7 | stops at 64.4 ns |
+| reltol 2e-3 | runs through, 21.4 CPU minutes beside five other runs |
+| method gear | runs through, 21.3 CPU minutes beside five other runs |
+| sparse solver in place of KLU | at 81 ns when the others had finished, ended there |
+
+The tighter tolerance was kept. `signoff sim signoff/lane.toml link` with it on the tree of the commit that sets it gave the figures below, beside two other runs.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Symbol errors, compared | 0 of 134 | 0 of 134 | 0 of 134 |
+| Worst eye height | 231.9 mV | 192.5 mV | 259.7 mV |
+| Level mismatch ratio | 0.996 | 0.969 | 0.988 |
+| Energy per bit | 12.35 pJ | 10.30 pJ | 14.88 pJ |
+| CPU time of the transistor lane | 18.1 min | 21.7 min | 19.6 min |
+
+Energy per bit moved by less than 0.01 pJ from the CI run of e005d1f, so the clkbufs' fight with the bench sources had cost little.
