@@ -36,7 +36,7 @@ With the routes separated, the link bench at typical stopped at 64.4 ns with "ti
 | method gear | runs through, 21.3 CPU minutes beside five other runs |
 | sparse solver in place of KLU | at 81 ns when the others had finished, ended there |
 
-The tighter tolerance was kept. `signoff sim signoff/lane.toml link` with it on the tree of the commit that sets it gave the figures below, beside two other runs.
+The tighter tolerance was kept. `signoff sim signoff/lane.toml link` with it on e207f01 gave the figures below, beside two other runs.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
