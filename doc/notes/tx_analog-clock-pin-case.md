@@ -47,3 +47,5 @@ The tighter tolerance was kept. `signoff sim signoff/lane.toml link` with it on 
 | CPU time of the transistor lane | 18.1 min | 21.7 min | 19.6 min |
 
 Energy per bit moved by less than 0.01 pJ from the CI run of e005d1f, so the clkbufs' fight with the bench sources had cost little.
+
+At slow the tighter tolerance reads the level mismatch ratio 0.969 against 0.973 at 4e-3 on the same tree, under the stretch goal of 0.97, which gates nothing (pending level-mismatch-stretch-slow). The CI run of 6a374db gave the same figures at every corner.
