@@ -141,16 +141,17 @@ xfe  rxp rxn fe_x fe_y far_end c=0.2
 * Run and measures
 * ------------------------------------------------------------------------------
 
-* the link bench's solver settings
+* KLU and gmin as in the link bench; counting full-swing edges needs no
+* tighter tolerance than 4e-3
 .options method=trap klu reltol=4e-3 trtol=15 gmin=1e-10
 
 .control
 set num_threads=1
 tran 25p 14n
 
-* Full-swing edges after reset. An edge counts where it crosses both 20 and
-* 80 % of the bench rail, so a pin that only wobbles counts none. P0 to P3
-* open a slot on their rise, PB0 to PB3 on their fall.
+* Full-swing edges after reset. Edges are counted at 20 and 80 % of the bench
+* rail and the smaller count is kept, so a pin that only wobbles counts none.
+* P0 to P3 open a slot on their rise, PB0 to PB3 on their fall.
 let release = 2.7e-9
 let low     = 0.2*v(bench_vdd)[0]
 let high    = 0.8*v(bench_vdd)[0]
