@@ -335,11 +335,11 @@ xfe  rxp rxn fe_x fe_y far_end c=0.2
 * Run
 * ------------------------------------------------------------------------------
 
-* KLU and a relative tolerance of 2e-3 keep the run well under the default's
-* time (doc/notes/link-run-time.md). The extracted pad diodes' internal nodes
-* stop looser runs on a time step: at 4e-3 the fast corner needed gmin raised
-* to 1e-10 S (100 pA at 1 V, far below any leakage that matters here), and
-* typical still stopped at 64.4 ns.
+* KLU and a relative tolerance of 2e-3, looser than the default 1e-3, keep the
+* run time down (doc/notes/link-run-time.md). The extracted pad diodes'
+* internal nodes stop looser runs on a time step: at 4e-3 the fast corner
+* needed gmin raised to 1e-10 S (100 pA at 1 V, far below any leakage that
+* matters here), and typical still stopped at 64.4 ns.
 .options method=trap klu reltol=2e-3 trtol=15 gmin=1e-10
 
 .control

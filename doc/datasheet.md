@@ -237,7 +237,7 @@ The decision at the centre of the unit interval accepts an input that changes in
 
 ### 9.3 Clock start
 
-The clock_start bench drives tx_analog's four phase pins from kit clock buffers (sky130_fd_sc_hd__clkbuf_4) with 60 ps input edges, on their own 1.8 V rail. The IP rail and the buffers' rail each pass through 1 nH and 0.1 Ω, RST_N is released at 2.7 ns, SEG is held low, and CLK250 and CLK125 each drive a kit clkbuf_4. Over the 11.3 ns after reset it counts the edges that cross both 20 and 80 % of the rail. Its rows, clock_start_clk250 and clock_start_pulses, are the project's own. The figures below come from the CI run of 6a374db.
+The clock_start bench drives tx_analog's four phase pins from kit clock buffers (sky130_fd_sc_hd__clkbuf_4) with 60 ps input edges, on their own 1.8 V rail. The IP rail and the buffers' rail each pass through 1 nH and 0.1 Ω, RST_N is released at 2.7 ns, SEG is held low, and CLK250 and CLK125 each drive a kit clkbuf_4. Over the 11.3 ns after reset it counts edges at 20 and at 80 % of the rail and keeps the smaller count, so a pin that only wobbles counts none. Its rows, clock_start_clk250 and clock_start_pulses, are the project's own. The figures below come from the CI run of 6a374db, and the final CI run of c76b07e, whose only change to the bench is two comments, gave the same. After that run only documents and one comment in `benches/link.sp` changed, so every figure of this datasheet still holds.
 
 | Figure | Typical | Slow | Fast | Row |
 |---|---|---|---|---|
